@@ -1,0 +1,36 @@
+* rrbuf follower loop gain by voltage injection between OUT and INN
+.include spice/rrbuf.spice
+
+.csparam vsup={vdd}
+
+Vdd vdd 0 {vdd}
+.include benches/bias.inc
+Vpd pdsrc 0 0
+Rpd pdsrc pd 1k
+
+Vin insrc 0 dc 1.5
+Rinp insrc inp 1k
+
+* injection into the gate side of the loop, so T = -v(out)/v(inn)
+Vinj inn out dc 0 ac 1
+
+Xdut inp inn out pd ib vdd 0 rrbuf
+.include benches/load.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+let step = 0
+let vin = 0.15
+while vin < vsup - 0.15 + 1e-6
+  alter vin dc = vin
+  ac dec 20 1 1g
+  let t = -v(out)/v(inn)
+  wrdata loopgain_{$&step}.txt t
+  echo "$&step $&vin" >> loopgain_index.txt
+  destroy all
+  let step = step + 1
+  let vin = vin + 0.05
+end
+.endc
+.end

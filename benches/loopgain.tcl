@@ -1,0 +1,29 @@
+# loopgain figures: least phase and gain margin over the follower's input range
+source [file join [file dirname [info script]] measure.tcl]
+
+set vdd $env(SIGNOFF_VDD)
+set steps [measure::sweep $env(SIGNOFF_DIR) loopgain]
+set expected [expr {int(round(($vdd - 0.3) / 0.05)) + 1}]
+if {[llength $steps] != $expected} {
+    error "loopgain: [llength $steps] steps, expected $expected"
+}
+
+set phase_margins {}
+set gain_margins {}
+set bounds 0
+foreach step $steps {
+    lassign $step vin table
+    set freqs [dict get $table frequency]
+    set re [dict get $table t.re]
+    set im [dict get $table t.im]
+    lappend phase_margins [measure::phase_margin $freqs $re $im]
+    lassign [measure::gain_margin $freqs $re $im] margin bound
+    lappend gain_margins $margin
+    incr bounds $bound
+}
+
+measure::figure pm_min_deg [measure::worst_min $phase_margins]
+measure::figure gain_margin_db [measure::worst_min $gain_margins]
+
+# a phase that never reached -180 deg below 1 GHz leaves the margin a lower bound
+measure::figure gain_margin_bounded_steps $bounds %d

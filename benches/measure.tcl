@@ -1,0 +1,397 @@
+# Measurements on ngspice wrdata tables for the rrbuf testbenches
+
+package require Tcl 8.6
+package provide rrbuf_measure 1.0
+
+namespace eval measure {
+    namespace export read_table crossing_unity phase_deg phase_margin \
+        gain_margin gain_db_at settle_time mean_over worst_max worst_min figure \
+        read_index sweep rail_figures
+}
+
+# Number checks
+
+proc measure::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    # expr refuses NaN as an operand, so the catch is what rejects it.
+    if {[catch {expr {abs($value) < Inf}} bounded]} {
+        return 0
+    }
+    return $bounded
+}
+
+proc measure::require_numbers {values what} {
+    if {![llength $values]} {
+        error "measure: $what: empty list"
+    }
+    foreach value $values {
+        if {![finite $value]} {
+            error "measure: $what: \"$value\" is not a finite number"
+        }
+    }
+}
+
+# Table reading
+
+proc measure::column_names {fields path} {
+    if {[string is double -strict [lindex $fields 0]]} {
+        error "measure: $path: first line is data, not a header (set wr_vecnames)"
+    }
+    set keys {}
+    set bases {}
+    set count [llength $fields]
+    for {set i 0} {$i < $count} {incr i} {
+        set name [lindex $fields $i]
+        lappend bases $name
+        if {$i + 1 < $count && [lindex $fields $i+1] eq $name} {
+            lappend keys $name.re $name.im
+            incr i
+        } else {
+            lappend keys $name
+        }
+    }
+    if {[llength [lsort -unique $bases]] != [llength $bases]} {
+        error "measure: $path: a column name is repeated in the header"
+    }
+    return $keys
+}
+
+proc measure::read_table {path} {
+    if {![file isfile $path]} {
+        error "measure: $path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set keys {}
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {![llength $keys]} {
+            set keys [column_names $fields $path]
+            continue
+        }
+        if {[llength $fields] != [llength $keys]} {
+            error "measure: $path line $number: [llength $fields] fields where the header has [llength $keys]"
+        }
+        foreach field $fields {
+            if {![finite $field]} {
+                error "measure: $path line $number: \"$field\" is not a finite number"
+            }
+        }
+        lappend rows $fields
+    }
+    if {![llength $keys]} {
+        error "measure: $path: empty file"
+    }
+    if {![llength $rows]} {
+        error "measure: $path: header but no data"
+    }
+
+    set table [dict create]
+    set index 0
+    foreach key $keys {
+        dict set table $key [lmap row $rows {lindex $row $index}]
+        incr index
+    }
+    return $table
+}
+
+# Frequency response helpers
+
+proc measure::require_sweep {freqs re im} {
+    set count [llength $freqs]
+    if {$count < 2 || [llength $re] != $count || [llength $im] != $count} {
+        error "measure: need at least two points and equally long frequency, real and imaginary lists"
+    }
+    set previous 0.0
+    foreach frequency $freqs {
+        if {!($frequency > $previous)} {
+            error "measure: frequencies must be positive and increasing (at $frequency)"
+        }
+        set previous $frequency
+    }
+}
+
+proc measure::magnitudes {re im} {
+    lmap real $re imaginary $im {expr {hypot($real, $imaginary)}}
+}
+
+proc measure::decibels {magnitude} {
+    expr {20.0 * log10(max($magnitude, 1e-300))}
+}
+
+# Returns {index weight}, the crossing lying at the fraction weight of log f from point index to index+1.
+proc measure::unity_segment {freqs magnitudes} {
+    set first [lindex $magnitudes 0]
+    if {$first < 1.0} {
+        error "measure: |H| starts below 1 ($first at [lindex $freqs 0] Hz)"
+    }
+    set count [llength $magnitudes]
+    for {set i 1} {$i < $count} {incr i} {
+        set lower [lindex $magnitudes $i]
+        if {$lower < 1.0} {
+            set upper [lindex $magnitudes $i-1]
+            set weight [expr {log($upper) / (log($upper) - log(max($lower, 1e-300)))}]
+            return [list [expr {$i - 1}] $weight]
+        }
+    }
+    error "measure: |H| never falls below 1 ([lindex $magnitudes end] at [lindex $freqs end] Hz)"
+}
+
+proc measure::log_between {low high weight} {
+    expr {exp(log($low) + $weight * (log($high) - log($low)))}
+}
+
+# Frequency response figures
+
+proc measure::crossing_unity {freqs re im} {
+    require_sweep $freqs $re $im
+    lassign [unity_segment $freqs [magnitudes $re $im]] index weight
+    log_between [lindex $freqs $index] [lindex $freqs $index+1] $weight
+}
+
+proc measure::phase_deg {freqs re im} {
+    require_sweep $freqs $re $im
+    set degrees [expr {180.0 / acos(-1.0)}]
+    set phases {}
+    foreach real $re imaginary $im {
+        set phase [expr {atan2($imaginary, $real) * $degrees}]
+        if {[llength $phases]} {
+            set previous [lindex $phases end]
+            set phase [expr {$phase - 360.0 * round(($phase - $previous) / 360.0)}]
+        }
+        lappend phases $phase
+    }
+    return $phases
+}
+
+proc measure::phase_margin {freqs re im} {
+    set phases [phase_deg $freqs $re $im]
+    lassign [unity_segment $freqs [magnitudes $re $im]] index weight
+    set low [lindex $phases $index]
+    set high [lindex $phases $index+1]
+    expr {180.0 + $low + $weight * ($high - $low)}
+}
+
+# Returns {margin_db bound}, where bound is 1 when the phase never reaches -180 deg and the margin read at the last frequency is only a lower bound.
+proc measure::gain_margin {freqs re im} {
+    set phases [phase_deg $freqs $re $im]
+    set magnitudes [magnitudes $re $im]
+    if {[lindex $phases 0] <= -180.0} {
+        error "measure: phase is already [lindex $phases 0] deg at the first point"
+    }
+    set count [llength $phases]
+    for {set i 1} {$i < $count} {incr i} {
+        set high [lindex $phases $i]
+        if {$high <= -180.0} {
+            set low [lindex $phases $i-1]
+            set weight [expr {(-180.0 - $low) / ($high - $low)}]
+            set gain_low [decibels [lindex $magnitudes $i-1]]
+            set gain_high [decibels [lindex $magnitudes $i]]
+            return [list [expr {-($gain_low + $weight * ($gain_high - $gain_low))}] 0]
+        }
+    }
+    list [expr {-[decibels [lindex $magnitudes end]]}] 1
+}
+
+proc measure::gain_db_at {freqs re im f0} {
+    require_sweep $freqs $re $im
+    set first [lindex $freqs 0]
+    set last [lindex $freqs end]
+    if {!($f0 >= 0.99 * $first && $f0 <= 1.01 * $last)} {
+        error "measure: $f0 Hz lies outside the sweep $first to $last Hz"
+    }
+    set f0 [expr {min(max($f0, $first), $last)}]
+
+    set count [llength $freqs]
+    for {set i 1} {$i < $count} {incr i} {
+        set high [lindex $freqs $i]
+        if {$f0 <= $high} {
+            set low [lindex $freqs $i-1]
+            set weight [expr {log($f0 / $low) / log($high / $low)}]
+            set gain_low [decibels [expr {hypot([lindex $re $i-1], [lindex $im $i-1])}]]
+            set gain_high [decibels [expr {hypot([lindex $re $i], [lindex $im $i])}]]
+            return [expr {$gain_low + $weight * ($gain_high - $gain_low)}]
+        }
+    }
+}
+
+# Sweep index: one line per step, "step value", steps counted from 0
+
+proc measure::read_index {path} {
+    if {![file readable $path]} {
+        error "measure: $path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set pairs {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != 2} {
+            error "measure: $path: \"$line\" is not a step and a value"
+        }
+        lassign $line step value
+        if {![string is integer -strict $step] || $step != [llength $pairs]} {
+            error "measure: $path: step \"$step\" out of order"
+        }
+        if {![finite $value]} {
+            error "measure: $path: \"$value\" is not a finite number"
+        }
+        lappend pairs [list $step $value]
+    }
+    if {![llength $pairs]} {
+        error "measure: $path: no steps"
+    }
+    return $pairs
+}
+
+# A swept deck writes NAME_index.txt and one table NAME_STEP.txt per step.
+# Returns a list of {value table} with the step's value and its table.
+proc measure::sweep {folder name} {
+    set steps {}
+    foreach pair [read_index [file join $folder ${name}_index.txt]] {
+        lassign $pair step value
+        lappend steps [list $value [read_table [file join $folder ${name}_$step.txt]]]
+    }
+    return $steps
+}
+
+# Transient figures
+
+proc measure::settle_time {times values reference tolerance t_start t_end} {
+    set count [llength $times]
+    if {[llength $values] != $count} {
+        error "measure: settle_time needs equally long time and value lists"
+    }
+    if {[llength $reference] == 1} {
+        set references [lrepeat $count $reference]
+    } elseif {[llength $reference] == $count} {
+        set references $reference
+    } else {
+        error "measure: settle_time reference must be a number or a list as long as the times"
+    }
+    if {!($tolerance > 0.0)} {
+        error "measure: settle_time tolerance must be positive"
+    }
+
+    set first -1
+    set last -1
+    set outside -1
+    for {set i 0} {$i < $count} {incr i} {
+        set time [lindex $times $i]
+        if {$time < $t_start || $time > $t_end} {
+            continue
+        }
+        if {$first < 0} {
+            set first $i
+        }
+        set last $i
+        if {abs([lindex $values $i] - [lindex $references $i]) > $tolerance} {
+            set outside $i
+        }
+    }
+    if {$first < 0} {
+        error "measure: no sample between $t_start and $t_end s"
+    }
+    if {$outside == $last} {
+        error "measure: not settled within $tolerance by $t_end s"
+    }
+    if {$outside < 0} {
+        return 0.0
+    }
+
+    # last exit from the band
+    set before [expr {[lindex $values $outside] - [lindex $references $outside]}]
+    set after [expr {[lindex $values $outside+1] - [lindex $references $outside+1]}]
+    set edge [expr {$before > 0.0 ? $tolerance : -$tolerance}]
+    set weight [expr {($before - $edge) / ($before - $after)}]
+    set time_low [lindex $times $outside]
+    set time_high [lindex $times $outside+1]
+    expr {$time_low + $weight * ($time_high - $time_low) - $t_start}
+}
+
+# A window reaching past the data is clipped to the first and last sample.
+proc measure::mean_over {times values t0 t1} {
+    set count [llength $times]
+    if {[llength $values] != $count} {
+        error "measure: mean_over needs equally long time and value lists"
+    }
+    set inside 0
+    foreach time $times {
+        if {$time >= $t0 && $time <= $t1} {
+            incr inside
+        }
+    }
+    if {$inside < 2} {
+        error "measure: fewer than two samples between $t0 and $t1 s"
+    }
+
+    set area 0.0
+    for {set i 1} {$i < $count} {incr i} {
+        set time_low [lindex $times $i-1]
+        set time_high [lindex $times $i]
+        set start [expr {max($time_low, $t0)}]
+        set stop [expr {min($time_high, $t1)}]
+        if {$stop <= $start} {
+            continue
+        }
+        set value_low [lindex $values $i-1]
+        set slope [expr {([lindex $values $i] - $value_low) / ($time_high - $time_low)}]
+        set at_start [expr {$value_low + $slope * ($start - $time_low)}]
+        set at_stop [expr {$value_low + $slope * ($stop - $time_low)}]
+        set area [expr {$area + 0.5 * ($at_start + $at_stop) * ($stop - $start)}]
+    }
+    set span [expr {min($t1, [lindex $times end]) - max($t0, [lindex $times 0])}]
+    if {!($span > 0.0)} {
+        error "measure: the samples between $t0 and $t1 s span no time"
+    }
+    expr {$area / $span}
+}
+
+# Corner reduction
+
+proc measure::worst_max {values} {
+    require_numbers $values worst_max
+    tcl::mathfunc::max {*}$values
+}
+
+proc measure::worst_min {values} {
+    require_numbers $values worst_min
+    tcl::mathfunc::min {*}$values
+}
+
+# Largest gate-source and drain-source voltage of the devices on the rails:
+# the output pair, the gate pull-offs, and the PD inverter, which always has
+# the whole supply across one of its devices.
+proc measure::rail_figures {table} {
+    set gate_source {}
+    set drain_source {}
+    foreach supply [dict get $table v(vdd)] out [dict get $table v(out)] \
+            vgp [dict get $table v(xdut.vgp)] vgn [dict get $table v(xdut.vgn)] {
+        lappend gate_source [expr {max($supply - $vgp, $vgn, $supply)}]
+        lappend drain_source [expr {max($supply - $out, $out, $supply - $vgp, $vgn, $supply)}]
+    }
+    figure vgs_max_v [worst_max $gate_source]
+    figure vds_max_v [worst_max $drain_source]
+}
+
+# Report line
+
+proc measure::figure {name value {format %.4g}} {
+    if {![finite $value]} {
+        error "measure: figure $name: \"$value\" is not a finite number"
+    }
+    puts "$name = [format $format $value]"
+}

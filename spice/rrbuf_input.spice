@@ -1,0 +1,44 @@
+* rrbuf_input: complementary pairs, current switches and 1:3 mirrors
+.subckt rrbuf_input INP INN DN1 DN2 DP1 DP2 VBN VBP VSWN VSWP VDD VSS
+
+* N pair: W/L 3.25 puts 5 uA at gm/ID near 10; WL 52 um2 for 1 mV offset
+XMN1 DN1 INN TN VSS sg13_hv_nmos w=13u l=4u ng=2
+XMN2 DN2 INP TN VSS sg13_hv_nmos w=13u l=4u ng=2
+
+* P pair: W/L 11, 3.4 times the N pair from the kit's mobility ratio at 5 uA
+* n-wells on the common source to avoid body effect in the headroom stack
+XMP1 DP1 INN TP TP sg13_hv_pmos w=22u l=2u ng=2
+XMP2 DP2 INP TP TP sg13_hv_pmos w=22u l=2u ng=2
+
+* tails, Iref = 10 uA, two bias units each
+XMTN1 TN VBN VSS VSS sg13_hv_nmos w=20u l=2u ng=2
+XMTN2 TN VBN VSS VSS sg13_hv_nmos w=20u l=2u ng=2
+XMTP1 TP VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
+XMTP2 TP VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
+
+* current switches, half the beta of one pair device
+XMSN MIRP VSWN TN VSS sg13_hv_nmos w=13u l=8u ng=2
+XMSP MIRN VSWP TP TP sg13_hv_pmos w=22u l=4u ng=2
+
+* PMOS 1:3 mirror from MSN into the P tail, diode unit in the middle
+XMMP1 TP MIRP VDD VDD sg13_hv_pmos w=20u l=1u ng=2
+XMMP0 MIRP MIRP VDD VDD sg13_hv_pmos w=20u l=1u ng=2
+XMMP2 TP MIRP VDD VDD sg13_hv_pmos w=20u l=1u ng=2
+XMMP3 TP MIRP VDD VDD sg13_hv_pmos w=20u l=1u ng=2
+
+* NMOS 1:3 mirror from MSP into the N tail
+XMMN1 TN MIRN VSS VSS sg13_hv_nmos w=6u l=1u ng=1
+XMMN0 MIRN MIRN VSS VSS sg13_hv_nmos w=6u l=1u ng=1
+XMMN2 TN MIRN VSS VSS sg13_hv_nmos w=6u l=1u ng=1
+XMMN3 TN MIRN VSS VSS sg13_hv_nmos w=6u l=1u ng=1
+
+* wire loads
+CWTN TN VSS 20f
+CWTP TP VSS 20f
+CWMP MIRP VSS 10f
+CWMN MIRN VSS 10f
+CWD1 DN1 VSS 10f
+CWD2 DN2 VSS 10f
+CWD3 DP1 VSS 10f
+CWD4 DP2 VSS 10f
+.ends rrbuf_input

@@ -1,0 +1,20 @@
+* rrbuf_out: class-AB output pair with cascoded Miller compensation
+.subckt rrbuf_out VGP VGN OUT CMP CMN PD PDB VDD VSS
+
+* output pair, 40 uA quiescent near gm/ID 15 for the output pole
+XMOP OUT VGP VDD VDD sg13_hv_pmos w=140u l=0.5u ng=14
+XMON OUT VGN VSS VSS sg13_hv_nmos w=40u l=0.6u ng=8
+
+* Miller capacitors to the cascode sources, 1.73 pF each
+XCM1 CMP OUT cap_cmim w=34u l=34u
+XCM2 CMN OUT cap_cmim w=34u l=34u
+
+* power-down: both gates off, OUT floats
+XMOFFP VGP PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMOFFN VGN PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+
+* wire loads
+CWOUT OUT VSS 50f
+CWGP VGP VSS 30f
+CWGN VGN VSS 30f
+.ends rrbuf_out

@@ -1,0 +1,54 @@
+* rrbuf_sum: folded-cascode summing stage with floating class-AB control
+.subckt rrbuf_sum DN1 DN2 DP1 DP2 VGP VGN VBN VBP VCN VCP VDD VSS
+
+* local gate line for the degenerated top sources: 1/5 replica at 10 uA
+XMBS1 VBS VBN VSS VSS sg13_hv_nmos w=20u l=2u ng=2
+XMBS2 VBS VBN VSS VSS sg13_hv_nmos w=20u l=2u ng=2
+XRBS VDD SBS VSS rppd w=1u l=46u
+XMBS SBS VBS VBS VDD sg13_hv_pmos w=48u l=2u ng=4
+
+* top sources, 50 uA, 0.25 V across rppd for offset
+XRS1 VDD SS1 VSS rppd w=4u l=37u
+XRS2 VDD SS2 VSS rppd w=4u l=37u
+XMS1 DN1 VBS SS1 VDD sg13_hv_pmos w=240u l=2u ng=12
+XMS2 DN2 VBS SS2 VDD sg13_hv_pmos w=240u l=2u ng=12
+
+* PMOS cascodes, L 2 um for the gate-node impedance
+XMC3 FA VCP DN1 VDD sg13_hv_pmos w=160u l=2u ng=8
+XMC4 VGP VCP DN2 VDD sg13_hv_pmos w=160u l=2u ng=8
+
+* floating current source, a copy of the class-AB pair
+XMFP FB VABP FA VDD sg13_hv_pmos w=60u l=1u ng=4
+XMFN FA VABN FB VSS sg13_hv_nmos w=18u l=1u ng=2
+
+* class-AB control
+XMABP VGN VABP VGP VDD sg13_hv_pmos w=60u l=1u ng=4
+XMABN VGP VABN VGN VSS sg13_hv_nmos w=18u l=1u ng=2
+
+* NMOS cascodes
+XMC1 FB VCN DP1 VSS sg13_hv_nmos w=60u l=2u ng=6
+XMC2 VGN VCN DP2 VSS sg13_hv_nmos w=60u l=2u ng=6
+
+* bottom mirror, gate on the cascode drain, 0.25 V across rppd
+XMB1 DP1 FB SB1 VSS sg13_hv_nmos w=160u l=4u ng=16
+XMB2 DP2 FB SB2 VSS sg13_hv_nmos w=160u l=4u ng=16
+XRB1 SB1 VSS VSS rppd w=4u l=37u
+XRB2 SB2 VSS VSS rppd w=4u l=37u
+
+* class-AB bias stacks: 1/8 output replica under a class-AB replica, 5 uA each
+XMABN_I VABN VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
+XMABN_R VABN VABN XABN VSS sg13_hv_nmos w=5u l=1u ng=1
+XMON_R XABN XABN VSS VSS sg13_hv_nmos w=6u l=0.6u ng=1
+XMABP_I VABP VBN VSS VSS sg13_hv_nmos w=20u l=2u ng=2
+XMABP_R VABP VABP XABP VDD sg13_hv_pmos w=18u l=1u ng=2
+XMOP_R XABP XABP VDD VDD sg13_hv_pmos w=20u l=0.5u ng=2
+
+* wire loads
+CWFA FA VSS 20f
+CWFB FB VSS 30f
+CWGP VGP VSS 20f
+CWGN VGN VSS 20f
+CWAN VABN VSS 20f
+CWAP VABP VSS 20f
+CWBS VBS VSS 20f
+.ends rrbuf_sum

@@ -1,0 +1,21 @@
+three-pole loop gain, A0 = 1000 with poles at 1 kHz, 1 MHz and 10 MHz
+.param twopi=6.283185307179586
+V1 in 0 dc 0 ac 1
+E1 gain 0 in 0 1000
+R1 gain first 1k
+C1 first 0 {1/(twopi*1k*1k)}
+E2 buffer1 0 first 0 1
+R2 buffer1 second 1k
+C2 second 0 {1/(twopi*1k*1meg)}
+E3 buffer2 0 second 0 1
+R3 buffer2 out 1k
+C3 out 0 {1/(twopi*1k*10meg)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 50 1 1g
+let t = v(out)/v(in)
+wrdata threepole_ac.dat t
+.endc
+.end

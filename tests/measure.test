@@ -1,0 +1,391 @@
+# Known-answer tests for benches/measure.tcl
+
+package require tcltest 2.5
+::tcltest::configure {*}$argv
+namespace import ::tcltest::test ::tcltest::customMatch ::tcltest::cleanupTests
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches measure.tcl]
+set cases [file join $root tests cases]
+
+# Scratch folder
+
+if {[info exists ::env(TMPDIR)]} {
+    set scratch [file join $::env(TMPDIR) rrbuf_measure_[pid]]
+} else {
+    set scratch [file join /tmp rrbuf_measure_[pid]]
+}
+file delete -force $scratch
+file mkdir $scratch
+
+proc write_file {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# ngspice runs
+
+# Every deck runs in its own folder because wrdata writes next to the working directory.
+proc simulate {deck data} {
+    set folder [file join $::scratch [file rootname $deck]]
+    set path [file join $folder $data]
+    if {![file exists $path]} {
+        file mkdir $folder
+        file copy -force [file join $::cases $deck] $folder
+        set spiceinit [open [file join $folder .spiceinit] w]
+        puts $spiceinit "set num_threads=1"
+        close $spiceinit
+        set here [pwd]
+        cd $folder
+        try {
+            exec ngspice -b $deck >& ngspice.log
+        } finally {
+            cd $here
+        }
+    }
+    return [measure::read_table $path]
+}
+
+proc sweep {deck data vector} {
+    set table [simulate $deck $data]
+    list [dict get $table frequency] [dict get $table $vector.re] [dict get $table $vector.im]
+}
+
+# Tolerance match
+
+# The expected result is a list of {target tolerance} pairs, one pair per element of the actual result.
+proc within {expected actual} {
+    if {[llength $expected] != 2 * [llength $actual]} {
+        return 0
+    }
+    foreach {target tolerance} $expected value $actual {
+        if {![string is double -strict $value] || abs($value - $target) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch within within
+
+# Analytic answers
+
+set degrees [expr {180.0 / acos(-1.0)}]
+
+# two poles: A0 = 1000, 1 kHz, 1 MHz
+set a0 1000.0
+set pole1 1e3
+set pole2 1e6
+set a [expr {1.0 / ($pole1 * $pole1 * $pole2 * $pole2)}]
+set b [expr {1.0 / ($pole1 * $pole1) + 1.0 / ($pole2 * $pole2)}]
+set c [expr {1.0 - $a0 * $a0}]
+set twopole_unity [expr {sqrt((-$b + sqrt($b * $b - 4.0 * $a * $c)) / (2.0 * $a))}]
+set twopole_margin [expr {180.0 - $degrees * (atan($twopole_unity / $pole1) + atan($twopole_unity / $pole2))}]
+
+# three poles: A0 = 1000, 1 kHz, 1 MHz, 10 MHz
+set poles {1e3 1e6 1e7}
+proc threepole_phase {frequency} {
+    set phase 0.0
+    foreach pole $::poles {
+        set phase [expr {$phase - atan($frequency / $pole)}]
+    }
+    return $phase
+}
+set low 1e3
+set high 1e9
+for {set i 0} {$i < 200} {incr i} {
+    set middle [expr {sqrt($low * $high)}]
+    if {[threepole_phase $middle] > -acos(-1.0)} {
+        set low $middle
+    } else {
+        set high $middle
+    }
+}
+set threepole_180 [expr {sqrt($low * $high)}]
+set threepole_magnitude $a0
+foreach pole $poles {
+    set threepole_magnitude [expr {$threepole_magnitude / hypot(1.0, $threepole_180 / $pole)}]
+}
+set threepole_margin [expr {-20.0 * log10($threepole_magnitude)}]
+set threepole_last_phase [expr {$degrees * [threepole_phase 1e9]}]
+
+# first-order steps: tau = 1 us, 1 V up, then 0.75 V down, settled to 1 mV
+set tau 1e-6
+set rising_settle [expr {$tau * log(1.0 / 1e-3)}]
+set falling_settle [expr {$tau * log(0.75 / 1e-3)}]
+set rising_mean [expr {1.0 - $tau / 14e-6 * (1.0 - exp(-14.0))}]
+
+# Table reading
+
+test read-1.1 {hand-written table keys, complex column split} -body {
+    dict keys [measure::read_table [file join $cases tiny.dat]]
+} -result {frequency h.re h.im v(out)}
+
+test read-1.2 {hand-written table values, blank line skipped} -body {
+    set table [measure::read_table [file join $cases tiny.dat]]
+    lmap key {frequency h.re h.im v(out)} {
+        lmap value [dict get $table $key] {expr {double($value)}}
+    }
+} -result {{1.0 10.0 100.0} {2.0 1.5 0.1} {-1.0 -2.5 -3.0} {0.5 0.25 -0.125}}
+
+test read-1.3 {ngspice AC table} -body {
+    set table [simulate onepole.sp onepole_ac.dat]
+    list [dict keys $table] [llength [dict get $table h.im]]
+} -result {{frequency h.re h.im} 161}
+
+test read-1.4 {ngspice transient table} -body {
+    set table [simulate step.sp step_tran.dat]
+    list [dict keys $table] [expr {[lindex [dict get $table time] end] == 30e-6}]
+} -result {{time v(out) v(in)} 1}
+
+test read-2.1 {missing file} -body {
+    measure::read_table [file join $scratch absent.dat]
+} -returnCodes error -match glob -result {*no such file}
+
+test read-2.2 {empty file} -body {
+    measure::read_table [write_file empty.dat "\n  \n"]
+} -returnCodes error -match glob -result {*empty file}
+
+test read-2.3 {header only} -body {
+    measure::read_table [write_file header.dat " time v(out)\n"]
+} -returnCodes error -match glob -result {*header but no data}
+
+test read-2.4 {non-numeric field} -body {
+    measure::read_table [write_file garbled.dat " time v(out)\n 0 1.0\n 1e-9 1.0x\n"]
+} -returnCodes error -match glob -result {*line 3: "1.0x" is not a finite number}
+
+test read-2.5 {short row} -body {
+    measure::read_table [write_file short.dat " time v(out)\n 0 1.0\n 1e-9\n"]
+} -returnCodes error -match glob -result {*line 3: 1 fields where the header has 2}
+
+test read-2.6 {long row} -body {
+    measure::read_table [write_file long.dat " frequency h h\n 1 0.5 0.1 0.2\n"]
+} -returnCodes error -match glob -result {*line 2: 4 fields where the header has 3}
+
+test read-2.7 {NaN field} -body {
+    measure::read_table [write_file nan.dat " time v(out)\n 0 1.0\n 1e-9 -nan\n"]
+} -returnCodes error -match glob -result {*"-nan" is not a finite number}
+
+test read-2.8 {infinite field} -body {
+    measure::read_table [write_file inf.dat " time v(out)\n 0 inf\n"]
+} -returnCodes error -match glob -result {*"inf" is not a finite number}
+
+test read-2.9 {data without a header} -body {
+    measure::read_table [write_file bare.dat " 0 1.0\n 1e-9 1.0\n"]
+} -returnCodes error -match glob -result {*not a header*}
+
+test read-2.10 {name repeated apart} -body {
+    measure::read_table [write_file repeated.dat " time v(out) v(in) v(out)\n 0 1 2 3\n"]
+} -returnCodes error -match glob -result {*repeated*}
+
+# Unity crossing
+
+test unity-1.1 {one-pole crossing at 1 MHz} -body {
+    measure::crossing_unity {*}[sweep onepole.sp onepole_ac.dat h]
+} -match within -result {1e6 1e4}
+
+test unity-1.2 {two-pole crossing} -body {
+    measure::crossing_unity {*}[sweep twopole.sp twopole_ac.dat t]
+} -match within -result [list $twopole_unity [expr {0.01 * $twopole_unity}]]
+
+test unity-1.3 {interpolation in log |H| against log f} -body {
+    measure::crossing_unity {1 10 100} {100 10 0.1} {0 0 0}
+} -match within -result [list [expr {sqrt(1000.0)}] 1e-9]
+
+test unity-2.1 {|H| starting below 1} -body {
+    measure::crossing_unity {1 10 100} {0.5 0.2 0.1} {0 0 0}
+} -returnCodes error -match glob -result {*starts below 1*}
+
+test unity-2.2 {|H| never falling below 1} -body {
+    measure::crossing_unity {1 10 100} {10 5 2} {0 -1 -1}
+} -returnCodes error -match glob -result {*never falls below 1*}
+
+# Gain at a frequency
+
+test gain-1.1 {one-pole DC gain} -body {
+    measure::gain_db_at {*}[sweep onepole.sp onepole_ac.dat h] 1.0
+} -match within -result {80.0 0.05}
+
+test gain-1.2 {one-pole gain between sweep points} -body {
+    measure::gain_db_at {*}[sweep onepole.sp onepole_ac.dat h] 300.0
+} -match within -result {70.0 0.05}
+
+test gain-1.3 {just past the sweep end is accepted} -body {
+    measure::gain_db_at {*}[sweep onepole.sp onepole_ac.dat h] 1.005e8
+} -match within -result {-40.0 0.05}
+
+test gain-2.1 {far above the sweep} -body {
+    measure::gain_db_at {*}[sweep onepole.sp onepole_ac.dat h] 2e8
+} -returnCodes error -match glob -result {*outside the sweep*}
+
+test gain-2.2 {far below the sweep} -body {
+    measure::gain_db_at {*}[sweep onepole.sp onepole_ac.dat h] 0.5
+} -returnCodes error -match glob -result {*outside the sweep*}
+
+# Phase
+
+test phase-1.1 {unwrapping through the negative real axis} -body {
+    set angles {0.0 -120.0 -240.0 -360.0 -400.0}
+    set radians [expr {acos(-1.0) / 180.0}]
+    set re [lmap angle $angles {expr {cos($angle * $radians)}}]
+    set im [lmap angle $angles {expr {sin($angle * $radians)}}]
+    measure::phase_deg {1 2 3 4 5} $re $im
+} -match within -result {0.0 1e-9 -120.0 1e-9 -240.0 1e-9 -360.0 1e-9 -400.0 1e-9}
+
+test phase-1.2 {one-pole phase at the pole} -body {
+    lassign [sweep onepole.sp onepole_ac.dat h] freqs re im
+    lindex [measure::phase_deg $freqs $re $im] [lsearch -exact -real $freqs 100.0]
+} -match within -result {-45.0 0.05}
+
+test phase-1.3 {three-pole phase past -180 deg} -body {
+    lindex [measure::phase_deg {*}[sweep threepole.sp threepole_ac.dat t]] end
+} -match within -result [list $threepole_last_phase 0.1]
+
+test phase-1.4 {three-pole phase has no jumps} -body {
+    set phases [measure::phase_deg {*}[sweep threepole.sp threepole_ac.dat t]]
+    set largest 0.0
+    foreach previous [lrange $phases 0 end-1] phase [lrange $phases 1 end] {
+        set largest [expr {max($largest, abs($phase - $previous))}]
+    }
+    expr {$largest < 10.0}
+} -result 1
+
+# Phase margin
+
+test margin-1.1 {two-pole phase margin} -body {
+    measure::phase_margin {*}[sweep twopole.sp twopole_ac.dat t]
+} -match within -result [list $twopole_margin 0.5]
+
+test margin-1.2 {one-pole phase margin} -body {
+    measure::phase_margin {*}[sweep onepole.sp onepole_ac.dat h]
+} -match within -result [list [expr {180.0 - $degrees * atan(1e4)}] 0.5]
+
+test margin-2.1 {phase margin without a crossing} -body {
+    measure::phase_margin {1 10 100} {10 5 2} {0 -1 -1}
+} -returnCodes error -match glob -result {*never falls below 1*}
+
+# Gain margin
+
+test gainmargin-1.1 {three-pole gain margin} -body {
+    measure::gain_margin {*}[sweep threepole.sp threepole_ac.dat t]
+} -match within -result [list $threepole_margin 0.1 0 0]
+
+test gainmargin-1.2 {one-pole phase never reaches -180 deg} -body {
+    measure::gain_margin {*}[sweep onepole.sp onepole_ac.dat h]
+} -match within -result {40.0 0.05 1 0}
+
+test gainmargin-1.3 {two-pole phase only approaches -180 deg} -body {
+    lindex [measure::gain_margin {*}[sweep twopole.sp twopole_ac.dat t]] 1
+} -result 1
+
+# Settling
+
+test settle-1.1 {rising edge to 1 mV} -body {
+    set table [simulate step.sp step_tran.dat]
+    measure::settle_time [dict get $table time] [dict get $table v(out)] 1.0 1e-3 1e-6 15e-6
+} -match within -result [list $rising_settle [expr {0.02 * $rising_settle}]]
+
+test settle-1.2 {falling edge to 1 mV} -body {
+    set table [simulate step.sp step_tran.dat]
+    measure::settle_time [dict get $table time] [dict get $table v(out)] 0.25 1e-3 15e-6 30e-6
+} -match within -result [list $falling_settle [expr {0.02 * $falling_settle}]]
+
+test settle-1.3 {falling edge against the input waveform} -body {
+    set table [simulate step.sp step_tran.dat]
+    measure::settle_time [dict get $table time] [dict get $table v(out)] [dict get $table v(in)] 1e-3 15e-6 30e-6
+} -match within -result [list $falling_settle [expr {0.02 * $falling_settle}]]
+
+test settle-1.4 {inside the band from the start} -body {
+    set table [simulate step.sp step_tran.dat]
+    measure::settle_time [dict get $table time] [dict get $table v(out)] 1.0 1e-3 12e-6 15e-6
+} -result 0.0
+
+test settle-1.5 {last exit interpolated on the lower edge} -body {
+    measure::settle_time {0 1 2 3 4} {0 2 0.5 1.05 1.0} 1.0 0.1 0 4
+} -match within -result [list [expr {2.0 + 0.4 / 0.55}] 1e-9]
+
+test settle-1.6 {last exit interpolated on the upper edge} -body {
+    measure::settle_time {0 1 2 3 4} {2 0 1.5 0.95 1.0} 1.0 0.1 1 4
+} -match within -result [list [expr {1.0 + 0.4 / 0.55}] 1e-9]
+
+test settle-2.1 {never settled} -body {
+    set table [simulate step.sp step_tran.dat]
+    measure::settle_time [dict get $table time] [dict get $table v(out)] 1.0 1e-3 1e-6 4e-6
+} -returnCodes error -match glob -result {*not settled*}
+
+test settle-2.2 {no sample in the window} -body {
+    set table [simulate step.sp step_tran.dat]
+    measure::settle_time [dict get $table time] [dict get $table v(out)] 1.0 1e-3 40e-6 50e-6
+} -returnCodes error -match glob -result {*no sample*}
+
+test settle-2.3 {reference of the wrong length} -body {
+    measure::settle_time {0 1 2} {0 1 1} {1 1} 0.1 0 2
+} -returnCodes error -match glob -result {*reference*}
+
+# Mean
+
+test mean-1.1 {whole trapezoid} -body {
+    measure::mean_over {0 1 2 3 4} {0 2 2 0 0} 0 4
+} -match within -result {1.0 1e-12}
+
+test mean-1.2 {window ending inside segments} -body {
+    measure::mean_over {0 1 2 3 4} {0 2 2 0 0} 0.5 2.5
+} -match within -result {1.75 1e-12}
+
+test mean-1.3 {first-order rise} -body {
+    set table [simulate step.sp step_tran.dat]
+    measure::mean_over [dict get $table time] [dict get $table v(out)] 1e-6 15e-6
+} -match within -result [list $rising_mean 1e-3]
+
+test mean-2.1 {no sample in the window} -body {
+    measure::mean_over {0 1 2 3 4} {0 2 2 0 0} 0.2 0.8
+} -returnCodes error -match glob -result {*fewer than two samples*}
+
+test mean-2.2 {one sample in the window} -body {
+    measure::mean_over {0 1 2 3 4} {0 2 2 0 0} 0.5 1.5
+} -returnCodes error -match glob -result {*fewer than two samples*}
+
+# Corner reduction
+
+test worst-1.1 {maximum, either order} -body {
+    list [measure::worst_max {3 -1.5 7.25 2}] [measure::worst_max {2 7.25 -1.5 3}]
+} -result {7.25 7.25}
+
+test worst-1.2 {minimum, either order} -body {
+    list [measure::worst_min {3 -1.5 7.25 2}] [measure::worst_min {2 7.25 -1.5 3}]
+} -result {-1.5 -1.5}
+
+test worst-2.1 {empty list} -body {
+    measure::worst_max {}
+} -returnCodes error -match glob -result {*empty list}
+
+test worst-2.2 {non-number} -body {
+    measure::worst_min {1.0 fast 2.0}
+} -returnCodes error -match glob -result {*"fast" is not a finite number}
+
+test worst-2.3 {NaN} -body {
+    measure::worst_max {1.0 nan}
+} -returnCodes error -match glob -result {*"nan" is not a finite number}
+
+# Figures
+
+test figure-1.1 {default format} -body {
+    measure::figure ugf 1234567.0
+} -output "ugf = 1.235e+06\n"
+
+test figure-1.2 {given format} -body {
+    measure::figure phase_margin 52.3 %.2f
+} -output "phase_margin = 52.30\n"
+
+test figure-2.1 {NaN refused} -body {
+    measure::figure ugf NaN
+} -returnCodes error -match glob -result {*not a finite number}
+
+test figure-2.2 {infinity refused} -body {
+    measure::figure gain_margin -inf
+} -returnCodes error -match glob -result {*not a finite number}
+
+file delete -force $scratch
+cleanupTests
