@@ -6,7 +6,7 @@ package provide rrbuf_measure 1.0
 namespace eval measure {
     namespace export read_table crossing_unity phase_deg phase_margin \
         gain_margin gain_db_at settle_time mean_over worst_max worst_min figure \
-        read_index sweep rail_figures
+        read_index sweep rail_figures log_interpolate
 }
 
 # Number checks
@@ -149,6 +149,29 @@ proc measure::unity_segment {freqs magnitudes} {
 
 proc measure::log_between {low high weight} {
     expr {exp(log($low) + $weight * (log($high) - log($low)))}
+}
+
+# A positive spectrum at f0, interpolated in log value against log f
+proc measure::log_interpolate {freqs values f0} {
+    require_numbers $freqs log_interpolate
+    require_numbers $values log_interpolate
+    if {[llength $freqs] != [llength $values] || [llength $freqs] < 2} {
+        error "measure: log_interpolate needs two equally long lists of two or more"
+    }
+    for {set i 1} {$i < [llength $freqs]} {incr i} {
+        set low [lindex $freqs $i-1]
+        set high [lindex $freqs $i]
+        if {$low <= $f0 && $f0 <= $high} {
+            set value_low [lindex $values $i-1]
+            set value_high [lindex $values $i]
+            if {!($low > 0 && $value_low > 0 && $value_high > 0)} {
+                error "measure: log_interpolate needs positive frequencies and values"
+            }
+            set weight [expr {(log($f0) - log($low)) / (log($high) - log($low))}]
+            return [log_between $value_low $value_high $weight]
+        }
+    }
+    error "measure: $f0 Hz is outside the sweep"
 }
 
 # Frequency response figures

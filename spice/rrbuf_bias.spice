@@ -6,31 +6,31 @@ XMIP PDB PD VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMIN PDB PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 * reference diode, the NMOS bias unit (5 uA)
-XMREF IBIAS IBIAS VSS VSS sg13_hv_nmos w=20u l=2u ng=2
+XMREF IBIAS IBIAS VSS VSS sg13_hv_nmos w=40u l=4u ng=4
 XMPASS IBIAS PDB VBN VSS sg13_hv_nmos w=2u l=0.6u ng=1
 
 * PMOS bias unit
-XMN_BP VBP VBN VSS VSS sg13_hv_nmos w=20u l=2u ng=2
-XMP_BP VBP VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
+XMN_BP VBP VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
+XMP_BP VBP VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 
 * VSWN: MSN replica at its density with Iref on a triode VDSAT leg
-XMP_SWN VSWN VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
+XMP_SWN VSWN VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 XMSWN_R VSWN VSWN XSWN VSS sg13_hv_nmos w=6.5u l=8u ng=1
 XMSWN_L XSWN VSWN VSS VSS sg13_hv_nmos w=2u l=3u ng=1
 
 * VSWP: MSP replica on a PMOS triode leg
-XMN_SWP VSWP VBN VSS VSS sg13_hv_nmos w=20u l=2u ng=2
+XMN_SWP VSWP VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
 XMSWP_R VSWP VSWP XSWP XSWP sg13_hv_pmos w=11u l=4u ng=1
 XMSWP_L XSWP VSWP VDD VDD sg13_hv_pmos w=6u l=3u ng=1
 
 * VCN: cascode replica on the bottom mirror's drop (rppd copy, 10x) and a triode leg
-XMP_CN VCN VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
+XMP_CN VCN VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 XMCN_R VCN VCN XCN1 VSS sg13_hv_nmos w=13u l=2u ng=2
 XRCN XCN1 XCN2 VSS rppd w=0.5u l=46u
 XMCN_L XCN2 VCN VSS VSS sg13_hv_nmos w=1u l=3u ng=1
 
 * VCP: the same for the PMOS cascodes below the degenerated sources
-XMN_CP VCP VBN VSS VSS sg13_hv_nmos w=20u l=2u ng=2
+XMN_CP VCP VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
 XMCP_R VCP VCP XCP1 VDD sg13_hv_pmos w=17u l=2u ng=2
 XRCP XCP2 XCP1 VSS rppd w=0.5u l=46u
 XMCP_L XCP2 VCP VDD VDD sg13_hv_pmos w=2.3u l=2u ng=1

@@ -11,26 +11,26 @@ XMP1 DP1 INN TP TP sg13_hv_pmos w=22u l=2u ng=2
 XMP2 DP2 INP TP TP sg13_hv_pmos w=22u l=2u ng=2
 
 * tails, Iref = 10 uA, two bias units each
-XMTN1 TN VBN VSS VSS sg13_hv_nmos w=20u l=2u ng=2
-XMTN2 TN VBN VSS VSS sg13_hv_nmos w=20u l=2u ng=2
-XMTP1 TP VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
-XMTP2 TP VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
+XMTN1 TN VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
+XMTN2 TN VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
+XMTP1 TP VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
+XMTP2 TP VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 
 * current switches, half the beta of one pair device
 XMSN MIRP VSWN TN VSS sg13_hv_nmos w=13u l=8u ng=2
 XMSP MIRN VSWP TP TP sg13_hv_pmos w=22u l=4u ng=2
 
 * PMOS 1:3 mirror from MSN into the P tail, diode unit in the middle
-XMMP1 TP MIRP VDD VDD sg13_hv_pmos w=20u l=1u ng=2
-XMMP0 MIRP MIRP VDD VDD sg13_hv_pmos w=20u l=1u ng=2
-XMMP2 TP MIRP VDD VDD sg13_hv_pmos w=20u l=1u ng=2
-XMMP3 TP MIRP VDD VDD sg13_hv_pmos w=20u l=1u ng=2
+XMMP1 TP MIRP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
+XMMP0 MIRP MIRP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
+XMMP2 TP MIRP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
+XMMP3 TP MIRP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
 
 * NMOS 1:3 mirror from MSP into the N tail
-XMMN1 TN MIRN VSS VSS sg13_hv_nmos w=6u l=1u ng=1
-XMMN0 MIRN MIRN VSS VSS sg13_hv_nmos w=6u l=1u ng=1
-XMMN2 TN MIRN VSS VSS sg13_hv_nmos w=6u l=1u ng=1
-XMMN3 TN MIRN VSS VSS sg13_hv_nmos w=6u l=1u ng=1
+XMMN1 TN MIRN VSS VSS sg13_hv_nmos w=12u l=2u ng=2
+XMMN0 MIRN MIRN VSS VSS sg13_hv_nmos w=12u l=2u ng=2
+XMMN2 TN MIRN VSS VSS sg13_hv_nmos w=12u l=2u ng=2
+XMMN3 TN MIRN VSS VSS sg13_hv_nmos w=12u l=2u ng=2
 
 * wire loads
 CWTN TN VSS 20f

@@ -2,8 +2,8 @@
 .subckt rrbuf_sum DN1 DN2 DP1 DP2 VGP VGN VBN VBP VCN VCP VDD VSS
 
 * local gate line for the degenerated top sources: 1/5 replica at 10 uA
-XMBS1 VBS VBN VSS VSS sg13_hv_nmos w=20u l=2u ng=2
-XMBS2 VBS VBN VSS VSS sg13_hv_nmos w=20u l=2u ng=2
+XMBS1 VBS VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
+XMBS2 VBS VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
 XRBS VDD SBS VSS rppd w=1u l=46u
 XMBS SBS VBS VBS VDD sg13_hv_pmos w=48u l=2u ng=4
 
@@ -36,12 +36,23 @@ XRB1 SB1 VSS VSS rppd w=4u l=37u
 XRB2 SB2 VSS VSS rppd w=4u l=37u
 
 * class-AB bias stacks: 1/8 output replica under a class-AB replica, 5 uA each
-XMABN_I VABN VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
+XMABN_I VABN VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 XMABN_R VABN VABN XABN VSS sg13_hv_nmos w=5u l=1u ng=1
 XMON_R XABN XABN VSS VSS sg13_hv_nmos w=6u l=0.6u ng=1
-XMABP_I VABP VBN VSS VSS sg13_hv_nmos w=20u l=2u ng=2
+XMABP_I VABP VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
 XMABP_R VABP VABP XABP VDD sg13_hv_pmos w=18u l=1u ng=2
 XMOP_R XABP XABP VDD VDD sg13_hv_pmos w=20u l=0.5u ng=2
+
+* local power-down sense: the bias unit loses to a weak pull-up once VBN falls
+XMPD_W XPD VSS VDD VDD sg13_hv_pmos w=0.5u l=40u ng=1
+XMPD_S XPD VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
+XMPD_IP XPDB XPD VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMPD_IN XPDB XPD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+
+* power-down pull-offs: class-AB gates off, because VGP and VGN are pulled apart
+XMOFF_AN VABN XPD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMOFF_AP VABP XPDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMOFF_BS VBS XPDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 
 * wire loads
 CWFA FA VSS 20f

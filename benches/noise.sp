@@ -1,0 +1,25 @@
+* rrbuf input-referred noise of the follower at mid-supply
+.include spice/rrbuf.spice
+
+.options sparse
+
+Vdd vdd 0 {vdd}
+.include benches/bias.inc
+Vpd pdsrc 0 0
+Rpd pdsrc pd 1k
+
+* the source resistor is kept silent so that the figure is the buffer's own
+Vin insrc 0 dc {vdd/2} ac 1
+Rinp insrc inp 1k noisy=0
+
+Xdut inp out out pd ib vdd 0 rrbuf
+.include benches/load.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(out) vin dec 20 10 1meg
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end

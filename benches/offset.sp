@@ -1,0 +1,21 @@
+* rrbuf follower offset at mid-supply from a settled transient
+.include spice/rrbuf.spice
+
+Vdd vdd 0 {vdd}
+.include benches/bias.inc
+Vpd pdsrc 0 0
+Rpd pdsrc pd 1k
+Vin insrc 0 {vdd/2}
+Rinp insrc inp 1k
+
+Xdut inp out out pd ib vdd 0 rrbuf
+.include benches/load.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20n 20u
+let error = v(out) - v(inp)
+wrdata offset.txt error
+.endc
+.end

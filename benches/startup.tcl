@@ -1,0 +1,63 @@
+# startup figure: slowest wake-up after the supply ramp and after PD release
+source [file join [file dirname [info script]] measure.tcl]
+
+set vdd $env(SIGNOFF_VDD)
+
+# Power-down must be real before it is left: leakage only, and OUT left to the
+# load at mid-supply even with the input near a rail.
+set leakage_limit 1e-6
+set floating_limit 10e-3
+set stage_limit 55e-6
+
+set steps [measure::sweep $env(SIGNOFF_DIR) startup]
+if {[llength $steps] != 3} {
+    error "startup: [llength $steps] cases, expected 3 inputs"
+}
+
+proc first_above {times values level} {
+    foreach time $times value $values {
+        if {$value >= $level} {
+            return $time
+        }
+    }
+    error "startup: the supply never reached $level V"
+}
+
+# time until OUT stays within 1 mV of the input and the stage stays below 5.5 Iref
+proc wake {table start stop} {
+    global stage_limit
+    set times [dict get $table time]
+    set stage [lmap source [dict get $table ivdd] sink [dict get $table ivss] {
+        expr {max($source, $sink)}
+    }]
+    set follow [measure::settle_time $times [dict get $table v(out)] \
+        [dict get $table v(inp)] 1e-3 $start $stop]
+    set current [measure::settle_time $times $stage 0.0 $stage_limit $start $stop]
+    expr {max($follow, $current)}
+}
+
+set wakes {}
+set leakages {}
+set offsets {}
+foreach step $steps {
+    lassign $step gain table
+    set times [dict get $table time]
+    set ready [first_above $times [dict get $table v(vdd)] [expr {0.99 * $vdd}]]
+    lappend wakes [wake $table $ready 40e-6]
+
+    set leakage [measure::mean_over $times [dict get $table idut] 60e-6 70e-6]
+    set floating [expr {abs([measure::mean_over $times [dict get $table v(out)] 60e-6 70e-6] - $vdd / 2.0)}]
+    lappend leakages $leakage
+    lappend offsets $floating
+    if {$leakage > $leakage_limit} {
+        error "startup: [format %.3g [expr {$leakage * 1e6}]] uA drawn in power-down at input gain $gain"
+    }
+    if {$gain != 0.5 && $floating > $floating_limit} {
+        error "startup: OUT [format %.3g [expr {$floating * 1e3}]] mV off mid-supply in power-down at input gain $gain"
+    }
+    lappend wakes [wake $table 70e-6 100e-6]
+}
+
+measure::figure wake_us [expr {[measure::worst_max $wakes] * 1e6}]
+measure::figure pd_idd_ua [expr {[measure::worst_max $leakages] * 1e6}]
+measure::figure pd_out_mv [expr {[measure::worst_max $offsets] * 1e3}]

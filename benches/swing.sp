@@ -1,0 +1,24 @@
+* rrbuf open-loop output swing, 100 mV overdrive each way at mid-supply
+.include spice/rrbuf.spice
+
+Vdd vdd 0 {vdd}
+.include benches/bias.inc
+Vpd pdsrc 0 0
+Rpd pdsrc pd 1k
+
+* high for 20 us, then low for 20 us
+Vin insrc 0 pwl(0 {vdd/2+0.1} 20u {vdd/2+0.1} 20.01u {vdd/2-0.1})
+Rinp insrc inp 1k
+Vref refsrc 0 {vdd/2}
+Rinn refsrc inn 1k
+
+Xdut inp inn out pd ib vdd 0 rrbuf
+.include benches/load.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10n 40u
+wrdata swing.txt v(out) v(xdut.vgp) v(xdut.vgn) v(vdd)
+.endc
+.end
