@@ -9,18 +9,17 @@ Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
 
 * input: VCM plus AC through 1 kOhm
-Vcm cm 0 dc 1.5 ac 1
-Vcmdc cmdc 0 dc 1.5
+.param vcm=0
+Vcm cm 0 dc {vcm} ac 1
 Rinp cm inp 1k
 
-* servo holds OUT at mid-supply, corner 1e-7 Hz; its output is kept within
-* 0.2 V of the rails, because an input far beyond a rail gives the DC solver a
-* false solution with OUT at a rail
-Rsv out sv 1G
-Csv sv 0 1.5915m
-Esv innsrc 0 vol='min(max(v(cmdc) + v(sv) - vdd/2, -0.2), vdd + 0.2)'
+* OUT is held at mid-supply by a level-shifted unity loop, INN = OUT + VCM - VDD/2.
+* An RC servo at 1e-7 Hz was tried first: at ss_cold ngspice reaches the
+* operating point only by its transient fallback, which cannot charge the
+* servo capacitor. The gain is read as v(OUT)/(v(INP) - v(INN)), which is the
+* amplifier's own whether the loop is closed or not.
+Esv innsrc 0 vol='vcm + v(out) - vdd/2'
 Rinn innsrc inn 1k
-.nodeset v(out)={vdd/2} v(sv)={vdd/2}
 
 Xdut inp inn out pd ib vdd 0 rrbuf
 .include benches/load.inc
@@ -31,11 +30,11 @@ set wr_vecnames
 let step = 0
 let vcm = 0
 while vcm < vsup + 1e-6
-  alter vcm dc = vcm
-  alter vcmdc dc = vcm
+  alterparam vcm = $&vcm
+  reset
   op
   let held = v(out) - vsup/2
-  if abs(held) > 1e-3
+  if abs(held) > 20e-3
     echo openloop: operating point lost at VCM $&vcm, OUT off mid-supply by $&held V
     quit 1
   end

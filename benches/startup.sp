@@ -11,8 +11,8 @@ Vssi vssi 0 0
 
 * bench bias on the ramped supply
 Iref bref 0 5u
-XMB1 bref bref vdd vdd sg13_hv_pmos w=10u l=2u ng=1
-XMB2 ib bref vdd vdd sg13_hv_pmos w=10u l=2u ng=1
+XMB1 bref bref vdd vdd sg13_hv_pmos w=20u l=10u ng=2
+XMB2 ib bref vdd vdd sg13_hv_pmos w=20u l=10u ng=2
 
 * PD high from 40 us to 70 us
 Vpd pdsrc 0 pwl(0 0 40u 0 40.01u {vdd} 70u {vdd} 70.01u 0)

@@ -26,13 +26,13 @@ XMSWP_L XSWP VSWP VDD VDD sg13_hv_pmos w=6u l=3u ng=1
 * VCN: cascode replica on the bottom mirror's drop (rppd copy, 10x) and a triode leg
 XMP_CN VCN VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 XMCN_R VCN VCN XCN1 VSS sg13_hv_nmos w=13u l=2u ng=2
-XRCN XCN1 XCN2 VSS rppd w=0.5u l=46u
+XRCN XCN1 XCN2 VSS rppd w=0.5u l=31u
 XMCN_L XCN2 VCN VSS VSS sg13_hv_nmos w=1u l=3u ng=1
 
 * VCP: the same for the PMOS cascodes below the degenerated sources
 XMN_CP VCP VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
 XMCP_R VCP VCP XCP1 VDD sg13_hv_pmos w=17u l=2u ng=2
-XRCP XCP2 XCP1 VSS rppd w=0.5u l=46u
+XRCP XCP2 XCP1 VSS rppd w=0.5u l=31u
 XMCP_L XCP2 VCP VDD VDD sg13_hv_pmos w=2.3u l=2u ng=1
 
 * power-down pull-offs and IBIAS shunt

@@ -21,16 +21,16 @@ XMSN MIRP VSWN TN VSS sg13_hv_nmos w=13u l=8u ng=2
 XMSP MIRN VSWP TP TP sg13_hv_pmos w=22u l=4u ng=2
 
 * PMOS 1:3 mirror from MSN into the P tail, diode unit in the middle
-XMMP1 TP MIRP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
-XMMP0 MIRP MIRP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
-XMMP2 TP MIRP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
-XMMP3 TP MIRP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
+XMMP1 TP MIRP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
+XMMP0 MIRP MIRP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
+XMMP2 TP MIRP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
+XMMP3 TP MIRP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 
 * NMOS 1:3 mirror from MSP into the N tail
-XMMN1 TN MIRN VSS VSS sg13_hv_nmos w=12u l=2u ng=2
-XMMN0 MIRN MIRN VSS VSS sg13_hv_nmos w=12u l=2u ng=2
-XMMN2 TN MIRN VSS VSS sg13_hv_nmos w=12u l=2u ng=2
-XMMN3 TN MIRN VSS VSS sg13_hv_nmos w=12u l=2u ng=2
+XMMN1 TN MIRN VSS VSS sg13_hv_nmos w=24u l=4u ng=4
+XMMN0 MIRN MIRN VSS VSS sg13_hv_nmos w=24u l=4u ng=4
+XMMN2 TN MIRN VSS VSS sg13_hv_nmos w=24u l=4u ng=4
+XMMN3 TN MIRN VSS VSS sg13_hv_nmos w=24u l=4u ng=4
 
 * wire loads
 CWTN TN VSS 20f

@@ -2,8 +2,8 @@
 .subckt rrbuf_out VGP VGN OUT CMP CMN PD PDB VDD VSS
 
 * output pair, 40 uA quiescent near gm/ID 15 for the output pole
-XMOP OUT VGP VDD VDD sg13_hv_pmos w=140u l=0.5u ng=14
-XMON OUT VGN VSS VSS sg13_hv_nmos w=40u l=0.6u ng=8
+XMOP OUT VGP VDD VDD sg13_hv_pmos w=80u l=0.5u ng=8
+XMON OUT VGN VSS VSS sg13_hv_nmos w=24u l=0.6u ng=4
 
 * Miller capacitors to the cascode sources, 1.73 pF each
 XCM1 CMP OUT cap_cmim w=34u l=34u

@@ -4,18 +4,18 @@
 * local gate line for the degenerated top sources: 1/5 replica at 10 uA
 XMBS1 VBS VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
 XMBS2 VBS VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
-XRBS VDD SBS VSS rppd w=1u l=46u
+XRBS VDD SBS VSS rppd w=1u l=31u
 XMBS SBS VBS VBS VDD sg13_hv_pmos w=48u l=2u ng=4
 
 * top sources, 50 uA, 0.25 V across rppd for offset
-XRS1 VDD SS1 VSS rppd w=4u l=37u
-XRS2 VDD SS2 VSS rppd w=4u l=37u
+XRS1 VDD SS1 VSS rppd w=4u l=25u
+XRS2 VDD SS2 VSS rppd w=4u l=25u
 XMS1 DN1 VBS SS1 VDD sg13_hv_pmos w=240u l=2u ng=12
 XMS2 DN2 VBS SS2 VDD sg13_hv_pmos w=240u l=2u ng=12
 
 * PMOS cascodes, L 2 um for the gate-node impedance
-XMC3 FA VCP DN1 VDD sg13_hv_pmos w=160u l=2u ng=8
-XMC4 VGP VCP DN2 VDD sg13_hv_pmos w=160u l=2u ng=8
+XMC3 FA VCP DN1 VDD sg13_hv_pmos w=320u l=2u ng=16
+XMC4 VGP VCP DN2 VDD sg13_hv_pmos w=320u l=2u ng=16
 
 * floating current source, a copy of the class-AB pair
 XMFP FB VABP FA VDD sg13_hv_pmos w=60u l=1u ng=4
@@ -26,14 +26,14 @@ XMABP VGN VABP VGP VDD sg13_hv_pmos w=60u l=1u ng=4
 XMABN VGP VABN VGN VSS sg13_hv_nmos w=18u l=1u ng=2
 
 * NMOS cascodes
-XMC1 FB VCN DP1 VSS sg13_hv_nmos w=60u l=2u ng=6
-XMC2 VGN VCN DP2 VSS sg13_hv_nmos w=60u l=2u ng=6
+XMC1 FB VCN DP1 VSS sg13_hv_nmos w=120u l=2u ng=12
+XMC2 VGN VCN DP2 VSS sg13_hv_nmos w=120u l=2u ng=12
 
 * bottom mirror, gate on the cascode drain, 0.25 V across rppd
 XMB1 DP1 FB SB1 VSS sg13_hv_nmos w=160u l=4u ng=16
 XMB2 DP2 FB SB2 VSS sg13_hv_nmos w=160u l=4u ng=16
-XRB1 SB1 VSS VSS rppd w=4u l=37u
-XRB2 SB2 VSS VSS rppd w=4u l=37u
+XRB1 SB1 VSS VSS rppd w=4u l=25u
+XRB2 SB2 VSS VSS rppd w=4u l=25u
 
 * class-AB bias stacks: 1/8 output replica under a class-AB replica, 5 uA each
 XMABN_I VABN VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
