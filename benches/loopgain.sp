@@ -24,6 +24,12 @@ let step = 0
 let vin = 0.15
 while vin < vsup - 0.15 + 1e-6
   alter vin dc = vin
+  op
+  let follow = v(out) - vin
+  if abs(follow) > 20e-3
+    echo loopgain: operating point lost at input $&vin, OUT off by $&follow V
+    quit 1
+  end
   ac dec 20 1 1g
   let t = -v(out)/v(inn)
   wrdata loopgain_{$&step}.txt t
