@@ -6,7 +6,7 @@ package provide rrbuf_measure 1.0
 namespace eval measure {
     namespace export read_table crossing_unity phase_deg phase_margin \
         gain_margin gain_db_at settle_time mean_over worst_max worst_min figure \
-        read_index sweep rail_figures log_interpolate
+        read_index sweep rail_figures log_interpolate join_tables
 }
 
 # Number checks
@@ -396,18 +396,35 @@ proc measure::worst_min {values} {
 }
 
 # Largest gate-source and drain-source voltage of the devices on the rails:
-# the output pair, the gate pull-offs, and the PD inverter, which always has
-# the whole supply across one of its devices.
+# the output pair, the gate pull-offs, the class-AB pair between VGP and VGN,
+# and the PD inverter, which always has the whole supply across one device.
 proc measure::rail_figures {table} {
     set gate_source {}
     set drain_source {}
     foreach supply [dict get $table v(vdd)] out [dict get $table v(out)] \
             vgp [dict get $table v(xdut.vgp)] vgn [dict get $table v(xdut.vgn)] {
         lappend gate_source [expr {max($supply - $vgp, $vgn, $supply)}]
-        lappend drain_source [expr {max($supply - $out, $out, $supply - $vgp, $vgn, $supply)}]
+        lappend drain_source [expr {max($supply - $out, $out, $supply - $vgp, $vgn, abs($vgp - $vgn), $supply)}]
     }
     figure vgs_max_v [worst_max $gate_source]
     figure vds_max_v [worst_max $drain_source]
+}
+
+# Tables with the same columns, appended one after the other
+proc measure::join_tables {tables} {
+    if {![llength $tables]} {
+        error "measure: join_tables: no table"
+    }
+    set joined [lindex $tables 0]
+    foreach table [lrange $tables 1 end] {
+        if {[lsort [dict keys $table]] ne [lsort [dict keys $joined]]} {
+            error "measure: join_tables: the tables have different columns"
+        }
+        dict for {name values} $table {
+            dict lappend joined $name {*}$values
+        }
+    }
+    return $joined
 }
 
 # Report line

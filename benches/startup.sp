@@ -37,10 +37,10 @@ while step < 3
   let gain = gains[step]
   alter ein gain = gain
   tran 10n 100u
-  let ivdd = -i(vddi)
+  let ivdd = i(vddi)
   let ivss = i(vssi)
-  let idut = -i(vdut) - i(vddi)
-  wrdata startup_{$&step}.txt v(vdd) v(inp) v(out) ivdd ivss idut
+  let idut = i(vdut) + i(vddi)
+  wrdata startup_{$&step}.txt v(vdd) v(inp) v(out) ivdd ivss idut v(xdut.vgp) v(xdut.vgn)
   echo "$&step $&gain" >> startup_index.txt
   destroy all
   let step = step + 1

@@ -39,8 +39,10 @@ proc wake {table start stop} {
 set wakes {}
 set leakages {}
 set offsets {}
+set tables {}
 foreach step $steps {
     lassign $step gain table
+    lappend tables $table
     set times [dict get $table time]
     set ready [first_above $times [dict get $table v(vdd)] [expr {0.99 * $vdd}]]
     lappend wakes [wake $table $ready 40e-6]
@@ -61,3 +63,4 @@ foreach step $steps {
 measure::figure wake_us [expr {[measure::worst_max $wakes] * 1e6}]
 measure::figure pd_idd_ua [expr {[measure::worst_max $leakages] * 1e6}]
 measure::figure pd_out_mv [expr {[measure::worst_max $offsets] * 1e3}]
+measure::rail_figures [measure::join_tables $tables]

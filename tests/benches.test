@@ -1,0 +1,524 @@
+# Known-answer tests of the bench decks and posts, with behavioural stand-ins for the DUT
+
+package require tcltest 2.5
+::tcltest::configure {*}$argv
+namespace import ::tcltest::test ::tcltest::customMatch ::tcltest::cleanupTests \
+    ::tcltest::testConstraint
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+if {[info exists ::env(PDK_ROOT)]} {
+    set pdk $::env(PDK_ROOT)
+} else {
+    set pdk /opt/pdk
+}
+set vdd 3.0
+
+# Scratch folder
+
+if {[info exists ::env(TMPDIR)]} {
+    set scratch [file join $::env(TMPDIR) rrbuf_benches_[pid]]
+} else {
+    set scratch [file join /tmp rrbuf_benches_[pid]]
+}
+file delete -force $scratch
+file mkdir $scratch
+set runs 0
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Bench harness
+
+# Runs benches/NAME.sp with the DUT include replaced by the stand-in (its .param
+# defaults overridden by -params), then benches/NAME.tcl as the sign-off tool
+# would, and returns the figures as a dict. A post that exits non-zero raises an
+# error. The ngspice folder is kept per bench, stand-in and parameters, and
+# -tamper gets a copy of it to damage before the post runs.
+proc bench {name standin args} {
+    set options [dict merge {-params {} -tamper {}} $args]
+    set params [dict get $options -params]
+    set tamper [dict get $options -tamper]
+    set key [list $name $standin $params]
+
+    if {![info exists ::simulated($key)]} {
+        set folder [file join $::scratch [incr ::runs]_$name]
+        file mkdir $folder
+
+        # stand-in text with the parameters set
+        set lines {}
+        set found {}
+        foreach line [split [read_text [file join $::cases $standin]] \n] {
+            if {[regexp -nocase {^\s*\.param\s} $line]} {
+                dict for {param value} $params {
+                    if {[regsub -nocase "\\m$param=\\S+" $line "$param=$value" line]} {
+                        dict set found $param 1
+                    }
+                }
+            }
+            lappend lines $line
+        }
+        dict for {param value} $params {
+            if {![dict exists $found $param]} {
+                error "$standin has no parameter $param"
+            }
+        }
+        set replacement [join $lines \n]
+
+        # deck behind the sign-off header, project includes inlined
+        set deck [list "* $name bench on $standin" \
+            ".lib $::pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt" \
+            ".lib $::pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ" \
+            ".lib $::pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ" \
+            ".temp 27" \
+            ".param vdd=$::vdd"]
+        set substituted 0
+        foreach line [split [read_text [file join $::root benches $name.sp]] \n] {
+            if {![regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> include]} {
+                lappend deck $line
+            } elseif {$include in {spice/rrbuf.spice benches/split.inc}} {
+                lappend deck $replacement
+                incr substituted
+            } elseif {[string match benches/* $include]} {
+                lappend deck [string trimright [read_text [file join $::root $include]] \n]
+            } else {
+                error "$name.sp includes $include, which has no stand-in"
+            }
+        }
+        if {$substituted != 1} {
+            error "$name.sp has $substituted DUT includes, expected 1"
+        }
+        write_text [file join $folder $name.sp] [join $deck \n]\n
+
+        set osdi $::pdk/ihp-sg13g2/libs.tech/ngspice/osdi
+        set spiceinit "set num_threads=1\n"
+        foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+            append spiceinit "osdi '$osdi/$model.osdi'\n"
+        }
+        write_text [file join $folder .spiceinit] $spiceinit
+
+        set here [pwd]
+        cd $folder
+        try {
+            exec ngspice -b $name.sp >& ngspice.log
+        } trap CHILDSTATUS {} {
+            set log [split [string trim [read_text ngspice.log]] \n]
+            error "ngspice failed on $name with $standin: [join [lrange $log end-5 end] \n]"
+        } finally {
+            cd $here
+        }
+        set ::simulated($key) $folder
+    }
+
+    set folder $::simulated($key)
+    if {[llength $tamper]} {
+        set copy [file join $::scratch [incr ::runs]_$name]
+        file copy $folder $copy
+        set folder $copy
+        {*}$tamper $folder
+    }
+
+    # post, from the project root
+    set here [pwd]
+    set saved [array get ::env SIGNOFF_*]
+    cd $::root
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_VDD) $::vdd
+    try {
+        set status [catch {exec tclsh benches/$name.tcl 2> [file join $folder post.err]} output details]
+    } finally {
+        array unset ::env SIGNOFF_*
+        array set ::env $saved
+        cd $here
+    }
+    if {$status} {
+        if {[lindex [dict get $details -errorcode] 0] ne "CHILDSTATUS"} {
+            return -options $details $output
+        }
+        set message [string trim [read_text [file join $folder post.err]]]
+        error "benches/$name.tcl exited with status [lindex [dict get $details -errorcode] 2]: [lindex [split $message \n] 0]"
+    }
+
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> figure value]} {
+            if {![string is double -strict $value]} {
+                error "benches/$name.tcl: $figure = $value is not a number"
+            }
+            dict set figures $figure $value
+        }
+    }
+    return $figures
+}
+
+proc figure {name standin figure args} {
+    dict get [bench $name $standin {*}$args] $figure
+}
+
+# Damage to a finished run
+
+proc remove_file {file folder} {
+    file delete [file join $folder $file]
+}
+
+# The field at column of the first data row at or after time (or frequency) gets a stray letter.
+proc garble {file column time folder} {
+    set path [file join $folder $file]
+    set lines [split [read_text $path] \n]
+    for {set row 1} {$row < [llength $lines]} {incr row} {
+        set fields [regexp -all -inline {\S+} [lindex $lines $row]]
+        if {[llength $fields] && [lindex $fields 0] >= $time} {
+            lset fields $column [string range [lindex $fields $column] 0 end-1]x
+            lset lines $row " [join $fields { }]"
+            write_text $path [join $lines \n]
+            return
+        }
+    }
+    error "$file has no row at $time"
+}
+
+# Tolerance match
+
+# The expected result is a list of {target tolerance} pairs, one pair per element of the actual result.
+proc within {expected actual} {
+    if {[llength $expected] != 2 * [llength $actual]} {
+        return 0
+    }
+    foreach {target tolerance} $expected value $actual {
+        if {![string is double -strict $value] || abs($value - $target) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch within within
+
+proc relative {target fraction} {
+    list $target [expr {abs($target) * $fraction}]
+}
+
+set degrees [expr {180.0 / acos(-1.0)}]
+
+# largest VGS and VDS on the rails with vgp and vgn held and OUT inside the rails
+proc rail_expected {params} {
+    dict with params {
+        set gate_source [expr {max($::vdd - $dut_gate_p, $dut_gate_n, $::vdd)}]
+        set drain_source [expr {max($gate_source, abs($dut_gate_p - $dut_gate_n))}]
+    }
+    list $gate_source 1e-3 $drain_source 1e-3
+}
+
+# Open-loop gain and UGF
+
+# one pole: |H| = 1 where f = pole * sqrt(A^2 - 1)
+proc onepole_unity {gain pole} {
+    expr {$pole * sqrt($gain * $gain - 1.0)}
+}
+
+set flat {dut_gain 1e4 dut_slope 0 dut_pole 100}
+set rising [list dut_gain 1e4 dut_slope [expr {1.0 / 6.0}] dut_pole 100]
+set falling [list dut_gain 1e4 dut_slope [expr {-1.0 / 6.0}] dut_pole 100]
+
+# the stand-in's gain at VCM
+proc amp_gain {params vcm} {
+    expr {[dict get $params dut_gain] * (1.0 + [dict get $params dut_slope] * $vcm)}
+}
+
+# UGF at both ends of the sweep, the gain being linear in VCM
+proc amp_unity {params} {
+    lmap vcm [list 0.0 $::vdd] {
+        onepole_unity [amp_gain $params $vcm] [dict get $params dut_pole]
+    }
+}
+
+test openloop-1.1 {flat gain: a0 at mid-supply} -body {
+    figure openloop standin_amp.sp a0_db -params $flat
+} -match within -result [list [expr {20.0 * log10([dict get $flat dut_gain])}] 0.05]
+
+test openloop-1.2 {flat gain: least UGF} -body {
+    figure openloop standin_amp.sp ugf_min_mhz -params $flat
+} -match within -result [relative [expr {[lindex [amp_unity $flat] 0] / 1e6}] 0.01]
+
+test openloop-1.3 {flat gain: UGF ratio} -body {
+    figure openloop standin_amp.sp ugf_ratio -params $flat
+} -match within -result {1.0 0.01}
+
+test openloop-1.4 {flat gain: phase margin at the rails} -body {
+    figure openloop standin_amp.sp pm_rail_deg -params $flat
+} -match within -result [list [expr {180.0 - $degrees * atan([lindex [amp_unity $flat] 0] / [dict get $flat dut_pole])}] 0.5]
+
+test openloop-2.1 {gain rising with VCM: least UGF at VSS} -body {
+    figure openloop standin_amp.sp ugf_min_mhz -params $rising
+} -match within -result [relative [expr {[lindex [amp_unity $rising] 0] / 1e6}] 0.01]
+
+test openloop-2.2 {gain rising with VCM: UGF ratio} -body {
+    figure openloop standin_amp.sp ugf_ratio -params $rising
+} -match within -result [relative [expr {[lindex [amp_unity $rising] 1] / [lindex [amp_unity $rising] 0]}] 0.01]
+
+test openloop-2.3 {gain rising with VCM: a0 read at mid-supply} -body {
+    figure openloop standin_amp.sp a0_db -params $rising
+} -match within -result [list [expr {20.0 * log10([amp_gain $rising [expr {$vdd / 2.0}]])}] 0.05]
+
+test openloop-2.4 {gain falling with VCM: least UGF at VDD} -body {
+    figure openloop standin_amp.sp ugf_min_mhz -params $falling
+} -match within -result [relative [expr {[lindex [amp_unity $falling] 1] / 1e6}] 0.01]
+
+test openloop-2.5 {gain falling with VCM: UGF ratio} -body {
+    figure openloop standin_amp.sp ugf_ratio -params $falling
+} -match within -result [relative [expr {[lindex [amp_unity $falling] 0] / [lindex [amp_unity $falling] 1]}] 0.01]
+
+# Loop gain
+
+set twopole {dut_gain 1e4 dut_pole 100 dut_second 2e6}
+
+# |T| = 1 solved as a quadratic in f^2
+proc twopole_unity {gain pole second} {
+    set a [expr {1.0 / ($pole * $pole * $second * $second)}]
+    set b [expr {1.0 / ($pole * $pole) + 1.0 / ($second * $second)}]
+    set c [expr {1.0 - $gain * $gain}]
+    expr {sqrt((-$b + sqrt($b * $b - 4.0 * $a * $c)) / (2.0 * $a))}
+}
+dict with twopole {
+    set unity [twopole_unity $dut_gain $dut_pole $dut_second]
+    set twopole_margin [expr {180.0 - $degrees * (atan($unity / $dut_pole) + atan($unity / $dut_second))}]
+    set twopole_floor [expr {-20.0 * log10($dut_gain / hypot(1.0, 1e9 / $dut_pole) / hypot(1.0, 1e9 / $dut_second))}]
+}
+
+test loopgain-1.1 {two poles: phase margin} -body {
+    figure loopgain standin_twopole.sp pm_min_deg -params $twopole
+} -match within -result [list $twopole_margin 0.5]
+
+test loopgain-1.2 {two poles: gain margin read at 1 GHz} -body {
+    figure loopgain standin_twopole.sp gain_margin_db -params $twopole
+} -match within -result [list $twopole_floor 0.1]
+
+test loopgain-1.3 {two poles: every step a bound} -body {
+    figure loopgain standin_twopole.sp gain_margin_bounded_steps -params $twopole
+} -result [expr {int(round(($vdd - 0.3) / 0.05)) + 1}]
+
+# Step settling
+
+set nodes {dut_dn2_base 0.25 dut_dp2_base 0.6 dut_node_gain 0.5 dut_gate_p -0.25 dut_gate_n 3.1}
+set slow_fall [dict merge $nodes {dut_rise 1e-7 dut_fall 2e-7}]
+set slow_rise [dict merge $nodes {dut_rise 2e-7 dut_fall 1e-7}]
+
+# first-order settling to 1 mV after an input ramp of 10 ns
+proc ramp_settle {tau size} {
+    set ramp 10e-9
+    set lag [expr {$size * $tau / $ramp * (1.0 - exp(-$ramp / $tau))}]
+    expr {$ramp + $tau * log($lag / 1e-3)}
+}
+
+# the slower edge governs both figures
+proc step_expected {params size} {
+    set tau [expr {max([dict get $params dut_rise], [dict get $params dut_fall])}]
+    relative [expr {[ramp_settle $tau $size] * 1e6}] 0.02
+}
+
+test step-1.1 {slow falling edge: large steps} -body {
+    figure step standin_follower.sp settle_us -params $slow_fall
+} -match within -result [step_expected $slow_fall [expr {$vdd - 0.4}]]
+
+test step-1.2 {slow falling edge: 0.3 V steps} -body {
+    figure step standin_follower.sp settle_small_us -params $slow_fall
+} -match within -result [step_expected $slow_fall 0.3]
+
+test step-1.3 {slow rising edge: large steps} -body {
+    figure step standin_follower.sp settle_us -params $slow_rise
+} -match within -result [step_expected $slow_rise [expr {$vdd - 0.4}]]
+
+test step-1.4 {slow rising edge: 0.3 V steps} -body {
+    figure step standin_follower.sp settle_small_us -params $slow_rise
+} -match within -result [step_expected $slow_rise 0.3]
+
+# dn2 and dp2 track OUT, which spans 0.2 V to VDD - 0.2 V
+dict with nodes {
+    set dn2_min [expr {$dut_dn2_base + $dut_node_gain * 0.2}]
+    set dp2_max [expr {$dut_dp2_base + $dut_node_gain * ($vdd - 0.2)}]
+}
+
+test step-2.1 {Miller nodes} -body {
+    set figures [bench step standin_follower.sp -params $slow_fall]
+    list [dict get $figures dn2_min_v] [dict get $figures dp2_max_v]
+} -match within -result [list $dn2_min 1e-3 $dp2_max 1e-3]
+
+test step-2.2 {rail figures} -body {
+    set figures [bench step standin_follower.sp -params $slow_fall]
+    list [dict get $figures vgs_max_v] [dict get $figures vds_max_v]
+} -match within -result [rail_expected $nodes]
+
+# Output swing
+
+set clamp {dut_top 0.05 dut_bottom 0.08 dut_gate_p -0.1 dut_gate_n 3.35}
+
+test swing-1.1 {distance from VDD} -body {
+    figure swing standin_clamp.sp top_mv -params $clamp
+} -match within -result [list [expr {[dict get $clamp dut_top] * 1e3}] 1.0]
+
+test swing-1.2 {distance from VSS} -body {
+    figure swing standin_clamp.sp bottom_mv -params $clamp
+} -match within -result [list [expr {[dict get $clamp dut_bottom] * 1e3}] 1.0]
+
+test swing-1.3 {rail figures} -body {
+    set figures [bench swing standin_clamp.sp -params $clamp]
+    list [dict get $figures vgs_max_v] [dict get $figures vds_max_v]
+} -match within -result [rail_expected $clamp]
+
+# Offset
+
+# a follower of loop gain A shows A/(1 + A) of the built-in offset
+proc offset_expected {params} {
+    set gain [dict get $params dut_gain]
+    list [expr {[dict get $params dut_offset] * $gain / (1.0 + $gain) * 1e3}] 0.05
+}
+
+set positive {dut_gain 1e4 dut_offset 2.5e-3}
+set negative {dut_gain 1e4 dut_offset -1.5e-3}
+
+test offset-1.1 {positive offset} -body {
+    figure offset standin_amp.sp vos_mv -params $positive
+} -match within -result [offset_expected $positive]
+
+test offset-1.2 {negative offset} -body {
+    figure offset standin_amp.sp vos_mv -params $negative
+} -match within -result [offset_expected $negative]
+
+# Supply current
+
+set supply {dut_idd 200e-6 dut_ipd 1e-6 dut_ibias_pd 0.3 dut_gate_p 0.5 dut_gate_n 0.5}
+
+test supply-1.1 {quiescent current} -body {
+    figure supply standin_supply.sp idd_ua -params $supply
+} -match within -result [relative [expr {[dict get $supply dut_idd] * 1e6}] 0.005]
+
+test supply-1.2 {power-down current} -body {
+    figure supply standin_supply.sp ipd_ua -params $supply
+} -match within -result [relative [expr {[dict get $supply dut_ipd] * 1e6}] 0.02]
+
+# 5 uA through the 1 Ohm hold adds 5 uV
+test supply-1.3 {IBIAS in power-down} -body {
+    figure supply standin_supply.sp ibias_pd_v -params $supply
+} -match within -result [list [dict get $supply dut_ibias_pd] 1e-3]
+
+test supply-1.4 {rail figures} -body {
+    set figures [bench supply standin_supply.sp -params $supply]
+    list [dict get $figures vgs_max_v] [dict get $figures vds_max_v]
+} -match within -result [rail_expected $supply]
+
+# Noise
+
+set series {dut_resistance 10e3}
+set boltzmann 1.380649e-23
+set kelvin [expr {27.0 + 273.15}]
+
+test noise-1.1 {series resistor at 27 C} -body {
+    figure noise standin_noise.sp vn_1k_nv -params $series
+} -match within -result [relative [expr {sqrt(4.0 * $boltzmann * $kelvin * [dict get $series dut_resistance]) * 1e9}] 0.02]
+
+# Input-stage current
+
+set source_peak {dut_idle 10e-6 dut_source 40e-6 dut_sink 30e-6}
+set sink_peak {dut_idle 10e-6 dut_source 30e-6 dut_sink 40e-6}
+
+proc istage_expected {params} {
+    dict with params {
+        relative [expr {($dut_idle + max($dut_source, $dut_sink)) * 1e6}] 0.01
+    }
+}
+
+test istage-1.1 {VDDI peak at VSS} -body {
+    figure istage standin_split.sp istage_max_ua -params $source_peak
+} -match within -result [istage_expected $source_peak]
+
+test istage-1.2 {VSSI peak at VDD} -body {
+    figure istage standin_split.sp istage_max_ua -params $sink_peak
+} -match within -result [istage_expected $sink_peak]
+
+test istage-1.3 {DC sweep alone} -body {
+    figure istage standin_split.sp istage_dc_max_ua -params $sink_peak
+} -match within -result [istage_expected $sink_peak]
+
+# Start-up
+
+set wake {dut_tau 0.5e-6 dut_follow_pd 0 dut_source 0 dut_sink 30e-6 dut_leak 0.5e-6 dut_pulldown 10e6
+    dut_gate_p -0.3 dut_gate_n 3.2}
+
+# After the ramp (VDD at 99 % at 10.9 us, ramp end at 11 us) the state lags the
+# input by slope * tau. After PD release, 5 ns into its edge, it starts from 0.
+proc wake_expected {params} {
+    set tau [dict get $params dut_tau]
+    set input [expr {$::vdd - 0.2}]
+    set lag [expr {$input / 10e-6 * $tau}]
+    set after_ramp [expr {0.1e-6 + $tau * log($lag / 1e-3)}]
+    set after_pd [expr {5e-9 + $tau * log($input / 1e-3)}]
+    relative [expr {max($after_ramp, $after_pd) * 1e6}] 0.03
+}
+
+test startup-1.1 {wake-up time} -body {
+    figure startup standin_wake.sp wake_us -params $wake
+} -match within -result [wake_expected $wake]
+
+# the 10 kOhm load to mid-supply against the stand-in's pull-down
+test startup-1.2 {floating OUT in power-down} -body {
+    figure startup standin_wake.sp pd_out_mv -params $wake
+} -match within -result [list [expr {$vdd / 2.0 * 10e3 / ([dict get $wake dut_pulldown] + 10e3) * 1e3}] 0.05]
+
+test startup-1.3 {rail figures led by vgp to vgn} -body {
+    set figures [bench startup standin_wake.sp -params $wake]
+    list [dict get $figures vgs_max_v] [dict get $figures vds_max_v]
+} -match within -result [rail_expected $wake]
+
+test startup-1.4 {power-down current} -body {
+    figure startup standin_wake.sp pd_idd_ua -params $wake
+} -match within -result [relative [expr {[dict get $wake dut_leak] * 1e6}] 0.02]
+
+test startup-2.1 {OUT still following in power-down} -body {
+    bench startup standin_wake.sp -params [dict merge $wake {dut_follow_pd 1 dut_sink 0}]
+} -returnCodes error -match glob -result {*exited with status*off mid-supply*}
+
+test startup-2.2 {VSSI current above 5.5 Iref} -body {
+    bench startup standin_wake.sp -params [dict merge $wake {dut_sink 60e-6}]
+} -returnCodes error -match glob -result {*exited with status*not settled*}
+
+test startup-2.3 {VDDI current above 5.5 Iref} -body {
+    bench startup standin_wake.sp -params [dict merge $wake {dut_source 60e-6 dut_sink 0}]
+} -returnCodes error -match glob -result {*exited with status*not settled*}
+
+test startup-2.4 {power-down current above 1 uA} -body {
+    bench startup standin_wake.sp -params [dict merge $wake {dut_leak 5e-6}]
+} -returnCodes error -match glob -result {*exited with status*drawn in power-down*}
+
+# Missing and damaged data
+
+test damage-1.1 {offset table missing} -body {
+    bench offset standin_amp.sp -params $positive -tamper {remove_file offset.txt}
+} -returnCodes error -match glob -result {*exited with status*no such file}
+
+test damage-1.2 {offset table with a garbled error field} -body {
+    bench offset standin_amp.sp -params $positive -tamper {garble offset.txt 1 19e-6}
+} -returnCodes error -match glob -result {*exited with status*is not a finite number}
+
+test damage-1.3 {openloop step table missing} -body {
+    bench openloop standin_amp.sp -params $flat -tamper {remove_file openloop_12.txt}
+} -returnCodes error -match glob -result {*exited with status*no such file}
+
+test damage-1.4 {openloop step table with a garbled imaginary part} -body {
+    bench openloop standin_amp.sp -params $flat -tamper {garble openloop_12.txt 2 1e4}
+} -returnCodes error -match glob -result {*exited with status*is not a finite number}
+
+test damage-1.5 {openloop index missing} -body {
+    bench openloop standin_amp.sp -params $flat -tamper {remove_file openloop_index.txt}
+} -returnCodes error -match glob -result {*exited with status*no such file}
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,13 @@
+* rrbuf stand-in: two-pole amplifier about mid-supply
+.param dut_gain=10k dut_pole=100 dut_second=2meg
+
+.subckt rrbuf INP INN OUT PD IBIAS VDD VSS
+Bdrive drive VSS v = {dut_gain}*v(INP,INN)
+Rpole drive first 1e3
+Cpole first VSS {1/(6.283185307179586*1e3*dut_pole)}
+Ecopy copy VSS first VSS 1
+Rsecond copy second 1e3
+Csecond second VSS {1/(6.283185307179586*1e3*dut_second)}
+Bout OUT VSS v = 0.5*v(VDD,VSS) + v(second,VSS)
+Rbias IBIAS VSS 100k
+.ends rrbuf
