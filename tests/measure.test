@@ -387,5 +387,47 @@ test figure-2.2 {infinity refused} -body {
     measure::figure gain_margin -inf
 } -returnCodes error -match glob -result {*not a finite number}
 
+# Sweep index, spectra and joined tables
+
+test index-1.1 {steps and values} -body {
+    measure::read_index [write_file index_good.txt "0 0.0\n1 0.05\n2 0.1\n"]
+} -result {{0 0.0} {1 0.05} {2 0.1}}
+
+test index-2.1 {step out of order} -body {
+    measure::read_index [write_file index_order.txt "0 0.0\n2 0.05\n"]
+} -returnCodes error -match glob -result {*out of order}
+
+test index-2.2 {garbled value} -body {
+    measure::read_index [write_file index_garbled.txt "0 0.0\n1 0.0x5\n"]
+} -returnCodes error -match glob -result {*not a finite number}
+
+test index-2.3 {empty} -body {
+    measure::read_index [write_file index_empty.txt ""]
+} -returnCodes error -match glob -result {*no steps}
+
+test index-2.4 {missing} -body {
+    measure::read_index [file join $scratch no_index.txt]
+} -returnCodes error -match glob -result {*no such file}
+
+test spectrum-1.1 {1/f density read between two decades} -body {
+    format %.6f [measure::log_interpolate {100 10000} {10.0 0.1} 1000]
+} -result 1.000000
+
+test spectrum-1.2 {rising density, other order of the same points} -body {
+    format %.6f [measure::log_interpolate {100 10000} {0.1 10.0} 1000]
+} -result 1.000000
+
+test spectrum-2.1 {outside the sweep} -body {
+    measure::log_interpolate {100 10000} {10.0 0.1} 20000
+} -returnCodes error -match glob -result {*outside the sweep}
+
+test join-1.1 {appended in order} -body {
+    dict get [measure::join_tables [list {a {1 2} b {3 4}} {a {5} b {6}}]] a
+} -result {1 2 5}
+
+test join-2.1 {different columns} -body {
+    measure::join_tables [list {a {1} b {2}} {a {3}}]
+} -returnCodes error -match glob -result {*different columns}
+
 file delete -force $scratch
 cleanupTests
