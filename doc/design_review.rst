@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete cases through it by hand. Findings 1
+to 13 come from that review, and findings 14 and 15 from a second reading of the plan. The table keeps each
+finding's failing case, its severity, what was done, and the bench, test or run that covers it. "Run" means
+the bench ran at all five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) in `signoff run signoff/rrbuf.toml` on
+the schematic, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 30 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - tt, VCM 1.5 V: a gain read as OUT/INP through a 1 mHz servo reads 60 dB for a 90 dB amplifier
+     - fatal (false fail)
+     - a0 is read as v(OUT)/(v(INP) - v(INN)) at 1 Hz, every vector is written and destroyed per step. The
+       RC servo at 1e-7 Hz was replaced by a level-shifted unity loop (see doc/failures.rst), which leaves this
+       reading exact
+     - openloop bench, run. Stand-in test in tests/benches.test: a 10000 gain reads 80.0 dB through the
+       bench (pass)
+   * - 2
+     - ss_cold supply ramp: the two 1:3 mirrors run away through the switches and latch
+     - serious
+     - switch beta half a pair device's. Project row istage_current holds the stage at 55 uA or less, DC and
+       slow transient sweeps up and down. Worst 54.1 uA (ff_cold), no hysteresis between the sweeps
+     - istage bench with the row istage_current, run. startup bench requires the stage below 55 uA, run
+   * - 3
+     - ss_cold, 2.5 V: body effect closes the switch window, gm rises 1.7 times
+     - serious
+     - P-pair n-wells on their common source, stack redone with body effect. The window still closes at ss
+       (finding 15), and the UGF ratio holds at 1.25 (ss_cold) and 1.29 (ss_hot)
+     - openloop (ugf_ratio) and istage at ss_cold, run
+   * - 4
+     - a 1 % switch leak in the window hides in the total supply current
+     - serious
+     - the input stage has its own supply and ground sources in the istage bench, 10 mV steps
+     - istage bench, run
+   * - 5
+     - tt follower step: a 30 uA summing source starves the output cascode, DN2 drops
+     - serious
+     - summing sources of 50 uA per side. step prints dn2_min_v and dp2_max_v, and steps 0.3 V near each rail
+     - step bench, run. DN2 stays 0.46 V or more above the lowest source voltage in every corner
+   * - 6
+     - ff_cold, 3.6 V: phase-margin lags summed one pole at a time leave 47 degrees
+     - serious
+     - UGF aimed at 4.5 MHz at tt, output pole from an output pair at about 40 uA, whole loop simulated
+     - loopgain bench (pm_min_deg, gain_margin_db), run. Least phase margin 62.6 degrees (ff_hot)
+   * - 7
+     - tt, 30 seeds: the summing stage's mismatch puts the sample sigma above 3 mV one time in ten
+     - serious
+     - rppd degeneration of the top sources and bottom mirror, large pair areas
+     - offset row, 30 samples, run: 1.63 mV. The 300-sample run outside CI has not been run
+   * - 8
+     - ss and ff corners: the model takes Cm from geometry and is 10 % off before any other error
+     - serious
+     - Cm to come from an AC bench of rrbuf_out at the same corner
+     - not built: the model is in signoff/pending
+   * - 9
+     - ff corners: devices on the rails see 3.6 V against a 3.3 V rating
+     - serious (reliability, no row)
+     - the swing, step, startup and supply benches print vgs_max_v and vds_max_v. The devices above 3.3 V at
+       3.6 V are listed in the datasheet
+     - swing, step, startup and supply benches, run
+   * - 10
+     - startup bench timed from the wrong edge, PD sense inverted, final state taken from the run itself
+     - serious
+     - supply ramp timed from VDD at 99 %, PD release timed from its edge, inputs scaled with the supply,
+       pass only with OUT within 1 mV of the input and the stage below 55 uA
+     - startup bench, run. Stand-in tests: a stage drawing 60 uA and a stand-in that ignores PD both make the
+       figure fail
+   * - 11
+     - PD asserted: the IBIAS pin rises toward junction breakdown
+     - minor
+     - IBIAS shunted to VSS in power-down, bench bias from a PMOS mirror on the supply
+     - supply bench prints ibias_pd_v, run: 5 mV at tt
+   * - 12
+     - a 1:1 mirror fault gives a UGF ratio of 1.4 to 1.6 and may pass
+     - minor
+     - the fault disconnects the NMOS mirror's outputs from the N tail
+     - fault mirror_output against ugf_ratio: 2.43 at tt, run in the faults check
+   * - 13
+     - the Miller-size fault moves no figure of the model
+     - serious
+     - the model bench is to print its own least UGF, held by a project row
+     - fault miller_size against ugf_min, run (2.16 MHz at tt). Its model entry waits for the model, in
+       signoff/pending
+   * - 14
+     - PD does nothing (PDB miswired): the buffer still draws 175 uA and wakes in 0 us, passing every row
+     - serious
+     - startup fails unless, before PD falls, the supply current is below 1 uA and OUT sits within 10 mV of
+       mid-supply with the input near either rail. Project row pd_current holds the power-down current to 1 uA
+       at every corner
+     - supply bench with row pd_current, run (about 1 nA at tt). Fault pd_ignored (bias block's PD tied to
+       VSS) reads 309.5 uA at tt. startup stand-in tests, pass
+   * - 15
+     - ss_cold, 2.5 V: with switches at half a pair device's beta the span is 0.16 V, so the window closes and
+       both switches conduct in mid-range
+     - serious
+     - the case holds: at ss_cold mid-supply MSN carries 2.2 uA and MSP 3.0 uA, so each pair runs near 16 uA
+       and the mirrors' loop gain 9ab stays near 0.2 (DC shares 0.12 and 0.17). Switch beta is now bounded
+       below as well: 1/4 to 1/2 of a pair device's. A run outside CI with beta 1/8 (replicas scaled alike)
+       gave a UGF ratio of 1.47 at ss_hot and 1.43 at ss_cold, and beta 1/4 gave 1.32 at ss_cold, with the
+       stage current at 50 uA in both
+     - istage and openloop at ss_cold and ss_hot, run. The beta 1/4 and 1/8 runs were made once outside CI
+       on copies of the netlist; beta 1/4 at ss_hot lost its operating point and gave no figure
