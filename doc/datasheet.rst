@@ -64,7 +64,7 @@ Sizing against the classic three-times-mirror stage
 The N/P width ratio comes from this kit's mobilities at the pairs' own bias. At 5 uA per device and gm/ID
 near 10 per volt, an sg13_hv PMOS needs about 3.4 times the W/L of an NMOS, so the N pair is 13/4 um (W/L 3.25)
 and the P pair 22/2 um (W/L 11). At tt in mid-range the pairs give 47 uS and 51 uS per device. Their areas
-(52 um2 and 44 um2) keep their share of the offset near 0.8 mV.
+(52 um2 and 44 um2) put their share of the offset near 0.8 mV, estimated from the kit's threshold mismatch coefficients.
 
 The switch thresholds come from replicas. VSWN is a replica of MSN at its full-current density stacked on a
 triode leg that stands in for the tail's saturation voltage, and VSWP is the PMOS copy referred to VDD, so both
