@@ -1,7 +1,7 @@
 * rrbuf_input: complementary pairs, current switches and 1:3 mirrors
 .subckt rrbuf_input INP INN DN1 DN2 DP1 DP2 VBN VBP VSWN VSWP VDD VSS
 
-* N pair: W/L 3.25 puts 5 uA at gm/ID near 10; WL 52 um2 for 1 mV offset
+* N pair: W/L 3.25 puts 5 uA at gm/ID near 10; WL 52 um2 for the offset budget
 XMN1 DN1 INN TN VSS sg13_hv_nmos w=13u l=4u ng=2
 XMN2 DN2 INP TN VSS sg13_hv_nmos w=13u l=4u ng=2
 
@@ -10,23 +10,24 @@ XMN2 DN2 INP TN VSS sg13_hv_nmos w=13u l=4u ng=2
 XMP1 DP1 INN TP TP sg13_hv_pmos w=22u l=2u ng=2
 XMP2 DP2 INP TP TP sg13_hv_pmos w=22u l=2u ng=2
 
-* tails, Iref = 10 uA, two bias units each
+* tails, Iref = 10 uA, two bias units each (L 4 um)
 XMTN1 TN VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
 XMTN2 TN VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
 XMTP1 TP VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 XMTP2 TP VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 
-* current switches, half the beta of one pair device
+* current switches, half the beta of one pair device (a quarter to a half is allowed)
 XMSN MIRP VSWN TN VSS sg13_hv_nmos w=13u l=8u ng=2
 XMSP MIRN VSWP TP TP sg13_hv_pmos w=22u l=4u ng=2
 
-* PMOS 1:3 mirror from MSN into the P tail, diode unit in the middle
+* PMOS 1:3 mirror from MSN into the P tail, diode unit between the outputs;
+* L 4 um, because at 1 um the gain came out near 3.2
 XMMP1 TP MIRP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 XMMP0 MIRP MIRP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 XMMP2 TP MIRP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 XMMP3 TP MIRP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 
-* NMOS 1:3 mirror from MSP into the N tail
+* NMOS 1:3 mirror from MSP into the N tail, same rules
 XMMN1 TN MIRN VSS VSS sg13_hv_nmos w=24u l=4u ng=4
 XMMN0 MIRN MIRN VSS VSS sg13_hv_nmos w=24u l=4u ng=4
 XMMN2 TN MIRN VSS VSS sg13_hv_nmos w=24u l=4u ng=4

@@ -1,7 +1,7 @@
 * rrbuf_out: class-AB output pair with cascoded Miller compensation
 .subckt rrbuf_out VGP VGN OUT CMP CMN PD PDB VDD VSS
 
-* output pair, 40 uA quiescent near gm/ID 15 for the output pole
+* output pair, about 35 uA quiescent at tt, narrow enough to lift VGP and VGN off the rails for the cascodes
 XMOP OUT VGP VDD VDD sg13_hv_pmos w=80u l=0.5u ng=8
 XMON OUT VGN VSS VSS sg13_hv_nmos w=24u l=0.6u ng=4
 

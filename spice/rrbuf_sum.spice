@@ -1,47 +1,49 @@
 * rrbuf_sum: folded-cascode summing stage with floating class-AB control
 .subckt rrbuf_sum DN1 DN2 DP1 DP2 VGP VGN VBN VBP VCN VCP VDD VSS
 
-* local gate line for the degenerated top sources: 1/5 replica at 10 uA
+* top-source gate line: a 1/5 replica of one source, with 5x its rppd, at 10 uA
 XMBS1 VBS VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
 XMBS2 VBS VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
 XRBS VDD SBS VSS rppd w=1u l=31u
 XMBS SBS VBS VBS VDD sg13_hv_pmos w=48u l=2u ng=4
 
-* top sources, 50 uA, 0.25 V across rppd for offset
+* top sources, 50 uA each: 4 Iref for one N device while slewing, plus 10 uA
+* 1.6 kOhm rppd takes the offset down, kept small for headroom at ff_hot
 XRS1 VDD SS1 VSS rppd w=4u l=25u
 XRS2 VDD SS2 VSS rppd w=4u l=25u
 XMS1 DN1 VBS SS1 VDD sg13_hv_pmos w=240u l=2u ng=12
 XMS2 DN2 VBS SS2 VDD sg13_hv_pmos w=240u l=2u ng=12
 
-* PMOS cascodes, L 2 um for the gate-node impedance
+* PMOS cascodes, L 2 um for the gate-node impedance, wide for a low saturation voltage
 XMC3 FA VCP DN1 VDD sg13_hv_pmos w=320u l=2u ng=16
 XMC4 VGP VCP DN2 VDD sg13_hv_pmos w=320u l=2u ng=16
 
-* floating current source, a copy of the class-AB pair
+* floating current source, sized as the class-AB pair
 XMFP FB VABP FA VDD sg13_hv_pmos w=60u l=1u ng=4
 XMFN FA VABN FB VSS sg13_hv_nmos w=18u l=1u ng=2
 
-* class-AB control
+* class-AB control, about half the 45 uA branch in each device at tt
 XMABP VGN VABP VGP VDD sg13_hv_pmos w=60u l=1u ng=4
 XMABN VGP VABN VGN VSS sg13_hv_nmos w=18u l=1u ng=2
 
-* NMOS cascodes
+* NMOS cascodes, wide for a low saturation voltage
 XMC1 FB VCN DP1 VSS sg13_hv_nmos w=120u l=2u ng=12
 XMC2 VGN VCN DP2 VSS sg13_hv_nmos w=120u l=2u ng=12
 
-* bottom mirror, gate on the cascode drain, 0.25 V across rppd
+* bottom mirror, gate on the cascode drain; 30 uA to 70 uA, degenerated like the top
 XMB1 DP1 FB SB1 VSS sg13_hv_nmos w=160u l=4u ng=16
 XMB2 DP2 FB SB2 VSS sg13_hv_nmos w=160u l=4u ng=16
 XRB1 SB1 VSS VSS rppd w=4u l=25u
 XRB2 SB2 VSS VSS rppd w=4u l=25u
 
-* class-AB bias stacks: 1/8 output replica under a class-AB replica, 5 uA each
+* class-AB bias stacks, 5 uA each: a 1/8 output replica under a class-AB replica,
+* so the output pair idles near 8 x 5 uA
 XMABN_I VABN VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 XMABN_R VABN VABN XABN VSS sg13_hv_nmos w=5u l=1u ng=1
-XMON_R XABN XABN VSS VSS sg13_hv_nmos w=6u l=0.6u ng=1
+XMON_R XABN XABN VSS VSS sg13_hv_nmos w=3u l=0.6u ng=1
 XMABP_I VABP VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
 XMABP_R VABP VABP XABP VDD sg13_hv_pmos w=18u l=1u ng=2
-XMOP_R XABP XABP VDD VDD sg13_hv_pmos w=20u l=0.5u ng=2
+XMOP_R XABP XABP VDD VDD sg13_hv_pmos w=10u l=0.5u ng=1
 
 * local power-down sense: the bias unit loses to a weak pull-up once VBN falls
 XMPD_W XPD VSS VDD VDD sg13_hv_pmos w=0.5u l=40u ng=1
