@@ -27,5 +27,15 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# one-off runs at the range crossings, outside CI; figures land in build/crossings.log
+CROSSING_CORNERS := ff_low_hot ss_high_cold ss_bcs_hot ff_wcs_cold
+CROSSING_BENCHES := openloop loopgain step istage startup swing
+crossings:
+	@mkdir -p build
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	    echo "$$bench $$corner"; done; done | \
+	    xargs -P 8 -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 | head -n 1' \
+	    | sort | tee build/crossings.log
+
 clean:
 	rm -rf build spec
