@@ -3,7 +3,7 @@
 CONFIG := signoff/rrbuf.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test signoff unit pending crossings clean
+.PHONY: all test signoff unit pending crossings mismatch plots clean
 
 # step and openloop benches at the typical corner
 all:
@@ -36,6 +36,16 @@ crossings:
 	    echo "$$bench $$corner"; done; done | \
 	    xargs -P 8 -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 | head -n 1' \
 	    | sort | tee build/crossings.log
+
+# offset with 300 mismatch samples at tt, outside CI
+mismatch:
+	$(SIM) offset --samples 300 --out build/mismatch
+
+# doc/ugf_vcm.png and doc/step.png from tt runs; needs gnuplot (Debian gnuplot-nox)
+plots:
+	$(SIM) openloop --corner tt --out build/plots/openloop
+	$(SIM) step --corner tt --out build/plots/step
+	tclsh doc/plots.tcl build/plots/openloop/spec/openloop/tt build/plots/step/spec/step/tt
 
 clean:
 	rm -rf build spec

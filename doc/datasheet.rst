@@ -36,27 +36,56 @@ Worst value over the five corners, and the value at tt (3.0 V, 27 C).
 ==============================================  ============  ===========  ===========  ==========
 Figure                                          Limit         tt           worst        at
 ==============================================  ============  ===========  ===========  ==========
-UGF over VCM, least (MHz)                       >= 3          4.18         3.61         ss_hot
-UGF over VCM, largest (MHz)                                   5.48         7.06         ff_cold
-UGF ratio                                       <= 1.5        1.31         1.32         ff_hot
-phase margin, follower (deg)                    >= 55         68.5         62.6         ff_hot
-gain margin, follower (dB)                                    12.7         9.3          ff_cold
-DC gain at mid common mode (dB)                 >= 80         88.9         83.8         ff_cold
+UGF over VCM, least (MHz)                       >= 3          4.22         3.67         ss_hot
+UGF over VCM, largest (MHz)                                   5.52         7.11         ff_cold
+UGF ratio                                       <= 1.5        1.31         1.31         tt
+phase margin, follower (deg)                    >= 55         68.3         66.0         ff_cold
+gain margin, follower (dB)                                    13.6         10.0         ff_cold
+DC gain at mid common mode (dB)                 >= 80         93.5         85.3         ff_hot
+DC gain, every corner at 2.5 V (dB)             >= 80         93.5         87.6         ss_cold
 swing to VDD (mV)                               <= 150        12.4         16.1         ss_hot
 swing to VSS (mV)                               <= 150        12.8         16.8         ss_hot
 offset sigma, 30 samples (mV)                   <= 3          1.63         1.63         tt
-supply current (uA)                             <= 350        179          187          ss_hot
+supply current (uA)                             <= 350        195          203          ss_hot
 power-down current (uA)                         <= 1          0.004        0.009        ss_hot
-settling of a 0.2 V to VDD - 0.2 V step (us)    <= 2          0.50         0.67         ff_hot
+settling of a 0.2 V to VDD - 0.2 V step (us)    <= 2          0.50         0.63         ff_cold
 settling of a 0.3 V step near a rail (us)                     0.18         0.22         ss_hot
 wake-up (us)                                    <= 10         1.58         1.62         ss_cold
 input-stage current (uA)                        <= 55         52.3         54.1         ff_cold
 input noise at 1 kHz (nV/rtHz)                  (<= 60)       161          183          ff_hot
 ==============================================  ============  ===========  ===========  ==========
 
-The supply-current row holds at tt alone. The noise row is a stretch goal and is missed: flicker noise of the
-summing stage dominates at 1 kHz. The largest UGF at ff_cold is 7.06 MHz. The UGF error of the real-number model
-and its THD are not measured because the model is not built yet.
+The supply-current row holds at tt alone. The noise row is a stretch goal and is missed: at tt and 1 kHz the
+largest output-noise contributions in the .noise run are the flicker noise of the bottom mirror, then of the
+top sources, then of the N pair. The UGF error of the real-number model and its THD are not measured because
+the model is not built yet.
+
+Offset with 300 samples
+-----------------------
+
+`make mismatch` runs the offset bench with 300 fixed-seed samples at tt. It gave a sigma of 1.94 mV (from
+-5.80 mV to +5.28 mV), against 1.63 mV for the 30 samples of the sign-off row. Both are from the schematic.
+
+Range crossings
+---------------
+
+`make crossings` runs the openloop, loopgain, step, istage, startup and swing benches once, outside CI, at the
+corners that the ranges allow beyond the five sign-off corners: ff at 2.5 V and 85 C, ss at 3.6 V and -40 C, ss
+at 2.5 V and 85 C with bcs passives, and ff at 3.6 V and -40 C with wcs passives. Every figure met its limit in
+the last run, on the schematic:
+
+==================  ========  =======  ======  ======  =======  =======  ======  ========
+Crossing            UGF min   ratio    a0      PM      settle   wake     istage  swing
+                    (MHz)              (dB)    (deg)   (us)     (us)     (uA)    (mV)
+==================  ========  =======  ======  ======  =======  =======  ======  ========
+ff, 2.5 V, 85 C     4.48      1.21     104.5   65.4    0.49     1.41     51.6    14.5
+ss, 3.6 V, -40 C    4.31      1.32     104.8   70.0    0.69     1.72     53.4    14.8
+ss, bcs, 85 C       4.45      1.26     92.5    65.4    0.49     1.61     51.1    16.7
+ff, wcs, -40 C      4.53      1.33     89.7    69.3    0.78     1.55     54.1    9.8
+==================  ========  =======  ======  ======  =======  =======  ======  ========
+
+An earlier crossing run, before the output pair's idle current was raised to its present value, gave 72.8 dB of
+DC gain at ff, 2.5 V and 85 C. The project row dc_gain_low_supply now holds the gain at 2.5 V at every corner.
 
 Sizing against the classic three-times-mirror stage
 ---------------------------------------------------
@@ -103,6 +132,6 @@ P pair near VDD). This is estimated from the operating points, not printed by a 
 What is not done
 ----------------
 
-The input-stage layout, the extracted-core runs of the UGF rows, the real-number model, the layout fault, our
-own LU.b and wide-metal rule script, the runs at the range crossings and a 300-sample offset run are not done.
+The input-stage layout, the extracted-core runs of the UGF rows, the real-number model, the layout fault, the
+Miller-size fault's entry against the model, and our own LU.b and wide-metal rule script are not done.
 signoff/pending lists each.

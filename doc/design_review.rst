@@ -28,13 +28,14 @@ the schematic, unless the row says otherwise.
      - ss_cold supply ramp: the two 1:3 mirrors run away through the switches and latch
      - serious
      - switch beta half a pair device's. Project row istage_current holds the stage at 55 uA or less, DC and
-       slow transient sweeps up and down. Worst 54.1 uA (ff_cold), no hysteresis between the sweeps
+       slow transient sweeps up and down. Worst 54.1 uA (ff_cold), and the transient sweeps up and down
+       peak no higher than the DC sweep
      - istage bench with the row istage_current, run. startup bench requires the stage below 55 uA, run
    * - 3
      - ss_cold, 2.5 V: body effect closes the switch window, gm rises 1.7 times
      - serious
      - P-pair n-wells on their common source, stack redone with body effect. The window still closes at ss
-       (finding 15), and the UGF ratio holds at 1.25 (ss_cold) and 1.29 (ss_hot)
+       (finding 15), and the UGF ratio holds at 1.26 (ss_cold) and 1.29 (ss_hot)
      - openloop (ugf_ratio) and istage at ss_cold, run
    * - 4
      - a 1 % switch leak in the window hides in the total supply current
@@ -45,17 +46,19 @@ the schematic, unless the row says otherwise.
      - tt follower step: a 30 uA summing source starves the output cascode, DN2 drops
      - serious
      - summing sources of 50 uA per side. step prints dn2_min_v and dp2_max_v, and steps 0.3 V near each rail
-     - step bench, run. DN2 stays 0.46 V or more above the lowest source voltage in every corner
+     - step bench, run. Settling meets the row at every corner (0.63 us at worst). The Miller nodes still
+       swing while slewing: DN2 falls to 1.88 V and DP2 rises to 1.63 V at ff_cold (3.6 V)
    * - 6
      - ff_cold, 3.6 V: phase-margin lags summed one pole at a time leave 47 degrees
      - serious
      - UGF aimed at 4.5 MHz at tt, output pole from an output pair at about 40 uA, whole loop simulated
-     - loopgain bench (pm_min_deg, gain_margin_db), run. Least phase margin 62.6 degrees (ff_hot)
+     - loopgain bench (pm_min_deg, gain_margin_db), run. Least phase margin 66.0 degrees and least gain
+       margin 10.0 dB (ff_cold)
    * - 7
      - tt, 30 seeds: the summing stage's mismatch puts the sample sigma above 3 mV one time in ten
      - serious
      - rppd degeneration of the top sources and bottom mirror, large pair areas
-     - offset row, 30 samples, run: 1.63 mV. The 300-sample run outside CI has not been run
+     - offset row, 30 samples, run: 1.63 mV. `make mismatch`, 300 samples outside CI, run once: 1.94 mV
    * - 8
      - ss and ff corners: the model takes Cm from geometry and is 10 % off before any other error
      - serious
@@ -83,21 +86,21 @@ the schematic, unless the row says otherwise.
      - a 1:1 mirror fault gives a UGF ratio of 1.4 to 1.6 and may pass
      - minor
      - the fault disconnects the NMOS mirror's outputs from the N tail
-     - fault mirror_output against ugf_ratio: 2.43 at tt, run in the faults check
+     - fault mirror_output against ugf_ratio, run in the faults check: 2.36 to 2.58 over the corners
    * - 13
      - the Miller-size fault moves no figure of the model
      - serious
      - the model bench is to print its own least UGF, held by a project row
-     - fault miller_size against ugf_min, run (2.16 MHz at tt). Its model entry waits for the model, in
-       signoff/pending
+     - fault miller_size against ugf_min, run in the faults check: 1.88 MHz at ss_hot. Its model entry
+       waits for the model, in signoff/pending
    * - 14
      - PD does nothing (PDB miswired): the buffer still draws 175 uA and wakes in 0 us, passing every row
      - serious
      - startup fails unless, before PD falls, the supply current is below 1 uA and OUT sits within 10 mV of
        mid-supply with the input near either rail. Project row pd_current holds the power-down current to 1 uA
        at every corner
-     - supply bench with row pd_current, run (about 1 nA at tt). Fault pd_ignored (bias block's PD tied to
-       VSS) reads 309.5 uA at tt. startup stand-in tests, pass
+     - supply bench with row pd_current, run: 9 nA at worst. Fault pd_ignored (the bias block's PD tied to
+       VSS) reads 281 uA to 345 uA over the corners. startup stand-in tests, pass
    * - 15
      - ss_cold, 2.5 V: with switches at half a pair device's beta the span is 0.16 V, so the window closes and
        both switches conduct in mid-range
@@ -106,6 +109,6 @@ the schematic, unless the row says otherwise.
        and the mirrors' loop gain 9ab stays near 0.2 (DC shares 0.12 and 0.17). Switch beta is now bounded
        below as well: 1/4 to 1/2 of a pair device's. A run outside CI with beta 1/8 (replicas scaled alike)
        gave a UGF ratio of 1.47 at ss_hot and 1.43 at ss_cold, and beta 1/4 gave 1.32 at ss_cold, with the
-       stage current at 50 uA in both
+       stage current at 50 uA in both. These runs predate the final output-stage bias
      - istage and openloop at ss_cold and ss_hot, run. The beta 1/4 and 1/8 runs were made once outside CI
        on copies of the netlist; beta 1/4 at ss_hot lost its operating point and gave no figure

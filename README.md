@@ -40,34 +40,39 @@ ended SIGNOFF OPEN, with only the model row open.
 
 | Row | Limit | Worst | Corner | Status |
 | --- | --- | --- | --- | --- |
-| ugf_ratio (UGF max/min, VCM from VSS to VDD) | at most 1.5 | 1.323 | ff_hot | met |
-| ugf_min | at least 3 MHz | 3.61 MHz | ss_hot | met |
-| phase_margin (follower, input 0.15 V to VDD - 0.15 V) | at least 55 deg | 62.6 deg | ff_hot | met |
-| dc_gain (mid common mode, 1 Hz) | at least 80 dB | 83.8 dB | ff_cold | met |
+| ugf_ratio (UGF max/min, VCM from VSS to VDD) | at most 1.5 | 1.309 | tt | met |
+| ugf_min | at least 3 MHz | 3.67 MHz | ss_hot | met |
+| phase_margin (follower, input 0.15 V to VDD - 0.15 V) | at least 55 deg | 66.0 deg | ff_cold | met |
+| dc_gain (mid common mode, 1 Hz) | at least 80 dB | 85.3 dB | ff_hot | met |
 | swing_high | at most 150 mV | 16.1 mV | ss_hot | met |
 | swing_low | at most 150 mV | 16.8 mV | ss_hot | met |
 | offset_sigma (30 fixed-seed samples) | at most 3 mV | 1.63 mV | tt | met |
-| supply_current | at most 350 uA | 179 uA | tt | met |
-| buffer_typical (step settling to 1 mV) | at most 2 us | 0.499 us | tt | met |
-| buffer (step settling to 1 mV) | at most 2 us | 0.666 us | ff_hot | met |
+| supply_current | at most 350 uA | 195 uA | tt | met |
+| buffer_typical (step settling to 1 mV) | at most 2 us | 0.497 us | tt | met |
+| buffer (step settling to 1 mV) | at most 2 us | 0.631 us | ff_cold | met |
 | startup (wake-up) | at most 10 us | 1.62 us | ss_cold | met |
 | model_ugf | at most 10 % | not measured | | pending, the model is not built |
 | noise_1k (stretch) | at most 60 nV/rtHz | 183 nV/rtHz | ff_hot | missed, gates nothing |
 | thd (stretch, on the model) | at most -60 dB | not measured | | the model is not built |
 | istage_current (project row) | at most 55 uA | 54.1 uA | ff_cold | met |
 | pd_current (project row) | at most 1 uA | 0.009 uA | ss_hot | met |
+| dc_gain_low_supply (project row, every corner at 2.5 V) | at least 80 dB | 87.6 dB | ss_cold | met |
 
-At tt the UGF runs from 4.18 MHz to 5.48 MHz over the common mode (ratio 1.31), the least phase margin over
-the follower's range is 68.5 degrees, a0 is 88.9 dB, the output comes within 12.4 mV of VDD and 12.8 mV of VSS,
-the supply current is 179 uA, a 2.6 V step settles to 1 mV in 0.50 us, the buffer wakes in 1.58 us, the input
-stage draws at most 52.3 uA, and the input noise is 161 nV/rtHz at 1 kHz. The datasheet (doc/datasheet.rst)
-has every corner.
+At tt the UGF runs from 4.22 MHz to 5.52 MHz over the common mode (ratio 1.31, plotted in doc/ugf_vcm.png),
+the least phase margin over the follower's range is 68.3 degrees, a0 is 93.5 dB, the output comes within
+12.4 mV of VDD and 12.8 mV of VSS, the supply current is 195 uA, a 2.6 V step settles to 1 mV in 0.50 us
+(doc/step.png), the buffer wakes in 1.58 us, the input stage draws at most 52.3 uA, the offset sigma of the
+30 samples is 1.63 mV, and the input noise is 161 nV/rtHz at 1 kHz. The datasheet (doc/datasheet.rst) has
+every corner.
 
 ## Use
 
 ```
-make        # step and openloop benches at tt
-make test   # signoff run on every configuration in signoff/, the list of open items, the tests
+make             # step and openloop benches at tt
+make test        # signoff run on every configuration in signoff/, the list of open items, the tests
+make crossings   # one-off runs at the range crossings, outside CI
+make mismatch    # 300-sample offset run, outside CI
+make plots       # doc/ugf_vcm.png and doc/step.png (needs gnuplot)
 ```
 
 `signoff` is a required tool. It runs the benches at every corner and judges each figure against the locked
