@@ -3,6 +3,10 @@
 
 .csparam vsup={vdd}
 
+* 1 TOhm from every node to ground lets Newton find the operating point at ss_cold
+* without ngspice's transient fallback
+.options rshunt=1e12
+
 Vdd vdd 0 {vdd}
 .include benches/bias.inc
 Vpd pdsrc 0 0

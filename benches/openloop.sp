@@ -3,6 +3,10 @@
 
 .csparam vsup={vdd}
 
+* 1 TOhm from every node to ground lets Newton find the operating point at ss_cold
+* without ngspice's transient fallback
+.options rshunt=1e12
+
 Vdd vdd 0 {vdd}
 .include benches/bias.inc
 Vpd pdsrc 0 0
@@ -13,12 +17,13 @@ Rpd pdsrc pd 1k
 Vcm cm 0 dc {vcm} ac 1
 Rinp cm inp 1k
 
-* OUT is held at mid-supply by a level-shifted unity loop, INN = OUT + VCM - VDD/2.
-* An RC servo at 1e-7 Hz was tried first: at ss_cold ngspice reaches the
-* operating point only by its transient fallback, which cannot charge the
-* servo capacitor. The gain is read as v(OUT)/(v(INP) - v(INN)), which is the
-* amplifier's own whether the loop is closed or not.
-Esv innsrc 0 vol='vcm + v(out) - vdd/2'
+* DC servo holds OUT at mid-supply: an LC low-pass with its corner at 1e-7 Hz
+* feeds a level shift, INN = VCM + v(sv) - VDD/2. The inductor is a short for
+* the operating point, so Newton sees a plain level-shifted follower; at 1 Hz
+* and above the loop is open.
+Lsv out sv 1e9
+Csv sv 0 2.533e3
+Esv innsrc 0 vol='vcm + v(sv) - vdd/2'
 Rinn innsrc inn 1k
 
 Xdut inp inn out pd ib vdd 0 rrbuf

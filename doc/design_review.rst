@@ -19,9 +19,9 @@ the schematic, unless the row says otherwise.
    * - 1
      - tt, VCM 1.5 V: a gain read as OUT/INP through a 1 mHz servo reads 60 dB for a 90 dB amplifier
      - fatal (false fail)
-     - a0 is read as v(OUT)/(v(INP) - v(INN)) at 1 Hz, every vector is written and destroyed per step. The
-       RC servo at 1e-7 Hz was replaced by a level-shifted unity loop (see doc/failures.rst), which leaves this
-       reading exact
+     - a0 is read as v(OUT)/(v(INP) - v(INN)) at 1 Hz with the servo corner at 1e-7 Hz, and every vector is
+       written and destroyed per step. The servo's low-pass is an LC pair rather than RC so that ngspice finds
+       the operating point (see doc/failures.rst)
      - openloop bench, run. Stand-in test in tests/benches.test: a 10000 gain reads 80.0 dB through the
        bench (pass)
    * - 2

@@ -34,12 +34,16 @@ now reads 54.1 uA at worst (ff_cold).
 Lost operating point in the openloop sweep
 ------------------------------------------
 
-With the RC servo of 1e-7 Hz, ngspice's Newton iteration failed at ss_cold near VCM = 0.45 V, and its transient
-fallback returned a state with the servo capacitor uncharged, so INN sat 1.2 V below VSS and OUT at a rail. A
-clamp on the servo output removed that state but made a new one, in which the clamped servo has no gain and
-OUT rests at a rail. The bench now holds OUT with a level-shifted unity loop (INN = OUT + VCM - VDD/2), whose
-operating point the fallback finds, and every step checks that OUT is within 20 mV of mid-supply before the AC
-run. The gain is still read as v(OUT)/(v(INP) - v(INN)), which does not depend on the loop around the amplifier.
+With the servo of the plan (1 GOhm and 1.59 mF, corner 1e-7 Hz), ngspice's Newton iteration failed at ss_cold
+near VCM = 0.45 V, and its transient fallback returned a state with the servo capacitor uncharged, so INN sat
+1.2 V below VSS and OUT at a rail. A clamp on the servo output removed that state but made a new one, in which
+the clamped servo has no gain and OUT rests at a rail. A level-shifted unity loop (INN = OUT + VCM - VDD/2)
+converged, but it closes the loop at AC as well, so the inputs carry the full common-mode signal and the
+reading picks up the common-mode gain: it gave UGF ratios about 0.05 higher than the final bench. The bench now
+keeps the plan's arrangement (AC on INP, a 1e-7 Hz servo on INN) but builds the low-pass from an inductor and a
+capacitor. The inductor is a short for the operating point, so Newton sees a level-shifted follower, and 1 TOhm
+from every node to ground (`.options rshunt=1e12`) lets it converge at ss_cold without the transient fallback.
+Every step still checks that OUT is within 20 mV of mid-supply before the AC run.
 
 DC gain below 80 dB at ss_cold, ss_hot and ff_hot
 -------------------------------------------------
