@@ -5,7 +5,7 @@ package provide rrbuf_measure 1.0
 
 namespace eval measure {
     namespace export read_table crossing_unity phase_deg phase_margin \
-        gain_margin gain_db_at settle_time mean_over worst_max worst_min figure \
+        gain_margin gain_db_at settle_time mean_over worst_max worst_min figure read_text \
         read_index sweep rail_figures log_interpolate join_tables
 }
 
@@ -58,13 +58,18 @@ proc measure::column_names {fields path} {
     return $keys
 }
 
-proc measure::read_table {path} {
-    if {![file isfile $path]} {
+proc measure::read_text {path} {
+    if {![file isfile $path] || ![file readable $path]} {
         error "measure: $path: no such file"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc measure::read_table {path} {
+    set text [read_text $path]
 
     set keys {}
     set rows {}
@@ -251,12 +256,7 @@ proc measure::gain_db_at {freqs re im f0} {
 # Sweep index: one line per step, "step value", steps counted from 0
 
 proc measure::read_index {path} {
-    if {![file readable $path]} {
-        error "measure: $path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set pairs {}
     foreach line [split $text \n] {
         if {[string trim $line] eq ""} {
@@ -281,12 +281,16 @@ proc measure::read_index {path} {
 }
 
 # A swept deck writes NAME_index.txt and one table NAME_STEP.txt per step.
-# Returns a list of {value table} with the step's value and its table.
-proc measure::sweep {folder name} {
+# Returns a list of {value table} with the step's value and its table; a sweep
+# with another number of steps than expected is an error.
+proc measure::sweep {folder name {expected {}}} {
     set steps {}
     foreach pair [read_index [file join $folder ${name}_index.txt]] {
         lassign $pair step value
         lappend steps [list $value [read_table [file join $folder ${name}_$step.txt]]]
+    }
+    if {$expected ne "" && [llength $steps] != $expected} {
+        error "measure: $name: [llength $steps] steps, expected $expected"
     }
     return $steps
 }

@@ -2,13 +2,8 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set vdd $env(SIGNOFF_VDD)
-set steps [measure::sweep $env(SIGNOFF_DIR) openloop]
-
 # the sweep must reach both rails in 50 mV steps
-set expected [expr {int(round($vdd / 0.05)) + 1}]
-if {[llength $steps] != $expected} {
-    error "openloop: [llength $steps] steps, expected $expected"
-}
+set steps [measure::sweep $env(SIGNOFF_DIR) openloop [expr {int(round($vdd / 0.05)) + 1}]]
 
 set ugfs {}
 set middle {}

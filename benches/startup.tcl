@@ -9,10 +9,7 @@ set leakage_limit 1e-6
 set floating_limit 10e-3
 set stage_limit 55e-6
 
-set steps [measure::sweep $env(SIGNOFF_DIR) startup]
-if {[llength $steps] != 3} {
-    error "startup: [llength $steps] cases, expected 3 inputs"
-}
+set steps [measure::sweep $env(SIGNOFF_DIR) startup 3]
 
 proc first_above {times values level} {
     foreach time $times value $values {

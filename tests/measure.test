@@ -409,6 +409,24 @@ test index-2.4 {missing} -body {
     measure::read_index [file join $scratch no_index.txt]
 } -returnCodes error -match glob -result {*no such file}
 
+test sweep-1.1 {steps read in order} -body {
+    write_file sweep_index.txt "0 0.0\n1 0.5\n"
+    write_file sweep_0.txt " frequency h h\n 1.0 2.0 0.0\n"
+    write_file sweep_1.txt " frequency h h\n 1.0 3.0 0.0\n"
+    set steps [measure::sweep $scratch sweep 2]
+    list [lindex $steps 0 0] [dict get [lindex $steps 1 1] h.re]
+} -result {0.0 3.0}
+
+test sweep-2.1 {fewer steps than expected} -body {
+    measure::sweep $scratch sweep 3
+} -returnCodes error -match glob -result {*2 steps, expected 3}
+
+test sweep-2.2 {a step's table missing} -body {
+    write_file gap_index.txt "0 0.0\n1 0.5\n"
+    write_file gap_0.txt " frequency h h\n 1.0 2.0 0.0\n"
+    measure::sweep $scratch gap 2
+} -returnCodes error -match glob -result {*gap_1.txt: no such file}
+
 test spectrum-1.1 {1/f density read between two decades} -body {
     format %.6f [measure::log_interpolate {100 10000} {10.0 0.1} 1000]
 } -result 1.000000
