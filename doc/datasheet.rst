@@ -36,13 +36,13 @@ Worst value over the five corners, and the value at tt (3.0 V, 27 C).
 ==============================================  ============  ===========  ===========  ==========
 Figure                                          Limit         tt           worst        at
 ==============================================  ============  ===========  ===========  ==========
-UGF over VCM, least (MHz)                       >= 3          4.22         3.67         ss_hot
-UGF over VCM, largest (MHz)                                   5.52         7.11         ff_cold
-UGF ratio                                       <= 1.5        1.31         1.31         tt
+UGF over VCM, least (MHz)                       >= 3          4.21         3.66         ss_hot
+UGF over VCM, largest (MHz)                                   5.30         6.93         ff_cold
+UGF ratio                                       <= 1.5        1.26         1.28         ff_hot
 phase margin, follower (deg)                    >= 55         68.3         66.0         ff_cold
 gain margin, follower (dB)                                    13.6         10.0         ff_cold
-DC gain at mid common mode (dB)                 >= 80         93.5         85.3         ff_hot
-DC gain, every corner at 2.5 V (dB)             >= 80         93.5         87.6         ss_cold
+DC gain at mid common mode (dB)                 >= 80         93.0         85.2         ff_hot
+DC gain, every corner at 2.5 V (dB)             >= 80         93.7         81.8         ff_hot
 swing to VDD (mV)                               <= 150        12.4         16.1         ss_hot
 swing to VSS (mV)                               <= 150        12.8         16.8         ss_hot
 offset sigma, 30 samples (mV)                   <= 3          1.63         1.63         tt
@@ -78,14 +78,17 @@ the last run, on the schematic:
 Crossing            UGF min   ratio    a0      PM      settle   wake     istage  swing
                     (MHz)              (dB)    (deg)   (us)     (us)     (uA)    (mV)
 ==================  ========  =======  ======  ======  =======  =======  ======  ========
-ff, 2.5 V, 85 C     4.48      1.21     104.5   65.4    0.49     1.41     51.6    14.5
-ss, 3.6 V, -40 C    4.31      1.32     104.8   70.0    0.69     1.72     53.4    14.8
-ss, bcs, 85 C       4.45      1.26     92.5    65.4    0.49     1.61     51.1    16.7
-ff, wcs, -40 C      4.53      1.33     89.7    69.3    0.78     1.55     54.1    9.8
+ff, 2.5 V, 85 C     4.42      1.19     81.8    65.4    0.49     1.41     51.6    14.5
+ss, 3.6 V, -40 C    4.31      1.25     104.3   70.0    0.69     1.72     53.4    14.8
+ss, bcs, 85 C       4.39      1.24     93.2    65.4    0.49     1.61     51.1    16.7
+ff, wcs, -40 C      4.53      1.26     89.6    69.3    0.78     1.55     54.1    9.8
 ==================  ========  =======  ======  ======  =======  =======  ======  ========
 
 An earlier crossing run, before the output pair's idle current was raised to its present value, gave 72.8 dB of
 DC gain at ff, 2.5 V and 85 C. The project row dc_gain_low_supply now holds the gain at 2.5 V at every corner.
+Its margin there is small (81.8 dB), because the output cascodes sit near the edge of saturation at ff and
+85 C. Raising the output pair's idle current further lifted that gain to 87.5 dB in a trial run, but took the
+idle current to 71 uA at ff_hot and the least UGF near VDD down to 3.83 MHz, so it was not kept.
 
 Sizing against the classic three-times-mirror stage
 ---------------------------------------------------
@@ -100,8 +103,9 @@ triode leg that stands in for the tail's saturation voltage, and VSWP is the PMO
 follow threshold and supply. Switch beta is half that of one pair device. At 2.5 V and slow process the
 window in which both switches are off closes: at ss_cold in mid-range MSN carries 2.2 uA and MSP 3.0 uA. Each
 pair then runs near 16 uA and the loop gain of the two mirrors, 9ab, stays near 0.2, so there is no runaway
-and the UGF ratio is 1.25 there. Switch beta must stay between a quarter and a half of a pair device's. At an
-eighth (replicas scaled alike) the UGF ratio reached 1.47 at ss_hot in a run outside CI.
+and the UGF ratio is 1.22 there. Switch beta must stay between a quarter and a half of a pair device's. At an
+eighth (replicas scaled alike) the UGF ratio reached 1.39 at ss_hot and 1.37 at ss_cold in a run outside CI,
+against 1.29 and 1.27 at a quarter, with the input-stage current near 50 uA in all four cases.
 
 The mirror gain stays at three, with three output units and one diode unit of equal size (L = 4 um) and the
 diode unit between the outputs. Longer units than the 1 um minimum were needed because channel-length

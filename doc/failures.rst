@@ -52,8 +52,18 @@ a0 read 71.4 dB, 73.5 dB and 72.5 dB there. At ff_hot the output PMOS needs only
 quiescent current, while the top stack (degeneration, source and cascode saturation) needed more, so the output
 cascode ran in triode (gm/gds near 8). We widened the cascodes (PMOS 320/2 um, NMOS 120/2 um), cut the
 degeneration from 2.4 kOhm to 1.6 kOhm and narrowed the output pair to 80/0.5 um and 24/0.6 um, which raises its
-gate voltages. a0 is now 83.8 dB at worst (ff_cold). A first try with L = 4 um cascodes raised ss_hot to 78 dB
-but left ff_hot at 72 dB and cost phase margin.
+gate voltages. A first try with L = 4 um cascodes raised ss_hot to 78 dB but left ff_hot at 72 dB and cost phase
+margin. Narrowing the output pair also cut its idle current to 18 uA at tt, because the class-AB replicas kept
+their old widths, and the crossing run below found the gain short again.
+
+DC gain at ff, 2.5 V and 85 C
+-----------------------------
+
+The first run at the range crossings gave 72.8 dB at ff, 2.5 V and 85 C, with the output cascodes in triode.
+The class-AB replicas went back to 1/8 of the output pair (3/0.6 um and 10/0.5 um), which brings the idle
+current to 34 uA at tt and lifts VGP and VGN away from the rails. The gain there is now 81.8 dB, and the project
+row dc_gain_low_supply keeps the case. A try at making the cascode bias legs' triode devices wider, to move the
+sources' spare headroom to the cascodes, lowered ss_cold to 80.8 dB and was taken back.
 
 Bench script faults
 -------------------

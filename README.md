@@ -40,10 +40,10 @@ ended SIGNOFF OPEN, with only the model row open.
 
 | Row | Limit | Worst | Corner | Status |
 | --- | --- | --- | --- | --- |
-| ugf_ratio (UGF max/min, VCM from VSS to VDD) | at most 1.5 | 1.309 | tt | met |
-| ugf_min | at least 3 MHz | 3.67 MHz | ss_hot | met |
+| ugf_ratio (UGF max/min, VCM from VSS to VDD) | at most 1.5 | 1.280 | ff_hot | met |
+| ugf_min | at least 3 MHz | 3.66 MHz | ss_hot | met |
 | phase_margin (follower, input 0.15 V to VDD - 0.15 V) | at least 55 deg | 66.0 deg | ff_cold | met |
-| dc_gain (mid common mode, 1 Hz) | at least 80 dB | 85.3 dB | ff_hot | met |
+| dc_gain (mid common mode, 1 Hz) | at least 80 dB | 85.2 dB | ff_hot | met |
 | swing_high | at most 150 mV | 16.1 mV | ss_hot | met |
 | swing_low | at most 150 mV | 16.8 mV | ss_hot | met |
 | offset_sigma (30 fixed-seed samples) | at most 3 mV | 1.63 mV | tt | met |
@@ -56,10 +56,10 @@ ended SIGNOFF OPEN, with only the model row open.
 | thd (stretch, on the model) | at most -60 dB | not measured | | the model is not built |
 | istage_current (project row) | at most 55 uA | 54.1 uA | ff_cold | met |
 | pd_current (project row) | at most 1 uA | 0.009 uA | ss_hot | met |
-| dc_gain_low_supply (project row, every corner at 2.5 V) | at least 80 dB | 87.6 dB | ss_cold | met |
+| dc_gain_low_supply (project row, every corner at 2.5 V) | at least 80 dB | 81.8 dB | ff_hot | met |
 
-At tt the UGF runs from 4.22 MHz to 5.52 MHz over the common mode (ratio 1.31, plotted in doc/ugf_vcm.png),
-the least phase margin over the follower's range is 68.3 degrees, a0 is 93.5 dB, the output comes within
+At tt the UGF runs from 4.21 MHz to 5.30 MHz over the common mode (ratio 1.26, plotted in doc/ugf_vcm.png),
+the least phase margin over the follower's range is 68.3 degrees, a0 is 93.0 dB, the output comes within
 12.4 mV of VDD and 12.8 mV of VSS, the supply current is 195 uA, a 2.6 V step settles to 1 mV in 0.50 us
 (doc/step.png), the buffer wakes in 1.58 us, the input stage draws at most 52.3 uA, the offset sigma of the
 30 samples is 1.63 mV, and the input noise is 161 nV/rtHz at 1 kHz. The datasheet (doc/datasheet.rst) has
