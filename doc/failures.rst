@@ -20,7 +20,7 @@ The supply bench read 18 uA in power-down at tt, still falling 50 us after the P
 to VDD and VGN to VSS, which puts the whole supply across the class-AB pair, and the class-AB gate lines VABN
 and VABP only decayed through their own diode stacks. rrbuf_sum has no PD pin, so it now senses power-down
 itself: a bias unit on VBN holds a node low against a weak pull-up, and once VBN falls that node switches off
-the class-AB gates and the top-source gate line. Power-down current is now about 1 nA at tt.
+the class-AB gates and the top-source gate line. Power-down current is now 3.6 nA at tt.
 
 Input-stage current above 5.5 Iref
 ----------------------------------
