@@ -127,11 +127,11 @@ rating (the benches print vgs_max_v and vds_max_v, 3.6 V at the ff corners):
 
 - the PD inverter, with VDD across one device's gate and the other's drain;
 - the output pair at the swing limits, with VDD less about 10 mV drain to source;
-- the class-AB pair in power-down, with VGP at VDD and VGN at VSS;
-- the gate pull-offs in power-down release, briefly.
+- the class-AB pair in power-down, with VGP at VDD and VGN at VSS.
 
-The input pairs reach about 3.25 V drain to source with the common mode at the far rail (N pair near VSS,
-P pair near VDD). This is estimated from the operating points, not printed by a bench.
+The input pairs stay just below the rating. With the common mode at the far rail at ff_cold (3.6 V) the idle N
+pair has 3.16 V from drain to source and the idle P pair 3.10 V, read from the openloop bench's operating points
+at VCM = 0 and VCM = VDD. No bench prints these two.
 
 What is not done
 ----------------
