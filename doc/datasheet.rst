@@ -88,7 +88,8 @@ An earlier crossing run, before the output pair's idle current was raised to its
 DC gain at ff, 2.5 V and 85 C. The project row dc_gain_low_supply now holds the gain at 2.5 V at every corner.
 Its margin there is small (81.8 dB), because the output cascodes sit near the edge of saturation at ff and
 85 C. Raising the output pair's idle current further lifted that gain to 87.5 dB in a trial run, but took the
-idle current to 71 uA at ff_hot and the least UGF near VDD down to 3.83 MHz, so it was not kept.
+idle current to 71 uA at ff_hot and the least UGF near VDD down to 3.83 MHz, so it was not kept. Lighter
+degeneration (1.0 kOhm) gave 82.4 dB there and raised the offset sigma to 1.86 mV, so it was not kept either.
 
 Sizing against the classic three-times-mirror stage
 ---------------------------------------------------
