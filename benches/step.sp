@@ -1,8 +1,6 @@
 * rrbuf follower large steps and 0.3 V steps near each rail
 .include spice/rrbuf.spice
 
-.csparam vsup={vdd}
-
 Vdd vdd 0 {vdd}
 .include benches/bias.inc
 Vpd pdsrc 0 0
