@@ -3,17 +3,26 @@
 CONFIG := signoff/rrbuf.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test signoff unit pending crossings mismatch plots clean
+.PHONY: all layout test signoff unit pending crossings mismatch plots clean
 
 # step and openloop benches at the typical corner
 all:
 	$(SIM) step --corner tt
 	$(SIM) openloop --corner tt
 
-# every configuration in signoff/, the measurement tests, then what is still open
-test: signoff pending unit
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-signoff:
+# the drawn input stage; Magic exits 0 after a script error, so the GDS itself is checked
+layout:
+	mkdir -p build
+	rm -f build/gds/rrbuf_input.gds
+	$(MAGIC) layout/rrbuf_input.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@test -s build/gds/rrbuf_input.gds || { cat build/layout.log; echo "layout: no GDS written" >&2; exit 1; }
+
+# every configuration in signoff/, the measurement tests, then what is still open
+test: layout signoff pending unit
+
+signoff: layout
 	@set -e; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "== signoff run $$config"; \

@@ -32,14 +32,4 @@ XMMN1 TN MIRN VSS VSS sg13_hv_nmos w=24u l=4u ng=4
 XMMN0 MIRN MIRN VSS VSS sg13_hv_nmos w=24u l=4u ng=4
 XMMN2 TN MIRN VSS VSS sg13_hv_nmos w=24u l=4u ng=4
 XMMN3 TN MIRN VSS VSS sg13_hv_nmos w=24u l=4u ng=4
-
-* wire loads
-CWTN TN VSS 20f
-CWTP TP VSS 20f
-CWMP MIRP VSS 10f
-CWMN MIRN VSS 10f
-CWD1 DN1 VSS 10f
-CWD2 DN2 VSS 10f
-CWD3 DP1 VSS 10f
-CWD4 DP2 VSS 10f
 .ends rrbuf_input
