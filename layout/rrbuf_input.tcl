@@ -357,29 +357,28 @@ set punit rrbuf_input_punit
 set pvdd {VDD VDD VDD}
 set y [expr {[lindex $tpwell 3] + 4.5 + 1.2}]
 set extent {}
-set items [list [list $punit $pvdd VDD]]
-foreach name {1 2 1 2 2 1 2 1} {
-    lappend items [list $punit {TP VDD TP} VBP]
+set tail [list $punit {TP VDD TP} VBP]
+set dummy [list $punit $pvdd VDD]
+foreach row_index {1 2} {
+    set box [row $y [list $dummy {*}[lrepeat 4 $tail] $dummy] {TP VDD} {VBP VDD}]
+    set extent [union $extent $box]
+    set y [expr {[lindex $box 3] + 0.8}]
 }
-lappend items [list $punit $pvdd VDD]
-set box [row $y $items {TP VDD} {VBP VDD}]
-set extent [union $extent $box]
-set y [expr {[lindex $box 3] + 0.8}]
 
 set out {TP VDD TP}
 set diode {MIRP VDD MIRP}
 set ptaps {}
 set index 0
 foreach pattern {{a d b c} {c b d a} {a d b c} {c b d a}} {
-    if {$index == 2} {
+    if {$index % 2 == 0} {
         lappend ptaps [expr {$y + 0.2}]
         set y [expr {$y + 1.3}]
     }
-    set items [list [list $punit $pvdd VDD]]
+    set items [list $dummy]
     foreach name $pattern {
         lappend items [list $punit [expr {$name eq "d" ? $diode : $out}] MIRP]
     }
-    lappend items [list $punit $pvdd VDD]
+    lappend items $dummy
     set box [row $y $items {TP MIRP VDD} {MIRP VDD}]
     set extent [union $extent $box]
     set y [expr {[lindex $box 3] + 0.8}]
