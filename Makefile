@@ -50,8 +50,9 @@ crossings:
 mismatch:
 	$(SIM) offset --samples 300 --out build/mismatch
 
-# doc/ugf_vcm.png and doc/step.png from tt runs; needs gnuplot (Debian gnuplot-nox)
-plots:
+# doc/ugf_vcm.png, doc/step.png and doc/layout.png from tt runs and the GDS; needs gnuplot (Debian gnuplot-nox)
+plots: layout
+	tclsh doc/layout.tcl build/gds/rrbuf_input.gds
 	$(SIM) openloop --corner tt --out build/plots/openloop
 	$(SIM) step --corner tt --out build/plots/step
 	tclsh doc/plots.tcl build/plots/openloop/spec/openloop/tt build/plots/step/spec/step/tt
