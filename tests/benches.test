@@ -306,6 +306,48 @@ test loopgain-1.3 {two poles: every step a bound} -body {
     figure loopgain standin_twopole.sp gain_margin_bounded_steps -params $twopole
 } -result [expr {int(round(($vdd - 0.3) / 0.05)) + 1}]
 
+test loopgain-1.4 {two poles: loop UGF and its ratio} -body {
+    set figures [bench loopgain standin_twopole.sp -params $twopole]
+    list [dict get $figures ugf_min_mhz] [dict get $figures ugf_max_mhz] [dict get $figures ugf_ratio]
+} -match within -result [list {*}[relative [expr {$unity / 1e6}] 0.005] \
+    {*}[relative [expr {$unity / 1e6}] 0.005] 1.0 0.005]
+
+set twopole_rising [dict merge $twopole [list dut_slope [expr {1.0 / 6.0}]]]
+set twopole_falling [dict merge $twopole [list dut_slope [expr {-1.0 / 6.0}]]]
+
+# loop UGF in MHz at the first and last input of the sweep, the gain being linear in the input
+proc loop_unity {params} {
+    dict with params {
+        lmap vin [list 0.15 [expr {$::vdd - 0.15}]] {
+            expr {[twopole_unity [expr {$dut_gain * (1.0 + $dut_slope * $vin)}] $dut_pole $dut_second] / 1e6}
+        }
+    }
+}
+
+test loopgain-2.1 {gain rising with the input: least loop UGF at the first step} -body {
+    figure loopgain standin_twopole.sp ugf_min_mhz -params $twopole_rising
+} -match within -result [relative [lindex [loop_unity $twopole_rising] 0] 0.005]
+
+test loopgain-2.2 {gain rising with the input: largest loop UGF at the last step} -body {
+    figure loopgain standin_twopole.sp ugf_max_mhz -params $twopole_rising
+} -match within -result [relative [lindex [loop_unity $twopole_rising] 1] 0.005]
+
+test loopgain-2.3 {gain rising with the input: loop UGF ratio} -body {
+    figure loopgain standin_twopole.sp ugf_ratio -params $twopole_rising
+} -match within -result [relative [expr {[lindex [loop_unity $twopole_rising] 1] / [lindex [loop_unity $twopole_rising] 0]}] 0.005]
+
+test loopgain-3.1 {gain falling with the input: least loop UGF at the last step} -body {
+    figure loopgain standin_twopole.sp ugf_min_mhz -params $twopole_falling
+} -match within -result [relative [lindex [loop_unity $twopole_falling] 1] 0.005]
+
+test loopgain-3.2 {gain falling with the input: largest loop UGF at the first step} -body {
+    figure loopgain standin_twopole.sp ugf_max_mhz -params $twopole_falling
+} -match within -result [relative [lindex [loop_unity $twopole_falling] 0] 0.005]
+
+test loopgain-3.3 {gain falling with the input: loop UGF ratio} -body {
+    figure loopgain standin_twopole.sp ugf_ratio -params $twopole_falling
+} -match within -result [relative [expr {[lindex [loop_unity $twopole_falling] 0] / [lindex [loop_unity $twopole_falling] 1]}] 0.005]
+
 # Step settling
 
 set nodes {dut_dn2_base 0.25 dut_dp2_base 0.6 dut_node_gain 0.5 dut_gate_p -0.25 dut_gate_n 3.1}
