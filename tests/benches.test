@@ -6,6 +6,7 @@ namespace import ::tcltest::test ::tcltest::customMatch ::tcltest::cleanupTests 
     ::tcltest::testConstraint
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches measure.tcl]
 set cases [file join $root tests cases]
 if {[info exists ::env(PDK_ROOT)]} {
     set pdk $::env(PDK_ROOT)
@@ -13,6 +14,10 @@ if {[info exists ::env(PDK_ROOT)]} {
     set pdk /opt/pdk
 }
 set vdd 3.0
+
+# Benches whose DUT cell the sign-off tool supplies by name, with that cell. The
+# stand-in is added to the deck, and the other blocks in spice/ are read as they are.
+set supplied {gm rrbuf_input}
 
 # Scratch folder
 
@@ -40,11 +45,12 @@ proc write_text {path text} {
 
 # Bench harness
 
-# Runs benches/NAME.sp with the DUT include replaced by the stand-in (its .param
-# defaults overridden by -params), then benches/NAME.tcl as the sign-off tool
-# would, and returns the figures as a dict. A post that exits non-zero raises an
-# error. The ngspice folder is kept per bench, stand-in and parameters, and
-# -tamper gets a copy of it to damage before the post runs.
+# Runs benches/NAME.sp with the DUT include replaced by the stand-in, or with the
+# stand-in added for a supplied DUT (its .param defaults overridden by -params),
+# then benches/NAME.tcl as the sign-off tool would, and returns the figures as a
+# dict. A post that exits non-zero raises an error. The ngspice folder is kept per
+# bench, stand-in and parameters, and -tamper gets a copy of it to damage before
+# the post runs.
 proc bench {name standin args} {
     set options [dict merge {-params {} -tamper {}} $args]
     set params [dict get $options -params]
@@ -83,13 +89,20 @@ proc bench {name standin args} {
             ".temp 27" \
             ".param vdd=$::vdd"]
         set substituted 0
+        set blocks {}
+        if {[dict exists $::supplied $name]} {
+            lappend deck $replacement
+            incr substituted
+            set cell [dict get $::supplied $name]
+            set blocks [lsearch -all -inline -not [glob -tails -directory $::root spice/rrbuf_*.spice] spice/$cell.spice]
+        }
         foreach line [split [read_text [file join $::root benches $name.sp]] \n] {
             if {![regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> include]} {
                 lappend deck $line
             } elseif {$include in {spice/rrbuf.spice benches/split.inc}} {
                 lappend deck $replacement
                 incr substituted
-            } elseif {[string match benches/* $include]} {
+            } elseif {[string match benches/* $include] || $include in $blocks} {
                 lappend deck [string trimright [read_text [file join $::root $include]] \n]
             } else {
                 error "$name.sp includes $include, which has no stand-in"
@@ -185,6 +198,21 @@ proc garble {file column time folder} {
         }
     }
     error "$file has no row at $time"
+}
+
+proc drop_last {file folder} {
+    set path [file join $folder $file]
+    write_text $path [join [lrange [split [string trim [read_text $path]] \n] 0 end-1] \n]\n
+}
+
+# The field at column of the first data row changes sign.
+proc negate {file column folder} {
+    set path [file join $folder $file]
+    set lines [split [read_text $path] \n]
+    set fields [regexp -all -inline {\S+} [lindex $lines 1]]
+    lset fields $column [expr {-[lindex $fields $column]}]
+    lset lines 1 " [join $fields { }]"
+    write_text $path [join $lines \n]
 }
 
 # Tolerance match
@@ -489,6 +517,79 @@ test istage-1.2 {VSSI peak at VDD} -body {
 test istage-1.3 {DC sweep alone} -body {
     figure istage standin_split.sp istage_dc_max_ua -params $sink_peak
 } -match within -result [istage_expected $sink_peak]
+
+# Input-stage transconductance
+
+# N pair only near VDD, P pair only near VSS, so a sign swapped between the two
+# terms reads negative at one end
+set n_strong {dut_gm_n 150e-6 dut_gm_p 100e-6}
+set p_strong {dut_gm_n 60e-6 dut_gm_p 180e-6}
+
+# gm_n x^2 + gm_p (1 - x)^2 is least at x = gm_p / (gm_n + gm_p), on the 10 mV grid
+# for both sets, and largest at the rail of the stronger pair
+proc gm_expected {params} {
+    dict with params {
+        set least [expr {$dut_gm_n * $dut_gm_p / ($dut_gm_n + $dut_gm_p) * 1e6}]
+        set most [expr {max($dut_gm_n, $dut_gm_p) * 1e6}]
+    }
+    list $least $most [expr {$most / $least}]
+}
+
+test gm-1.1 {N pair stronger: least gm inside the range} -body {
+    figure gm standin_gm.sp gm_min_us -params $n_strong
+} -match within -result [relative [lindex [gm_expected $n_strong] 0] 0.005]
+
+test gm-1.2 {N pair stronger: largest gm at VDD} -body {
+    figure gm standin_gm.sp gm_max_us -params $n_strong
+} -match within -result [relative [lindex [gm_expected $n_strong] 1] 0.005]
+
+test gm-1.3 {N pair stronger: gm ratio} -body {
+    figure gm standin_gm.sp gm_ratio -params $n_strong
+} -match within -result [relative [lindex [gm_expected $n_strong] 2] 0.005]
+
+test gm-2.1 {P pair stronger: least gm inside the range} -body {
+    figure gm standin_gm.sp gm_min_us -params $p_strong
+} -match within -result [relative [lindex [gm_expected $p_strong] 0] 0.005]
+
+test gm-2.2 {P pair stronger: largest gm at VSS} -body {
+    figure gm standin_gm.sp gm_max_us -params $p_strong
+} -match within -result [relative [lindex [gm_expected $p_strong] 1] 0.005]
+
+test gm-2.3 {P pair stronger: gm ratio} -body {
+    figure gm standin_gm.sp gm_ratio -params $p_strong
+} -match within -result [relative [lindex [gm_expected $p_strong] 2] 0.005]
+
+# rows at VSS, at the least gm (VCM = 1.2 V) and at VDD
+test gm-3.1 {table for the model} -body {
+    bench gm standin_gm.sp -params $n_strong
+    set table [measure::read_table [file join $::simulated([list gm standin_gm.sp $n_strong]) gm_vcm.txt]]
+    set vcms [dict get $table vcm]
+    set rows [list [llength $vcms]]
+    foreach vcm {0.0 1.2 3.0} {
+        lappend rows [expr {[lindex [dict get $table gm] [lsearch -exact -real $vcms $vcm]] * 1e6}]
+    }
+    set rows
+} -match within -result {301 0 100.0 0.5 60.0 0.3 150.0 0.75}
+
+test gm-4.1 {step table missing} -body {
+    bench gm standin_gm.sp -params $n_strong -tamper {remove_file gm_150.txt}
+} -returnCodes error -match glob -result {*exited with status*no such file}
+
+test gm-4.2 {step table with a garbled real part} -body {
+    bench gm standin_gm.sp -params $n_strong -tamper {garble gm_150.txt 1 0}
+} -returnCodes error -match glob -result {*exited with status*is not a finite number}
+
+test gm-4.3 {index missing} -body {
+    bench gm standin_gm.sp -params $n_strong -tamper {remove_file gm_index.txt}
+} -returnCodes error -match glob -result {*exited with status*no such file}
+
+test gm-4.4 {sweep short of VDD} -body {
+    bench gm standin_gm.sp -params $n_strong -tamper {drop_last gm_index.txt}
+} -returnCodes error -match glob -result {*exited with status*300 steps, expected 301}
+
+test gm-4.5 {gm read negative} -body {
+    bench gm standin_gm.sp -params $n_strong -tamper {negate gm_40.txt 1}
+} -returnCodes error -match glob -result {*exited with status*is not positive}
 
 # Start-up
 

@@ -1,4 +1,4 @@
-# The istage and startup benches use a copy of the top cell with the input stage on its own supply pins
+# The benches' copies of the top cell keep its wiring
 
 package require tcltest 2.5
 ::tcltest::configure {*}$argv
@@ -36,5 +36,73 @@ test split-1.2 {only the input stage has its own supply pins} -body {
         lindex $line 0
     }
 } -result Xinput
+
+# The gm bench's copy has a 0 V source between each input-stage drain and the
+# blocks that load it
+
+# 0 V source lines of a file as {name node node}
+proc sources {path} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set found {}
+    foreach line $lines {
+        if {[regexp {^\s*V} $line]} {
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] != 4 || [lindex $fields 3] ne "0"} {
+                error "$path: \"$line\" is not a 0 V source"
+            }
+            lappend found [lrange $fields 0 2]
+        }
+    }
+    return $found
+}
+
+set sense [file join $root benches sense.inc]
+
+# drain nets of Xinput (DN1 DN2 DP1 DP2)
+proc input_drains {path} {
+    foreach line [instances $path] {
+        if {[lindex $line 0] eq "Xinput"} {
+            return [lrange $line 3 6]
+        }
+    }
+    error "no Xinput in $path"
+}
+
+test sense-1.1 {sense copy with its sources shorted wires the leaf cells as the top cell does} -body {
+    set drains [input_drains $sense]
+    set fold {}
+    foreach source [sources $sense] {
+        lassign $source name plus minus
+        if {$plus in $drains} {
+            lappend fold $minus $plus
+        } else {
+            lappend fold $plus $minus
+        }
+    }
+    set folded [lmap line [instances $sense] {
+        join [lmap field $line {expr {[dict exists $fold $field] ? [dict get $fold $field] : $field}}] " "
+    }]
+    expr {[lsort $folded] eq [instances [file join $root spice rrbuf.spice]]}
+} -result 1
+
+test sense-1.2 {each input-stage drain meets only its own source} -body {
+    set drains [input_drains $sense]
+    set reached {}
+    foreach drain $drains {
+        set count 0
+        foreach source [sources $sense] {
+            incr count [llength [lsearch -all [lrange $source 1 2] $drain]]
+        }
+        foreach line [instances $sense] {
+            if {[lindex $line 0] ne "Xinput"} {
+                incr count [llength [lsearch -all [lrange $line 1 end] $drain]]
+            }
+        }
+        lappend reached $count
+    }
+    list [llength [sources $sense]] $reached
+} -result {4 {1 1 1 1}}
 
 cleanupTests

@@ -1,0 +1,59 @@
+* rrbuf_input transconductance over the input common mode
+.include spice/rrbuf_bias.spice
+.include spice/rrbuf_sum.spice
+.include spice/rrbuf_out.spice
+.include benches/sense.inc
+
+.csparam vsup={vdd}
+
+* 1 TOhm from every node to ground lets Newton find the operating point at ss_cold
+* without ngspice's transient fallback
+.options rshunt=1e12
+
+Vdd vdd 0 {vdd}
+.include benches/bias.inc
+Vpd pdsrc 0 0
+Rpd pdsrc pd 1k
+
+* inputs: VCM with half the AC on each, through 1 kOhm
+.param vcm=0
+Vcm cm 0 dc {vcm} ac 0.5
+Rinp cm inp 1k
+
+* The summing stage's outputs run to a rail without the output stage and a DC
+* loop, so OUT is held at mid-supply by the openloop bench's LC servo on INN.
+Lsv out sv 1e9
+Csv sv 0 2.533e3
+Esv innbase 0 vol='vcm + v(sv) - vdd/2'
+Vinn innsrc innbase dc 0 ac 0.5 180
+Rinn innsrc inn 1k
+
+Xdut inp inn out pd ib vdd 0 rrbuf_sense
+.include benches/load.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+let step = 0
+let vcm = 0
+while vcm < vsup + 1e-6
+  alterparam vcm = $&vcm
+  reset
+  op
+  let held = v(out) - vsup/2
+  if abs(held) > 20e-3
+    echo gm: operating point lost at VCM $&vcm, OUT off mid-supply by $&held V
+    quit 1
+  end
+
+  * 1 kHz: the loop is open and the drain nodes are still low impedance
+  ac lin 1 1k 1k
+  let gm = (i(v.xdut.vdn2) - i(v.xdut.vdn1) + i(v.xdut.vdp1) - i(v.xdut.vdp2))/(v(inp) - v(inn))
+  wrdata gm_{$&step}.txt gm
+  echo "$&step $&vcm" >> gm_index.txt
+  destroy all
+  let step = step + 1
+  let vcm = vcm + 0.01
+end
+.endc
+.end
