@@ -220,6 +220,7 @@ proc rules::read_gds {path} {
             }
             set shapes [dict create]
             set references {}
+            set texts {}
             while 1 {
                 set record [lindex $records $i]
                 lassign $record name - - offset
@@ -229,12 +230,12 @@ proc rules::read_gds {path} {
                 } elseif {$name eq "STRCLASS"} {
                     continue
                 } elseif {$name in $element_starts} {
-                    set i [read_element $records $i $name $offset shapes references]
+                    set i [read_element $records $i $name $offset shapes references texts]
                 } else {
                     fail "unexpected $name record at byte $offset in cell $cell"
                 }
             }
-            dict set cells $cell [dict create shapes $shapes references $references]
+            dict set cells $cell [dict create shapes $shapes references $references texts $texts]
         } elseif {$name ni $library_records} {
             fail "unexpected $name record at byte $offset"
         }
@@ -248,9 +249,9 @@ proc rules::read_gds {path} {
     return [dict create unit $unit cells $cells]
 }
 
-proc rules::read_element {records i kind start shapesVar referencesVar} {
+proc rules::read_element {records i kind start shapesVar referencesVar textsVar} {
     variable element_records
-    upvar 1 $shapesVar shapes $referencesVar references
+    upvar 1 $shapesVar shapes $referencesVar references $textsVar texts
     set fields [dict create]
     while 1 {
         set record [lindex $records $i]
@@ -264,6 +265,9 @@ proc rules::read_element {records i kind start shapesVar referencesVar} {
         }
         dict set fields $name [payload $record]
         dict set fields $name.offset $offset
+    }
+    if {$kind eq "TEXT" && [dict exists $fields STRING]} {
+        lappend texts [dict get $fields STRING]
     }
     if {$kind in {TEXT NODE}} {
         return $i
@@ -560,7 +564,8 @@ proc rules::load {path {name {}}} {
     set top [top_cell $library $name]
     set shapes [flatten $library $top]
     array unset flat
-    return [dict create unit [dict get $library unit] top $top shapes $shapes]
+    set labels [dict get $library cells $top texts]
+    return [dict create unit [dict get $library unit] top $top shapes $shapes labels $labels]
 }
 
 # Regions
@@ -1081,14 +1086,44 @@ proc rules::latchup {shapes unit pitch} {
 
 # Command line
 
+# The layout checked must be the one that the netlist came from: the netlist
+# defines the GDS top cell, and each of its ports is labelled in that cell.
+proc rules::match_netlist {layout netlist} {
+    if {![file isfile $netlist]} {
+        fail "$netlist: no such netlist"
+    }
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    set top [dict get $layout top]
+    set ports {}
+    foreach line [split [regsub -all {\n\+} $text " "] \n] {
+        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $top} {
+            set ports [lrange $line 2 end]
+            break
+        }
+    }
+    if {![llength $ports]} {
+        fail "$netlist defines no subcircuit $top with ports"
+    }
+    foreach port $ports {
+        if {$port ni [dict get $layout labels]} {
+            fail "port $port of $top in $netlist has no label in the GDS top cell"
+        }
+    }
+}
+
 proc rules::main {arguments} {
     variable spacing_rules
     variable pitch
-    if {[llength $arguments] ni {1 2}} {
-        fail "usage: tclsh layout/rules.tcl FILE.gds ?CELL?"
+    if {[llength $arguments] ni {1 2 3}} {
+        fail "usage: tclsh layout/rules.tcl FILE.gds ?CELL? ?NETLIST?"
     }
-    lassign $arguments path name
+    lassign $arguments path name netlist
     set layout [load $path $name]
+    if {$netlist ne ""} {
+        match_netlist $layout $netlist
+    }
     set unit [dict get $layout unit]
     set shapes [dict get $layout shapes]
 

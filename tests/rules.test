@@ -565,6 +565,35 @@ test damage-1.13 {not a GDS stream} -body {
     failure [gds::write [file join $scratch text.gds] "lu_b_max_um = 0\n"]
 } -match glob -result {*not a GDS stream*}
 
+# Layout against its netlist
+
+set labelled [layout labelled [list [metal metal1 0 0 0.5 2] [gds::text $layer(metal1) 0.2 1 A] \
+    [metal metal1 0.8 0 1.3 2] [gds::text $layer(metal1) 1.0 1 B]]]
+
+proc netlist {name text} {
+    set path [file join $::scratch $name.spice]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+test netlist-1.1 {every port labelled in the top cell} -body {
+    figures $labelled TOP [netlist both "* extracted\n.subckt TOP A\n+ B\nX0 A B A A nmos\n.ends"]
+} -result {0.000 0}
+
+test netlist-1.2 {a port without a label} -body {
+    failure $labelled TOP [netlist third ".subckt TOP A B C\n.ends"]
+} -match glob -result {*port C of TOP * has no label*}
+
+test netlist-1.3 {a netlist of another cell} -body {
+    failure $labelled TOP [netlist other ".subckt OTHER A B\n.ends"]
+} -match glob -result {*defines no subcircuit TOP*}
+
+test netlist-1.4 {missing netlist} -body {
+    failure $labelled TOP [file join $scratch absent.spice]
+} -match glob -result {*no such netlist}
+
 # The kit's own library
 
 set stdcell [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
