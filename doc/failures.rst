@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure that a bench or a run showed on the way to the first cut, with its cause and the fix
-that went in. Figures are from the schematic.
+Each entry is a failure that a bench or a run showed, with its cause and the fix that went in or the reason
+that none did. Figures are from the schematic.
 
 Summing sources and bottom mirror in triode
 -------------------------------------------
@@ -71,3 +71,117 @@ Bench script faults
 A string comparison in an ngspice control loop (`if $level eq half`) is not supported, so the startup deck now
 indexes a vector of input gains. The rppd bodies were first tied to VDD, which made r3_cmc warn about the
 body voltage; they are now on VSS, the substrate.
+
+Input noise at 1 kHz
+--------------------
+
+The noise bench reads 161.5 nV/rtHz at tt against the 60 nV/rtHz stretch row. To see where it comes from we ran
+the noise bench's deck at tt with one frequency point per summary, which prints every device's share of the
+output noise at 1 kHz. The rppd resistors do show up there, with both body thermal and body 1/f terms. The table
+gives each group as the root of its summed squares, for the first cut and the three attempts below.
+
+===============================================  =========  =========  =========  =========
+Group at tt, 1 kHz (nV/rtHz)                     first cut  attempt 1  attempt 2  attempt 3
+===============================================  =========  =========  =========  =========
+N pair (XMN1, XMN2)                              67.2       67.2       67.2       67.2
+P pair (XMP1, XMP2)                              58.9       58.8       58.9       58.9
+top sources (XMS1, XMS2)                         81.1       33.9       43.5       43.5
+bottom mirror (XMB1, XMB2)                       98.7       65.0       80.1       87.4
+top degeneration (XRS1, XRS2)                    30.6       29.2       29.3       29.3
+bottom degeneration (XRB1, XRB2)                 29.2       27.0       33.7       28.8
+cascodes (XMC1 to XMC4)                          1.0        1.3        1.1        1.1
+everything else                                  below 0.3  below 0.3  below 0.3  below 0.3
+total                                            161.5      122.2      135.2      138.5
+===============================================  =========  =========  =========  =========
+
+In the first cut the bottom mirror takes 37 % of the noise power, the top sources 25 %, the N pair 17 % and the
+P pair 13 %. The tails, switches and 1:3 mirrors add nothing, because their noise is common to both sides of a
+pair. Flicker noise makes up about 96 % of the mirror's and the sources' share. The summing devices run at
+about 505 uS each against 47 uS to 50 uS for a pair device, and the 1.6 kOhm degeneration only brings that
+down to about 280 uS, so a summing device's gate noise reaches the input with about six times the weight of a
+pair device's.
+
+Note that the pairs alone give 89 nV/rtHz at tt, so the row cannot be met while the input stage keeps its
+present sizes. The attempts below only try to bring the summing stage down towards the pairs. Every attempt
+ran the noise, openloop, loopgain, step, swing, supply, istage and startup benches at the five corners, the
+openloop bench at every corner with VDD at 2.5 V and the offset bench with 30 samples at tt, all through
+`signoff sim signoff/rrbuf.toml`.
+
+======================  =========  =========  =========  =========
+Noise bench (nV/rtHz)   first cut  attempt 1  attempt 2  attempt 3
+======================  =========  =========  =========  =========
+tt                      161.5      122.2      135.2      138.5
+ss_cold                 119.0      97.3       104.2      105.9
+ss_hot                  160.8      130.7      140.1      143.0
+ff_cold                 132.3      100.1      111.4      113.3
+ff_hot                  183.1      137.6      153.2      156.5
+======================  =========  =========  =========  =========
+
+None of the three attempts met every row, so the first cut stays as it is.
+
+Noise attempt 1: larger sources, heavier degeneration
+-----------------------------------------------------
+
+The top sources went to 480/4 um (W/L kept at 120, four times the area) with their VBS replica at 96/4 um, the
+top degeneration to 2.4 kOhm and the bottom degeneration to 3.2 kOhm. The rppd copies in the VCP and VCN legs
+were scaled with the degeneration and the triode legs widened (2.7 um and 1.1 um) to keep the cascode sources
+where they were. Noise fell to 122.2 nV/rtHz at tt and 137.6 nV/rtHz at ff_hot, but these rows broke:
+
+- startup at ff_cold. After the PD release with the input at mid-supply, the follower broke into an oscillation
+  near 75 MHz with OUT swinging between 0.95 V and 2.84 V, and it kept going until the end of the run. The
+  source change alone did the same, and 360/3 um or 480/2 um sources did not, so the cause is the larger gate
+  load on VBS.
+- ugf_ratio, ugf_min and dc_gain at ss_cold and ff_cold. The openloop bench lost its operating point at
+  VCM = 0.75 V and 0.25 V. At low common mode the bottom mirror carries 70 uA, so 3.2 kOhm drops 0.22 V and
+  pushes the mirror into triode. The bottom change alone lost the operating point at ss_cold as well.
+- dc_gain_low_supply at ss_cold, which could not be measured for the same reason.
+
+The least UGF also fell from 3.66 MHz to 3.51 MHz (ss_hot) and the least phase margin from 66.0 to 63.9 degrees
+(ff_cold), while the offset sigma improved from 1.63 mV to 1.30 mV.
+
+Noise attempt 2: moderate sources, wider mirror
+-----------------------------------------------
+
+The top sources went to 360/3 um (VBS replica 72/3 um) with 2.4 kOhm. The bottom mirror went to 400/2 um, so
+that its lower saturation voltage leaves room for 2.4 kOhm at 70 uA, with about the same gate capacitance as
+160/4 um. The leg copies were scaled and the triode legs trimmed as in attempt 1. Noise fell to 135.2 nV/rtHz at
+tt and 153.2 nV/rtHz at ff_hot, and startup, phase margin (65.1 degrees at worst) and DC gain held, but
+ugf_ratio read 1.544 at tt (1.56 at tt with VDD at 2.5 V). Above VCM = 2.2 V the UGF fell from 4.7 MHz to
+3.4 MHz. The wider mirror has a lower VGS, so FB sits lower, and at high common mode the floating source
+between FA and FB then carries the whole branch current in its NMOS while its PMOS is off (operating point at
+VCM = 2.3 V, tt). FA drops by about 0.9 V and a pole-zero doublet appears between about 200 kHz and 1 MHz,
+which takes about 3 dB off the gain above 1 MHz. The mirror must keep its VGS, so its size and degeneration
+stay close to the first cut.
+
+Noise attempt 3: moderate sources, mirror kept
+----------------------------------------------
+
+The top sources and their degeneration were as in attempt 2. The bottom mirror kept 160/4 um and its
+degeneration went to 2.0 kOhm, with the VCN copy at 10 times that and its triode leg at 1.05 um. Noise fell to
+138.5 nV/rtHz at tt and 156.5 nV/rtHz at ff_hot, and every row was met at the five corners.
+
+==============================  =========  =======  =========  =======
+Figure (worst of five corners)  first cut  at       attempt 3  at
+==============================  =========  =======  =========  =======
+UGF ratio                       1.280      ff_hot   1.280      ff_hot
+least UGF (MHz)                 3.659      ss_hot   3.642      ss_hot
+phase margin (deg)              65.97      ff_cold  65.25      ff_cold
+DC gain (dB)                    85.22      ff_hot   84.16      ff_hot
+DC gain at 2.5 V (dB)           81.82      ff_hot   82.76      ff_hot
+swing to either rail (mV)       16.78      ss_hot   17.02      ss_hot
+offset sigma, 30 samples (mV)   1.63       tt       1.45       tt
+supply current (uA)             194.7      tt       194.6      tt
+settling (us)                   0.631      ff_cold  0.650      ff_cold
+wake-up (us)                    1.624      ss_cold  1.711      ss_hot
+input-stage current (uA)        54.09      ff_cold  54.09      ff_cold
+==============================  =========  =======  =========  =======
+
+The range-crossing run (the six benches of `make crossings`, through `signoff sim benches/crossings.toml`) then
+failed at ff with wcs passives, 3.6 V and -40 C. The openloop bench lost its operating point at VCM = 0, where
+the bottom mirror carries 72 uA. In the first cut the mirror has 39 mV above its saturation voltage there
+(operating point of the openloop arrangement at VCM = 0), and 2.0 kOhm of wcs rppd takes that away. The
+loopgain bench lost its operating point at an input of 2.4 V, where Newton, gmin and source stepping all
+failed. A separate operating point of the follower at 2.4 V did converge to a normal state, so this one may be
+a convergence fault only, but it fails the row all the same. The first cut, rerun at that crossing, gave a
+least UGF of 4.53 MHz and a phase margin of 69.3 degrees. The other three crossings met every row with
+attempt 3, and the attempt was not kept.
