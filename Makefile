@@ -39,7 +39,7 @@ pending:
 # one-off runs at the range crossings, outside CI; figures land in build/crossings.log
 CROSSING_CORNERS := ff_low_hot ss_high_cold ss_bcs_hot ff_wcs_cold
 CROSSING_BENCHES := openloop loopgain step istage startup swing
-crossings:
+crossings: layout
 	@mkdir -p build
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 	    echo "$$bench $$corner"; done; done | \

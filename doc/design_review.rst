@@ -1,11 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete cases through it by hand. Findings 1
-to 13 come from that review, and findings 14 and 15 from a second reading of the plan. The table keeps each
-finding's failing case, its severity, what was done, and the bench, test or run that covers it. "Run" means
-the bench ran at all five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) in `signoff run signoff/rrbuf.toml` on
-the schematic, unless the row says otherwise.
+The plan was reviewed before design work. The review read the plan and worked its concrete cases through it
+step by step. Nothing was simulated in that review, so its numbers were estimates until a bench confirmed them.
+Findings 1 to 13 come from that review, findings 14 and 15 from a second reading of the plan, finding 16 from a
+reading of the first cut's benches, and findings 17 and 18 from the noise attempts (doc/failures.rst). The table
+keeps each finding's failing case, its severity, what was done, and the bench, test or run that covers it. "Run"
+means the bench ran at all five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) in `signoff run
+signoff/rrbuf.toml`, with the drawn input stage extracted and the other three blocks as schematic, unless the row
+says otherwise. Figures quoted in a row come from that run.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +115,28 @@ the schematic, unless the row says otherwise.
        current near 50 uA in all four
      - istage and openloop at ss_cold and ss_hot, run. The beta 1/4 and 1/8 runs were made once outside CI
        on copies of the netlist
+   * - 16
+     - any corner, VCM in a transition: the openloop bench drives INP alone and reads Ad + Acm/2, because the
+       switches steer the tails with the common mode and the bottom mirror no longer cancels that current at a
+       few MHz, so its UGF peaks stand a few per cent above the follower loop's own
+     - minor
+     - the rows keep the openloop reading, which is the conservative one (higher peaks, slightly lower
+       minimum). The loopgain bench also prints the follower loop's own UGF over its input range, with no
+       row, and the datasheet compares the two
+     - loopgain bench (ugf_min_mhz, ugf_max_mhz, ugf_ratio), run
+   * - 17
+     - ff_cold, VCM 2.65 V: the bottom mirror's pole (test current into DP1, -3 dB of v(FB)) is 18.6 MHz, 2.7
+       times the 6.93 MHz UGF there, below the plan's three times (22.2 MHz, 3.2 times, at mid-supply)
+     - minor
+     - none. The plan's factor was a rule of thumb for the phase margin, which the loopgain bench measures
+       directly. The mirror cannot grow for noise without moving this pole further down
+     - loopgain bench (pm_min_deg), run. The pole was read once outside CI with an AC deck of its own on the
+       schematic, which is not kept
+   * - 18
+     - ff_cold, PD released with the input at mid-supply: with 480/4 um top sources (noise attempt 1) the
+       follower falls into a lasting 75 MHz oscillation, OUT swinging from 0.95 V to 2.84 V
+     - serious for that sizing, not seen in the design
+     - attempt 1 was not kept. The design's margin to this state is not known, so the startup bench's PD
+       release case at three inputs is what guards it
+     - startup bench, run, and the range crossings (`make crossings`), run once outside CI
+
