@@ -3,9 +3,11 @@ rrbuf datasheet
 
 rrbuf is a rail-to-rail input and output unity-gain buffer for IHP SG13G2, built from sg13_hv devices for the
 2.5 V to 3.6 V rail and -40 C to 85 C. It drives 10 pF in parallel with 10 kOhm to mid-supply, which is the
-sampling capacitor of the ADC it feeds. Every figure on this page comes from the schematic (no layout has been
-extracted yet), from the run `signoff run signoff/rrbuf.toml` of this revision, unless a paragraph names
-another run.
+sampling capacitor of the ADC it feeds. The input stage is drawn (layout/rrbuf_input.tcl) and the other three
+blocks are schematics. Unless a paragraph names another run, every figure on this page comes from the run
+`signoff run signoff/rrbuf.toml` of this revision, which simulates the extracted input stage (Magic, wiring
+capacitance only) with the schematic bias block, summing stage and output stage. Figures marked schematic come
+from the same configuration run before the core was drawn, with estimated wire loads on the input stage.
 
 Operation
 ---------
@@ -31,57 +33,175 @@ VDD, VSS                   2.5 V to 3.6 V
 Characteristics
 ---------------
 
-Worst value over the five corners, and the value at tt (3.0 V, 27 C).
+Worst value over the five corners, and the value at tt (3.0 V, 27 C) before and after the core was drawn.
 
-==============================================  ============  ===========  ===========  ==========
-Figure                                          Limit         tt           worst        at
-==============================================  ============  ===========  ===========  ==========
-UGF over VCM, least (MHz)                       >= 3          4.21         3.66         ss_hot
-UGF over VCM, largest (MHz)                                   5.30         6.93         ff_cold
-UGF ratio                                       <= 1.5        1.26         1.28         ff_hot
-phase margin, follower (deg)                    >= 55         68.3         66.0         ff_cold
-gain margin, follower (dB)                                    13.6         10.0         ff_cold
-DC gain at mid common mode (dB)                 >= 80         93.0         85.2         ff_hot
-DC gain, every corner at 2.5 V (dB)             >= 80         93.7         81.8         ff_hot
-swing to VDD (mV)                               <= 150        12.4         16.1         ss_hot
-swing to VSS (mV)                               <= 150        12.8         16.8         ss_hot
-offset sigma, 30 samples (mV)                   <= 3          1.63         1.63         tt
-supply current (uA)                             <= 350        195          203          ss_hot
-power-down current (uA)                         <= 1          0.004        0.009        ss_hot
-settling of a 0.2 V to VDD - 0.2 V step (us)    <= 2          0.50         0.63         ff_cold
-settling of a 0.3 V step near a rail (us)                     0.18         0.22         ss_hot
-wake-up (us)                                    <= 10         1.58         1.62         ss_cold
-input-stage current (uA)                        <= 55         52.3         54.1         ff_cold
-input noise at 1 kHz (nV/rtHz)                  (<= 60)       161          183          ff_hot
-==============================================  ============  ===========  ===========  ==========
+==============================================  ============  =========  =========  =========  ==========
+Figure                                          Limit         tt         tt         worst      at
+                                                              schematic  extracted  extracted
+==============================================  ============  =========  =========  =========  ==========
+UGF over VCM, least (MHz)                       >= 3          4.21       4.20       3.65       ss_hot
+UGF over VCM, largest (MHz)                                   5.30       5.29       6.91       ff_cold
+UGF ratio                                       <= 1.5        1.26       1.26       1.28       ff_hot
+input-stage gm ratio (gm bench)                 <= 1.5                   1.22       1.24       ff_hot
+phase margin, follower (deg)                    >= 55         68.3       68.4       66.2       ff_cold
+gain margin, follower (dB)                                    13.6       14.0       10.4       ff_cold
+DC gain at mid common mode (dB)                 >= 80         93.0       93.0       85.2       ff_hot
+DC gain, every corner at 2.5 V (dB)             >= 80         93.7       93.7       81.8       ff_hot
+swing to VDD (mV)                               <= 150        12.4       12.4       16.1       ss_hot
+swing to VSS (mV)                               <= 150        12.8       12.8       16.8       ss_hot
+offset sigma, 30 samples (mV)                   <= 3          1.63       1.88       1.88       tt
+supply current (uA)                             <= 350        195        195        203        ss_hot
+power-down current (uA)                         <= 1          0.004      0.004      0.010      ss_hot
+settling of a 0.2 V to VDD - 0.2 V step (us)    <= 2          0.50       0.62       0.63       ff_cold
+settling of a 0.3 V step near a rail (us)                     0.18       0.18       0.23       ss_hot
+wake-up (us)                                    <= 10         1.58       1.60       1.64       ss_cold
+input-stage current (uA)                        <= 55         52.3       52.3       54.1       ff_cold
+input noise at 1 kHz (nV/rtHz)                  (<= 60)       161        161        183        ff_hot
+==============================================  ============  =========  =========  =========  ==========
 
-The supply-current row holds at tt alone. The noise row is a stretch goal and is missed: at tt and 1 kHz the
-largest output-noise contributions in the .noise run are the flicker noise of the bottom mirror, then of the
-top sources, then of the N pair. The UGF error of the real-number model and its THD are not measured because
-the model is not built yet.
+The supply-current row holds at tt alone. The noise row is a stretch goal and is missed (see Noise below). The
+UGF error of the real-number model and its THD are not measured because the model is not built yet.
+
+Drawing the core moved the AC figures by less than 0.5 %. The offset of the 30 samples went from 1.63 mV to
+1.88 mV, because the extracted netlist has one device per finger, each with its own mismatch draw, so the same
+seeds give another set of samples. The 300-sample sigma of the schematic (1.94 mV, below) is the better
+estimate of the spread. The large step at tt settles in 0.62 us instead of 0.50 us, still well inside the 2 us
+row. A schematic run of the step bench at tt with no wire loads on the input stage (`signoff sim
+signoff/rrbuf.toml step --corner tt --schematic`, outside CI) gives 0.50 us, so the extra 0.12 us comes from the
+drawn wiring capacitance. Which net costs the most was not traced.
+
+Two UGF readings
+----------------
+
+The openloop bench drives INP alone, with INN held by a very slow servo, so it reads the differential gain plus
+half the common-mode gain. In the two transitions the current switches steer the tails with the common mode, and
+at a few MHz the bottom mirror no longer cancels that current, so the reading's peaks stand a few per cent above
+the follower loop's own UGF. The loopgain bench also prints the follower loop's own UGF over its input range
+(0.15 V to VDD - 0.15 V). No row holds that second reading. The UGF rows hold the openloop reading, which is the
+conservative one, with higher peaks and a slightly lower minimum.
+
+=========  ==================================  ==================================
+Corner     openloop, VSS to VDD                loopgain, follower loop
+           least / largest (MHz), ratio        least / largest (MHz), ratio
+=========  ==================================  ==================================
+tt         4.20 / 5.29, 1.259                  4.29 / 4.98, 1.161
+ss_cold    4.61 / 5.62, 1.220                  4.58 / 5.22, 1.139
+ss_hot     3.65 / 4.51, 1.233                  3.59 / 4.23, 1.181
+ff_cold    5.45 / 6.91, 1.269                  5.62 / 6.50, 1.157
+ff_hot     4.22 / 5.40, 1.281                  4.33 / 5.07, 1.169
+=========  ==================================  ==================================
+
+Cut to the follower's range, the openloop figures hardly change (only the ss_hot minimum moves, to 3.66 MHz, in
+a schematic run outside CI), so the difference comes from the common-mode term and not from the range.
+
+Input stage layout
+------------------
+
+The core is drawn by layout/rrbuf_input.tcl in Magic from the PDK's sg13_hv generators (`make layout` writes
+build/gds/rrbuf_input.gds). Every matched device is split into unit cells of one or two fingers, placed in rows
+with a dummy unit at each row end. From the bottom up:
+
+- the NMOS 1:3 mirror, two rows of four units (a d b c, c b d a), so the diode unit d sits between output units
+  and every device has its centroid at the array centre;
+- the two N tails (two units each) with MSN beside them;
+- the N pair as a cross-coupled quad (a b over b a), all NMOS inside one substrate-tie ring with tap lines between
+  the groups;
+- the P pair, also a cross-coupled quad, with MSP beside it, in an n-well of its own tied to TP;
+- the two P tails (two rows of four) below the PMOS 1:3 mirror, four rows of four units in the same a d b c
+  pattern, in a second n-well tied to VDD, with tap lines every two rows.
+
+Each source and drain column carries Via1 and Metal2. Metal3 tracks run along each row, one per net over the
+fingers and one per gate net above the gate strips, and one vertical Metal4 trunk per net joins the tracks of
+all rows. The twelve ports are labelled on their trunks.
+
+=======================================  =============================================================
+Figure                                   Value
+=======================================  =============================================================
+size                                     78.3 um x 172.6 um, 13,511 um2 (bounding box)
+wiring capacitance, whole cell           704 fF (Magic, `parasitics = "c"`)
+wiring capacitance on the signal nets    DN1 5.6 fF, DN2 6.9 fF, DP1 9.5 fF, DP2 10.9 fF, INP 26.5 fF,
+                                         INN 24.8 fF, TN 61 fF, TP 156 fF, MIRN 100 fF, MIRP 258 fF
+DRC (PDK KLayout deck), LVS, extraction  clean, match, done (`signoff run signoff/rrbuf_input.toml`)
+LU.b, own script                         every N+ area within 9.72 um of a substrate tie (limit 20 um)
+wide-metal spacing, own script           0 violations
+gm ratio, gm bench, extracted            1.152 (ss_cold) to 1.236 (ff_hot)
+=======================================  =============================================================
+
+The estimated wire loads of the schematic put 100 fF on the input stage's nets in all. The drawn wiring is larger
+mostly on the 1:3 mirror gates (MIRP and MIRN), whose tracks run the length of their arrays, and on the supply
+nets. MIRP's wiring is small against its own gate capacitance (16 units of 10 um by 4 um).
+
+.. image:: layout.png
+
+The picture is made from the GDS by doc/layout.tcl (`make plots`).
+
+layout/rules.tcl measures two of the PDK's rules on the GDS by itself, because the specification asks for them
+in a script of our own: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the
+wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). It reads the GDS in plain Tcl, flattens it, and
+prints the largest tie distance as an upper bound (sampled on a 0.25 um grid plus half the grid diagonal) and
+the count of spacing violations. As a command bench of signoff/rrbuf_input.toml it also checks that the GDS top
+cell carries a label for every port of the extracted netlist it is signed off with. Two differences from the
+PDK's own deck showed up while its tests were cross-checked outside CI, on small test layouts only:
+
+- The PDK deck's wide-line rules, run with KLayout 0.30.8's default shielding, pass two wide lines that face
+  each other too closely (two 0.5 um lines 0.2 um apart, two 12 um lines 0.5 um apart). Our script flags these.
+- The PDK deck's LU.b flags an N+ area only if all of it lies beyond 20 um of a tie. Our script flags any part
+  beyond 20 um. A 30 um N+ strip whose far end is 32 um from a tie passes the deck and fails our script.
+
+Neither difference matters for rrbuf_input, which has no wide-metal violation in either reading and no N+
+beyond 9.72 um of a tie.
+
+Input-stage transconductance
+----------------------------
+
+The gm bench drives the drawn input stage differentially at DC common modes from VSS to VDD in 10 mV steps, with
+its drains loaded by the schematic summing stage (through 0 V sense sources) and OUT held at mid-supply by a
+slow servo, and reads gm at 1 kHz. The extracted core gives the same figures as the schematic to four digits.
+
+=========  ==========  ==========  ========
+Corner     least (uS)  most (uS)   ratio
+=========  ==========  ==========  ========
+tt         96.7        117.7       1.217
+ss_cold    117.8       135.8       1.152
+ss_hot     91.4        109.7       1.201
+ff_cold    113.7       138.8       1.221
+ff_hot     89.4        110.5       1.236
+=========  ==========  ==========  ========
+
+Noise
+-----
+
+The noise row (60 nV/rtHz at 1 kHz, stretch) is missed by a factor of 2.7 at tt. At 1 kHz the bottom mirror
+takes 37 % of the noise power, the top sources 25 %, the N pair 17 % and the P pair 13 %, almost all of it
+flicker noise. Each summing device runs at about 280 uS after degeneration against 47 uS to 50 uS for a pair
+device, six times rather than the two to three times of the plan. The pairs alone give 89 nV/rtHz at tt, so the
+row cannot be met with the present input stage. Three attempts at a quieter summing stage (larger sources,
+heavier degeneration, a wider mirror) brought tt down to 122 nV/rtHz at best, but each broke a row or a range
+crossing, so none was kept. doc/failures.rst has the breakdown and the three attempts with their figures.
 
 Offset with 300 samples
 -----------------------
 
-`make mismatch` runs the offset bench with 300 fixed-seed samples at tt. It gave a sigma of 1.94 mV (from
--5.80 mV to +5.28 mV), against 1.63 mV for the 30 samples of the sign-off row. Both are from the schematic.
+`make mismatch` runs the offset bench with 300 fixed-seed samples at tt. Before the core was drawn it gave a
+sigma of 1.94 mV (from -5.80 mV to +5.28 mV) on the schematic, against 1.63 mV for the 30 samples of the sign-off
+row then and 1.88 mV now. It was not rerun on the extracted core.
 
 Range crossings
 ---------------
 
 `make crossings` runs the openloop, loopgain, step, istage, startup and swing benches once, outside CI, at the
 corners that the ranges allow beyond the five sign-off corners: ff at 2.5 V and 85 C, ss at 3.6 V and -40 C, ss
-at 2.5 V and 85 C with bcs passives, and ff at 3.6 V and -40 C with wcs passives. Every figure met its limit in
-the last run, on the schematic:
+at 2.5 V and 85 C with bcs passives, and ff at 3.6 V and -40 C with wcs passives. It simulates the extracted core
+as the sign-off run does. Every figure met its limit in the last run:
 
 ==================  ========  =======  ======  ======  =======  =======  ======  ========
 Crossing            UGF min   ratio    a0      PM      settle   wake     istage  swing
                     (MHz)              (dB)    (deg)   (us)     (us)     (uA)    (mV)
 ==================  ========  =======  ======  ======  =======  =======  ======  ========
-ff, 2.5 V, 85 C     4.42      1.19     81.8    65.4    0.49     1.41     51.6    14.5
-ss, 3.6 V, -40 C    4.31      1.25     104.3   70.0    0.69     1.72     53.4    14.8
-ss, bcs, 85 C       4.39      1.24     93.2    65.4    0.49     1.61     51.1    16.7
-ff, wcs, -40 C      4.53      1.26     89.6    69.3    0.78     1.55     54.1    9.8
+ff, 2.5 V, 85 C     4.41      1.19     81.8    65.6    0.49     1.42     51.6    14.5
+ss, 3.6 V, -40 C    4.30      1.25     104.3   70.2    0.69     1.74     53.4    14.8
+ss, bcs, 85 C       4.39      1.24     93.2    65.7    0.51     1.58     51.1    16.7
+ff, wcs, -40 C      4.52      1.26     89.6    69.5    0.78     1.56     54.1    9.8
 ==================  ========  =======  ======  ======  =======  =======  ======  ========
 
 An earlier crossing run, before the output pair's idle current was raised to its present value, gave 72.8 dB of
@@ -118,7 +238,7 @@ Power-down
 PD pulls VBN, VSWN and VCN to VSS and VBP, VSWP and VCP to VDD, shunts IBIAS to VSS, pulls VGP to VDD and VGN
 to VSS, and leaves OUT to the load. rrbuf_sum has no PD pin, so it senses the fall of VBN and then switches off
 its class-AB gate lines and its local source bias. Without that the class-AB pair would conduct between the
-pulled-apart gate nodes. The power-down current is 9 nA at worst (ss_hot), and IBIAS sits at 8 mV or less.
+pulled-apart gate nodes. The power-down current is 10 nA at worst (ss_hot), and IBIAS sits at 8 mV or less.
 
 Voltage ratings
 ---------------
@@ -137,6 +257,7 @@ at VCM = 0 and VCM = VDD. No bench prints these two.
 What is not done
 ----------------
 
-The input-stage layout, the extracted-core runs of the UGF rows, the real-number model, the layout fault, the
-Miller-size fault's entry against the model, and our own LU.b and wide-metal rule script are not done.
-signoff/pending lists each.
+The real-number model, its bench and the Miller-size fault's entry against the model are not built, and
+signoff/pending lists each. The stretch row noise_1k is missed (see Noise), and the stretch row thd waits for the
+model. The 300-sample offset run and the mirror-pole reading of the design review were made on the schematic and
+not repeated on the extracted core.

@@ -38,7 +38,7 @@ says otherwise. Figures quoted in a row come from that run.
      - ss_cold, 2.5 V: body effect closes the switch window, gm rises 1.7 times
      - serious
      - P-pair n-wells on their common source, stack redone with body effect. The window still closes at ss
-       (finding 15), and the UGF ratio holds at 1.22 (ss_cold) and 1.24 (ss_hot)
+       (finding 15), and the UGF ratio holds at 1.22 (ss_cold) and 1.23 (ss_hot)
      - openloop (ugf_ratio) and istage at ss_cold, run
    * - 4
      - a 1 % switch leak in the window hides in the total supply current
@@ -50,18 +50,19 @@ says otherwise. Figures quoted in a row come from that run.
      - serious
      - summing sources of 50 uA per side. step prints dn2_min_v and dp2_max_v, and steps 0.3 V near each rail
      - step bench, run. Settling meets the row at every corner (0.63 us at worst). The Miller nodes still
-       swing while slewing: DN2 falls to 1.88 V and DP2 rises to 1.63 V at ff_cold (3.6 V)
+       swing while slewing: DN2 falls to 1.87 V and DP2 rises to 1.63 V at ff_cold (3.6 V)
    * - 6
      - ff_cold, 3.6 V: phase-margin lags summed one pole at a time leave 47 degrees
      - serious
      - UGF aimed at 4.5 MHz at tt, output pole from an output pair at about 40 uA, whole loop simulated
-     - loopgain bench (pm_min_deg, gain_margin_db), run. Least phase margin 66.0 degrees and least gain
-       margin 10.0 dB (ff_cold)
+     - loopgain bench (pm_min_deg, gain_margin_db), run. Least phase margin 66.2 degrees and least gain
+       margin 10.4 dB (ff_cold)
    * - 7
      - tt, 30 seeds: the summing stage's mismatch puts the sample sigma above 3 mV one time in ten
      - serious
      - rppd degeneration of the top sources and bottom mirror, large pair areas
-     - offset row, 30 samples, run: 1.63 mV. `make mismatch`, 300 samples outside CI, run once: 1.94 mV
+     - offset row, 30 samples, run: 1.88 mV. `make mismatch`, 300 samples outside CI, run once on the schematic
+       before the core was drawn: 1.94 mV
    * - 8
      - ss and ff corners: the model takes Cm from geometry and is 10 % off before any other error
      - serious
@@ -89,7 +90,8 @@ says otherwise. Figures quoted in a row come from that run.
      - a 1:1 mirror fault gives a UGF ratio of 1.4 to 1.6 and may pass
      - minor
      - the fault disconnects the NMOS mirror's outputs from the N tail
-     - fault mirror_output against ugf_ratio, run in the faults check: 2.31 to 2.52 over the corners
+     - fault mirror_output against ugf_ratio, run in the faults check: 2.31 to 2.51 over the corners. Since the core is drawn, the fault patches the drawing and
+       the schematic alike and rebuilds the GDS
    * - 13
      - the Miller-size fault moves no figure of the model
      - serious
@@ -102,7 +104,7 @@ says otherwise. Figures quoted in a row come from that run.
      - startup fails unless, before PD falls, the supply current is below 1 uA and OUT sits within 10 mV of
        mid-supply with the input near either rail. Project row pd_current holds the power-down current to 1 uA
        at every corner
-     - supply bench with row pd_current, run: 9 nA at worst. Fault pd_ignored (the bias block's PD tied to
+     - supply bench with row pd_current, run: 10 nA at worst. Fault pd_ignored (the bias block's PD tied to
        VSS) reads 281 uA to 345 uA over the corners. startup stand-in tests, pass
    * - 15
      - ss_cold, 2.5 V: with switches at half a pair device's beta the span is 0.16 V, so the window closes and

@@ -185,3 +185,24 @@ failed. A separate operating point of the follower at 2.4 V did converge to a no
 a convergence fault only, but it fails the row all the same. The first cut, rerun at that crossing, gave a
 least UGF of 4.53 MHz and a phase margin of 69.3 degrees. The other three crossings met every row with
 attempt 3, and the attempt was not kept.
+
+Drawing the input stage
+-----------------------
+
+The first drawings of layout/rrbuf_input.tcl failed LVS and the PDK's DRC in these ways, each found by
+`signoff run` with `--only drc,lvs` on the drawn core.
+
+- VBN was shorted to VSS and VSWN to TN. The script took the gate strip's extent from every Metal2 shape above
+  the source/drain vias, which took in the Metal2 caps on top of the columns, so the gate stub of a two-finger
+  unit started on its source column. The gate is now found from the gate vias alone.
+- Every PMOS source and drain stayed open. Magic places a cell by its bounding box, which for a PMOS unit takes
+  in its n-well, so the units landed 0.62 um away from where the tracks put their vias. Units are now placed by
+  their origin.
+- Metal2 notches (M2.b) where a gate stub left from the gap between two finger pads. Stubs now leave from the
+  first finger's pad.
+- Via3 spacing (V3.b) between a ring's via stack and the last gate track, with the ring 0.2 um above that
+  track. The rings now keep 1.0 um.
+- Activ notches (Act.b) where a tap line stopped 0.08 um short of its ring. The tap lines now run into the ring.
+- ThickGateOx narrower than 0.86 um (TGO.f) along the top edge of each ring, where no device is close enough
+  for the PDK's generated oxide to merge. The top and bottom ring lines now carry 0.36 um of tap diffusion
+  instead of 0.3 um, and the n-wells grow to keep their 0.62 um around the wider taps (NW.e1).

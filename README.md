@@ -33,61 +33,69 @@ pair that is left runs at four times its mid-range current and the sum sqrt(Ip) 
 
 ## Results
 
-The figures below come from the schematic (the four leaf cells of spice/ with estimated wire loads, no layout
-extracted), from the run `signoff run signoff/rrbuf.toml` of this revision at the five corners tt (3.0 V,
-27 C), ss_cold (2.5 V, -40 C), ss_hot (2.5 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C). That run
-ended SIGNOFF OPEN, with only the model row open.
+The input stage is drawn (layout/rrbuf_input.tcl, 78.3 um x 172.6 um, plotted in doc/layout.png) and is clean
+in the PDK's DRC and LVS. The figures below come from the run `signoff run signoff/rrbuf.toml` of this revision,
+which simulates the extracted input stage (wiring capacitance, 704 fF in all) with the schematic bias block,
+summing stage and output stage, at the five corners tt (3.0 V, 27 C), ss_cold (2.5 V, -40 C), ss_hot (2.5 V,
+85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C). That run ended SIGNOFF OPEN, with only the model row
+open. `signoff run signoff/rrbuf_input.toml`, the input stage's own sign-off (DRC, LVS, extraction, the gm
+bench and our own rule script), ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Corner | Status |
 | --- | --- | --- | --- | --- |
-| ugf_ratio (UGF max/min, VCM from VSS to VDD) | at most 1.5 | 1.280 | ff_hot | met |
-| ugf_min | at least 3 MHz | 3.66 MHz | ss_hot | met |
-| phase_margin (follower, input 0.15 V to VDD - 0.15 V) | at least 55 deg | 66.0 deg | ff_cold | met |
+| ugf_ratio (UGF max/min, VCM from VSS to VDD) | at most 1.5 | 1.281 | ff_hot | met |
+| ugf_min | at least 3 MHz | 3.65 MHz | ss_hot | met |
+| phase_margin (follower, input 0.15 V to VDD - 0.15 V) | at least 55 deg | 66.2 deg | ff_cold | met |
 | dc_gain (mid common mode, 1 Hz) | at least 80 dB | 85.2 dB | ff_hot | met |
 | swing_high | at most 150 mV | 16.1 mV | ss_hot | met |
 | swing_low | at most 150 mV | 16.8 mV | ss_hot | met |
-| offset_sigma (30 fixed-seed samples) | at most 3 mV | 1.63 mV | tt | met |
+| offset_sigma (30 fixed-seed samples) | at most 3 mV | 1.88 mV | tt | met |
 | supply_current | at most 350 uA | 195 uA | tt | met |
-| buffer_typical (step settling to 1 mV) | at most 2 us | 0.497 us | tt | met |
+| buffer_typical (step settling to 1 mV) | at most 2 us | 0.620 us | tt | met |
 | buffer (step settling to 1 mV) | at most 2 us | 0.631 us | ff_cold | met |
-| startup (wake-up) | at most 10 us | 1.62 us | ss_cold | met |
+| startup (wake-up) | at most 10 us | 1.64 us | ss_cold | met |
 | model_ugf | at most 10 % | not measured | | pending, the model is not built |
 | noise_1k (stretch) | at most 60 nV/rtHz | 183 nV/rtHz | ff_hot | missed, gates nothing |
 | thd (stretch, on the model) | at most -60 dB | not measured | | the model is not built |
 | istage_current (project row) | at most 55 uA | 54.1 uA | ff_cold | met |
-| pd_current (project row) | at most 1 uA | 0.009 uA | ss_hot | met |
+| pd_current (project row) | at most 1 uA | 0.010 uA | ss_hot | met |
 | dc_gain_low_supply (project row, every corner at 2.5 V) | at least 80 dB | 81.8 dB | ff_hot | met |
+| gm_ratio (input stage alone, gm bench) | at most 1.5 | 1.236 | ff_hot | met |
+| latchup_tie_distance (project row, LU.b by our own script) | at most 20 um | 9.72 um | | met |
+| wide_metal_spacing (project row, by our own script) | 0 | 0 | | met |
 
-At tt the UGF runs from 4.21 MHz to 5.30 MHz over the common mode (ratio 1.26, plotted in doc/ugf_vcm.png),
-the least phase margin over the follower's range is 68.3 degrees, a0 is 93.0 dB, the output comes within
-12.4 mV of VDD and 12.8 mV of VSS, the supply current is 195 uA, a 2.6 V step settles to 1 mV in 0.50 us
-(doc/step.png), the buffer wakes in 1.58 us, the input stage draws at most 52.3 uA, the offset sigma of the
-30 samples is 1.63 mV, and the input noise is 161 nV/rtHz at 1 kHz. The datasheet (doc/datasheet.rst) has
-every corner.
+At tt, before and after the core was drawn (schematic with estimated wire loads, then extracted), the UGF runs
+from 4.21 to 5.30 MHz and from 4.20 to 5.29 MHz over the common mode (ratio 1.26 both), the phase margin is
+68.3 and 68.4 degrees, a0 is 93.0 dB both, the supply current 195 uA both, and a 2.6 V step settles to 1 mV in
+0.50 us and 0.62 us. The wake-up takes 1.60 us, the input stage draws at most 52.3 uA, the input noise is
+161 nV/rtHz at 1 kHz, and the follower loop's own UGF (loopgain bench, no row) runs from 4.29 to 4.98 MHz. The
+datasheet (doc/datasheet.rst) has every corner, both UGF readings, the layout and the three noise attempts.
 
 ## Use
 
 ```
 make             # step and openloop benches at tt
-make test        # signoff run on every configuration in signoff/, the list of open items, the tests
+make layout      # build/gds/rrbuf_input.gds from layout/rrbuf_input.tcl (Magic)
+make test        # layout, signoff run on every configuration in signoff/, the list of open items, the tests
 make crossings   # one-off runs at the range crossings, outside CI
 make mismatch    # 300-sample offset run, outside CI
-make plots       # doc/ugf_vcm.png and doc/step.png (needs gnuplot)
+make plots       # doc/ugf_vcm.png, doc/step.png and doc/layout.png (needs gnuplot)
 ```
 
 `signoff` is a required tool. It runs the benches at every corner and judges each figure against the locked
 limits in signoff/rrbuf.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list in signoff/pending, which `make test` prints. The tools come
-with the machine image: ngspice 45, the IHP SG13G2 kit under PDK_ROOT, Tcl 8.6 with tcllib (tcltest), and
-signoff. `.ci/run` checks them, installs the Debian packages tcl, tcllib and make where they are missing, and
-runs `make test`.
+with the machine image: ngspice 45, Magic 8.3 with the IHP SG13G2 kit under PDK_ROOT, Tcl 8.6 with tcllib
+(tcltest), and signoff. `.ci/run` checks them, installs the Debian packages tcl, tcllib and make where they are
+missing, and runs `make test`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
 | spice | rrbuf.spice (top) and one file per leaf cell |
+| layout | rrbuf_input.tcl (the drawn core) and rules.tcl (our own LU.b and wide-metal check) |
 | benches | one ngspice deck per bench, its Tcl post script, and the measurement library measure.tcl |
-| signoff | the sign-off configuration, the locked limits copy, and pending |
+| signoff | the sign-off configurations (rrbuf and the drawn rrbuf_input), the locked limits copies, and pending |
 | tests | tcltest suites, stand-in decks in tests/cases, planted faults in tests/faults |
-| doc | datasheet, design review table, design failures |
+| doc | datasheet, design review table, design failures, plots and their generators |
