@@ -210,6 +210,16 @@ proc row {y items sd_nets gate_nets} {
     return [list $xmin $y $xmax $channel_top]
 }
 
+# Row items from a pattern of unit names, with a dummy at each end
+proc pattern_items {pattern members dummy} {
+    set items [list $dummy]
+    foreach name $pattern {
+        lappend items [dict get $members $name]
+    }
+    lappend items $dummy
+    return $items
+}
+
 # Taps
 
 # Horizontal tap line in the style of the PDK's guard rings: Metal1 over a row
@@ -266,19 +276,14 @@ set npair rrbuf_input_npair
 set ntail rrbuf_input_ntail
 set nmirror rrbuf_input_nmirror
 set nswitch rrbuf_input_nswitch
-set out {TN VSS TN}
-set diode {MIRN VSS MIRN}
-set nvss {VSS VSS VSS}
+set out [list $nmirror {TN VSS TN} MIRN]
+set members [dict create a $out b $out c $out d [list $nmirror {MIRN VSS MIRN} MIRN]]
+set dummy [list $nmirror {VSS VSS VSS} VSS]
 
 set y 0
 set extent {}
 foreach pattern {{c b d a} {a d b c}} {
-    set items [list [list $nmirror $nvss VSS]]
-    foreach name $pattern {
-        lappend items [list $nmirror [expr {$name eq "d" ? $diode : $out}] MIRN]
-    }
-    lappend items [list $nmirror $nvss VSS]
-    set box [row $y $items {TN MIRN VSS} {MIRN VSS}]
+    set box [row $y [pattern_items $pattern $members $dummy] {TN MIRN VSS} {MIRN VSS}]
     set extent [union $extent $box]
     set y [expr {[lindex $box 3] + 0.8}]
 }
@@ -286,29 +291,19 @@ set ntaps [list [expr {$y + 0.2}]]
 set y [expr {$y + 1.3}]
 
 # tails, two units each, and the NMOS switch beside them
-set box [row $y [list \
-    [list $ntail $nvss VSS] \
-    [list $ntail {TN VSS TN} VBN] [list $ntail {TN VSS TN} VBN] \
-    [list $ntail {TN VSS TN} VBN] [list $ntail {TN VSS TN} VBN] \
-    [list $ntail $nvss VSS] \
-    [list $nswitch {MIRP TN MIRP} VSWN]] {TN VSS MIRP} {VBN VSWN VSS}]
+set tail [list $ntail {TN VSS TN} VBN]
+set items [pattern_items {a a a a} [dict create a $tail] [list $ntail {VSS VSS VSS} VSS]]
+lappend items [list $nswitch {MIRP TN MIRP} VSWN]
+set box [row $y $items {TN VSS MIRP} {VBN VSWN VSS}]
 set extent [union $extent $box]
 set y [expr {[lindex $box 3] + 0.8}]
 lappend ntaps [expr {$y + 0.2}]
 set y [expr {$y + 1.3}]
 
 # N pair, cross-coupled halves: a is XMN1 (INN, DN1), b is XMN2 (INP, DN2)
+set members [dict create a [list $npair {DN1 TN} INN] b [list $npair {DN2 TN} INP]]
 foreach pattern {{a b} {b a}} {
-    set items [list [list $npair {VSS VSS} VSS]]
-    foreach name $pattern {
-        if {$name eq "a"} {
-            lappend items [list $npair {DN1 TN} INN]
-        } else {
-            lappend items [list $npair {DN2 TN} INP]
-        }
-    }
-    lappend items [list $npair {VSS VSS} VSS]
-    set box [row $y $items {DN1 DN2 TN VSS} {INN INP VSS}]
+    set box [row $y [pattern_items $pattern $members [list $npair {VSS VSS} VSS]] {DN1 DN2 TN VSS} {INN INP VSS}]
     set extent [union $extent $box]
     set y [expr {[lindex $box 3] + 0.8}]
 }
@@ -328,16 +323,9 @@ set ppair rrbuf_input_ppair
 set pswitch rrbuf_input_pswitch
 set y [expr {[lindex $nring 3] + 3.0 + 1.2}]
 set extent {}
+set members [dict create a [list $ppair {DP1 TP} INN] b [list $ppair {DP2 TP} INP]]
 foreach pattern {{a b} {b a}} {
-    set items [list [list $ppair {TP TP} TP]]
-    foreach name $pattern {
-        if {$name eq "a"} {
-            lappend items [list $ppair {DP1 TP} INN]
-        } else {
-            lappend items [list $ppair {DP2 TP} INP]
-        }
-    }
-    lappend items [list $ppair {TP TP} TP]
+    set items [pattern_items $pattern $members [list $ppair {TP TP} TP]]
     if {$pattern eq {a b}} {
         lappend items [list $pswitch {MIRN TP MIRN} VSWP]
         set box [row $y $items {DP1 DP2 TP MIRN} {INN INP VSWP TP}]
@@ -354,19 +342,17 @@ tap_ring $tpwell sg13g2::hvnwell_draw hvnsd
 # VDD well: P tails below the 1:3 mirror, bulk on VDD
 
 set punit rrbuf_input_punit
-set pvdd {VDD VDD VDD}
 set y [expr {[lindex $tpwell 3] + 4.5 + 1.2}]
 set extent {}
-set tail [list $punit {TP VDD TP} VBP]
-set dummy [list $punit $pvdd VDD]
+set dummy [list $punit {VDD VDD VDD} VDD]
 foreach row_index {1 2} {
-    set box [row $y [list $dummy {*}[lrepeat 4 $tail] $dummy] {TP VDD} {VBP VDD}]
+    set box [row $y [pattern_items {a a a a} [dict create a [list $punit {TP VDD TP} VBP]] $dummy] {TP VDD} {VBP VDD}]
     set extent [union $extent $box]
     set y [expr {[lindex $box 3] + 0.8}]
 }
 
-set out {TP VDD TP}
-set diode {MIRP VDD MIRP}
+set out [list $punit {TP VDD TP} MIRP]
+set members [dict create a $out b $out c $out d [list $punit {MIRP VDD MIRP} MIRP]]
 set ptaps {}
 set index 0
 foreach pattern {{a d b c} {c b d a} {a d b c} {c b d a}} {
@@ -374,12 +360,7 @@ foreach pattern {{a d b c} {c b d a} {a d b c} {c b d a}} {
         lappend ptaps [expr {$y + 0.2}]
         set y [expr {$y + 1.3}]
     }
-    set items [list $dummy]
-    foreach name $pattern {
-        lappend items [list $punit [expr {$name eq "d" ? $diode : $out}] MIRP]
-    }
-    lappend items $dummy
-    set box [row $y $items {TP MIRP VDD} {MIRP VDD}]
+    set box [row $y [pattern_items $pattern $members $dummy] {TP MIRP VDD} {MIRP VDD}]
     set extent [union $extent $box]
     set y [expr {[lindex $box 3] + 0.8}]
     incr index
