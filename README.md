@@ -69,7 +69,8 @@ from 4.21 to 5.30 MHz and from 4.20 to 5.29 MHz over the common mode (ratio 1.26
 68.3 and 68.4 degrees, a0 is 93.0 dB both, the supply current 195 uA both, and a 2.6 V step settles to 1 mV in
 0.50 us and 0.62 us. The wake-up takes 1.60 us, the input stage draws at most 52.3 uA, the input noise is
 161 nV/rtHz at 1 kHz, and the follower loop's own UGF (loopgain bench, no row) runs from 4.29 to 4.98 MHz. The
-datasheet (doc/datasheet.rst) has every corner, both UGF readings, the layout and the three noise attempts.
+datasheet (doc/datasheet.rst) has every corner, both UGF readings and the layout, and doc/failures.rst has the
+three noise attempts.
 
 ## Use
 
