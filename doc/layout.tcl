@@ -40,13 +40,13 @@ foreach {name pair colour} $drawn {
 }
 
 set script [open [file join $scratch layout.gp] w]
-puts $script "set terminal pngcairo size 520,1000 font ',9'
+puts $script "set terminal pngcairo size 520,1000 font ',9' noenhanced
 set output '[file join $plots layout.png]'
 set size ratio -1
 set key outside bottom horizontal
 set xlabel 'x (um)'
 set ylabel 'y (um)'
-set title 'rrbuf_input, drawn core (P mirror and tails, P pair, N pair, N tails, N mirror)'
+set title 'rrbuf_input drawn core, from its GDS (top down: P mirror and tails, P pair, N pair, N tails, N mirror)' font ',8'
 plot [join $plot {, }]"
 close $script
 exec gnuplot [file join $scratch layout.gp]
