@@ -46,7 +46,7 @@ set size ratio -1
 set key outside bottom horizontal
 set xlabel 'x (um)'
 set ylabel 'y (um)'
-set title 'rrbuf_input drawn core, from its GDS (top down: P mirror and tails, P pair, N pair, N tails, N mirror)' font ',8'
+set title 'rrbuf_input, drawn core from its GDS'
 plot [join $plot {, }]"
 close $script
 exec gnuplot [file join $scratch layout.gp]
