@@ -1098,8 +1098,9 @@ proc rules::match_netlist {layout netlist} {
     set top [dict get $layout top]
     set ports {}
     foreach line [split [regsub -all {\n\+} $text " "] \n] {
-        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $top} {
-            set ports [lrange $line 2 end]
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $fields 0]] eq ".subckt" && [lindex $fields 1] eq $top} {
+            set ports [lrange $fields 2 end]
             break
         }
     }
