@@ -579,7 +579,7 @@ proc netlist {name text} {
 }
 
 test netlist-1.1 {every port labelled in the top cell} -body {
-    figures $labelled TOP [netlist both "* extracted, \"quoted \{brace\n.subckt TOP A\n+ B\nX0 A B A A nmos\n.ends"]
+    figures $labelled TOP [netlist both "* extracted \"unclosed \{brace\n.subckt TOP A\n+ B\nX0 A B A A nmos\n.ends"]
 } -result {0.000 0}
 
 test netlist-1.2 {a port without a label} -body {
