@@ -4,7 +4,9 @@
 .include spice/rrbuf_out.spice
 .include benches/sense.inc
 
+.param vcm_step=0.01
 .csparam vsup={vdd}
+.csparam dvcm={vcm_step}
 
 * 1 TOhm from every node to ground lets Newton find the operating point at ss_cold
 * without ngspice's transient fallback
@@ -48,12 +50,14 @@ while vcm < vsup + 1e-6
 
   * 1 kHz: the loop is open and the drain nodes are still low impedance
   ac lin 1 1k 1k
-  let gm = (i(v.xdut.vdn2) - i(v.xdut.vdn1) + i(v.xdut.vdp1) - i(v.xdut.vdp2))/(v(inp) - v(inn))
-  wrdata gm_{$&step}.txt gm
+  let gmn = (i(v.xdut.vdn2) - i(v.xdut.vdn1))/(v(inp) - v(inn))
+  let gmp = (i(v.xdut.vdp1) - i(v.xdut.vdp2))/(v(inp) - v(inn))
+  let gm = gmn + gmp
+  wrdata gm_{$&step}.txt gm gmn gmp
   echo "$&step $&vcm" >> gm_index.txt
   destroy all
   let step = step + 1
-  let vcm = vcm + 0.01
+  let vcm = vcm + dvcm
 end
 .endc
 .end

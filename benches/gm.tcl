@@ -1,4 +1,4 @@
-# gm figures: input-stage transconductance over the common mode, and its table for the model
+# gm figures: input-stage transconductance over the common mode, and its table in gm_vcm.txt
 source [file join [file dirname [info script]] measure.tcl]
 
 set folder $env(SIGNOFF_DIR)
