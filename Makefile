@@ -3,7 +3,7 @@
 CONFIG := signoff/rrbuf.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all layout test signoff unit pending crossings mismatch plots clean
+.PHONY: all layout test signoff unit model model-parameters pending crossings mismatch plots clean
 
 # step and openloop benches at the typical corner
 all:
@@ -19,8 +19,8 @@ layout:
 	$(MAGIC) layout/rrbuf_input.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	@test -s build/gds/rrbuf_input.gds || { cat build/layout.log; echo "layout: no GDS written" >&2; exit 1; }
 
-# every configuration in signoff/, the measurement tests, then what is still open
-test: layout signoff pending unit
+# every configuration in signoff/, the model's testbench and lint, the measurement tests, then what is still open
+test: layout signoff pending model unit
 
 signoff: layout
 	@set -e; for config in signoff/*.toml; do \
@@ -31,6 +31,21 @@ signoff: layout
 
 unit:
 	tclsh tests/all.tcl
+
+# the model's self-checking testbench in Icarus, and Verilator's lint
+model:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/rrbuf_tb model/rrbuf.sv model/rrbuf_tb.sv
+	vvp -n build/model/rrbuf_tb
+	verilator --lint-only -Wall --timing model/rrbuf.sv
+
+# parameter files for chip simulations, one per corner, from the model bench
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+model-parameters: layout
+	@for corner in $(CORNERS); do \
+	    $(SIM) model --corner $$corner --out build/model/$$corner | head -n 1; \
+	    cp build/model/$$corner/spec/model/$$corner/rrbuf.par build/model/rrbuf_$$corner.par; \
+	done
 
 pending:
 	@echo "== signoff/pending"
@@ -50,12 +65,13 @@ crossings: layout
 mismatch:
 	$(SIM) offset --samples 300 --out build/mismatch
 
-# doc/ugf_vcm.png, doc/step.png and doc/layout.png from tt runs and the GDS; needs gnuplot (Debian gnuplot-nox)
+# the datasheet's curves: doc/layout.png from the GDS, the others from the bench folders of the
+# last `signoff run signoff/rrbuf.toml` (RUN) and one schematic openloop run at tt; needs gnuplot
+RUN := build/signoff/rrbuf/spec
 plots: layout
 	tclsh doc/layout.tcl build/gds/rrbuf_input.gds
-	$(SIM) openloop --corner tt --out build/plots/openloop
-	$(SIM) step --corner tt --out build/plots/step
-	tclsh doc/plots.tcl build/plots/openloop/spec/openloop/tt build/plots/step/spec/step/tt
+	$(SIM) openloop --corner tt --schematic --out build/plots/openloop_schematic
+	tclsh doc/plots.tcl $(RUN) build/plots/openloop_schematic/spec/openloop/tt
 
 clean:
 	rm -rf build spec

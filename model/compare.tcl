@@ -1,0 +1,137 @@
+# Model figures: open-loop UGF from the model's tone response, its error against the transistors, THD
+
+package require Tcl 8.6
+source [file join [file dirname [info script]] .. benches measure.tcl]
+
+namespace eval compare {}
+
+# Lines "vcm frequency out_re out_im error_re error_im" as written by ugf_tb.
+# Returns a dict from common mode to {frequencies re im} of A = OUT / (INP - INN).
+proc compare::read_response {path} {
+    set text [measure::read_text $path]
+    set points [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {[llength $fields] != 6} {
+            error "compare: $path line $number: [llength $fields] fields, expected 6"
+        }
+        foreach field $fields {
+            if {![measure::finite $field]} {
+                error "compare: $path line $number: \"$field\" is not a finite number"
+            }
+        }
+        lassign $fields vcm frequency out_re out_im error_re error_im
+        set power [expr {$error_re * $error_re + $error_im * $error_im}]
+        if {!($power > 0.0)} {
+            error "compare: $path line $number: no input signal at $frequency Hz"
+        }
+        set key [format %.4f $vcm]
+        dict lappend points $key [list $frequency \
+            [expr {($out_re * $error_re + $out_im * $error_im) / $power}] \
+            [expr {($out_im * $error_re - $out_re * $error_im) / $power}]]
+    }
+    if {![dict size $points]} {
+        error "compare: $path: no data"
+    }
+    set response [dict create]
+    dict for {key rows} $points {
+        set rows [lsort -real -index 0 $rows]
+        dict set response $key [list [lmap row $rows {lindex $row 0}] \
+            [lmap row $rows {lindex $row 1}] [lmap row $rows {lindex $row 2}]]
+    }
+    return $response
+}
+
+# dict vcm -> unity-gain frequency (Hz)
+proc compare::ugf_by_vcm {response} {
+    set ugfs [dict create]
+    dict for {vcm sweep} $response {
+        lassign $sweep freqs re im
+        if {[catch {measure::crossing_unity $freqs $re $im} ugf]} {
+            error "compare: no unity crossing at VCM $vcm V: $ugf"
+        }
+        dict set ugfs $vcm $ugf
+    }
+    return $ugfs
+}
+
+# Largest |model / transistors - 1| in percent, and the common mode where it falls.
+# Both dicts must hold the same common modes.
+proc compare::largest_error {transistors model} {
+    if {![dict size $transistors]} {
+        error "compare: no transistor UGF"
+    }
+    if {[lsort [dict keys $transistors]] ne [lsort [dict keys $model]]} {
+        error "compare: the model and the transistors were swept over different common modes"
+    }
+    set worst -1.0
+    set where {}
+    dict for {vcm reference} $transistors {
+        if {!($reference > 0.0)} {
+            error "compare: transistor UGF $reference Hz at VCM $vcm V"
+        }
+        set error [expr {abs([dict get $model $vcm] / $reference - 1.0) * 100.0}]
+        if {$error > $worst} {
+            set worst $error
+            set where $vcm
+        }
+    }
+    return [list $worst $where]
+}
+
+# Samples "time inp out" from thd_tb: a header, then rows.
+proc compare::read_samples {path} {
+    set table [measure::read_table $path]
+    foreach column {time inp out} {
+        if {![dict exists $table $column]} {
+            error "compare: $path: no column $column"
+        }
+    }
+    return $table
+}
+
+# Total harmonic distortion in dB of a record of whole cycles: the power of
+# harmonics 2 to last against the fundamental's, each from its own DFT bin.
+proc compare::thd_db {values cycles {last 10}} {
+    measure::require_numbers $values thd_db
+    set count [llength $values]
+    if {!([string is integer -strict $cycles] && $cycles > 0)} {
+        error "compare: thd_db: $cycles cycles"
+    }
+    if {$count < 2 * $cycles * $last + 1} {
+        error "compare: thd_db: $count samples are too few for harmonic $last of $cycles cycles"
+    }
+    set pi [expr {acos(-1.0)}]
+    set powers {}
+    for {set harmonic 1} {$harmonic <= $last} {incr harmonic} {
+        set real 0.0
+        set imaginary 0.0
+        set step [expr {2.0 * $pi * $cycles * $harmonic / $count}]
+        set index 0
+        foreach value $values {
+            set real [expr {$real + $value * cos($step * $index)}]
+            set imaginary [expr {$imaginary - $value * sin($step * $index)}]
+            incr index
+        }
+        lappend powers [expr {$real * $real + $imaginary * $imaginary}]
+    }
+    set fundamental [lindex $powers 0]
+    set energy 0.0
+    foreach value $values {
+        set energy [expr {$energy + $value * $value}]
+    }
+    # amplitude 2 |X1| / N against the record's RMS value
+    if {!(2.0 * sqrt($fundamental) / $count > 1e-6 * sqrt($energy / $count))} {
+        error "compare: thd_db: no fundamental"
+    }
+    set harmonics 0.0
+    foreach power [lrange $powers 1 end] {
+        set harmonics [expr {$harmonics + $power}]
+    }
+    return [expr {10.0 * log10(max($harmonics / $fundamental, 1e-30))}]
+}

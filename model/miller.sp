@@ -1,0 +1,59 @@
+* rrbuf summing and output stages: transimpedance from the input-stage drains to OUT
+.include spice/rrbuf.spice
+.include model/miller.inc
+
+.csparam vsup={vdd}
+.options rshunt=1e12
+
+Vdd vdd 0 {vdd}
+.include benches/bias.inc
+Vpd pdsrc 0 0
+Rpd pdsrc pd 1k
+
+* inputs at mid-supply with no AC, OUT held there by the openloop bench's LC servo
+.param vcm={vdd/2}
+Vcm cm 0 dc {vcm}
+Rinp cm inp 1k
+Lsv out sv 1e9
+Csv sv 0 2.533e3
+Esv innsrc 0 vol='vcm + v(sv) - vdd/2'
+Rinn innsrc inn 1k
+
+* a differential signal current of 1 A in all: half from each pair, then each pair alone
+.param injn=0.25 injp=0.25
+Xdut inp inn out pd ib vdd 0 rrbuf_miller injn={injn} injp={injp}
+.include benches/load.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let held = v(out) - vsup/2
+if abs(held) > 20e-3
+  echo miller: operating point lost, OUT off mid-supply by $&held V
+  quit 1
+end
+let idd = -i(vdd)
+wrdata miller_op.txt idd
+
+ac dec 40 10k 100meg
+let z = v(out)
+wrdata miller_both.txt z
+destroy all
+
+alterparam injn = 0.5
+alterparam injp = 0
+reset
+ac dec 40 10k 100meg
+let z = v(out)
+wrdata miller_n.txt z
+destroy all
+
+alterparam injn = 0
+alterparam injp = 0.5
+reset
+ac dec 40 10k 100meg
+let z = v(out)
+wrdata miller_p.txt z
+.endc
+.end

@@ -1,0 +1,159 @@
+# Model parameters from the block runs of one corner, and the parameter file that model/rrbuf.sv reads
+
+package require Tcl 8.6
+source [file join [file dirname [info script]] .. benches measure.tcl]
+
+namespace eval params {}
+
+proc params::require_grid {name have want} {
+    if {[llength $have] != [llength $want]} {
+        error "params: $name: [llength $have] common modes where the gm table has [llength $want]"
+    }
+    foreach a $have b $want {
+        if {abs($a - $b) > 1e-6} {
+            error "params: $name: common mode $a V where the gm table has $b V"
+        }
+    }
+}
+
+# gm sweep (gm_index.txt and gm_N.txt with gmn and gmp at 1 kHz):
+# list of {vcm gm_n gm_p}. The real parts keep their sign, and their sum must be positive.
+proc params::gm_table {folder} {
+    set rows {}
+    foreach step [measure::sweep $folder gm] {
+        lassign $step vcm table
+        foreach column {gmn.re gmp.re} {
+            if {![dict exists $table $column]} {
+                error "params: gm sweep at VCM $vcm V has no column $column"
+            }
+        }
+        set gm_n [lindex [dict get $table gmn.re] 0]
+        set gm_p [lindex [dict get $table gmp.re] 0]
+        if {!($gm_n + $gm_p > 0.0)} {
+            error "params: gm $gm_n + $gm_p S at VCM $vcm V is not positive"
+        }
+        lappend rows [list $vcm $gm_n $gm_p]
+    }
+    if {[llength $rows] < 2} {
+        error "params: gm sweep with fewer than two common modes"
+    }
+    return $rows
+}
+
+# Transimpedance from the drains to OUT: Cm from its magnitude at low_hz, then a
+# second pole from the magnitude at reference_hz and a delay for the phase that
+# the pole leaves over. Returns a dict of miller_f, pole_hz and delay_s.
+proc params::miller {table low_hz reference_hz} {
+    set freqs [dict get $table frequency]
+    set re [dict get $table z.re]
+    set im [dict get $table z.im]
+    measure::require_sweep $freqs $re $im
+    set pi [expr {acos(-1.0)}]
+    set magnitudes [lmap real $re imaginary $im {expr {hypot($real, $imaginary)}}]
+
+    set miller [expr {1.0 / (2.0 * $pi * $low_hz * [measure::log_interpolate $freqs $magnitudes $low_hz])}]
+    set ratio [expr {2.0 * $pi * $reference_hz * $miller \
+        * [measure::log_interpolate $freqs $magnitudes $reference_hz]}]
+    if {!($ratio < 1.0)} {
+        error "params: no roll-off beyond the Miller capacitance at $reference_hz Hz (ratio $ratio)"
+    }
+    set pole [expr {$reference_hz / sqrt(1.0 / ($ratio * $ratio) - 1.0)}]
+
+    # phase at the reference by linear interpolation over log f
+    set phases [measure::phase_deg $freqs $re $im]
+    set excess {}
+    foreach phase $phases {
+        lappend excess [expr {-90.0 - $phase}]
+    }
+    set lag [interpolate_log $freqs $excess $reference_hz]
+    set delay [expr {($lag - atan($reference_hz / $pole) * 180.0 / $pi) / (360.0 * $reference_hz)}]
+    return [dict create miller_f $miller pole_hz $pole delay_s [expr {max($delay, 0.0)}]]
+}
+
+proc params::interpolate_log {freqs values f0} {
+    for {set i 1} {$i < [llength $freqs]} {incr i} {
+        set low [lindex $freqs $i-1]
+        set high [lindex $freqs $i]
+        if {$low <= $f0 && $f0 <= $high} {
+            set weight [expr {log($f0 / $low) / log($high / $low)}]
+            set before [lindex $values $i-1]
+            return [expr {$before + $weight * ([lindex $values $i] - $before)}]
+        }
+    }
+    error "params: $f0 Hz is outside the sweep"
+}
+
+# Differential drain current with the inputs overdriven each way:
+# list of {rise fall}, both positive, on the gm table's common modes.
+proc params::slew {rise_table fall_table grid} {
+    require_grid "slew, rising" [dict get $rise_table v-sweep] $grid
+    require_grid "slew, falling" [dict get $fall_table v-sweep] $grid
+    set rows {}
+    foreach vcm $grid rise [dict get $rise_table idiff] fall [dict get $fall_table idiff] {
+        if {!($rise > 0.0 && $fall < 0.0)} {
+            error "params: slew currents $rise A and $fall A at VCM $vcm V have the wrong sign"
+        }
+        lappend rows [list $rise [expr {-$fall}]]
+    }
+    return $rows
+}
+
+# Follower offset IN - OUT over the follower's range, taken to the gm table's
+# common modes; beyond the range the end values hold.
+proc params::offset {table grid} {
+    set inputs [dict get $table v-sweep]
+    set offsets [dict get $table vos]
+    measure::require_numbers $inputs offset
+    if {[llength $inputs] < 2} {
+        error "params: offset sweep with fewer than two points"
+    }
+    set values {}
+    foreach vcm $grid {
+        if {$vcm <= [lindex $inputs 0]} {
+            lappend values [lindex $offsets 0]
+            continue
+        }
+        if {$vcm >= [lindex $inputs end]} {
+            lappend values [lindex $offsets end]
+            continue
+        }
+        for {set i 1} {$i < [llength $inputs]} {incr i} {
+            set high [lindex $inputs $i]
+            if {$vcm <= $high} {
+                set low [lindex $inputs $i-1]
+                set before [lindex $offsets $i-1]
+                lappend values [expr {$before + ($vcm - $low) / ($high - $low) * ([lindex $offsets $i] - $before)}]
+                break
+            }
+        }
+    }
+    return $values
+}
+
+# The parameter file. scalars is a dict of the seven keys, rows a list of
+# {vcm gm_n gm_p vos slew_rise slew_fall}.
+proc params::write {path title scalars rows} {
+    set keys {vdd miller_f pole_hz delay_s top_v bottom_v supply_a}
+    if {[lsort [dict keys $scalars]] ne [lsort $keys]} {
+        error "params: the parameter file needs exactly [join $keys {, }]"
+    }
+    set lines [list "# $title"]
+    foreach key $keys {
+        set value [dict get $scalars $key]
+        if {![measure::finite $value]} {
+            error "params: $key = \"$value\" is not a finite number"
+        }
+        lappend lines [format "%s %.6e" $key $value]
+    }
+    lappend lines "#     vcm gm_n gm_p vos slew_rise slew_fall"
+    foreach row $rows {
+        if {[llength $row] != 6} {
+            error "params: a table row needs six numbers: $row"
+        }
+        measure::require_numbers $row "table row"
+        lappend lines [format "point %.4f %.6e %.6e %.6e %.6e %.6e" {*}$row]
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
