@@ -6,7 +6,7 @@ package provide rrbuf_measure 1.0
 namespace eval measure {
     namespace export read_table crossing_unity phase_deg phase_margin \
         gain_margin gain_db_at settle_time mean_over worst_max worst_min figure read_text \
-        read_index sweep rail_figures log_interpolate join_tables
+        read_index sweep rail_figures log_interpolate join_tables swing_limits
 }
 
 # Number checks
@@ -397,6 +397,17 @@ proc measure::worst_max {values} {
 proc measure::worst_min {values} {
     require_numbers $values worst_min
     tcl::mathfunc::min {*}$values
+}
+
+# The swing deck's output overdriven high for 20 us, then low: distances in V
+# of the settled output from VDD and from VSS, over the last 5 us of each half
+proc measure::swing_limits {table} {
+    set times [dict get $table time]
+    set output [dict get $table v(out)]
+    set supply [mean_over $times [dict get $table v(vdd)] 15e-6 20e-6]
+    set high [mean_over $times $output 15e-6 20e-6]
+    set low [mean_over $times $output 35e-6 40e-6]
+    list [expr {$supply - $high}] $low
 }
 
 # Largest gate-source and drain-source voltage of the devices on the rails:

@@ -67,7 +67,7 @@ proc simulate {name source {edits {}}} {
 proc icarus {name arguments} {
     global folder
     set binary [file join $folder $name]
-    if {[catch {exec iverilog -g2012 -o $binary {*}$arguments} message]} {
+    if {[catch {exec iverilog -g2012 -o $binary {*}$arguments >& [file join $folder $name.build.log]} message]} {
         error "model: iverilog for $name failed: $message"
     }
     if {[catch {exec vvp -n $binary >& [file join $folder $name.log]} message]} {
@@ -102,12 +102,7 @@ set miller [params::miller $miller_table $low_hz $reference_hz]
 set slew [params::slew [measure::read_table slew_rise.txt] [measure::read_table slew_fall.txt] $grid]
 set offsets [params::offset [measure::read_table offset.txt] $grid]
 
-set swing [measure::read_table swing.txt]
-set times [dict get $swing time]
-set output [dict get $swing v(out)]
-set top [expr {[measure::mean_over $times [dict get $swing v(vdd)] 15e-6 20e-6] \
-    - [measure::mean_over $times $output 15e-6 20e-6]}]
-set bottom [measure::mean_over $times $output 35e-6 40e-6]
+lassign [measure::swing_limits [measure::read_table swing.txt]] top bottom
 
 set supply [lindex [dict get [measure::read_table miller_op.txt] idd] 0]
 

@@ -347,6 +347,23 @@ test mean-2.2 {one sample in the window} -body {
     measure::mean_over {0 1 2 3 4} {0 2 2 0 0} 0.5 1.5
 } -returnCodes error -match glob -result {*fewer than two samples*}
 
+# Swing: 2.99 V for 20 us, then 20 mV, on a 3.0 V supply
+
+test swing-1.1 {distances from each rail, not swapped} -body {
+    set times {}
+    set outputs {}
+    for {set step 0} {$step <= 400} {incr step} {
+        lappend times [expr {$step * 0.1e-6}]
+        lappend outputs [expr {$step <= 200 ? 2.99 : 0.02}]
+    }
+    set table [dict create time $times v(out) $outputs v(vdd) [lrepeat 401 3.0]]
+    lmap value [measure::swing_limits $table] {format %.4f $value}
+} -result {0.0100 0.0200}
+
+test swing-2.1 {no supply column} -body {
+    measure::swing_limits [dict create time {0 1} v(out) {0 0}]
+} -returnCodes error -match glob -result {*v(vdd)*}
+
 # Corner reduction
 
 test worst-1.1 {maximum, either order} -body {
