@@ -32,7 +32,7 @@ module rrbuf #(
     localparam real PI = 3.14159265358979;
     localparam real IBIAS_NOMINAL = 5.0e-6;
 
-    // the bias block stops working well below the 2.5 V rail
+    // below this supply the model stops driving; the IP is specified from 2.5 V
     localparam real SUPPLY_MIN = 2.0;
 
     // table columns

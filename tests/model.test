@@ -280,8 +280,8 @@ proc icarus_ugf {parameters supply} {
     set binary [file join $::scratch ugf_tb]
     set output [file join $::scratch model_ugf.txt]
     exec iverilog -g2012 -o $binary -P ugf_tb.PARAMETER_FILE="$parameters" -P ugf_tb.OUTPUT_FILE="$output" \
-        -P ugf_tb.SUPPLY=$supply [file join $::root model rrbuf.sv] [file join $::root model ugf_tb.sv]
-    exec vvp -n $binary
+        -P ugf_tb.SUPPLY=$supply [file join $::root model rrbuf.sv] [file join $::root model ugf_tb.sv] 2>@1
+    exec vvp -n $binary 2>@1
     compare::ugf_by_vcm [compare::read_response $output]
 }
 
