@@ -91,7 +91,7 @@ foreach corner {tt ss_hot ff_cold} {
 }
 
 set script [open [file join $scratch plots.gp] w]
-puts $script "set terminal pngcairo size 640,400 font ',10'
+puts $script "set terminal pngcairo size 640,400 font ',10' noenhanced
 set grid
 set key bottom right
 
@@ -101,18 +101,18 @@ set ylabel 'UGF (MHz)'
 set yrange \[0:*\]
 set title 'rrbuf UGF over the common mode (openloop bench)'
 plot '[lindex $ugf_files 0]' using 1:2 with linespoints title 'tt, extracted core', \\
-     '[lindex $ugf_files 1]' using 1:2 with linespoints title 'ss\\_hot, extracted core', \\
-     '[lindex $ugf_files 2]' using 1:2 with linespoints title 'ff\\_cold, extracted core', \\
-     '[lindex $ugf_files 3]' using 1:2 with lines dashtype 2 title 'tt, schematic'
+     '[lindex $ugf_files 1]' using 1:2 with linespoints title 'ss_hot, extracted core', \\
+     '[lindex $ugf_files 2]' using 1:2 with linespoints title 'ff_cold, extracted core', \\
+     '[lindex $ugf_files 3]' using 1:2 with lines dashtype 2 title 'tt, schematic input stage, no wire loads'
 
 set output '[file join $plots model.png]'
 set title 'rrbuf UGF, real-number model against the transistors (extracted core)'
 plot '[lindex $model_files 0]' using 1:2 with points pointtype 7 title 'tt, transistors', \\
      '' using 1:3 with lines title 'tt, model', \\
-     '[lindex $model_files 1]' using 1:2 with points pointtype 7 title 'ss\\_hot, transistors', \\
-     '' using 1:3 with lines title 'ss\\_hot, model', \\
-     '[lindex $model_files 2]' using 1:2 with points pointtype 7 title 'ff\\_cold, transistors', \\
-     '' using 1:3 with lines title 'ff\\_cold, model'
+     '[lindex $model_files 1]' using 1:2 with points pointtype 7 title 'ss_hot, transistors', \\
+     '' using 1:3 with lines title 'ss_hot, model', \\
+     '[lindex $model_files 2]' using 1:2 with points pointtype 7 title 'ff_cold, transistors', \\
+     '' using 1:3 with lines title 'ff_cold, model'
 
 set output '[file join $plots loopgain.png]'
 set logscale x
@@ -123,7 +123,7 @@ set y2label 'phase (deg)'
 set ytics nomirror
 set y2tics
 set autoscale y
-set title sprintf('rrbuf follower loop gain, %s, input %.2f V, phase margin %.1f deg (extracted core)', '[string map {_ \\\\_} $loop_corner]', $loop_input, $margin)
+set title sprintf('rrbuf follower loop gain, %s, input %.2f V, phase margin %.1f deg (extracted core)', '$loop_corner', $loop_input, $margin)
 plot '$loop_file' using 1:2 with lines title 'gain', '' using 1:3 axes x1y2 with lines title 'phase'
 
 set output '[file join $plots noise.png]'
