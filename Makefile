@@ -19,17 +19,20 @@ layout:
 	$(MAGIC) layout/rrbuf_input.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	@test -s build/gds/rrbuf_input.gds || { cat build/layout.log; echo "layout: no GDS written" >&2; exit 1; }
 
-# every configuration in signoff/, the model's testbench and lint, the measurement tests, then what is still open
-test: layout signoff pending model unit
+# What is still open, then every configuration in signoff/ and the model's testbench with the
+# tests, side by side; each job's output is printed as it ends
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test:
+	@$(MAKE) --no-print-directory pending
+	@$(MAKE) --no-print-directory -j3 --output-sync=target signoff unit
 
-signoff: layout
-	@set -e; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue ;; esac; \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config; \
-	done
+signoff: $(CONFIGS:signoff/%.toml=signoff-%)
 
-unit:
+signoff-%: layout
+	@echo "== signoff run signoff/$*.toml"
+	@signoff run signoff/$*.toml
+
+unit: model
 	tclsh tests/all.tcl
 
 # the model's self-checking testbench in Icarus, and Verilator's lint
