@@ -5,9 +5,11 @@ rrbuf is a rail-to-rail input and output unity-gain buffer for IHP SG13G2, built
 2.5 V to 3.6 V rail and -40 C to 85 C. It drives 10 pF in parallel with 10 kOhm to mid-supply, which is the
 sampling capacitor of the ADC it feeds. The input stage is drawn (layout/rrbuf_input.tcl) and the other three
 blocks are schematics. Unless a paragraph names another run, every figure on this page comes from the run
-`signoff run signoff/rrbuf.toml` of this revision, which simulates the extracted input stage (Magic, wiring
-capacitance only) with the schematic bias block, summing stage and output stage. Figures marked schematic come
-from the same configuration run before the core was drawn, with estimated wire loads on the input stage.
+`signoff run signoff/rrbuf.toml` in CI's `.ci/run` at commit 47a30fe (a fresh clone), which simulates the
+extracted input stage (Magic, wiring capacitance only) with the schematic bias block, summing stage and output
+stage. Figures marked schematic come from the same configuration run before the core was drawn, with estimated
+wire loads on the input stage. Figures marked model come from the real-number model (model/rrbuf.sv) in
+Icarus, with parameters from block runs of the same corner.
 
 Operation
 ---------
@@ -57,10 +59,20 @@ settling of a 0.3 V step near a rail (us)                     0.18       0.18   
 wake-up (us)                                    <= 10         1.58       1.60       1.64       ss_cold
 input-stage current (uA)                        <= 55         52.3       52.3       54.1       ff_cold
 input noise at 1 kHz (nV/rtHz)                  (<= 60)       161        161        183        ff_hot
+model UGF error against the transistors (%)     <= 10                    3.55       4.90       ff_hot
+model least UGF (MHz)                           >= 3                     4.24       3.65       ss_hot
+THD on the model, 1 kHz follower (dB)           (<= -60)                 -97.1      -91.6      ff_hot
 ==============================================  ============  =========  =========  =========  ==========
 
-The supply-current row holds at tt alone. The noise row is a stretch goal and is missed (see Noise below). The
-UGF error of the real-number model and its THD are not measured because the model is not built yet.
+The supply-current row holds at tt alone. The noise and THD rows are stretch goals. Noise is missed (see Noise
+below) and THD is met on the model. The three model rows compare the model with the extracted core, so their
+schematic column is empty. The model's least UGF is held by a project row (model_ugf_min).
+
+.. image:: ugf_vcm.png
+
+The UGF curves come from the openloop bench of the same run at tt, ss_hot and ff_cold, and from a schematic run
+at tt outside CI (`make plots`), whose input stage has carried no wire loads since the core was drawn. That
+run gives 4.214 MHz to 5.297 MHz, so its curve lies on the extracted tt curve within 0.3 %.
 
 Drawing the core moved the AC figures by less than 0.5 %. The offset of the 30 samples went from 1.63 mV to
 1.88 mV, because the extracted netlist has one device per finger, each with its own mismatch draw, so the same
@@ -93,6 +105,13 @@ ff_hot     4.22 / 5.40, 1.281                  4.33 / 5.07, 1.169
 
 Cut to the follower's range, the openloop figures hardly change (only the ss_hot minimum moves, to 3.66 MHz, in
 a schematic run outside CI), so the difference comes from the common-mode term and not from the range.
+
+.. image:: loopgain.png
+
+The loop-gain plot is the loopgain bench's step with the least phase margin over all five corners of the run,
+which is at ff_cold. The step response below is the step bench at tt.
+
+.. image:: step.png
 
 Input stage layout
 ------------------
@@ -168,6 +187,120 @@ ff_cold    113.7       138.8       1.221
 ff_hot     89.4        110.5       1.236
 =========  ==========  ==========  ========
 
+Real-number model
+-----------------
+
+model/rrbuf.sv models the buffer in real-number SystemVerilog for chip simulations. It has the top cell's pins,
+with INP, INN, OUT, IBIAS, VDD and VSS as reals and PD as a logic input, and it advances at a fixed step
+(STEP_NS, 1 ns by default). In each step the input pairs give a current gm(VCM) (INP - INN - Vos), where each
+pair's gm and the offset Vos are read from a table over the input common mode. The current is limited to the
+summing stage's slew currents and charges the Miller capacitance. A second pole and a short delay stand for
+the summing and output stages, and OUT is clamped to the swing limits. With PD high or unknown, IBIAS below
+1 uA, or less than 2.0 V of supply, the model stops driving, OUT relaxes into the load (10 kOhm to mid-supply
+with 10 pF) and the supply current it reports is zero.
+
+The model bench (benches/model.tcl, a command bench of signoff/rrbuf.toml) makes the parameters at each corner
+from block runs on the same netlists, never from the openloop run it is compared with:
+
+=========================  ==================================================================================
+Parameter                  Block run
+=========================  ==================================================================================
+gm_n, gm_p over VCM        gm bench deck on the extracted input stage, loaded by the summing stage, 50 mV
+                           steps from VSS to VDD, read at 1 kHz
+Cm, second pole, delay     model/miller.sp: OUT against a differential AC current across the input-stage
+                           drains, inputs at mid-supply. Cm from the magnitude at 100 kHz, the pole from the
+                           magnitude at the middle of the UGF range, the delay from the phase left over there
+slew currents over VCM     model/slew.sp: the input stage's differential current into the summing stage with
+                           INP and INN 0.8 V apart each way, OUT held at mid-supply
+swing limits               the swing bench's deck
+offset over VCM            model/offset.sp: IN - OUT of the follower from 0.15 V to VDD - 0.15 V, held beyond
+supply current             the operating point of the Miller deck
+=========================  ==================================================================================
+
+A single second pole cannot match both the magnitude and the phase of the measured transimpedance. At tt and
+4.5 MHz the magnitude is only 1.2 % below 1/(2 pi f Cm), while the phase lags 14.5 degrees beyond -90. The
+pole is therefore fitted to the magnitude, which sets the UGF, and a delay of about 3.5 ns supplies the rest
+of the phase.
+
+The bench then runs the model in Icarus. model/ugf_tb.sv holds OUT at mid-supply at every common mode of the
+openloop sweep, with INN = VCM + OUT - VDD/2 as on the transistors, puts 23 tones of 50 uV from 1 MHz to
+12 MHz on INN, and reads the UGF from the model's own tone response. model/thd_tb.sv drives the model as a
+follower with a 1 kHz sine from 0.2 V to VDD - 0.2 V at a 5 ns step, and the bench takes harmonics 2 to 10 of
+four whole cycles after 0.5 ms. Last, the bench runs the openloop sweep on the transistors and prints the
+largest UGF error over the sweep.
+
+=========  ======  =======  ========  ========  =========  =========  ======  ======  =======
+Corner     Cm      pole     delay     slew      model UGF  openloop   error   at VCM  THD
+           (pF)    (MHz)    (ns)      least     least      least      (%)     (V)     (dB)
+                                      (uA)      (MHz)      (MHz)
+=========  ======  =======  ========  ========  =========  =========  ======  ======  =======
+tt         3.587   28.4     3.48      20.5      4.243      4.201      3.55    3.00    -97.1
+ss_cold    3.926   30.9     3.33      20.2      4.721      4.606      3.57    1.35    -97.2
+ss_hot     3.945   26.1     3.94      20.3      3.652      3.653      3.33    2.50    -95.0
+ff_cold    3.226   29.5     2.83      20.7      5.515      5.445      4.05    3.60    -96.5
+ff_hot     3.261   21.7     3.52      20.7      4.279      4.215      4.90    3.60    -91.6
+=========  ======  =======  ========  ========  =========  =========  ======  ======  =======
+
+Cm follows the PDK's MIM factor (1.1 at wcs, 0.9 at bcs). The model reads high by 1 % to 2.5 % at its least
+UGF and by up to 4.9 % near VDD at the fast corners, where the N pair runs alone at 4 Iref. The model's THD is
+set almost entirely by its offset table, which moves by about 20 uV over the follower's range at tt. The
+model has no other nonlinearity inside that range, so its THD says little about the distortion of the
+transistors, which no bench measures.
+
+.. image:: model.png
+
+The planted fault miller_size draws both Miller capacitors at twice their area. In the run's faults check it
+takes the transistors' least UGF to 1.882 MHz at ss_hot (2.847 MHz at most over the corners). Its second
+entry, miller_size_model, takes the model's own least UGF to 1.885 MHz at ss_hot (2.856 MHz at most). Both
+fall below their 3 MHz rows, and the model follows the slip because it takes Cm from its own AC bench.
+
+The model is held to the UGF alone. A step of 0.2 V to 2.8 V on the model with the tt parameter file, run once
+outside CI, settled to 1 mV in 0.45 us (rising) and 0.48 us (falling), against 0.62 us on the transistors.
+The model takes the slew current at its DC value and has no recovery of the Miller nodes, so it settles
+somewhat early.
+
+Using the model in a chip simulation
+------------------------------------
+
+`make model-parameters` runs the model bench at each corner and copies its parameter files to
+build/model/rrbuf_CORNER.par. The model compiles with `iverilog -g2012` (timescale 1 ns / 1 ps) and lints
+clean with Verilator 5.
+
+.. code-block:: systemverilog
+
+   rrbuf #(.PARAMETERS("build/model/rrbuf_tt.par")) buffer (
+       .INP(adc_in), .INN(adc_drive), .OUT(adc_drive), .PD(buffer_off),
+       .IBIAS(5e-6), .VDD(vdd), .VSS(0.0)
+   );
+
+=============  =========  ==================================================================================
+Parameter      Default    Meaning
+=============  =========  ==================================================================================
+PARAMETERS     rrbuf.par  the parameter file of one corner
+STEP_NS        1.0        time step in ns; keep it below about 5 ns so that the loop's phase holds
+LOAD_OHM       10e3       load resistance to mid-supply, used only while the model is off
+LOAD_F         10e-12     load capacitance, used only while the model is off
+VOS_N, VOS_P   0          each pair's own offset in V; the buffer's offset adds their gm-weighted mean
+=============  =========  ==================================================================================
+
+OUT is a driven voltage. The parameters were measured into the specification's load, so another load is not
+modelled. The tables were taken at the corner's supply, and a common mode is looked up by its distance from
+the nearer rail, because the current switches are placed from the rails. gm scales with the square root of
+IBIAS/5 uA and the slew currents with IBIAS/5 uA. The model reports its supply current in the variable
+supply_current, which a testbench can read through the hierarchy.
+
+The same value in VOS_N and VOS_P gives the buffer that offset at every common mode. For a mismatch run, a
+draw from the 1.9 mV sigma of the offset row is a fair start. The model cannot tell how that spread divides
+between the pairs and the summing stage.
+
+The model leaves out noise, the finite DC gain (its gain below the UGF has no limit), the input capacitance,
+the output impedance and the bias start-up time (the transistors wake in 1.4 us to 1.6 us, while the model
+starts slewing at once). It also ignores the device ratings at 3.6 V.
+
+The model's own testbench (model/rrbuf_tb.sv, `make model`) checks supply-up, slew on both edges, settling,
+clamping at both rails, the offset's sign and its pair share, power-down and wake-up, a missing bias and a
+supply dip, and fails on any unknown or non-finite output.
+
 Noise
 -----
 
@@ -178,6 +311,10 @@ device, six times rather than the two to three times of the plan. The pairs alon
 row cannot be met with the present input stage. Three attempts at a quieter summing stage (larger sources,
 heavier degeneration, a wider mirror) brought tt down to 122 nV/rtHz at best, but each broke a row or a range
 crossing, so none was kept. doc/failures.rst has the breakdown and the three attempts with their figures.
+
+.. image:: noise.png
+
+The spectrum is the noise bench at tt, follower at mid-supply, referred to the input.
 
 Offset with 300 samples
 -----------------------
@@ -257,7 +394,8 @@ at VCM = 0 and VCM = VDD. No bench prints these two.
 What is not done
 ----------------
 
-The real-number model, its bench and the Miller-size fault's entry against the model are not built, and
-signoff/pending lists each. The stretch row noise_1k is missed (see Noise), and the stretch row thd waits for the
-model. The 300-sample offset run and the mirror-pole reading of the design review were made on the schematic and
-not repeated on the extracted core.
+The stretch row noise_1k is missed at every corner (see Noise), and three recorded attempts did not bring it
+within reach with the present input stage. No bench measures the transistors' own distortion, and the model's
+THD does not stand in for it (see Real-number model). The 300-sample offset run and the mirror-pole reading of
+the design review were made on the schematic and not repeated on the extracted core. The model's settling was
+compared with the transistors once, outside CI.

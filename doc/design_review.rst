@@ -66,8 +66,11 @@ says otherwise. Figures quoted in a row come from that run.
    * - 8
      - ss and ff corners: the model takes Cm from geometry and is 10 % off before any other error
      - serious
-     - Cm to come from an AC bench of rrbuf_out at the same corner
-     - not built: the model is in signoff/pending
+     - Cm comes from the model bench's own AC run of the summing and output stages (model/miller.sp) at the
+       same corner
+     - model bench, run: Cm 3.587 pF at tt, 3.926 and 3.945 pF at ss (wcs), 3.226 and 3.261 pF at ff (bcs),
+       UGF error 4.90 % at worst. Test mim-1.1 in tests/model.test: one 1000 um2 cap_cmim read through the same
+       fit gives 1.35, 1.50 and 1.65 pF at bcs, typical and wcs (pass)
    * - 9
      - ff corners: devices on the rails see 3.6 V against a 3.3 V rating
      - serious (reliability, no row)
@@ -95,9 +98,9 @@ says otherwise. Figures quoted in a row come from that run.
    * - 13
      - the Miller-size fault moves no figure of the model
      - serious
-     - the model bench is to print its own least UGF, held by a project row
-     - fault miller_size against ugf_min, run in the faults check: 1.88 MHz at ss_hot. Its model entry
-       waits for the model, in signoff/pending
+     - the model bench prints its own least UGF, held to 3 MHz by the project row model_ugf_min
+     - fault miller_size against ugf_min, run in the faults check: 1.882 MHz at ss_hot. Its second entry,
+       miller_size_model, against model_ugf_min: 1.885 MHz at ss_hot
    * - 14
      - PD does nothing (PDB miswired): the buffer still draws 175 uA and wakes in 0 us, passing every row
      - serious

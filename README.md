@@ -34,12 +34,14 @@ pair that is left runs at four times its mid-range current and the sum sqrt(Ip) 
 ## Results
 
 The input stage is drawn (layout/rrbuf_input.tcl, 78.3 um x 172.6 um, plotted in doc/layout.png) and is clean
-in the PDK's DRC and LVS. The figures below come from the run `signoff run signoff/rrbuf.toml` of this revision,
-which simulates the extracted input stage (wiring capacitance, 704 fF in all) with the schematic bias block,
-summing stage and output stage, at the five corners tt (3.0 V, 27 C), ss_cold (2.5 V, -40 C), ss_hot (2.5 V,
-85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C). That run ended SIGNOFF OPEN, with only the model row
-open. `signoff run signoff/rrbuf_input.toml`, the input stage's own sign-off (DRC, LVS, extraction, the gm
-bench and our own rule script), ended SIGNOFF PASS.
+in the PDK's DRC and LVS. A real-number model (model/rrbuf.sv) stands in for the buffer in chip simulations.
+The figures below come from the run `signoff run signoff/rrbuf.toml` in CI (`.ci/run` in a fresh clone at
+commit 47a30fe), which simulates the extracted input stage (wiring capacitance, 704 fF in all) with the
+schematic bias block, summing stage and output stage, at the five corners tt (3.0 V, 27 C), ss_cold (2.5 V,
+-40 C), ss_hot (2.5 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), and runs the model with
+parameters from block runs of the same corner. That run ended SIGNOFF PASS, and signoff/pending is empty.
+`signoff run signoff/rrbuf_input.toml`, the input stage's own sign-off (DRC, LVS, extraction, the gm bench and
+our own rule script), ended SIGNOFF PASS in the same CI run.
 
 | Row | Limit | Worst | Corner | Status |
 | --- | --- | --- | --- | --- |
@@ -54,12 +56,13 @@ bench and our own rule script), ended SIGNOFF PASS.
 | buffer_typical (step settling to 1 mV) | at most 2 us | 0.620 us | tt | met |
 | buffer (step settling to 1 mV) | at most 2 us | 0.631 us | ff_cold | met |
 | startup (wake-up) | at most 10 us | 1.64 us | ss_cold | met |
-| model_ugf | at most 10 % | not measured | | pending, the model is not built |
+| model_ugf (model against transistors) | at most 10 % | 4.90 % | ff_hot | met |
 | noise_1k (stretch) | at most 60 nV/rtHz | 183 nV/rtHz | ff_hot | missed, gates nothing |
-| thd (stretch, on the model) | at most -60 dB | not measured | | the model is not built |
+| thd (stretch, on the model) | at most -60 dB | -91.6 dB | ff_hot | met |
 | istage_current (project row) | at most 55 uA | 54.1 uA | ff_cold | met |
 | pd_current (project row) | at most 1 uA | 0.010 uA | ss_hot | met |
 | dc_gain_low_supply (project row, every corner at 2.5 V) | at least 80 dB | 81.8 dB | ff_hot | met |
+| model_ugf_min (project row, the model's own least UGF) | at least 3 MHz | 3.65 MHz | ss_hot | met |
 | gm_ratio (input stage alone, gm bench) | at most 1.5 | 1.236 | ff_hot | met |
 | latchup_tie_distance (project row, LU.b by our own script) | at most 20 um | 9.72 um | | met |
 | wide_metal_spacing (project row, by our own script) | 0 | 0 | | met |
@@ -69,26 +72,36 @@ from 4.21 to 5.30 MHz and from 4.20 to 5.29 MHz over the common mode (ratio 1.26
 68.3 and 68.4 degrees, a0 is 93.0 dB both, the supply current 195 uA both, and a 2.6 V step settles to 1 mV in
 0.50 us and 0.62 us. The wake-up takes 1.60 us, the input stage draws at most 52.3 uA, the input noise is
 161 nV/rtHz at 1 kHz, and the follower loop's own UGF (loopgain bench, no row) runs from 4.29 to 4.98 MHz. The
-datasheet (doc/datasheet.rst) has every corner, both UGF readings and the layout, and doc/failures.rst has the
-three noise attempts.
+model's UGF is within 3.55 % of the transistors' over the sweep at tt (4.90 % at worst), its least UGF is
+4.24 MHz, and its THD as a 1 kHz follower is -97.1 dB. The planted faults are caught: mirror_output (UGF ratio
+2.31 to 2.51), miller_size (least UGF 1.88 MHz on the transistors and 1.89 MHz on the model, at ss_hot) and
+pd_ignored (281 uA to 345 uA in power-down). The datasheet (doc/datasheet.rst) has every corner, both UGF
+readings, the model and its use in a chip simulation, and the layout. doc/failures.rst has the three noise
+attempts.
 
 ## Use
 
 ```
 make             # step and openloop benches at tt
 make layout      # build/gds/rrbuf_input.gds from layout/rrbuf_input.tcl (Magic)
-make test        # layout, signoff run on every configuration in signoff/, the list of open items, the tests
+make test        # the list of open items, then layout, signoff run on every configuration in signoff/,
+                 # the model's testbench and the tests, side by side
 make crossings   # one-off runs at the range crossings, outside CI
 make mismatch    # 300-sample offset run, outside CI
-make plots       # doc/ugf_vcm.png, doc/step.png and doc/layout.png (needs gnuplot)
+make model       # the model's self-checking testbench (Icarus) and its lint (Verilator)
+make model-parameters  # build/model/rrbuf_CORNER.par for chip simulations, one per corner
+make plots       # the datasheet's PNG curves from the last signoff run, and doc/layout.png (needs gnuplot)
 ```
+
+rrbuf has no logic: PD is a static pin, so there is no synthesised block and no OpenROAD flow.
 
 `signoff` is a required tool. It runs the benches at every corner and judges each figure against the locked
 limits in signoff/rrbuf.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list in signoff/pending, which `make test` prints. The tools come
 with the machine image: ngspice 45, Magic 8.3 with the IHP SG13G2 kit under PDK_ROOT, Tcl 8.6 with tcllib
-(tcltest), and signoff. `.ci/run` checks them, installs the Debian packages tcl, tcllib and make where they are
-missing, and runs `make test`.
+(tcltest), Icarus Verilog 13, Verilator 5 and signoff. `.ci/run` checks them, installs the Debian packages tcl,
+tcllib and make where they are missing (and iverilog and verilator, should the image lack them), and runs
+`make test`.
 
 ## Layout of the repository
 
@@ -96,7 +109,8 @@ missing, and runs `make test`.
 | --- | --- |
 | spice | rrbuf.spice (top) and one file per leaf cell |
 | layout | rrbuf_input.tcl (the drawn core) and rules.tcl (our own LU.b and wide-metal check) |
-| benches | one ngspice deck per bench, its Tcl post script, and the measurement library measure.tcl |
+| benches | one ngspice deck per bench, its Tcl post script, the measurement library measure.tcl, and the model bench's script model.tcl |
+| model | the real-number model rrbuf.sv, its testbenches, the model bench's block decks, and the Tcl that makes its parameters and compares it |
 | signoff | the sign-off configurations (rrbuf and the drawn rrbuf_input), the locked limits copies, and pending |
 | tests | tcltest suites, stand-in decks in tests/cases, planted faults in tests/faults |
 | doc | datasheet, design review table, design failures, plots and their generators |
