@@ -5,38 +5,29 @@ source [file join [file dirname [info script]] .. benches measure.tcl]
 
 namespace eval compare {}
 
-# Lines "vcm frequency out_re out_im error_re error_im" as written by ugf_tb.
+# The table "vcm frequency out_re out_im error_re error_im" that ugf_tb writes.
 # Returns a dict from common mode to {frequencies re im} of A = OUT / (INP - INN).
 proc compare::read_response {path} {
-    set text [measure::read_text $path]
+    set table [measure::read_table $path]
+    set columns {vcm frequency out_re out_im error_re error_im}
+    foreach column $columns {
+        if {![dict exists $table $column]} {
+            error "compare: $path: no column $column"
+        }
+    }
+    set lists {}
+    foreach column $columns {
+        lappend lists $column [dict get $table $column]
+    }
     set points [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} {
-            continue
-        }
-        if {[llength $fields] != 6} {
-            error "compare: $path line $number: [llength $fields] fields, expected 6"
-        }
-        foreach field $fields {
-            if {![measure::finite $field]} {
-                error "compare: $path line $number: \"$field\" is not a finite number"
-            }
-        }
-        lassign $fields vcm frequency out_re out_im error_re error_im
+    foreach {*}$lists {
         set power [expr {$error_re * $error_re + $error_im * $error_im}]
         if {!($power > 0.0)} {
-            error "compare: $path line $number: no input signal at $frequency Hz"
+            error "compare: $path: no input signal at $frequency Hz, VCM $vcm V"
         }
-        set key [format %.4f $vcm]
-        dict lappend points $key [list $frequency \
+        dict lappend points [format %.4f $vcm] [list $frequency \
             [expr {($out_re * $error_re + $out_im * $error_im) / $power}] \
             [expr {($out_im * $error_re - $out_re * $error_im) / $power}]]
-    }
-    if {![dict size $points]} {
-        error "compare: $path: no data"
     }
     set response [dict create]
     dict for {key rows} $points {

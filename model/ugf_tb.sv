@@ -1,7 +1,7 @@
 // Open-loop response of the rrbuf model at every common mode of the openloop
 // bench's sweep. As on the transistors, INN = VCM + OUT - VDD/2 holds OUT at
 // mid-supply, and a sum of small tones rides on INN. Each probe correlates OUT
-// and INP - INN with every tone and writes one line per tone:
+// and INP - INN with every tone and writes one line per tone under the header
 // "vcm frequency out_re out_im error_re error_im".
 
 `timescale 1ns / 1ps
@@ -45,6 +45,7 @@ module ugf_tb;
         end
         channel = $fopen(OUTPUT_FILE, "w");
         if (channel == 0) $fatal(1, "ugf_tb: cannot write %s", OUTPUT_FILE);
+        $fdisplay(channel, "vcm frequency out_re out_im error_re error_im");
         #(SETTLE_STEPS + WINDOW_STEPS + 1);
         $fclose(channel);
         $finish;

@@ -105,6 +105,8 @@ test samples-2.2 {missing record} -body {
 
 # Tone responses as ugf_tb writes them
 
+set header "vcm frequency out_re out_im error_re error_im"
+
 # One line per frequency: A = gain / (1 + j f / pole) applied to an input
 # of phase 0.7 rad, at common mode vcm
 proc response_lines {vcm gain pole freqs} {
@@ -128,7 +130,7 @@ for {set tone 2} {$tone < 25} {incr tone} {
 }
 
 test response-1.1 {one pole: UGF = pole * sqrt(gain^2 - 1)} -body {
-    set path [write_file one.txt [join [response_lines 1.0 1000.0 5e3 $grid] \n]]
+    set path [write_file one.txt [join [list $header {*}[response_lines 1.0 1000.0 5e3 $grid]] \n]]
     set ugf [dict get [compare::ugf_by_vcm [compare::read_response $path]] 1.0000]
     near $ugf [expr {5e3 * sqrt(1000.0 * 1000.0 - 1.0)}] 5e3
 } -result 1
@@ -139,28 +141,32 @@ test response-1.2 {two common modes, lines shuffled} -body {
     foreach first [lrange $lines 0 20] second [lreverse [lrange $lines 21 end]] {
         lappend shuffled $second $first
     }
-    set ugfs [compare::ugf_by_vcm [compare::read_response [write_file two.txt [join $shuffled \n]]]]
+    set ugfs [compare::ugf_by_vcm [compare::read_response [write_file two.txt [join [list $header {*}$shuffled] \n]]]]
     list [near [dict get $ugfs 0.5000] 4e6 5e3] [near [dict get $ugfs 2.5000] 8e6 5e3]
 } -result {1 1}
 
 test response-2.1 {five fields} -body {
-    compare::read_response [write_file five.txt "1.0 2e6 1 0 1\n"]
+    compare::read_response [write_file five.txt "$header\n1.0 2e6 1 0 1\n"]
 } -returnCodes error -match glob -result {*5 fields*}
 
 test response-2.2 {NaN field} -body {
-    compare::read_response [write_file nan.txt "1.0 2e6 nan 0 1 0\n"]
+    compare::read_response [write_file nan.txt "$header\n1.0 2e6 nan 0 1 0\n"]
 } -returnCodes error -match glob -result {*not a finite number*}
 
 test response-2.3 {no input signal} -body {
-    compare::read_response [write_file silent.txt "1.0 2e6 1 0 0 0\n"]
+    compare::read_response [write_file silent.txt "$header\n1.0 2e6 1 0 0 0\n"]
 } -returnCodes error -match glob -result {*no input signal*}
 
-test response-2.4 {empty file} -body {
-    compare::read_response [write_file empty.txt ""]
+test response-2.4 {header only} -body {
+    compare::read_response [write_file empty.txt "$header\n"]
 } -returnCodes error -match glob -result {*no data*}
 
+test response-2.6 {another column} -body {
+    compare::read_response [write_file other.txt "vcm frequency out_re out_im error_re phase\n1.0 2e6 1 0 1 0\n"]
+} -returnCodes error -match glob -result {*no column error_im*}
+
 test response-2.5 {no crossing inside the tones} -body {
-    set path [write_file low.txt [join [response_lines 1.0 1000.0 500.0 $grid] \n]]
+    set path [write_file low.txt [join [list $header {*}[response_lines 1.0 1000.0 500.0 $grid]] \n]]
     compare::ugf_by_vcm [compare::read_response $path]
 } -returnCodes error -match glob -result {*no unity crossing at VCM 1.0000*}
 
