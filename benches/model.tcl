@@ -94,9 +94,8 @@ set pi [expr {acos(-1.0)}]
 set totals [lmap row $gm {expr {[lindex $row 1] + [lindex $row 2]}}]
 set miller_table [measure::read_table miller_both.txt]
 set low_hz 1e5
-set first [params::miller $miller_table $low_hz 1e6]
 set reference_hz [expr {sqrt([measure::worst_min $totals] * [measure::worst_max $totals]) \
-    / (2.0 * $pi * [dict get $first miller_f])}]
+    / (2.0 * $pi * [params::miller_capacitance $miller_table $low_hz])}]
 set miller [params::miller $miller_table $low_hz $reference_hz]
 
 set slew [params::slew [measure::read_table slew_rise.txt] [measure::read_table slew_fall.txt] $grid]

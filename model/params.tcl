@@ -40,18 +40,26 @@ proc params::gm_table {folder} {
     return $rows
 }
 
-# Transimpedance from the drains to OUT: Cm from its magnitude at low_hz, then a
-# second pole from the magnitude at reference_hz and a delay for the phase that
-# the pole leaves over. Returns a dict of miller_f, pole_hz and delay_s.
-proc params::miller {table low_hz reference_hz} {
+# Transimpedance from the drains to OUT: Cm from its magnitude at low_hz
+proc params::miller_capacitance {table low_hz} {
     set freqs [dict get $table frequency]
     set re [dict get $table z.re]
     set im [dict get $table z.im]
     measure::require_sweep $freqs $re $im
+    set magnitudes [lmap real $re imaginary $im {expr {hypot($real, $imaginary)}}]
+    expr {1.0 / (2.0 * acos(-1.0) * $low_hz * [measure::log_interpolate $freqs $magnitudes $low_hz])}
+}
+
+# Cm, then a second pole from the magnitude at reference_hz and a delay for the
+# phase that the pole leaves over. Returns a dict of miller_f, pole_hz and delay_s.
+proc params::miller {table low_hz reference_hz} {
+    set miller [miller_capacitance $table $low_hz]
+    set freqs [dict get $table frequency]
+    set re [dict get $table z.re]
+    set im [dict get $table z.im]
     set pi [expr {acos(-1.0)}]
     set magnitudes [lmap real $re imaginary $im {expr {hypot($real, $imaginary)}}]
 
-    set miller [expr {1.0 / (2.0 * $pi * $low_hz * [measure::log_interpolate $freqs $magnitudes $low_hz])}]
     set ratio [expr {2.0 * $pi * $reference_hz * $miller \
         * [measure::log_interpolate $freqs $magnitudes $reference_hz]}]
     if {!($ratio < 1.0)} {
