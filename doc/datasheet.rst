@@ -241,8 +241,9 @@ ff_cold    3.226   29.5     2.83      20.7      5.515      5.445      4.05    3.
 ff_hot     3.261   21.7     3.52      20.7      4.279      4.215      4.90    3.60    -91.6
 =========  ======  =======  ========  ========  =========  =========  ======  ======  =======
 
-Cm follows the PDK's MIM factor (1.1 at wcs, 0.9 at bcs). The model reads high by 1 % to 2.5 % at its least
-UGF and by up to 4.9 % near VDD at the fast corners, where the N pair runs alone at 4 Iref. The model's THD is
+Cm follows the PDK's MIM factor (1.1 at wcs, 0.9 at bcs). The model's least UGF lies within 2.5 % of the
+transistors' at every corner. Its largest error falls at VDD at four corners, where the N pair runs alone at
+4 Iref, and in mid-range at ss_cold. The model's THD is
 set almost entirely by its offset table, which moves by about 20 uV over the follower's range at tt. The
 model has no other nonlinearity inside that range, so its THD says little about the distortion of the
 transistors, which no bench measures.
