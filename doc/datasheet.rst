@@ -5,7 +5,7 @@ rrbuf is a rail-to-rail input and output unity-gain buffer for IHP SG13G2, built
 2.5 V to 3.6 V rail and -40 C to 85 C. It drives 10 pF in parallel with 10 kOhm to mid-supply, which is the
 sampling capacitor of the ADC it feeds. The input stage is drawn (layout/rrbuf_input.tcl) and the other three
 blocks are schematics. Unless a paragraph names another run, every figure on this page comes from the run
-`signoff run signoff/rrbuf.toml` in CI's `.ci/run` at commit 47a30fe (a fresh clone), which simulates the
+`signoff run signoff/rrbuf.toml` in CI's `.ci/run` at commit 7964cbf (a fresh clone), which simulates the
 extracted input stage (Magic, wiring capacitance only) with the schematic bias block, summing stage and output
 stage. Figures marked schematic come from the same configuration run before the core was drawn, with estimated
 wire loads on the input stage. Figures marked model come from the real-number model (model/rrbuf.sv) in
@@ -70,7 +70,8 @@ schematic column is empty. The model's least UGF is held by a project row (model
 
 .. image:: ugf_vcm.png
 
-The UGF curves come from the openloop bench of the same run at tt, ss_hot and ff_cold, and from a schematic run
+The curves on this page come from the bench folders of the CI run at commit 47a30fe, whose figures are the
+same as those of the run at 7964cbf. The UGF curves come from its openloop bench at tt, ss_hot and ff_cold, and from a schematic run
 at tt outside CI (`make plots`), whose input stage has carried no wire loads since the core was drawn. That
 run gives 4.214 MHz to 5.297 MHz, so its curve lies on the extracted tt curve within 0.3 %.
 
