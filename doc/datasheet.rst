@@ -71,9 +71,10 @@ schematic column is empty. The model's least UGF is held by a project row (model
 .. image:: ugf_vcm.png
 
 The curves on this page come from the bench folders of the CI run at commit 47a30fe, whose figures are the
-same as those of the run at 7964cbf. The UGF curves come from its openloop bench at tt, ss_hot and ff_cold, and from a schematic run
-at tt outside CI (`make plots`), whose input stage has carried no wire loads since the core was drawn. That
-run gives 4.214 MHz to 5.297 MHz, so its curve lies on the extracted tt curve within 0.3 %.
+same as those of the run at 7964cbf. The UGF curves come from its openloop bench at tt, ss_hot and ff_cold,
+and from a schematic run at tt outside CI (`make plots`), whose input stage has carried no wire loads since
+the core was drawn. That run gives 4.214 MHz to 5.297 MHz, so its curve lies on the extracted tt curve within
+0.3 %.
 
 Drawing the core moved the AC figures by less than 0.5 %. The offset of the 30 samples went from 1.63 mV to
 1.88 mV, because the extracted netlist has one device per finger, each with its own mismatch draw, so the same

@@ -36,10 +36,10 @@ pair that is left runs at four times its mid-range current and the sum sqrt(Ip) 
 The input stage is drawn (layout/rrbuf_input.tcl, 78.3 um x 172.6 um, plotted in doc/layout.png) and is clean
 in the PDK's DRC and LVS. A real-number model (model/rrbuf.sv) stands in for the buffer in chip simulations.
 The figures below come from the run `signoff run signoff/rrbuf.toml` in CI (`.ci/run` in a fresh clone at
-commit 7964cbf, which gave the same figures as the earlier CI run at 47a30fe), which simulates the extracted input stage (wiring capacitance, 704 fF in all) with the
-schematic bias block, summing stage and output stage, at the five corners tt (3.0 V, 27 C), ss_cold (2.5 V,
--40 C), ss_hot (2.5 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), and runs the model with
-parameters from block runs of the same corner. That run ended SIGNOFF PASS, and signoff/pending is empty.
+commit 7964cbf, with the same figures as the earlier CI run at 47a30fe). It simulates the extracted input stage
+(wiring capacitance, 704 fF in all) with the schematic bias block, summing stage and output stage, at the five
+corners tt (3.0 V, 27 C), ss_cold (2.5 V, -40 C), ss_hot (2.5 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot
+(3.6 V, 85 C), and runs the model with parameters from block runs of the same corner. That run ended SIGNOFF PASS, and signoff/pending is empty.
 `signoff run signoff/rrbuf_input.toml`, the input stage's own sign-off (DRC, LVS, extraction, the gm bench and
 our own rule script), ended SIGNOFF PASS in the same CI run.
 
