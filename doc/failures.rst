@@ -206,3 +206,20 @@ The first drawings of layout/rrbuf_input.tcl failed LVS and the PDK's DRC in the
 - ThickGateOx narrower than 0.86 um (TGO.f) along the top edge of each ring, where no device is close enough
   for the PDK's generated oxide to merge. The top and bottom ring lines now carry 0.36 um of tap diffusion
   instead of 0.3 um, and the n-wells grow to keep their 0.62 um around the wider taps (NW.e1).
+
+Model bench: THD code took a flat record for a tone
+---------------------------------------------------
+
+The first THD code of the model bench (model/compare.tcl) only refused a record whose fundamental bin was
+exactly zero. Its own test with a constant record failed, because rounding leaves a bin of about 1e-25, and so
+did a test with the wrong cycle count, which picked an empty bin as the fundamental and reported a THD near
+0 dB. The code now needs a fundamental amplitude of at least 1e-6 of the record's RMS value, and both cases
+fail with "no fundamental".
+
+Model bench: first Icarus UGF test read no crossing
+---------------------------------------------------
+
+The first known-answer test of the model's tone response (tests/model.test) ran the model on a 0.5 V supply to
+keep the run short, and read no unity crossing at any common mode. The model stops driving below 2.0 V of
+supply, so OUT only relaxed into the load. The test now runs at 3.0 V with a flat gm table and reads
+gm / (2 pi Cm) within 0.5 % at all 61 common modes.
