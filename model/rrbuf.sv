@@ -118,6 +118,9 @@ module rrbuf #(
                 if (points == POINTS_MAX) $fatal(1, "rrbuf: %s: more than %0d points", PARAMETERS, POINTS_MAX);
                 if (points > 0 && !(value[0] > vcm_point[points - 1]))
                     $fatal(1, "rrbuf: %s: common modes must rise: %s", PARAMETERS, line);
+                // a zero gm sum would turn the offset weighting into NaN
+                if (!(value[1] + value[2] > 0.0) || !(value[4] > 0.0) || !(value[5] > 0.0))
+                    $fatal(1, "rrbuf: %s: gm sum and slew currents must be positive: %s", PARAMETERS, line);
                 vcm_point[points] = value[0];
                 for (int column = 0; column < 5; column++) curve[points][column] = value[column + 1];
                 points = points + 1;

@@ -327,6 +327,15 @@ test write-2.3 {a NaN scalar} -body {
         top_v 0 bottom_v 0 supply_a 0] {}
 } -returnCodes error -match glob -result {*not a finite number*}
 
+test read-2.2 {the model stops on a point with no gm} -body {
+    set path [flat_parameters nogm.par 4e-12]
+    set channel [open $path a]
+    puts $channel "point 3.5 0 0 0 4e-5 4e-5"
+    close $channel
+    catch {icarus_ugf $path 3.0} message
+    string match {*gm sum and slew currents must be positive*} $message
+} -result 1
+
 test read-2.1 {the model stops on a garbled parameter file} -body {
     set path [write_file garbled.par "vdd 3.0\nmiller_f\n"]
     catch {icarus_ugf $path 3.0} message
