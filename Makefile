@@ -3,7 +3,7 @@
 CONFIG := signoff/rrbuf.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all layout test signoff unit model model-parameters pending crossings mismatch plots clean
+.PHONY: all layout test signoff unit model model-parameters pending crossings nqs mismatch plots clean
 
 # step and openloop benches at the typical corner
 all:
@@ -63,6 +63,13 @@ crossings: layout
 	    echo "$$bench $$corner"; done; done | \
 	    xargs -P 8 -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 | head -n 1' \
 	    | sort | tee build/crossings.log
+
+# loop gain at ff_cold with the kit's NQS card on every input pair device, outside CI;
+# figures land in build/nqs.log
+nqs: layout
+	@mkdir -p build
+	@signoff sim benches/nqs.toml nqs --corner ff_cold --out build/nqs > build/nqs.log 2>&1; \
+	    status=$$?; cat build/nqs.log; exit $$status
 
 # offset with 300 mismatch samples at tt, outside CI
 mismatch:

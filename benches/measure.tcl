@@ -6,7 +6,8 @@ package provide rrbuf_measure 1.0
 namespace eval measure {
     namespace export read_table crossing_unity phase_deg phase_margin \
         gain_margin gain_db_at settle_time mean_over worst_max worst_min figure read_text \
-        read_index sweep rail_figures log_interpolate join_tables swing_limits
+        read_index sweep rail_figures log_interpolate join_tables swing_limits read_values \
+        read_noise_summary least_transit mirror_pole
 }
 
 # Number checks
@@ -440,6 +441,150 @@ proc measure::join_tables {tables} {
         }
     }
     return $joined
+}
+
+# Printed values
+
+# Lines "name = value" as ngspice's print writes them: a list of {name value},
+# names lower-cased and in file order. A name may hold blanks.
+proc measure::read_values {path} {
+    set values {}
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S.*?)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            error "measure: $path line $number: cannot read \"$line\""
+        }
+        if {![finite $value]} {
+            error "measure: $path line $number: \"$value\" is not a finite number"
+        }
+        lappend values [list [string tolower $name] $value]
+    }
+    if {![llength $values]} {
+        error "measure: $path: no values"
+    }
+    return $values
+}
+
+# ngspice's noise summary at one frequency, as "print all" writes the noise plot:
+# a dict of frequency, inoise and onoise (the densities in V/rtHz) and devices, a
+# list of {name value} with each device's total at the output. The components
+# that follow a device's total ("nr1_body 1/f noise", "_flicker" even twice) are
+# parts of it and are dropped.
+proc measure::read_noise_summary {path} {
+    set scalars [dict create]
+    set names {}
+    set values {}
+    foreach pair [read_values $path] {
+        lassign $pair name value
+        if {$name in {frequency inoise_spectrum onoise_spectrum}} {
+            if {[dict exists $scalars $name]} {
+                error "measure: $path: $name is repeated"
+            }
+            dict set scalars $name $value
+        } elseif {[string match onoise_?* $name]} {
+            lappend names [string range $name 7 end]
+            lappend values $value
+        } else {
+            error "measure: $path: $name is no noise vector"
+        }
+    }
+    foreach name {frequency inoise_spectrum onoise_spectrum} {
+        if {![dict exists $scalars $name]} {
+            error "measure: $path: no $name"
+        }
+    }
+
+    set known [dict create]
+    foreach name $names {
+        dict set known $name 1
+    }
+    set devices {}
+    set totals [dict create]
+    foreach name $names value $values {
+        set component 0
+        foreach index [lsearch -all [split $name ""] _] {
+            if {$index > 0 && [dict exists $known [string range $name 0 $index-1]]} {
+                set component 1
+                break
+            }
+        }
+        if {$component} {
+            continue
+        }
+        if {[dict exists $totals $name]} {
+            error "measure: $path: the device $name is repeated"
+        }
+        dict set totals $name 1
+        lappend devices [list $name $value]
+    }
+    if {![llength $devices]} {
+        error "measure: $path: no device noise"
+    }
+    dict create frequency [dict get $scalars frequency] inoise [dict get $scalars inoise_spectrum] \
+        onoise [dict get $scalars onoise_spectrum] devices $devices
+}
+
+# Device speed
+
+# Least fT = gm / (2 pi cgg) of each device type: devices is a list of {name
+# type}, values a dict from name to {gm cgg}. Returns a dict from type to fT in Hz.
+proc measure::least_transit {devices values} {
+    set least [dict create]
+    foreach device $devices {
+        lassign $device name type
+        if {![dict exists $values $name]} {
+            error "measure: no gm and cgg for $name"
+        }
+        lassign [dict get $values $name] gm cgg
+        require_numbers [list $gm $cgg] "gm and cgg of $name"
+        if {!($gm > 0.0 && $cgg > 0.0)} {
+            error "measure: $name has gm $gm S and cgg $cgg F, which are not both positive"
+        }
+        set transit [expr {$gm / (2.0 * acos(-1.0) * $cgg)}]
+        if {![dict exists $least $type] || $transit < [dict get $least $type]} {
+            dict set least $type $transit
+        }
+    }
+    if {![dict size $least]} {
+        error "measure: least_transit: no device"
+    }
+    return $least
+}
+
+# Current mirror transfer from two transimpedances to one output, with the
+# current into the mirror's input and then into its output: their ratio,
+# normalised at the first frequency. Returns where its magnitude first falls
+# 3 dB, read on dB against log f.
+proc measure::mirror_pole {freqs input_re input_im output_re output_im} {
+    require_sweep $freqs $input_re $input_im
+    require_sweep $freqs $output_re $output_im
+    set ratios {}
+    foreach in_re $input_re in_im $input_im out_re $output_re out_im $output_im {
+        set power [expr {$out_re * $out_re + $out_im * $out_im}]
+        if {!($power > 0.0)} {
+            error "measure: mirror_pole: no output transimpedance"
+        }
+        lappend ratios [expr {hypot($in_re, $in_im) / sqrt($power)}]
+    }
+    set reference [lindex $ratios 0]
+    if {!($reference > 0.0)} {
+        error "measure: mirror_pole: no transfer at [lindex $freqs 0] Hz"
+    }
+    set limit [expr {-10.0 * log10(2.0)}]
+    set previous 0.0
+    for {set i 1} {$i < [llength $ratios]} {incr i} {
+        set gain [decibels [expr {[lindex $ratios $i] / $reference}]]
+        if {$gain < $limit} {
+            set weight [expr {($previous - $limit) / ($previous - $gain)}]
+            return [log_between [lindex $freqs $i-1] [lindex $freqs $i] $weight]
+        }
+        set previous $gain
+    }
+    error "measure: the mirror transfer never falls 3 dB below [lindex $freqs end] Hz"
 }
 
 # Report line

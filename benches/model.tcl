@@ -4,65 +4,12 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model params.tcl]
 source [file join $root model compare.tcl]
+source [file join $root benches deck.tcl]
+source [file join $root benches netlist.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "model: $name is not set"
-    }
-}
+deck::setup model
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
-set netlist [measure::read_text $env(SIGNOFF_NETLIST)]
-
-# A deck as signoff would run it: the corner's header and cells, the leaf
-# includes that the netlist already holds dropped, other includes from the
-# project root, and the edits (whole lines) applied.
-proc prepare {name source {edits {}}} {
-    global root env netlist folder
-    set lines [split [measure::read_text [file join $root $source]] \n]
-    set deck [list [lindex $lines 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
-            if {[regexp {^spice/(rrbuf_\w+)\.spice$} $path -> cell]} {
-                if {![regexp -line "^\\.subckt\\s+$cell\\s" $netlist]} {
-                    error "model: $source includes $path, which the netlist does not hold"
-                }
-                continue
-            }
-            set line ".include [file join $root $path]"
-        }
-        if {[dict exists $edits $line]} {
-            set original $line
-            set line [dict get $edits $original]
-            dict unset edits $original
-        }
-        lappend deck $line
-    }
-    if {[dict size $edits]} {
-        error "model: $source has no line \"[lindex [dict keys $edits] 0]\""
-    }
-    set path [file join $folder $name.sp]
-    set channel [open $path w]
-    puts $channel [join $deck \n]
-    close $channel
-    return $path
-}
-
-# One ngspice run in the bench folder; its exit status and its log must be clean.
-proc simulate {name source {edits {}}} {
-    global folder
-    set deck [prepare $name $source $edits]
-    set log [file join $folder $name.log]
-    set status [catch {exec -ignorestderr ngspice -b $deck -o $log >& [file join $folder $name.out]} message]
-    if {$status} {
-        error "model: ngspice on $source failed: $message"
-    }
-    foreach line [split [measure::read_text $log] \n] {
-        if {[regexp -nocase {\m(error|aborted|too small|singular)\M} $line]} {
-            error "model: $source: $line"
-        }
-    }
-}
 
 proc icarus {name arguments} {
     global folder
@@ -77,12 +24,26 @@ proc icarus {name arguments} {
 
 cd $folder
 
+# The Miller run's operating point (mid common mode, OUT held by the
+# openloop bench's servo) also gives gm and cgg of every pair device. The
+# probes follow the names in miller.sp and miller.inc down to the kit's own
+# device inside each transistor cell.
+set pairs [netlist::pairs [netlist::read $env(SIGNOFF_NETLIST)]]
+set probes {}
+foreach pair $pairs {
+    lassign $pair name type cell
+    set redirect [expr {[llength $probes] ? ">>" : ">"}]
+    set device @n.xdut.xinput.$name.n$cell
+    lappend probes "print $device\[gm\] $device\[cgg\] $redirect pair_op.txt"
+}
+
 # block runs
-simulate gm benches/gm.sp [dict create ".param vcm_step=0.01" ".param vcm_step=0.05"]
-simulate miller model/miller.sp
-simulate slew model/slew.sp
-simulate swing benches/swing.sp
-simulate offset model/offset.sp
+deck::simulate gm benches/gm.sp [dict create ".param vcm_step=0.01" ".param vcm_step=0.05"]
+deck::simulate miller model/miller.sp \
+    [dict create "* pair probes, filled in by benches/model.tcl from the netlist" [join $probes \n]]
+deck::simulate slew model/slew.sp
+deck::simulate swing benches/swing.sp
+deck::simulate offset model/offset.sp
 
 # parameters
 set gm [params::gm_table $folder]
@@ -105,6 +66,40 @@ lassign [measure::swing_limits [measure::read_table swing.txt]] top bottom
 
 set supply [lindex [dict get [measure::read_table miller_op.txt] idd] 0]
 
+# pair fT, least of each type
+set probed [dict create]
+foreach pair [measure::read_values pair_op.txt] {
+    lassign $pair probe value
+    if {![regexp {^@n\.xdut\.xinput\.([^.]+)\.[^\[]+\[(gm|cgg)\]$} $probe -> name quantity]} {
+        error "model: pair_op.txt: unexpected vector $probe"
+    }
+    dict set probed $name $quantity $value
+}
+set values [dict map {name quantities} $probed {
+    foreach quantity {gm cgg} {
+        if {![dict exists $quantities $quantity]} {
+            error "model: pair_op.txt: no $quantity for $name"
+        }
+    }
+    list [dict get $quantities gm] [dict get $quantities cgg]
+}]
+set transit [measure::least_transit $pairs $values]
+foreach type {n p} {
+    if {![dict exists $transit $type]} {
+        error "model: no $type-type pair device in the netlist"
+    }
+}
+
+# bottom mirror: current into DP1 reaches OUT through the mirror, into DP2 directly
+set mirror_input [measure::read_table mirror_dp1.txt]
+set mirror_output [measure::read_table mirror_dp2.txt]
+if {[dict get $mirror_input frequency] ne [dict get $mirror_output frequency]} {
+    error "model: the two mirror runs have different frequencies"
+}
+set mirror_pole [measure::mirror_pole [dict get $mirror_input frequency] \
+    [dict get $mirror_input z.re] [dict get $mirror_input z.im] \
+    [dict get $mirror_output z.re] [dict get $mirror_output z.im]]
+
 set scalars [dict merge $miller [dict create vdd $vdd top_v $top bottom_v $bottom supply_a $supply]]
 set rows {}
 foreach row $gm vos $offsets currents $slew {
@@ -126,7 +121,7 @@ set samples [compare::read_samples model_thd.txt]
 set thd [compare::thd_db [dict get $samples out] 4]
 
 # the transistors' openloop sweep
-simulate openloop benches/openloop.sp
+deck::simulate openloop benches/openloop.sp
 set transistors [dict create]
 foreach step [measure::sweep $folder openloop [expr {int(round($vdd / 0.05)) + 1}]] {
     lassign $step vcm table
@@ -153,3 +148,13 @@ measure::figure miller_pf [expr {[dict get $miller miller_f] * 1e12}]
 measure::figure pole_mhz [expr {[dict get $miller pole_hz] / 1e6}]
 measure::figure delay_ns [expr {[dict get $miller delay_s] * 1e9}]
 measure::figure slew_min_ua [expr {[measure::worst_min [concat {*}$slew]] * 1e6}]
+
+# pair fT and the mirror pole against the transistors' largest UGF
+set ugf_largest [measure::worst_max [dict values $transistors]]
+set transit_min [measure::worst_min [dict values $transit]]
+measure::figure ft_n_mhz [expr {[dict get $transit n] / 1e6}]
+measure::figure ft_p_mhz [expr {[dict get $transit p] / 1e6}]
+measure::figure ft_min_mhz [expr {$transit_min / 1e6}]
+measure::figure ft_ratio [expr {$transit_min / $ugf_largest}]
+measure::figure mirror_pole_mhz [expr {$mirror_pole / 1e6}]
+measure::figure mirror_pole_ratio [expr {$mirror_pole / $ugf_largest}]

@@ -21,5 +21,11 @@ set wr_vecnames
 noise v(out) vin dec 20 10 1meg
 setplot noise1
 wrdata noise.txt inoise_spectrum
+
+* 1 kHz alone with a summary, which adds every device's share of onoise to the
+* plot. The spectrum run made noise1 and its integral noise2, so this is noise3.
+noise v(out) vin dec 1 1k 1k 1
+setplot noise3
+print all > noise_devices.txt
 .endc
 .end

@@ -16,12 +16,14 @@ Vcm cm 0 dc {vcm}
 Rinp cm inp 1k
 Lsv out sv 1e9
 Csv sv 0 2.533e3
-Esv innsrc 0 vol='vcm + v(sv) - vdd/2'
+* the openloop bench's helper for ngspice's transient operating point
+Vhelp help 0 dc 0 pwl(0 1 1 1)
+Bsv innsrc 0 v='vcm + v(sv) + v(help)*(v(out) - v(sv)) - vdd/2'
 Rinn innsrc inn 1k
 
 * a differential signal current of 1 A in all: half from each pair, then each pair alone
-.param injn=0.25 injp=0.25
-Xdut inp inn out pd ib vdd 0 rrbuf_miller injn={injn} injp={injp}
+.param injn=0.25 injp=0.25 injp1=0 injp2=0
+Xdut inp inn out pd ib vdd 0 rrbuf_miller injn={injn} injp={injp} injp1={injp1} injp2={injp2}
 .include benches/load.inc
 
 .control
@@ -35,6 +37,7 @@ if abs(held) > 20e-3
 end
 let idd = -i(vdd)
 wrdata miller_op.txt idd
+* pair probes, filled in by benches/model.tcl from the netlist
 
 ac dec 40 10k 100meg
 let z = v(out)
@@ -55,5 +58,22 @@ reset
 ac dec 40 10k 100meg
 let z = v(out)
 wrdata miller_p.txt z
+destroy all
+
+* the bottom mirror: 1 A into DP1 alone, then into DP2 alone
+alterparam injp = 0
+alterparam injp1 = 1
+reset
+ac dec 40 10k 1g
+let z = v(out)
+wrdata mirror_dp1.txt z
+destroy all
+
+alterparam injp1 = 0
+alterparam injp2 = 1
+reset
+ac dec 40 10k 1g
+let z = v(out)
+wrdata mirror_dp2.txt z
 .endc
 .end

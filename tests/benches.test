@@ -48,14 +48,17 @@ proc write_text {path text} {
 # Runs benches/NAME.sp with the DUT include replaced by the stand-in, or with the
 # stand-in added for a supplied DUT (its .param defaults overridden by -params),
 # then benches/NAME.tcl as the sign-off tool would, and returns the figures as a
-# dict. A post that exits non-zero raises an error. The ngspice folder is kept per
-# bench, stand-in and parameters, and -tamper gets a copy of it to damage before
-# the post runs.
+# dict. As in a sign-off run folder, the deck is run.sp and the stand-in is
+# cells.spice. A post that exits non-zero raises an error. The ngspice folder is
+# kept per bench, stand-in and parameters, and -tamper gets a copy of it to damage
+# before the post runs. A stand-in that defines kit cells itself takes -kit 0,
+# because the kit's own definitions would win over it.
 proc bench {name standin args} {
-    set options [dict merge {-params {} -tamper {}} $args]
+    set options [dict merge {-params {} -tamper {} -kit 1} $args]
     set params [dict get $options -params]
     set tamper [dict get $options -tamper]
-    set key [list $name $standin $params]
+    set kit [dict get $options -kit]
+    set key [list $name $standin $params $kit]
 
     if {![info exists ::simulated($key)]} {
         set folder [file join $::scratch [incr ::runs]_$name]
@@ -79,15 +82,18 @@ proc bench {name standin args} {
                 error "$standin has no parameter $param"
             }
         }
-        set replacement [join $lines \n]
+        write_text [file join $folder cells.spice] [join $lines \n]\n
+        set replacement ".include cells.spice"
 
         # deck behind the sign-off header, project includes inlined
-        set deck [list "* $name bench on $standin" \
-            ".lib $::pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt" \
-            ".lib $::pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ" \
-            ".lib $::pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ" \
-            ".temp 27" \
-            ".param vdd=$::vdd"]
+        set deck [list "* $name bench on $standin"]
+        if {$kit} {
+            lappend deck \
+                ".lib $::pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt" \
+                ".lib $::pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ" \
+                ".lib $::pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ"
+        }
+        lappend deck ".temp 27" ".param vdd=$::vdd"
         set substituted 0
         set blocks {}
         if {[dict exists $::supplied $name]} {
@@ -111,7 +117,7 @@ proc bench {name standin args} {
         if {$substituted != 1} {
             error "$name.sp has $substituted DUT includes, expected 1"
         }
-        write_text [file join $folder $name.sp] [join $deck \n]\n
+        write_text [file join $folder run.sp] [join $deck \n]\n
 
         set osdi $::pdk/ihp-sg13g2/libs.tech/ngspice/osdi
         set spiceinit "set num_threads=1\n"
@@ -123,7 +129,7 @@ proc bench {name standin args} {
         set here [pwd]
         cd $folder
         try {
-            exec ngspice -b $name.sp >& ngspice.log
+            exec ngspice -b run.sp >& ngspice.log
         } trap CHILDSTATUS {} {
             set log [split [string trim [read_text ngspice.log]] \n]
             error "ngspice failed on $name with $standin: [join [lrange $log end-5 end] \n]"
@@ -487,13 +493,116 @@ test supply-1.4 {rail figures} -body {
 
 # Noise
 
-set series {dut_resistance 10e3}
+# The stand-in's chain carries no current, so every resistor in it adds its
+# thermal noise to OUT unchanged. The rest group holds three resistors of dut_rest.
 set boltzmann 1.380649e-23
 set kelvin [expr {27.0 + 273.15}]
+set noise_groups {pairs dut_pair sources dut_source mirror dut_mirror degeneration dut_degeneration rest dut_rest}
+set pair_heavy {dut_pair 40k dut_source 10k dut_degeneration 2.5k dut_mirror 20k dut_rest 5k}
+set mirror_heavy {dut_pair 2.5k dut_source 20k dut_degeneration 5k dut_mirror 40k dut_rest 10k}
 
-test noise-1.1 {series resistor at 27 C} -body {
-    figure noise standin_noise.sp vn_1k_nv -params $series
-} -match within -result [relative [expr {sqrt(4.0 * $boltzmann * $kelvin * [dict get $series dut_resistance]) * 1e9}] 0.02]
+proc thermal_nv {ohms} {
+    expr {sqrt(4.0 * $::boltzmann * $::kelvin * $ohms) * 1e9}
+}
+
+proc ohms {value} {
+    expr {[string map {k e3} $value]}
+}
+
+# the five group figures, then the total
+proc noise_expected {params} {
+    set expected {}
+    set sum 0.0
+    foreach {group param} $::noise_groups {
+        set resistance [ohms [dict get $params $param]]
+        if {$group eq "rest"} {
+            set resistance [expr {3.0 * $resistance}]
+        }
+        lappend expected {*}[relative [thermal_nv $resistance] 0.01]
+        set sum [expr {$sum + $resistance}]
+    }
+    lappend expected {*}[relative [thermal_nv $sum] 0.01]
+}
+
+proc noise_figures {params args} {
+    set figures [bench noise standin_noise.sp -kit 0 -params $params {*}$args]
+    lmap name {pairs sources mirror degeneration rest 1k} {dict get $figures vn_${name}_nv}
+}
+
+test noise-1.1 {groups and total, pairs the largest} -body {
+    noise_figures $pair_heavy
+} -match within -result [noise_expected $pair_heavy]
+
+test noise-1.2 {groups and total, the mirror the largest} -body {
+    noise_figures $mirror_heavy
+} -match within -result [noise_expected $mirror_heavy]
+
+# A device's value in the summary, times factor
+proc scale_noise {device factor folder} {
+    set path [file join $folder noise_devices.txt]
+    set lines {}
+    set found 0
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value] && $name eq "onoise_$device"} {
+            set line "$name = [expr {$value * $factor}]"
+            incr found
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {
+        error "noise_devices.txt has $found lines for $device"
+    }
+    write_text $path [join $lines \n]
+}
+
+# The cell netlist with one text replaced
+proc edit_cells {old new folder} {
+    set path [file join $folder cells.spice]
+    set text [read_text $path]
+    if {[string first $old $text] < 0} {
+        error "cells.spice has no \"$old\""
+    }
+    write_text $path [string map [list $old $new] $text]
+}
+
+proc garble_line {file pattern folder} {
+    set path [file join $folder $file]
+    set lines [split [read_text $path] \n]
+    set index [lsearch -glob $lines $pattern]
+    if {$index < 0} {
+        error "$file has no line $pattern"
+    }
+    lset lines $index [string map {" = " " : "} [lindex $lines $index]]
+    write_text $path [join $lines \n]
+}
+
+test noise-2.1 {device summary missing} -body {
+    noise_figures $pair_heavy -tamper {remove_file noise_devices.txt}
+} -returnCodes error -match glob -result {*exited with status*noise_devices.txt: no such file}
+
+test noise-2.2 {device summary with a garbled line} -body {
+    noise_figures $pair_heavy -tamper {garble_line noise_devices.txt onoise_r.xdut.xsum.xrs1.rbody*}
+} -returnCodes error -match glob -result {*exited with status*cannot read*}
+
+test noise-2.3 {cell netlist missing} -body {
+    noise_figures $pair_heavy -tamper {remove_file cells.spice}
+} -returnCodes error -match glob -result {*exited with status*cells.spice: no such file}
+
+test noise-2.4 {deck missing} -body {
+    noise_figures $pair_heavy -tamper {remove_file run.sp}
+} -returnCodes error -match glob -result {*exited with status*run.sp: no such file}
+
+test noise-2.5 {mirror device on the cascode bias: no mirror group} -body {
+    noise_figures $pair_heavy -tamper {edit_cells "XMB1 DP1 VBN" "XMB1 DP1 VCN"}
+} -returnCodes error -match glob -result {*exited with status*no device found for the group mirror}
+
+test noise-2.6 {a device's share doubled: the groups no longer add up} -body {
+    noise_figures $pair_heavy -tamper {scale_noise r.xdut.xsum.xms1.rchannel 2.0}
+} -returnCodes error -match glob -result {*exited with status*add up*}
+
+test noise-2.7 {a device the netlist lacks} -body {
+    noise_figures $pair_heavy -tamper {edit_cells "Rlink DN2" "Rjoin DN2"}
+} -returnCodes error -match glob -result {*exited with status*no instance rlink in rrbuf_sum}
 
 # Input-stage current
 
@@ -562,7 +671,7 @@ test gm-2.3 {P pair stronger: gm ratio} -body {
 # rows at VSS, at the least gm (VCM = 1.2 V) and at VDD
 test gm-3.1 {table for the model} -body {
     bench gm standin_gm.sp -params $n_strong
-    set table [measure::read_table [file join $::simulated([list gm standin_gm.sp $n_strong]) gm_vcm.txt]]
+    set table [measure::read_table [file join $::simulated([list gm standin_gm.sp $n_strong 1]) gm_vcm.txt]]
     set vcms [dict get $table vcm]
     set rows [list [llength $vcms]]
     foreach vcm {0.0 1.2 3.0} {

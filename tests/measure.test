@@ -464,5 +464,167 @@ test join-2.1 {different columns} -body {
     measure::join_tables [list {a {1} b {2}} {a {3}}]
 } -returnCodes error -match glob -result {*different columns}
 
+# Printed values and the noise summary
+
+test values-1.1 {names with blanks and brackets, in file order} -body {
+    measure::read_values [write_file values_good.txt \
+        "@n.xdut.xinput.x8.nsg13_hv_nmos\[gm\] = 2.5e-05\nonoise_n.x.nr1_body 1/f noise = 1.1e-08\n"]
+} -result {{{@n.xdut.xinput.x8.nsg13_hv_nmos[gm]} 2.5e-05} {{onoise_n.x.nr1_body 1/f noise} 1.1e-08}}
+
+test values-2.1 {garbled line} -body {
+    measure::read_values [write_file values_garbled.txt "gm = 2.5e-05\ncgg 7e-14\n"]
+} -returnCodes error -match glob -result {*line 2: cannot read "cgg 7e-14"}
+
+test values-2.2 {not a number} -body {
+    measure::read_values [write_file values_nan.txt "gm = nan\n"]
+} -returnCodes error -match glob -result {*line 1: "nan" is not a finite number}
+
+test values-2.3 {empty} -body {
+    measure::read_values [write_file values_empty.txt "\n"]
+} -returnCodes error -match glob -result {*no values}
+
+set summary_path [file join $cases noise_summary.txt]
+
+test summary-1.1 {device totals only: components, and _flicker twice, dropped} -body {
+    dict get [measure::read_noise_summary $summary_path] devices
+} -result {{n.xdut.xinput.x43.nsg13_hv_pmos 3.0000000000e-08} {n.xdut.xsum.xrb1.nr1 4.0000000000e-08} {n.xmb1.nsg13_hv_pmos 1.2000000000e-08} {rl 9.0000000000e-09}}
+
+test summary-1.2 {frequency and both densities} -body {
+    set summary [measure::read_noise_summary $summary_path]
+    lmap key {frequency inoise onoise} {dict get $summary $key}
+} -result {1.0000000000e+03 1.6150023313e-07 1.6149680712e-07}
+
+proc summary_with {old new} {
+    set text [measure::read_text $::summary_path]
+    if {[string first $old $text] < 0} {
+        error "noise_summary.txt has no \"$old\""
+    }
+    write_file summary_edited.txt [string map [list $old $new] $text]
+}
+
+test summary-2.1 {no output density} -body {
+    measure::read_noise_summary [summary_with "onoise_spectrum = 1.6149680712e-07\n" ""]
+} -returnCodes error -match glob -result {*no onoise_spectrum}
+
+test summary-2.2 {a device total twice} -body {
+    measure::read_noise_summary [summary_with "onoise_rl = 9.0000000000e-09\n" \
+        "onoise_rl = 9.0000000000e-09\nonoise_rl = 9.0000000000e-09\n"]
+} -returnCodes error -match glob -result {*the device rl is repeated}
+
+test summary-2.3 {the integrated noise plot instead} -body {
+    measure::read_noise_summary [summary_with "inoise_spectrum" "inoise_total"]
+} -returnCodes error -match glob -result {*inoise_total is no noise vector}
+
+test summary-2.4 {a garbled component} -body {
+    measure::read_noise_summary [summary_with "nr1_body thermal noise = " "nr1_body thermal noise "]
+} -returnCodes error -match glob -result {*line 9: cannot read*}
+
+test summary-2.5 {missing} -body {
+    measure::read_noise_summary [file join $scratch no_summary.txt]
+} -returnCodes error -match glob -result {*no such file}
+
+# Pair fT: gm for a given fT with cgg = 100 fF
+
+proc pair_values {args} {
+    set values [dict create]
+    foreach {name megahertz} $args {
+        dict set values $name [list [expr {2.0 * acos(-1.0) * 100e-15 * $megahertz * 1e6}] 100e-15]
+    }
+    return $values
+}
+
+proc transit_mhz {devices values} {
+    set least [measure::least_transit $devices $values]
+    lmap type [lsort [dict keys $least]] {expr {[dict get $least $type] / 1e6}}
+}
+
+test transit-1.1 {fT from gm and cgg} -body {
+    transit_mhz {{x8 n}} [pair_values x8 50.0]
+} -match within -result {50.0 1e-9}
+
+test transit-1.2 {least of each type, slower device first} -body {
+    transit_mhz {{x8 n} {x10 n} {x43 p} {x51 p}} [pair_values x8 40.0 x10 80.0 x43 30.0 x51 60.0]
+} -match within -result {40.0 1e-9 30.0 1e-9}
+
+test transit-1.3 {least of each type, slower device last} -body {
+    transit_mhz {{x8 n} {x10 n} {x43 p} {x51 p}} [pair_values x8 80.0 x10 40.0 x43 60.0 x51 30.0]
+} -match within -result {40.0 1e-9 30.0 1e-9}
+
+test transit-2.1 {cgg of the wrong sign} -body {
+    measure::least_transit {{x8 n}} {x8 {2e-5 -7e-14}}
+} -returnCodes error -match glob -result {*x8 has gm 2e-5 S and cgg -7e-14 F*}
+
+test transit-2.2 {gm of the wrong sign} -body {
+    measure::least_transit {{x8 n}} {x8 {-2e-5 7e-14}}
+} -returnCodes error -match glob -result {*not both positive}
+
+test transit-2.3 {a device not probed} -body {
+    measure::least_transit {{x8 n} {x10 n}} [pair_values x8 50.0]
+} -returnCodes error -match glob -result {*no gm and cgg for x10}
+
+test transit-2.4 {no device} -body {
+    measure::least_transit {} {}
+} -returnCodes error -match glob -result {*no device}
+
+# Mirror pole: the output transimpedance an integrator into 1 pF, the input one
+# the same through -1 / (1 + jf/pole), 40 points a decade from 10 kHz to 1 GHz
+
+proc mirror_sweep {pole {corner 0}} {
+    set pi [expr {acos(-1.0)}]
+    array set lists {f {} in_re {} in_im {} out_re {} out_im {}}
+    for {set i 0} {$i <= 200} {incr i} {
+        set frequency [expr {1e4 * 10.0 ** ($i / 40.0)}]
+        # output: 1 / (j 2 pi f C), or with corner a one-pole stage 1e6 / (1 + jf/corner)
+        if {$corner > 0} {
+            set x [expr {$frequency / $corner}]
+            set out_re [expr {1e6 / (1.0 + $x * $x)}]
+            set out_im [expr {-1e6 * $x / (1.0 + $x * $x)}]
+        } else {
+            set out_re 0.0
+            set out_im [expr {-1.0 / (2.0 * $pi * $frequency * 1e-12)}]
+        }
+        # input: output times -1 / (1 + jy)
+        set y [expr {$frequency / $pole}]
+        set h_re [expr {-1.0 / (1.0 + $y * $y)}]
+        set h_im [expr {$y / (1.0 + $y * $y)}]
+        lappend lists(f) $frequency
+        lappend lists(in_re) [expr {$out_re * $h_re - $out_im * $h_im}]
+        lappend lists(in_im) [expr {$out_re * $h_im + $out_im * $h_re}]
+        lappend lists(out_re) $out_re
+        lappend lists(out_im) $out_im
+    }
+    list $lists(f) $lists(in_re) $lists(in_im) $lists(out_re) $lists(out_im)
+}
+
+test mirror-1.1 {one pole at 10 MHz} -body {
+    expr {[measure::mirror_pole {*}[mirror_sweep 10e6]] / 1e6}
+} -match within -result {10.0 0.1}
+
+test mirror-1.2 {one pole at 20 MHz reads twice as high} -body {
+    expr {[measure::mirror_pole {*}[mirror_sweep 20e6]] / 1e6}
+} -match within -result {20.0 0.2}
+
+test mirror-1.3 {output transimpedance of another shape} -body {
+    expr {[measure::mirror_pole {*}[mirror_sweep 10e6 1e3]] / 1e6}
+} -match within -result {10.0 0.1}
+
+test mirror-2.1 {input and output swapped: the ratio rises} -body {
+    lassign [mirror_sweep 10e6] freqs in_re in_im out_re out_im
+    measure::mirror_pole $freqs $out_re $out_im $in_re $in_im
+} -returnCodes error -match glob -result {*never falls 3 dB*}
+
+test mirror-2.2 {pole beyond the sweep} -body {
+    measure::mirror_pole {*}[mirror_sweep 1e11]
+} -returnCodes error -match glob -result {*never falls 3 dB*}
+
+test mirror-2.3 {no output transimpedance} -body {
+    lassign [mirror_sweep 10e6] freqs in_re in_im out_re out_im
+    measure::mirror_pole $freqs $in_re $in_im [lrepeat 201 0.0] [lrepeat 201 0.0]
+} -returnCodes error -match glob -result {*no output transimpedance}
+
+test mirror-2.4 {frequencies out of order} -body {
+    measure::mirror_pole {1 3 2} {1 1 1} {0 0 0} {1 1 1} {0 0 0}
+} -returnCodes error -match glob -result {*positive and increasing*}
+
 file delete -force $scratch
 cleanupTests

@@ -105,14 +105,14 @@ test sense-1.2 {each input-stage drain meets only its own source} -body {
     list [llength [sources $sense]] $reached
 } -result {4 {1 1 1 1}}
 
-# The model bench's Miller copy adds two AC current sources, one across each
-# pair's drains, to the top cell's wiring
+# The model bench's Miller copy adds AC current sources to the top cell's wiring, one
+# across each pair's drains and one from VSS into each side of the bottom mirror
 
 test miller-1.1 {Miller copy wires the leaf cells as the top cell does} -body {
     expr {[instances [file join $root model miller.inc]] eq [instances [file join $root spice rrbuf.spice]]}
 } -result 1
 
-test miller-1.2 {its only other elements are the two drain-to-drain sources} -body {
+test miller-1.2 {its only other elements are the drain-to-drain and the mirror sources} -body {
     set channel [open [file join $root model miller.inc] r]
     set lines [split [read $channel] \n]
     close $channel
@@ -124,6 +124,6 @@ test miller-1.2 {its only other elements are the two drain-to-drain sources} -bo
         lappend others [lrange [regexp -all -inline {\S+} $line] 0 2]
     }
     set others
-} -result {{IINJN DN2 DN1} {IINJP DP2 DP1}}
+} -result {{IINJN DN2 DN1} {IINJP DP2 DP1} {IINJP1 VSS DP1} {IINJP2 VSS DP2}}
 
 cleanupTests

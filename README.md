@@ -87,6 +87,7 @@ make layout      # build/gds/rrbuf_input.gds from layout/rrbuf_input.tcl (Magic)
 make test        # the list of open items, then layout, signoff run on every configuration in signoff/,
                  # the model's testbench and the tests, side by side
 make crossings   # one-off runs at the range crossings, outside CI
+make nqs         # loopgain bench at ff_cold with the NQS card on the input pairs, outside CI (build/nqs.log)
 make mismatch    # 300-sample offset run, outside CI
 make model       # the model's self-checking testbench (Icarus) and its lint (Verilator)
 make model-parameters  # build/model/rrbuf_CORNER.par for chip simulations, one per corner
@@ -109,7 +110,7 @@ tcllib and make where they are missing (and iverilog and verilator, should the i
 | --- | --- |
 | spice | rrbuf.spice (top) and one file per leaf cell |
 | layout | rrbuf_input.tcl (the drawn core) and rules.tcl (our own LU.b and wide-metal check) |
-| benches | one ngspice deck per bench, its Tcl post script, the measurement library measure.tcl, and the model bench's script model.tcl |
+| benches | one ngspice deck per bench, its Tcl post script, the measurement library measure.tcl, the netlist reader netlist.tcl (device groups by connectivity), and the command benches model.tcl and nqs.tcl, which share deck.tcl |
 | model | the real-number model rrbuf.sv, its testbenches, the model bench's block decks, and the Tcl that makes its parameters and compares it |
 | signoff | the sign-off configurations (rrbuf and the drawn rrbuf_input), the locked limits copies, and pending |
 | tests | tcltest suites, stand-in decks in tests/cases, planted faults in tests/faults |
