@@ -26,7 +26,9 @@ Rinp cm inp 1k
 * loop, so OUT is held at mid-supply by the openloop bench's LC servo on INN.
 Lsv out sv 1e9
 Csv sv 0 2.533e3
-Esv innbase 0 vol='vcm + v(sv) - vdd/2'
+* the openloop bench's helper for ngspice's transient operating point
+Vhelp help 0 dc 0 pwl(0 1 1 1)
+Bsv innbase 0 v='vcm + v(sv) + v(help)*(v(out) - v(sv)) - vdd/2'
 Vinn innsrc innbase dc 0 ac 0.5 180
 Rinn innsrc inn 1k
 

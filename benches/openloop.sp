@@ -23,7 +23,13 @@ Rinp cm inp 1k
 * and above the loop is open.
 Lsv out sv 1e9
 Csv sv 0 2.533e3
-Esv innsrc 0 vol='vcm + v(sv) - vdd/2'
+
+* When Newton and its gmin and source stepping fail, ngspice falls back to a
+* transient operating point, in which the 1e-7 Hz servo cannot settle. HELP
+* is 0 at DC and AC but 1 in that transient, so there the level shift follows OUT
+* directly and the follower settles. It changes no operating point and no AC result.
+Vhelp help 0 dc 0 pwl(0 1 1 1)
+Bsv innsrc 0 v='vcm + v(sv) + v(help)*(v(out) - v(sv)) - vdd/2'
 Rinn innsrc inn 1k
 
 Xdut inp inn out pd ib vdd 0 rrbuf

@@ -13,28 +13,31 @@ XMPASS IBIAS PDB VBN VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XMN_BP VBP VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
 XMP_BP VBP VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 
-* VSWN: MSN replica at its full-current density on a triode leg of about one tail VDSAT
+* VSWN: MSN replica (6.5/16) at its full-current density on a triode leg of about
+* one tail VDSAT
 XMP_SWN VSWN VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
-XMSWN_R VSWN VSWN XSWN VSS sg13_hv_nmos w=6.5u l=8u ng=1
+XMSWN_R VSWN VSWN XSWN VSS sg13_hv_nmos w=6.5u l=16u ng=1
 XMSWN_L XSWN VSWN VSS VSS sg13_hv_nmos w=2u l=3u ng=1
 
 * VSWP: MSP replica, body on its source as MSP's, on a PMOS triode leg
 XMN_SWP VSWP VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
-XMSWP_R VSWP VSWP XSWP XSWP sg13_hv_pmos w=11u l=4u ng=1
+XMSWP_R VSWP VSWP XSWP XSWP sg13_hv_pmos w=11u l=8u ng=1
 XMSWP_L XSWP VSWP VDD VDD sg13_hv_pmos w=6u l=3u ng=1
 
 * VCN: cascode replica at its density, on a 10x rppd copy of the bottom degeneration
-* and a triode leg that stands in for the bottom mirror's saturation voltage
+* (3.6 kOhm, 14 squares) and a triode leg that stands in for the bottom mirror's
+* saturation voltage
 XMP_CN VCN VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 XMCN_R VCN VCN XCN1 VSS sg13_hv_nmos w=13u l=2u ng=2
-XRCN XCN1 XCN2 VSS rppd w=0.5u l=31u
+XRCN XCN1 XCN2 VSS rppd w=0.5u l=70u
 XMCN_L XCN2 VCN VSS VSS sg13_hv_nmos w=1u l=3u ng=1
 
-* VCP: the same for the PMOS cascodes, replica body on VDD as theirs
+* VCP: the same for the PMOS cascodes (5.5 kOhm copy), replica body on VDD as
+* theirs; the narrower triode leg gives the top sources 40 mV more drain voltage
 XMN_CP VCP VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
 XMCP_R VCP VCP XCP1 VDD sg13_hv_pmos w=17u l=2u ng=2
-XRCP XCP2 XCP1 VSS rppd w=0.5u l=31u
-XMCP_L XCP2 VCP VDD VDD sg13_hv_pmos w=2.3u l=2u ng=1
+XRCP XCP2 XCP1 VSS rppd w=0.5u l=105u
+XMCP_L XCP2 VCP VDD VDD sg13_hv_pmos w=1.8u l=2u ng=1
 
 * power-down pull-offs and IBIAS shunt, small: they only hold lines that carry no current
 XMOFF_IB IBIAS PD VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1

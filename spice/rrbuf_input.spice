@@ -1,14 +1,16 @@
 * rrbuf_input: complementary pairs, current switches and 1:3 mirrors
 .subckt rrbuf_input INP INN DN1 DN2 DP1 DP2 VBN VBP VSWN VSWP VDD VSS
 
-* N pair: W/L 3.25 puts 5 uA at gm/ID near 10; WL 52 um2 for the offset budget
-XMN1 DN1 INN TN VSS sg13_hv_nmos w=13u l=4u ng=2
-XMN2 DN2 INP TN VSS sg13_hv_nmos w=13u l=4u ng=2
+* N pair: W/L 3.23 puts 5 uA at gm/ID near 10. L 6.5 um is the longest at which fT
+* stays three times the largest UGF (ff_cold), for the least flicker noise
+XMN1 DN1 INN TN VSS sg13_hv_nmos w=21u l=6.5u ng=2
+XMN2 DN2 INP TN VSS sg13_hv_nmos w=21u l=6.5u ng=2
 
-* P pair: W/L 11, 3.4 times the N pair from the kit's mobility ratio at 5 uA
+* P pair: W/L 11, 3.4 times the N pair from the kit's mobility ratio at 5 uA;
+* L 3.5 um at the same fT rule as the N pair
 * n-wells on the common source to avoid body effect in the headroom stack
-XMP1 DP1 INN TP TP sg13_hv_pmos w=22u l=2u ng=2
-XMP2 DP2 INP TP TP sg13_hv_pmos w=22u l=2u ng=2
+XMP1 DP1 INN TP TP sg13_hv_pmos w=38.5u l=3.5u ng=2
+XMP2 DP2 INP TP TP sg13_hv_pmos w=38.5u l=3.5u ng=2
 
 * tails, Iref = 10 uA, two bias units each (L 4 um)
 XMTN1 TN VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
@@ -16,9 +18,11 @@ XMTN2 TN VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
 XMTP1 TP VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 XMTP2 TP VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 
-* current switches, half the beta of one pair device (a quarter to a half is allowed)
-XMSN MIRP VSWN TN VSS sg13_hv_nmos w=13u l=8u ng=2
-XMSP MIRN VSWP TP TP sg13_hv_pmos w=22u l=4u ng=2
+* current switches, a quarter of the beta of one pair device (a quarter to a half
+* is allowed). At half, ngspice found no operating point at ff_cold: its gmin and
+* source stepping pass through states with both switches on, where 9ab nears 1.
+XMSN MIRP VSWN TN VSS sg13_hv_nmos w=13u l=16u ng=2
+XMSP MIRN VSWP TP TP sg13_hv_pmos w=22u l=8u ng=2
 
 * PMOS 1:3 mirror from MSN into the P tail, diode unit between the outputs;
 * L 4 um, because at 1 um the gain came out near 3.2

@@ -1,9 +1,11 @@
 * rrbuf_out: class-AB output pair with cascoded Miller compensation
 .subckt rrbuf_out VGP VGN OUT CMP CMN PD PDB VDD VSS
 
-* output pair, about 35 uA quiescent at tt, narrow enough to lift VGP and VGN off the rails for the cascodes
-XMOP OUT VGP VDD VDD sg13_hv_pmos w=80u l=0.5u ng=8
-XMON OUT VGN VSS VSS sg13_hv_nmos w=24u l=0.6u ng=4
+* output pair, about 70 uA quiescent at tt. MOP is narrow so its 0.83 V of VSG leaves
+* the top stack its degeneration; MON keeps VGN below the mirror gate FB at every
+* common mode, or the floating source's NMOS takes the whole branch
+XMOP OUT VGP VDD VDD sg13_hv_pmos w=40u l=0.5u ng=4
+XMON OUT VGN VSS VSS sg13_hv_nmos w=36u l=0.6u ng=6
 
 * Miller capacitors to the cascode sources, 1.73 pF each
 XCM1 CMP OUT cap_cmim w=34u l=34u
