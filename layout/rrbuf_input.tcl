@@ -259,12 +259,16 @@ proc stack {net x y} {
 
 # Units
 
-unit rrbuf_input_npair sg13_hv_nmos 6.5 4 1
+# Each half of the P pair is two 9.625 um fingers rather than one of 19.25 um,
+# which fits the TP well into the width that the mirror rows set and makes it
+# about 19 um lower. Magic draws them 9.63 um wide on its 5 nm grid, 0.05 % over
+# the schematic and well inside the 1 % that LVS allows.
+unit rrbuf_input_npair sg13_hv_nmos 10.5 6.5 1
 unit rrbuf_input_ntail sg13_hv_nmos 10 4 2
-unit rrbuf_input_nswitch sg13_hv_nmos 6.5 8 2
+unit rrbuf_input_nswitch sg13_hv_nmos 6.5 16 1
 unit rrbuf_input_nmirror sg13_hv_nmos 6 4 2
-unit rrbuf_input_ppair sg13_hv_pmos 11 2 1
-unit rrbuf_input_pswitch sg13_hv_pmos 11 4 2
+unit rrbuf_input_ppair sg13_hv_pmos 9.625 3.5 2
+unit rrbuf_input_pswitch sg13_hv_pmos 11 8 2
 unit rrbuf_input_punit sg13_hv_pmos 10 4 2
 
 load rrbuf_input
@@ -290,20 +294,23 @@ foreach pattern {{c b d a} {a d b c}} {
 set ntaps [list [expr {$y + 0.2}]]
 set y [expr {$y + 1.3}]
 
-# tails, two units each, and the NMOS switch beside them
+# tails, two units each
 set tail [list $ntail {TN VSS TN} VBN]
 set items [pattern_items {a a a a} [dict create a $tail] [list $ntail {VSS VSS VSS} VSS]]
-lappend items [list $nswitch {MIRP TN MIRP} VSWN]
-set box [row $y $items {TN VSS MIRP} {VBN VSWN VSS}]
+set box [row $y $items {TN VSS} {VBN VSS}]
 set extent [union $extent $box]
 set y [expr {[lindex $box 3] + 0.8}]
 lappend ntaps [expr {$y + 0.2}]
 set y [expr {$y + 1.3}]
 
-# N pair, cross-coupled halves: a is XMN1 (INN, DN1), b is XMN2 (INP, DN2)
+# N pair, cross-coupled halves: a is XMN1 (INN, DN1), b is XMN2 (INP, DN2).
+# At L 16 um the NMOS switch is too long for the tail row, so one finger of it
+# ends each pair row.
 set members [dict create a [list $npair {DN1 TN} INN] b [list $npair {DN2 TN} INP]]
 foreach pattern {{a b} {b a}} {
-    set box [row $y [pattern_items $pattern $members [list $npair {VSS VSS} VSS]] {DN1 DN2 TN VSS} {INN INP VSS}]
+    set items [pattern_items $pattern $members [list $npair {VSS VSS} VSS]]
+    lappend items [list $nswitch {MIRP TN} VSWN]
+    set box [row $y $items {DN1 DN2 TN VSS MIRP} {INN INP VSWN VSS}]
     set extent [union $extent $box]
     set y [expr {[lindex $box 3] + 0.8}]
 }
@@ -323,9 +330,9 @@ set ppair rrbuf_input_ppair
 set pswitch rrbuf_input_pswitch
 set y [expr {[lindex $nring 3] + 3.0 + 1.2}]
 set extent {}
-set members [dict create a [list $ppair {DP1 TP} INN] b [list $ppair {DP2 TP} INP]]
+set members [dict create a [list $ppair {DP1 TP DP1} INN] b [list $ppair {DP2 TP DP2} INP]]
 foreach pattern {{a b} {b a}} {
-    set items [pattern_items $pattern $members [list $ppair {TP TP} TP]]
+    set items [pattern_items $pattern $members [list $ppair {TP TP TP} TP]]
     if {$pattern eq {a b}} {
         lappend items [list $pswitch {MIRN TP MIRN} VSWP]
         set box [row $y $items {DP1 DP2 TP MIRN} {INN INP VSWP TP}]
