@@ -1,6 +1,10 @@
 * rrbuf input-stage current over the common mode, DC and a slow sweep up and down
 .include benches/split.inc
 
+* 1 TOhm from every node to ground lets Newton find the operating point of the
+* extracted core at ss_cold without ngspice's transient fallback
+.options rshunt=1e12
+
 .csparam vsup={vdd}
 
 Vdd vdd 0 {vdd}

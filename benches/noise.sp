@@ -1,6 +1,10 @@
 * rrbuf input-referred noise of the follower at mid-supply
 .include spice/rrbuf.spice
 
+* 1 TOhm from every node to ground lets Newton find the operating point of the
+* extracted core at ss_cold without ngspice's transient fallback
+.options rshunt=1e12
+
 .options sparse
 
 Vdd vdd 0 {vdd}

@@ -1,6 +1,10 @@
 * rrbuf follower large steps and 0.3 V steps near each rail
 .include spice/rrbuf.spice
 
+* 1 TOhm from every node to ground lets Newton find the operating point of the
+* extracted core at ss_cold without ngspice's transient fallback
+.options rshunt=1e12
+
 Vdd vdd 0 {vdd}
 .include benches/bias.inc
 Vpd pdsrc 0 0
