@@ -5,8 +5,8 @@ SIM := signoff sim $(CONFIG)
 
 .PHONY: all layout test signoff unit model model-parameters pending crossings nqs mismatch plots clean
 
-# step and openloop benches at the typical corner
-all:
+# step and openloop benches at the typical corner, on the drawn input stage
+all: layout
 	$(SIM) step --corner tt
 	$(SIM) openloop --corner tt
 
@@ -72,13 +72,14 @@ nqs: layout
 	    status=$$?; cat build/nqs.log; exit $$status
 
 # offset with 300 mismatch samples at tt, outside CI
-mismatch:
+mismatch: layout
 	$(SIM) offset --samples 300 --out build/mismatch
 
 # the datasheet's curves: doc/layout.png from the GDS, the others from the bench folders of the
 # last `signoff run signoff/rrbuf.toml` (RUN) and one schematic openloop run at tt; needs gnuplot
 RUN := build/signoff/rrbuf/spec
 plots: layout
+	@command -v gnuplot >/dev/null || { echo "plots: gnuplot is missing (Debian package gnuplot-nox)" >&2; exit 1; }
 	tclsh doc/layout.tcl build/gds/rrbuf_input.gds
 	$(SIM) openloop --corner tt --schematic --out build/plots/openloop_schematic
 	tclsh doc/plots.tcl $(RUN) build/plots/openloop_schematic/spec/openloop/tt
