@@ -32,10 +32,10 @@ XMC1 FB VCN DP1 VSS sg13_hv_nmos w=200u l=2u ng=20
 XMC2 VGN VCN DP2 VSS sg13_hv_nmos w=200u l=2u ng=20
 
 * bottom mirror, gate on the cascode drain; 30 uA to 70 uA. 3.6 kOhm is what the P
-* pair leaves at VCM = 0 (70 uA) at ff_hot; 120/3.5 um keeps the mirror's pole
-* at its first-cut ratio to the UGF, so its flicker is not bought with area
-XMB1 DP1 FB SB1 VSS sg13_hv_nmos w=120u l=3.5u ng=12
-XMB2 DP2 FB SB2 VSS sg13_hv_nmos w=120u l=3.5u ng=12
+* pair leaves at VCM = 0 (70 uA) at ff_hot; 110/3.2 um puts the mirror's pole at
+* 2.8 times the largest UGF (2.7 needed), so its flicker is not bought with area
+XMB1 DP1 FB SB1 VSS sg13_hv_nmos w=110u l=3.2u ng=12
+XMB2 DP2 FB SB2 VSS sg13_hv_nmos w=110u l=3.2u ng=12
 XRB1 SB1 VSS VSS rppd w=8u l=112u
 XRB2 SB2 VSS VSS rppd w=8u l=112u
 
