@@ -11,6 +11,9 @@
 * 1 TOhm from every node to ground lets Newton find the operating point at ss_cold
 * without ngspice's transient fallback
 .options rshunt=1e12
+* Newton from the initial guess failed at every step of this deck at every corner of the
+* sign-off run, and dynamic gmin stepping found the point; noopiter starts there
+.options noopiter
 
 Vdd vdd 0 {vdd}
 .include benches/bias.inc
@@ -18,8 +21,10 @@ Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
 
 * inputs: VCM with half the AC on each, through 1 kOhm
-.param vcm=0
-Vcm cm 0 dc {vcm} ac 0.5
+* VCMDC is VCM without its AC, for the servo's level shift; each step moves both by
+* alter, so the circuit is not parsed again
+Vcm cm 0 dc 0 ac 0.5
+Vcmdc cmdc 0 dc 0
 Rinp cm inp 1k
 
 * The summing stage's outputs run to a rail without the output stage and a DC
@@ -28,7 +33,7 @@ Lsv out sv 1e9
 Csv sv 0 2.533e3
 * the openloop bench's helper for ngspice's transient operating point
 Vhelp help 0 dc 0 pwl(0 1 1 1)
-Bsv innbase 0 v='vcm + v(sv) + v(help)*(v(out) - v(sv)) - vdd/2'
+Bsv innbase 0 v='v(cmdc) + v(sv) + v(help)*(v(out) - v(sv)) - vdd/2'
 Vinn innsrc innbase dc 0 ac 0.5 180
 Rinn innsrc inn 1k
 
@@ -41,8 +46,8 @@ set wr_vecnames
 let step = 0
 let vcm = 0
 while vcm < vsup + 1e-6
-  alterparam vcm = $&vcm
-  reset
+  alter vcm dc = vcm
+  alter vcmdc dc = vcm
   op
   let held = v(out) - vsup/2
   if abs(held) > 20e-3

@@ -6,6 +6,9 @@
 * 1 TOhm from every node to ground lets Newton find the operating point at ss_cold
 * without ngspice's transient fallback
 .options rshunt=1e12
+* Newton from the initial guess failed at every step of this deck at every corner of the
+* sign-off run, and dynamic gmin stepping found the point; noopiter starts there
+.options noopiter
 
 Vdd vdd 0 {vdd}
 .include benches/bias.inc

@@ -6,6 +6,9 @@
 * 1 TOhm from every node to ground lets Newton find the operating point at ss_cold
 * without ngspice's transient fallback
 .options rshunt=1e12
+* Newton from the initial guess failed at every step of this deck at every corner of the
+* sign-off run, and dynamic gmin stepping found the point; noopiter starts there
+.options noopiter
 
 Vdd vdd 0 {vdd}
 .include benches/bias.inc
@@ -13,8 +16,10 @@ Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
 
 * input: VCM plus AC through 1 kOhm
-.param vcm=0
-Vcm cm 0 dc {vcm} ac 1
+* VCMDC is VCM without its AC, for the servo's level shift; each step moves both by
+* alter, so the circuit is not parsed again
+Vcm cm 0 dc 0 ac 1
+Vcmdc cmdc 0 dc 0
 Rinp cm inp 1k
 
 * DC servo holds OUT at mid-supply: an LC low-pass with its corner at 1e-7 Hz
@@ -29,7 +34,7 @@ Csv sv 0 2.533e3
 * is 0 at DC and AC but 1 in that transient, so there the level shift follows OUT
 * directly and the follower settles. It changes no operating point and no AC result.
 Vhelp help 0 dc 0 pwl(0 1 1 1)
-Bsv innsrc 0 v='vcm + v(sv) + v(help)*(v(out) - v(sv)) - vdd/2'
+Bsv innsrc 0 v='v(cmdc) + v(sv) + v(help)*(v(out) - v(sv)) - vdd/2'
 Rinn innsrc inn 1k
 
 Xdut inp inn out pd ib vdd 0 rrbuf
@@ -41,8 +46,8 @@ set wr_vecnames
 let step = 0
 let vcm = 0
 while vcm < vsup + 1e-6
-  alterparam vcm = $&vcm
-  reset
+  alter vcm dc = vcm
+  alter vcmdc dc = vcm
   op
   let held = v(out) - vsup/2
   if abs(held) > 20e-3
