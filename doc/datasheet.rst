@@ -5,22 +5,24 @@ rrbuf is a rail-to-rail input and output unity-gain buffer for IHP SG13G2, built
 2.5 V to 3.6 V rail and -40 C to 85 C. It drives 10 pF in parallel with 10 kOhm to mid-supply, which is the
 sampling capacitor of the ADC it feeds. The input stage is drawn (layout/rrbuf_input.tcl) and the other three
 blocks are schematics. Unless a paragraph names another run, every figure on this page comes from the run
-`signoff run signoff/rrbuf.toml` in CI's `.ci/run` at commit 7964cbf (a fresh clone), which simulates the
+`signoff run signoff/rrbuf.toml` in CI's `.ci/run` at commit 85221b5 (a fresh clone), which simulates the
 extracted input stage (Magic, wiring capacitance only) with the schematic bias block, summing stage and output
-stage. Figures marked schematic come from the same configuration run before the core was drawn, with estimated
-wire loads on the input stage. Figures marked model come from the real-number model (model/rrbuf.sv) in
-Icarus, with parameters from block runs of the same corner.
+stage. Figures marked first cut come from the CI run at commit 7964cbf, on the extracted first-cut core, before
+the quiet redesign (doc/failures.rst, "Quiet redesign"). Figures marked model come from the real-number model
+(model/rrbuf.sv) in Icarus, with parameters from block runs of the same corner.
 
 Operation
 ---------
 
-The input stage has an N pair and a P pair, each biased at Iref = 10 uA in mid-range. Near VSS a current switch
-(MSN) on the N tail takes the N pair's tail current and a PMOS 1:3 mirror adds three times that current to the P
-tail, so the P pair ends at 4 Iref. Near VDD the P side does the same through MSP and an NMOS 1:3 mirror. With
-both pairs in strong inversion gm follows sqrt(Ip) + sqrt(In), which is 2 sqrt(Iref) in mid-range and at either
-rail, with a ripple in the transitions. The pairs feed a folded cascode with 50 uA sources per side and a
-degenerated bottom mirror. A floating class-AB control sets the output pair's gates VGP and VGN, and two Miller
-capacitors from OUT to the cascode sources (DN2 and DP2) compensate the loop.
+The input stage has an N pair (21/6.5 um) and a P pair (38.5/3.5 um), each biased at Iref = 10 uA in mid-range.
+Near VSS a current switch (MSN) on the N tail takes the N pair's tail current and a PMOS 1:3 mirror adds three
+times that current to the P tail, so the P pair ends at 4 Iref. Near VDD the P side does the same through MSP
+and an NMOS 1:3 mirror. With both pairs in strong inversion gm follows sqrt(Ip) + sqrt(In), which is 2
+sqrt(Iref) in mid-range and at either rail, with a ripple in the transitions. The pairs feed a folded cascode
+with 50 uA top sources per side over 5.5 kOhm of degeneration and a bottom mirror over 3.6 kOhm. A floating
+class-AB control sets the output pair's gates VGP and VGN, and two Miller capacitors from OUT to the cascode
+sources (DN2 and DP2) compensate the loop. The bias block's PD and PDB lines switch off the bias, summing and
+output stages together.
 
 =========================  ==========================================================
 Pin                        Function
@@ -35,54 +37,55 @@ VDD, VSS                   2.5 V to 3.6 V
 Characteristics
 ---------------
 
-Worst value over the five corners, and the value at tt (3.0 V, 27 C) before and after the core was drawn.
+Worst value over the five corners and the value at tt (3.0 V, 27 C), both on the extracted core, with the first
+cut's value at tt for comparison.
 
 ==============================================  ============  =========  =========  =========  ==========
 Figure                                          Limit         tt         tt         worst      at
-                                                              schematic  extracted  extracted
+                                                              first cut
 ==============================================  ============  =========  =========  =========  ==========
-UGF over VCM, least (MHz)                       >= 3          4.21       4.20       3.65       ss_hot
-UGF over VCM, largest (MHz)                                   5.30       5.29       6.91       ff_cold
-UGF ratio                                       <= 1.5        1.26       1.26       1.28       ff_hot
-input-stage gm ratio (gm bench)                 <= 1.5                   1.22       1.24       ff_hot
-phase margin, follower (deg)                    >= 55         68.3       68.4       66.2       ff_cold
-gain margin, follower (dB)                                    13.6       14.0       10.4       ff_cold
-DC gain at mid common mode (dB)                 >= 80         93.0       93.0       85.2       ff_hot
-DC gain, every corner at 2.5 V (dB)             >= 80         93.7       93.7       81.8       ff_hot
-swing to VDD (mV)                               <= 150        12.4       12.4       16.1       ss_hot
-swing to VSS (mV)                               <= 150        12.8       12.8       16.8       ss_hot
-offset sigma, 30 samples (mV)                   <= 3          1.63       1.88       1.88       tt
-supply current (uA)                             <= 350        195        195        203        ss_hot
-power-down current (uA)                         <= 1          0.004      0.004      0.010      ss_hot
-settling of a 0.2 V to VDD - 0.2 V step (us)    <= 2          0.50       0.62       0.63       ff_cold
-settling of a 0.3 V step near a rail (us)                     0.18       0.18       0.23       ss_hot
-wake-up (us)                                    <= 10         1.58       1.60       1.64       ss_cold
-input-stage current (uA)                        <= 55         52.3       52.3       54.1       ff_cold
-input noise at 1 kHz (nV/rtHz)                  (<= 60)       161        161        183        ff_hot
-model UGF error against the transistors (%)     <= 10                    3.55       4.90       ff_hot
-model least UGF (MHz)                           >= 3                     4.24       3.65       ss_hot
-THD on the model, 1 kHz follower (dB)           (<= -60)                 -97.1      -91.6      ff_hot
+UGF over VCM, least (MHz)                       >= 3          4.20       4.24       3.59       ss_hot
+UGF over VCM, largest (MHz)                                   5.29       5.26       6.87       ff_cold
+UGF ratio                                       <= 1.5        1.26       1.24       1.30       ss_hot
+input-stage gm ratio (gm bench)                 <= 1.5        1.22       1.22       1.28       ss_hot
+phase margin, follower (deg)                    >= 55         68.4       70.6       68.2       ff_cold
+gain margin, follower (dB)                                    14.0       15.9       14.6       ff_hot
+DC gain at mid common mode (dB)                 >= 80         93.0       96.6       92.0       ff_hot
+DC gain, every corner at 2.5 V (dB)             >= 80         93.7       98.8       87.0       ff_hot
+swing to VDD (mV)                               <= 150        12.4       25.3       32.7       ss_hot
+swing to VSS (mV)                               <= 150        12.8       8.9        12.1       ss_hot
+offset sigma, 30 samples (mV)                   <= 3          1.88       1.17       1.17       tt
+supply current (uA)                             <= 350        195        243        254        ss_hot
+power-down current (uA)                         <= 1          0.004      0.009      0.012      ss_hot
+settling of a 0.2 V to VDD - 0.2 V step (us)    <= 2          0.62       0.62       0.65       ff_hot
+settling of a 0.3 V step near a rail (us)                     0.18       0.20       0.24       ss_hot
+wake-up (us)                                    <= 10         1.60       2.88       3.18       ss_hot
+input-stage current (uA)                        <= 55         52.3       51.2       53.1       ff_cold
+input noise at 1 kHz (nV/rtHz)                  (<= 60)       161        103.5      120.8      ff_hot
+model UGF error against the transistors (%)     <= 10         3.55       1.77       4.40       ss_cold
+model least UGF (MHz)                           >= 3          4.24       4.27       3.62       ss_hot
+THD on the model, 1 kHz follower (dB)           (<= -60)      -97.1      -90.5      -79.8      ss_cold
+least pair fT over the largest UGF              >= 3                     3.81       3.14       ff_cold
+bottom mirror's pole over the largest UGF       >= 2.7                   3.25       2.82       ff_cold
 ==============================================  ============  =========  =========  =========  ==========
 
-The supply-current row holds at tt alone. The noise and THD rows are stretch goals. Noise is missed (see Noise
-below) and THD is met on the model. The three model rows compare the model with the extracted core, so their
-schematic column is empty. The model's least UGF is held by a project row (model_ugf_min).
+The supply-current row holds at tt alone; its worst value is that of the supply bench at the other corners. The
+noise and THD rows are stretch goals. Noise is missed (see Noise below) and THD is met on the model. The model's
+least UGF, the pair fT ratio and the mirror-pole ratio are project rows (model_ugf_min, pair_ft_ratio and
+mirror_pole_ratio), and the first cut had no bench for the last two. Margins that the redesign aimed at without
+a row: the DC gain at 2.5 V is at least 87.0 dB at every corner (aim 84 dB) and the 30-sample offset sigma is
+1.17 mV (aim 1.6 mV).
+
+The redesign costs supply current (243 uA at tt against 195 uA), mostly because the output pair runs at a
+larger gate drive and idle current (see Sizing), and wake-up time (2.9 us against 1.6 us), whose cause was not
+traced. Both stay well inside their rows.
 
 .. image:: ugf_vcm.png
 
-The curves on this page come from the bench folders of the CI run at commit 47a30fe, whose figures are the
-same as those of the run at 7964cbf. The UGF curves come from its openloop bench at tt, ss_hot and ff_cold,
-and from a schematic run at tt outside CI (`make plots`), whose input stage has carried no wire loads since
-the core was drawn. That run gives 4.214 MHz to 5.297 MHz, so its curve lies on the extracted tt curve within
-0.3 %.
-
-Drawing the core moved the AC figures by less than 0.5 %. The offset of the 30 samples went from 1.63 mV to
-1.88 mV, because the extracted netlist has one device per finger, each with its own mismatch draw, so the same
-seeds give another set of samples. The 300-sample sigma of the schematic (1.94 mV, below) is the better
-estimate of the spread. The large step at tt settles in 0.62 us instead of 0.50 us, still well inside the 2 us
-row. A schematic run of the step bench at tt with no wire loads on the input stage (`signoff sim
-signoff/rrbuf.toml step --corner tt --schematic`, outside CI) gives 0.50 us, so the extra 0.12 us comes from the
-drawn wiring capacitance. Which net costs the most was not traced.
+The curves on this page come from the bench folders of the CI run at commit 85221b5. The UGF curves come from
+its openloop bench at tt, ss_hot and ff_cold, and from a schematic run at tt outside CI (`make plots`), whose
+input stage carries no wire loads. That run gives 4.239 MHz to 5.277 MHz, so its curve lies on the extracted
+tt curve within 0.3 %.
 
 Two UGF readings
 ----------------
@@ -91,22 +94,23 @@ The openloop bench drives INP alone, with INN held by a very slow servo, so it r
 half the common-mode gain. In the two transitions the current switches steer the tails with the common mode, and
 at a few MHz the bottom mirror no longer cancels that current, so the reading's peaks stand a few per cent above
 the follower loop's own UGF. The loopgain bench also prints the follower loop's own UGF over its input range
-(0.15 V to VDD - 0.15 V). No row holds that second reading. The UGF rows hold the openloop reading, which is the
-conservative one, with higher peaks and a slightly lower minimum.
+(0.15 V to VDD - 0.15 V). No row holds that second reading. The UGF rows hold the openloop reading.
 
 =========  ==================================  ==================================
 Corner     openloop, VSS to VDD                loopgain, follower loop
            least / largest (MHz), ratio        least / largest (MHz), ratio
 =========  ==================================  ==================================
-tt         4.20 / 5.29, 1.259                  4.29 / 4.98, 1.161
-ss_cold    4.61 / 5.62, 1.220                  4.58 / 5.22, 1.139
-ss_hot     3.65 / 4.51, 1.233                  3.59 / 4.23, 1.181
-ff_cold    5.45 / 6.91, 1.269                  5.62 / 6.50, 1.157
-ff_hot     4.22 / 5.40, 1.281                  4.33 / 5.07, 1.169
+tt         4.24 / 5.26, 1.242                  4.17 / 5.03, 1.205
+ss_cold    4.48 / 5.80, 1.295                  4.33 / 5.59, 1.289
+ss_hot     3.59 / 4.67, 1.302                  3.31 / 4.52, 1.368
+ff_cold    5.49 / 6.87, 1.252                  5.36 / 6.53, 1.219
+ff_hot     4.28 / 5.40, 1.261                  3.96 / 5.16, 1.304
 =========  ==================================  ==================================
 
-Cut to the follower's range, the openloop figures hardly change (only the ss_hot minimum moves, to 3.66 MHz, in
-a schematic run outside CI), so the difference comes from the common-mode term and not from the range.
+Since the redesign the follower loop's own least UGF lies below the openloop reading at every corner, by 1.5 %
+at tt and 8 % at ss_hot and ff_hot, so the openloop reading is no longer the conservative one for the least
+UGF. The follower loop's figures still meet both rows' limits: 3.31 MHz at least and a ratio of 1.368 at most,
+both at ss_hot. Where in the range the two readings part was not traced.
 
 .. image:: loopgain.png
 
@@ -124,10 +128,12 @@ with a dummy unit at each row end. From the bottom up:
 
 - the NMOS 1:3 mirror, two rows of four units (a d b c, c b d a), so the diode unit d sits between output units
   and every device has its centroid at the array centre;
-- the two N tails (two units each) with MSN beside them;
-- the N pair as a cross-coupled quad (a b over b a), all NMOS inside one substrate-tie ring with tap lines between
-  the groups;
-- the P pair, also a cross-coupled quad, with MSP beside it, in an n-well of its own tied to TP;
+- the two N tails, two units each, in one row;
+- the N pair as a cross-coupled quad (a b over b a) of one-finger 10.5/6.5 um units, with one finger of MSN
+  (6.5/16 um, too long for the tail row) at the end of each pair row, all NMOS inside one substrate-tie ring
+  with tap lines between the groups;
+- the P pair, also a cross-coupled quad, each unit two 9.625/3.5 um fingers, with MSP at the end of its first
+  row, in an n-well of its own tied to TP;
 - the two P tails (two rows of four) below the PMOS 1:3 mirror, four rows of four units in the same a d b c
   pattern, in a second n-well tied to VDD, with tap lines every two rows.
 
@@ -138,19 +144,21 @@ all rows. The twelve ports are labelled on their trunks.
 =======================================  =============================================================
 Figure                                   Value
 =======================================  =============================================================
-size                                     78.3 um x 172.6 um, 13,511 um2 (bounding box)
-wiring capacitance, whole cell           704 fF (Magic, `parasitics = "c"`)
-wiring capacitance on the signal nets    DN1 5.6 fF, DN2 6.9 fF, DP1 9.5 fF, DP2 10.9 fF, INP 26.5 fF,
-                                         INN 24.8 fF, TN 61 fF, TP 156 fF, MIRN 100 fF, MIRP 258 fF
+size                                     61.5 um x 179.8 um, 11,052 um2 (bounding box; first cut
+                                         78.3 um x 172.6 um, 13,511 um2)
+wiring capacitance, whole cell           803 fF (Magic, `parasitics = "c"`)
+wiring capacitance on the signal nets    DN1 9.8 fF, DN2 13.2 fF, DP1 15.5 fF, DP2 17.3 fF, INP 56.1 fF,
+                                         INN 51.7 fF, TN 70 fF, TP 195 fF, MIRN 103 fF, MIRP 254 fF
 DRC (PDK KLayout deck), LVS, extraction  clean, match, done (`signoff run signoff/rrbuf_input.toml`)
-LU.b, own script                         every N+ area within 9.72 um of a substrate tie (limit 20 um)
+LU.b, own script                         every N+ area within 14.3 um of a substrate tie (limit 20 um)
 wide-metal spacing, own script           0 violations
-gm ratio, gm bench, extracted            1.152 (ss_cold) to 1.236 (ff_hot)
+gm ratio, gm bench, extracted            1.217 (tt) to 1.275 (ss_hot)
 =======================================  =============================================================
 
-The estimated wire loads of the schematic put 100 fF on the input stage's nets in all. The drawn wiring is larger
-mostly on the 1:3 mirror gates (MIRP and MIRN), whose tracks run the length of their arrays, and on the supply
-nets. MIRP's wiring is small against its own gate capacitance (16 units of 10 um by 4 um).
+Each net's figure sums every wiring capacitor that touches it, so a capacitor between two of these nets counts
+in both. The largest shares sit on the 1:3 mirror gates (MIRP and MIRN), whose tracks run the length of their
+arrays, and on the supply nets. MIRP's wiring is small against its own gate capacitance (16 units of 10 um by
+4 um). The inputs carry about twice the first cut's wiring (26.5 fF on INP and 24.8 fF on INN then).
 
 .. image:: layout.png
 
@@ -170,24 +178,29 @@ PDK's own deck showed up while its tests were cross-checked outside CI, on small
   beyond 20 um. A 30 um N+ strip whose far end is 32 um from a tie passes the deck and fails our script.
 
 Neither difference matters for rrbuf_input, which has no wide-metal violation in either reading and no N+
-beyond 9.72 um of a tie.
+beyond 14.3 um of a tie.
 
 Input-stage transconductance
 ----------------------------
 
 The gm bench drives the drawn input stage differentially at DC common modes from VSS to VDD in 10 mV steps, with
 its drains loaded by the schematic summing stage (through 0 V sense sources) and OUT held at mid-supply by a
-slow servo, and reads gm at 1 kHz. The extracted core gives the same figures as the schematic to four digits.
+slow servo, and reads gm at 1 kHz. These figures come from `signoff run signoff/rrbuf_input.toml` in the same
+CI run, on the extracted core.
 
 =========  ==========  ==========  ========
 Corner     least (uS)  most (uS)   ratio
 =========  ==========  ==========  ========
-tt         96.7        117.7       1.217
-ss_cold    117.8       135.8       1.152
-ss_hot     91.4        109.7       1.201
-ff_cold    113.7       138.8       1.221
-ff_hot     89.4        110.5       1.236
+tt         96.1        117.0       1.217
+ss_cold    115.8       141.7       1.224
+ss_hot     89.6        114.2       1.275
+ff_cold    112.7       137.9       1.224
+ff_hot     88.3        109.5       1.240
 =========  ==========  ==========  ========
+
+The most lies in a transition at every corner. The least lies in mid-range, where each pair runs at Iref, at
+tt, ff_cold and ff_hot (96.1 uS at tt at VCM = 1.47 V), and at VSS at ss_cold and ss_hot, where the P pair runs
+alone at 4 Iref from 2.5 V.
 
 Real-number model
 -----------------
@@ -236,29 +249,30 @@ Corner     Cm      pole     delay     slew      model UGF  openloop   error   at
            (pF)    (MHz)    (ns)      least     least      least      (%)     (V)     (dB)
                                       (uA)      (MHz)      (MHz)
 =========  ======  =======  ========  ========  =========  =========  ======  ======  =======
-tt         3.587   28.4     3.48      20.5      4.243      4.201      3.55    3.00    -97.1
-ss_cold    3.926   30.9     3.33      20.2      4.721      4.606      3.57    1.35    -97.2
-ss_hot     3.945   26.1     3.94      20.3      3.652      3.653      3.33    2.50    -95.0
-ff_cold    3.226   29.5     2.83      20.7      5.515      5.445      4.05    3.60    -96.5
-ff_hot     3.261   21.7     3.52      20.7      4.279      4.215      4.90    3.60    -91.6
+tt         3.556   32.4     1.81      20.5      4.267      4.235      1.77    2.05    -90.5
+ss_cold    3.897   30.8     1.29      20.2      4.675      4.481      4.40    0.55    -79.8
+ss_hot     3.911   29.6     2.01      20.7      3.617      3.586      1.66    1.40    -87.8
+ff_cold    3.200   34.3     1.54      20.7      5.532      5.487      2.71    0.50    -88.8
+ff_hot     3.225   29.7     2.41      20.8      4.313      4.282      1.98    0.00    -93.8
 =========  ======  =======  ========  ========  =========  =========  ======  ======  =======
 
-Cm follows the PDK's MIM factor (1.1 at wcs, 0.9 at bcs). The model's least UGF lies within 2.5 % of the
-transistors' at every corner. Its largest error falls at VDD at four corners, where the N pair runs alone at
-4 Iref, and in mid-range at ss_cold. The model's THD is
-set almost entirely by its offset table, which moves by about 20 uV over the follower's range at tt. The
-model has no other nonlinearity inside that range, so its THD says little about the distortion of the
-transistors, which no bench measures.
+Cm follows the PDK's MIM factor (1.1 at wcs, 0.9 at bcs). The model's least UGF lies within 1 % of the
+transistors' at four corners and 4.3 % above it at ss_cold. Its largest error falls at or near VSS at ss_cold,
+ff_cold and ff_hot, where the P pair takes over, and in mid-range at tt and ss_hot. The model's THD comes from
+its tables over the common mode (offset, gm and slew current). The model has no other nonlinearity inside the
+follower's range, so its THD says little about the distortion of the transistors, which no bench measures. Why
+the figure at ss_cold stands 8 dB to 14 dB above the other corners was not traced.
 
 .. image:: model.png
 
 The planted fault miller_size draws both Miller capacitors at twice their area. In the run's faults check it
-takes the transistors' least UGF to 1.882 MHz at ss_hot (2.847 MHz at most over the corners). Its second
-entry, miller_size_model, takes the model's own least UGF to 1.885 MHz at ss_hot (2.856 MHz at most). Both
+takes the transistors' least UGF to 1.841 MHz at ss_hot (2.836 MHz at most over the corners). Its second
+entry, miller_size_model, takes the model's own least UGF to 1.854 MHz at ss_hot (2.843 MHz at most). Both
 fall below their 3 MHz rows, and the model follows the slip because it takes Cm from its own AC bench.
 
-The model is held to the UGF alone. A step of 0.2 V to 2.8 V on the model with the tt parameter file, run once
-outside CI, settled to 1 mV in 0.45 us (rising) and 0.48 us (falling), against 0.62 us on the transistors.
+The model is held to the UGF alone. A step of 0.2 V to 2.8 V on the model with the first cut's tt parameter
+file, run once outside CI, settled to 1 mV in 0.45 us (rising) and 0.48 us (falling), against 0.62 us on the
+first cut's transistors. It was not repeated after the redesign, whose transistors settle in 0.62 us at tt.
 The model takes the slew current at its DC value and has no recovery of the Miller nodes, so it settles
 somewhat early.
 
@@ -292,12 +306,12 @@ the nearer rail, because the current switches are placed from the rails. gm scal
 IBIAS/5 uA and the slew currents with IBIAS/5 uA. The model reports its supply current in the variable
 supply_current, which a testbench can read through the hierarchy.
 
-The same value in VOS_N and VOS_P gives the buffer that offset at every common mode. For a mismatch run, a
-draw from the 1.9 mV sigma of the offset row is a fair start. The model cannot tell how that spread divides
-between the pairs and the summing stage.
+The same value in VOS_N and VOS_P gives the buffer that offset at every common mode. For a mismatch run, a draw
+from the 1.05 mV sigma of the 300-sample run (see Offset with 300 samples) is a fair start. The model cannot
+tell how that spread divides between the pairs and the summing stage.
 
 The model leaves out noise, the finite DC gain (its gain below the UGF has no limit), the input capacitance,
-the output impedance and the bias start-up time (the transistors wake in 1.4 us to 1.6 us, while the model
+the output impedance and the bias start-up time (the transistors wake in 2.6 us to 3.2 us, while the model
 starts slewing at once). It also ignores the device ratings at 3.6 V.
 
 The model's own testbench (model/rrbuf_tb.sv, `make model`) checks supply-up, slew on both edges, settling,
@@ -307,24 +321,96 @@ supply dip, and fails on any unknown or non-finite output.
 Noise
 -----
 
-The noise row (60 nV/rtHz at 1 kHz, stretch) is missed by a factor of 2.7 at tt. At 1 kHz the bottom mirror
-takes 37 % of the noise power, the top sources 25 %, the N pair 17 % and the P pair 13 %, almost all of it
-flicker noise. Each summing device runs at about 280 uS after degeneration against 47 uS to 50 uS for a pair
-device, six times rather than the two to three times of the plan. The pairs alone give 89 nV/rtHz at tt, so the
-row cannot be met with the present input stage. Three attempts at a quieter summing stage (larger sources,
-heavier degeneration, a wider mirror) brought tt down to 122 nV/rtHz at best, but each broke a row or a range
-crossing, so none was kept. doc/failures.rst has the breakdown and the three attempts with their figures.
+The noise row (60 nV/rtHz at 1 kHz, stretch) is missed at every corner: 103.5 nV/rtHz at tt and 120.8 at
+ff_hot, against 161 and 183 for the first cut. The noise bench runs ngspice's .noise on the follower at
+mid-supply and reads each device's share at 1 kHz from ngspice's per-device summary. benches/netlist.tcl sorts
+the devices into groups by their connections in the simulated netlist (the pairs by their gates on INP and INN,
+the top sources and the bottom mirror by their drains on the input-stage drains, the degeneration resistors by
+their ends on those devices' sources), and the bench prints each group as the root of its summed squares,
+referred to the input:
+
+=========  ======  ======  =======  ======  ============  ====
+Corner     total   pairs   top      bottom  degeneration  rest
+                           sources  mirror  resistors
+=========  ======  ======  =======  ======  ============  ====
+tt         103.5   55.2    17.0     80.0    31.1          0.8
+ss_cold    71.8    50.2    9.7      46.8    18.8          0.6
+ss_hot     100.0   66.0    14.7     68.6    26.8          0.6
+ff_cold    83.8    45.5    13.7     64.3    25.1          0.8
+ff_hot     120.8   59.5    21.2     96.3    36.4          1.0
+=========  ======  ======  =======  ======  ============  ====
+
+The floor of this stage at Iref = 10 uA, from the project's own numbers:
+
+- The pairs stop at their fT limit. Each pair device's fT = gm/(2 pi Cgg) must stay three times the largest
+  UGF of its corner (project row pair_ft_ratio, 3.14 at ff_cold, see below), and a longer L at the same W/L
+  would lower it. At that limit the pairs alone give 55.2 nV/rtHz at tt, 59.5 at ff_hot and 66.0 at ss_hot,
+  so at ss_hot the pairs alone already exceed the row.
+- The summing stage's thermal noise is set by its degeneration, and the degeneration by the drops that bind:
+  0.28 V on the top sources (5.5 kOhm at 50 uA), which the output-branch cascodes under the output PMOS's gate
+  drive leave, and 0.18 V on the bottom mirror (3.6 kOhm), which the P pair's drain leaves at VCM = 0 (quiet
+  attempt 2 broke with 4.6 kOhm, see doc/failures.rst). The noise current of a source that carries I over a
+  resistor drop V approaches 4kT I/V as its degeneration grows, so it falls only with more drop. To read this
+  share, the noise deck of the CI run at tt and ff_hot was run once more outside CI with its device summary at
+  100 kHz, where the spectrum is flat (38.2 nV/rtHz at tt), and grouped by benches/netlist.tcl as the bench
+  does. The top sources, the bottom mirror and the degeneration resistors give 8.8, 14.0 and 29.4 nV/rtHz
+  there at tt, 33.7 nV/rtHz together, and 40.6 nV/rtHz together at ff_hot. The pairs give 17.9 and 20.2.
+- Together, the pairs at 1 kHz and the summing stage's thermal noise: 64.7 nV/rtHz at tt and 72.1 at ff_hot.
+  That is the floor of this stage with the summing devices' flicker noise taken away entirely. The review of
+  the plan (design review finding B3) estimated 64 and 72.
+
+At tt the measured 103.5 nV/rtHz leaves 80.8 nV/rtHz in quadrature above that floor. That is the summing stage's
+flicker noise, most of it in the bottom mirror, whose group gives 80.0 nV/rtHz at 1 kHz against 14.0 at 100 kHz.
+Its flicker falls only with gate area, and its pole must stay at 2.7 times the largest UGF (design review
+finding B2, project row mirror_pole_ratio): at the same W/L the pole goes as 1/L^2 while the mirror's
+input-referred flicker goes as 1/L, so the mirror was shortened from 160/4 um (the first cut and quiet attempts
+1 and 2) to 110/3.2 um to hold the pole, and its noise rose. The redesign's aim, near 70 nV/rtHz at tt and under
+80 at every corner, is therefore not reached, and the 60 nV/rtHz row is out of reach at this Iref by the pairs
+alone at ss_hot. The three attempts are in doc/failures.rst ("Quiet redesign"); this is the best figure, and no
+row was eased.
 
 .. image:: noise.png
 
 The spectrum is the noise bench at tt, follower at mid-supply, referred to the input.
 
+Pair fT and the bottom mirror's pole
+------------------------------------
+
+The model bench prints both from block decks at each corner. fT = gm/(2 pi Cgg) comes from the operating point
+of the Miller deck (mid common mode): the bench finds every pair finger in the extracted netlist by its gate on
+INP or INN and probes gm and cgg of the kit's own device inside that finger's cell, because the @m[...] probes
+reach only the schematic. The least fT of each type is printed. The mirror's pole is the -3 dB frequency of its
+current transfer: an AC current into DP1, then into DP2, read as the ratio of OUT's two transimpedances. Both
+ratios are taken to the largest UGF of the same corner's openloop sweep.
+
+=========  ========  ========  =========  ===========  ============
+Corner     fT, N     fT, P     least fT   mirror pole  mirror pole
+           (MHz)     (MHz)     / UGF      (MHz)        / UGF
+=========  ========  ========  =========  ===========  ============
+tt         20.2      20.1      3.81       17.1         3.25
+ss_cold    29.9      28.0      4.83       16.4         2.83
+ss_hot     24.9      23.0      4.93       15.0         3.22
+ff_cold    21.6      23.2      3.14       19.3         2.82
+ff_hot     18.7      17.9      3.32       17.6         3.26
+=========  ========  ========  =========  ===========  ============
+
+The fT rule binds at ff_cold, where the UGF is highest (6.87 MHz) and the N pair slowest against it. The
+quasi-static loop gain leaves out the pairs' channel delay, so `make nqs` runs the loopgain bench at ff_cold
+with rfmode=1 on every pair device of the extracted netlist (12 devices, one per finger), which selects the
+kit's NQS card and adds gate and bulk resistance. Run outside CI at commit db7cb9e, whose netlists are those
+of the CI run, it gave a phase margin of 68.35 degrees and a gain margin of 15.66 dB, against 68.23 degrees
+and 14.86 dB in the quasi-static run of the CI run, with the follower's UGF from 5.35 to 6.50 MHz. The channel
+delay costs no phase margin there; why the NQS run comes out 0.1 degree higher was not traced.
+
 Offset with 300 samples
 -----------------------
 
-`make mismatch` runs the offset bench with 300 fixed-seed samples at tt. Before the core was drawn it gave a
-sigma of 1.94 mV (from -5.80 mV to +5.28 mV) on the schematic, against 1.63 mV for the 30 samples of the sign-off
-row then and 1.88 mV now. It was not rerun on the extracted core.
+`make mismatch` runs the offset bench with 300 fixed-seed samples at tt on the extracted core. Run outside CI on
+the netlists of commit db7cb9e, which are those of the CI run, it gave a sigma of 1.05 mV (from -3.22 mV to
++3.03 mV), against 1.17 mV for the 30 samples of the sign-off row. The first cut gave 1.94 mV with 300 samples
+on its schematic. The heavier degeneration lowers the summing devices' gm, which the architecture plan (its offset
+budget) and design review finding 7 give as the larger share of the offset; the offset bench does not split
+the spread by device.
 
 Range crossings
 ---------------
@@ -332,73 +418,103 @@ Range crossings
 `make crossings` runs the openloop, loopgain, step, istage, startup and swing benches once, outside CI, at the
 corners that the ranges allow beyond the five sign-off corners: ff at 2.5 V and 85 C, ss at 3.6 V and -40 C, ss
 at 2.5 V and 85 C with bcs passives, and ff at 3.6 V and -40 C with wcs passives. It simulates the extracted core
-as the sign-off run does. Every figure met its limit in the last run:
+as the sign-off run does. Run on the netlists of commit db7cb9e, every figure met its limit:
 
 ==================  ========  =======  ======  ======  =======  =======  ======  ========
 Crossing            UGF min   ratio    a0      PM      settle   wake     istage  swing
                     (MHz)              (dB)    (deg)   (us)     (us)     (uA)    (mV)
 ==================  ========  =======  ======  ======  =======  =======  ======  ========
-ff, 2.5 V, 85 C     4.41      1.19     81.8    65.6    0.49     1.42     51.6    14.5
-ss, 3.6 V, -40 C    4.30      1.25     104.3   70.2    0.69     1.74     53.4    14.8
-ss, bcs, 85 C       4.39      1.24     93.2    65.7    0.51     1.58     51.1    16.7
-ff, wcs, -40 C      4.52      1.26     89.6    69.5    0.78     1.56     54.1    9.8
+ff, 2.5 V, 85 C     4.54      1.16     87.0    67.9    0.53     2.90     50.4    24.4
+ss, 3.6 V, -40 C    4.30      1.24     99.0    72.2    0.67     2.90     52.5    29.8
+ss, bcs, 85 C       4.38      1.29     98.7    68.1    0.51     3.02     50.0    32.4
+ff, wcs, -40 C      4.52      1.25     106.8   71.5    0.96     2.76     53.1    19.1
 ==================  ========  =======  ======  ======  =======  =======  ======  ========
 
-An earlier crossing run, before the output pair's idle current was raised to its present value, gave 72.8 dB of
-DC gain at ff, 2.5 V and 85 C. The project row dc_gain_low_supply now holds the gain at 2.5 V at every corner.
-Its margin there is small (81.8 dB), because the output cascodes sit near the edge of saturation at ff and
-85 C. Raising the output pair's idle current further lifted that gain to 87.5 dB in a trial run, but took the
-idle current to 71 uA at ff_hot and the least UGF near VDD down to 3.83 MHz, so it was not kept. Lighter
-degeneration (1.0 kOhm) gave 82.4 dB there and raised the offset sigma to 1.86 mV, so it was not kept either.
+The UGF columns are the openloop reading. The follower loop's own reading (loopgain bench) is lowest at ss with
+bcs passives and 85 C: 3.90 MHz at least and a ratio of 1.411. The step at ff with wcs passives and -40 C
+settles in 0.96 us, the longest of all runs, with DP2 rising to 1.82 V during the slew. The first cut's
+crossing runs gave 81.8 dB of DC gain at ff, 2.5 V and 85 C; the redesign gives 87.0 dB there, and the project
+row dc_gain_low_supply holds the gain at 2.5 V at every sign-off corner.
 
-Sizing against the classic three-times-mirror stage
----------------------------------------------------
+Sizing
+------
 
 The N/P width ratio comes from this kit's mobilities at the pairs' own bias. At 5 uA per device and gm/ID
-near 10 per volt, an sg13_hv PMOS needs about 3.4 times the W/L of an NMOS, so the N pair is 13/4 um (W/L 3.25)
-and the P pair 22/2 um (W/L 11). At tt in mid-range the pairs give 47 uS and 51 uS per device. Their areas
-(52 um2 and 44 um2) put their share of the offset near 0.8 mV, estimated from the kit's threshold mismatch coefficients.
+near 10 per volt, an sg13_hv PMOS needs about 3.4 times the W/L of an NMOS, so the N pair has W/L 3.23 and the P
+pair W/L 11, as in the first cut (13/4 um and 22/2 um). The quiet redesign keeps those W/L and takes each pair
+to the longest L at which its fT stays three times the largest UGF: 21/6.5 um for the N pair and 38.5/3.5 um
+for the P pair. A longer L at the same W/L keeps gm, the headroom and the constant-gm law, and lowers the
+pairs' flicker noise and their offset.
 
 The switch thresholds come from replicas. VSWN is a replica of MSN at its full-current density stacked on a
 triode leg that stands in for the tail's saturation voltage, and VSWP is the PMOS copy referred to VDD, so both
-follow threshold and supply. Switch beta is half that of one pair device. At 2.5 V and slow process the
-window in which both switches are off closes: at ss_cold in mid-range MSN carries 2.2 uA and MSP 3.0 uA. Each
-pair then runs near 16 uA and the loop gain of the two mirrors, 9ab, stays near 0.2, so there is no runaway
-and the UGF ratio is 1.22 there. Switch beta must stay between a quarter and a half of a pair device's. At an
-eighth (replicas scaled alike) the UGF ratio reached 1.39 at ss_hot and 1.37 at ss_cold in a run outside CI,
-against 1.29 and 1.27 at a quarter, with the input-stage current near 50 uA in all four cases.
+follow threshold and supply. Switch beta is a quarter of one pair device's (MSN 13/16 um, MSP 22/8 um, with
+replicas 6.5/16 um and 11/8 um at the same density). It must stay between a quarter and a half: on the first
+cut an eighth (replicas scaled alike) took the UGF ratio to 1.39 at ss_hot and 1.37 at ss_cold in a run outside
+CI, against 1.29 and 1.27 at a quarter. At a half, the redesigned stage's openloop deck found no operating point
+at ff_cold (doc/failures.rst, "Lost operating points after the redesign").
 
-The mirror gain stays at three, with three output units and one diode unit of equal size (L = 4 um) and the
-diode unit between the outputs. Longer units than the 1 um minimum were needed because channel-length
+The 1:3 mirrors keep a gain of three, with three output units and one diode unit of equal size (L = 4 um) and
+the diode unit between the outputs. Longer units than the 1 um minimum were needed because channel-length
 modulation raised the gain to about 3.2, which pushed the input-stage current over 5.5 Iref.
+
+The summing stage is sized for noise under its headroom:
+
+- top sources 480/6 um over 5.5 kOhm (rppd 8 um by 168 um), 50 uA each, their gate line VBS set by a 1/5
+  replica (96/6 um over 5 times the resistance) at 10 uA;
+- PMOS cascodes 320/2 um and NMOS cascodes 200/2 um, wide for a low saturation voltage;
+- bottom mirror 110/3.2 um over 3.6 kOhm (rppd 8 um by 112 um), 30 uA to 70 uA over the common mode, sized to
+  its pole (see Noise);
+- the rppd resistors 8 um wide, which at the same number of squares quarters their flicker noise power
+  against the first cut's 4 um;
+- the cascode bias legs VCN and VCP copy the cascodes at their density on 10 times rppd copies of the bottom
+  and top degeneration.
+
+The output pair runs at a larger gate drive than in the first cut, to leave the top stack the drop of its
+degeneration: MOP 40/0.5 um and MON 36/0.6 um. The class-AB bias stacks run at 10 uA each through 1/8 replicas
+of the output devices, so by that ratio the output pair idles near 80 uA, twice the plan's 40 uA budget; no
+bench prints the output pair's own idle current, and the supply row (243 uA at tt against 350 uA) holds the
+whole. MON is wide enough to keep VGN below the bottom mirror's gate FB at the lowest mirror current, or the
+floating current source's NMOS takes the whole branch (design review finding 20).
 
 Power-down
 ----------
 
 PD pulls VBN, VSWN and VCN to VSS and VBP, VSWP and VCP to VDD, shunts IBIAS to VSS, pulls VGP to VDD and VGN
-to VSS, and leaves OUT to the load. rrbuf_sum has no PD pin, so it senses the fall of VBN and then switches off
-its class-AB gate lines and its local source bias. Without that the class-AB pair would conduct between the
-pulled-apart gate nodes. The power-down current is 10 nA at worst (ss_hot), and IBIAS sits at 8 mV or less.
+to VSS, and leaves OUT to the load. rrbuf_sum takes PD and PDB from the bias block: PD pulls the class-AB line
+VABN to VSS, and PDB pulls VABP and the top sources' gate line VBS to VDD. Without that the class-AB pair would
+conduct between the pulled-apart gate nodes. The first cut sensed the fall of VBN inside rrbuf_sum instead,
+which a quarter-bias mode would trip (design review finding B4), and whose release order started a lasting
+oscillation in one noise attempt (doc/failures.rst, "Ring after the PD release, found"). The power-down current
+is 12 nA at worst (ss_hot), IBIAS sits at 8 mV or less, and the startup bench wakes the buffer from PD in
+2.6 us to 3.2 us at the five corners. The planted fault pd_ignored ties the bias block's PD to VSS, and the
+buffer then draws 204 uA to 215 uA in power-down.
 
 Voltage ratings
 ---------------
 
 The SG13G2 process specification rates sg13_hv devices for 3.3 V, so at 3.6 V these devices see more than their
-rating (the benches print vgs_max_v and vds_max_v, 3.6 V at the ff corners):
+rating (the benches print vgs_max_v and vds_max_v, 3.6 V at the ff corners in the step and swing benches):
 
 - the PD inverter, with VDD across one device's gate and the other's drain;
-- the output pair at the swing limits, with VDD less about 10 mV drain to source;
+- the output pair at the swing limits, with VDD less about 10 mV to 30 mV drain to source;
 - the class-AB pair in power-down, with VGP at VDD and VGN at VSS.
 
-The input pairs stay just below the rating. With the common mode at the far rail at ff_cold (3.6 V) the idle N
-pair has 3.16 V from drain to source and the idle P pair 3.10 V, read from the openloop bench's operating points
-at VCM = 0 and VCM = VDD. No bench prints these two.
+The supply and startup benches read a largest drain-source voltage of 3.66 V at ff_cold, 63 mV above VDD. Which
+device and which moment of the run was not traced.
+
+On the first cut the input pairs stayed just below the rating: with the common mode at the far rail at ff_cold
+(3.6 V) the idle N pair had 3.16 V from drain to source and the idle P pair 3.10 V, read from the openloop
+bench's operating points at VCM = 0 and VCM = VDD. No bench prints these two, and they were not read again
+after the redesign.
 
 What is not done
 ----------------
 
-The stretch row noise_1k is missed at every corner (see Noise), and three recorded attempts did not bring it
-within reach with the present input stage. No bench measures the transistors' own distortion, and the model's
-THD does not stand in for it (see Real-number model). The 300-sample offset run and the mirror-pole reading of
-the design review were made on the schematic and not repeated on the extracted core. The model's settling was
-compared with the transistors once, outside CI.
+The stretch row noise_1k is missed at every corner (see Noise): the quiet redesign and its three recorded
+attempts brought it from 161 to 103.5 nV/rtHz at tt, above this stage's floor of 64.7 nV/rtHz, and the pairs
+alone exceed 60 nV/rtHz at ss_hot. No bench measures the transistors' own distortion, and the model's THD does
+not stand in for it (see Real-number model). The model's settling was compared with the transistors once,
+outside CI, on the first cut. The crossings, the 300-sample offset run and the NQS run were run once outside CI
+and are not part of CI. The output pair's idle current, the input pairs' drain-source voltages at the far rail
+and the device behind the 3.66 V reading are not printed by any bench.

@@ -186,6 +186,119 @@ a convergence fault only, but it fails the row all the same. The first cut, reru
 least UGF of 4.53 MHz and a phase margin of 69.3 degrees. The other three crossings met every row with
 attempt 3, and the attempt was not kept.
 
+Quiet redesign
+--------------
+
+The attempts above kept the input stage as it was. The quiet redesign changes both stages: the pairs go to
+the longest L at which each device's fT stays three times the largest UGF (21/6.5 um N, 38.5/3.5 um P, the
+same W/L as before), the top sources and the bottom mirror are degenerated far more heavily, and the output
+pair runs at a larger gate drive to pay for the top stack's headroom. rrbuf_sum takes PD and PDB from the bias
+block. Every figure in the three attempts below comes from `signoff sim signoff/rrbuf.toml BENCH --corner C
+--schematic`, run outside CI on the schematic netlists. The noise bench's group figures give the breakdown.
+
+=========================  =========  =========  =========  =========  =========
+Noise at tt (nV/rtHz)      first cut  attempt 1  attempt 2  attempt 3  kept
+=========================  =========  =========  =========  =========  =========
+pairs                      89.3       55.2       55.2       55.2       55.2
+top sources                81.1       27.3       17.0       17.0       17.0
+bottom mirror              98.7       54.1       51.0       73.6       80.0
+degeneration               42.3       35.5       34.8       31.1       31.1
+total                      161.5      89.4       84.5       98.6       103.5
+=========================  =========  =========  =========  =========  =========
+
+The last column is the design that was kept, attempt 3 with the bottom mirror at 110/3.2 um, in the CI run at
+commit 85221b5 on the extracted core (120.8 nV/rtHz at ff_hot). The row stays missed; the datasheet's Noise
+section gives this stage's floor.
+
+Quiet attempt 1: degeneration on both sides
+-------------------------------------------
+
+The top sources went to 320/4 um over 4.4 kOhm, the bottom mirror kept 160/4 um over 4.2 kOhm, and the output
+pair went to 40/0.5 um and 12/0.6 um at 80 uA of idle current (class-AB replicas at 10 uA). Noise fell to
+89.4 nV/rtHz at tt, but two faults showed up.
+
+- The floating current source collapsed at high common mode. Near VDD the bottom mirror carries only 30 uA,
+  so its gate FB sits lowest. When FB falls below VGN, the floating source's NMOS (MFN, gate VABN, source FB)
+  wants more than the whole branch, its PMOS turns off and FA falls to just above FB. At ff_hot the UGF
+  dropped to 3.72 MHz at VCM = 2.95 V, against 4.14 MHz in mid-range, and the openloop UGF ratio reached
+  1.417. A later try with 3 kOhm at the bottom showed the same state at tt in mid-range, with FB at 0.85 V,
+  VGN at 0.96 V, MFP off and MFN carrying 46 uA. FB rises with the mirror's current and its degeneration,
+  while VGN is set by the output NMOS, so VGN must stay below FB at the lowest mirror current. The output
+  NMOS went to 36/0.6 um, which lowers VGN by about 0.1 V.
+- ngspice lost the operating point of the openloop arrangement at ff_cold (see below).
+
+Quiet attempt 2: heavier degeneration
+-------------------------------------
+
+The top sources went to 480/6 um over 5.5 kOhm and the bottom mirror to 4.6 kOhm, with the NMOS cascodes at
+200/2 um for a lower saturation voltage. Noise fell to 84.5 nV/rtHz at tt (96.9 at ff_hot, 63.8 at ss_cold,
+87.1 at ss_hot and 68.7 at ff_cold), but these rows broke:
+
+- ugf_ratio at ss_cold: 1.566. At VCM = 0 the bottom mirror carries 70 uA, and 4.6 kOhm left it below
+  saturation, so the mirror passed less of the P pair's signal. The UGF there fell to 3.51 MHz against
+  4.36 MHz at VDD, where the N pair runs alone and the mirror carries 30 uA.
+- buffer and startup at ss_cold: the follower did not settle within 1 mV by the end of the run.
+- phase_margin at ff_cold: the loopgain bench found no operating point.
+
+The bottom mirror's drop at VCM = 0 is bound by the P pair above it, whose drain must stay below its source
+(the P pair's VSG at 20 uA, about 0.75 V at ff_hot) by a saturation voltage. With both saturation margins
+counted, 0.11 V is left at ff_hot with 4.6 kOhm and 0.18 V with 3.6 kOhm.
+
+Quiet attempt 3: mirror at its first-cut pole
+---------------------------------------------
+
+The bottom degeneration went back to 3.6 kOhm and the switches to a quarter of a pair device's beta with
+their replicas scaled alike. The openloop, loopgain, step, istage and startup benches met their rows at the
+five corners, with 91.2 nV/rtHz at tt. The model bench's new mirror-pole figure then put the mirror's pole at
+2.17 (tt) and 2.14 (ss_hot) times the largest UGF, against 2.33 to 2.74 for the first cut, because the
+degeneration lowers the gate node's conductance. Shrinking the mirror
+from 160/4 um to 120/3.5 um brought the ratio to 2.49 (ff_cold) to 2.88 (tt) and raised the mirror's noise
+from 61 to 74 nV/rtHz. That is still below the 2.7 times that design review finding B2 asks for, at ss_cold
+(2.51) and ff_cold (2.49). At the same W/L the pole goes as 1/L^2 while the mirror's input-referred flicker
+goes as 1/L, so the mirror went on to 110/3.2 um: 2.82 at ff_cold and 2.83 at ss_cold (model bench, `signoff
+sim signoff/rrbuf.toml model`, extracted core, outside CI), for 80.0 nV/rtHz from the mirror and 103.5 in all
+at tt (CI run at 85221b5). 113/3.3 um, tried first, gave 2.71 and 2.72, too close to the row, with 77.8 and
+101.7 nV/rtHz at tt. The rppd resistors went to 8 um width at the same
+number of squares, which quarters their 1/f noise power. This is the design that was kept; its figures on the
+extracted core are in the datasheet.
+
+Lost operating points after the redesign
+----------------------------------------
+
+With heavier degeneration, Newton's first attempt at the operating point failed at ff_cold in the openloop,
+gm and Miller decks, and so did ngspice's gmin and source stepping. Their homotopies pass through low-supply
+and low-conductance states in which both current switches conduct and the two 1:3 mirrors feed each other,
+which gives the path a fold. The same netlist converged with MSP held off. ngspice then falls back to a
+transient operating point, in which the 1e-7 Hz servo of these decks cannot settle, so OUT ended at a rail. Two
+changes fixed it:
+
+- The switches went from half to a quarter of a pair device's beta, within the plan's range. At half, the
+  openloop deck at ff_cold failed even with the second change.
+- In the three servo decks, a source that is 0 V at DC and AC but 1 V in a transient makes the level shift
+  follow OUT directly during ngspice's transient operating point. The follower then settles there, and the
+  operating point and every AC result are those of the plain servo.
+
+Quarter-beta switches without their replicas
+--------------------------------------------
+
+The first try at quarter-beta switches left the VSWN and VSWP replicas at the half-beta size. The switches
+then took only part of their tails at the rails: the input stage drew at most 42 uA instead of 51 uA, so the
+pair that is left ran below 4 Iref. The replicas now have the switches' density (6.5/16 um and 11/8 um).
+
+Ring after the PD release, found
+--------------------------------
+
+Noise attempt 1 (before the redesign) broke into a lasting oscillation near 75 MHz after the PD release at
+ff_cold with the input at mid-supply (design review finding 18). Its sizing was rebuilt on the first-cut
+netlist and the oscillation came back at 70.7 MHz, OUT swinging from 0.93 V to 2.93 V with every bias line at
+its normal value. In that state DP2, the Miller node below, swings up to 1.7 V against its 0.4 V operating
+point, so the cascoded Miller loop has left its linear range and stays out of it. It was started by the
+release order of rrbuf_sum's old local power-down sense, which freed the class-AB gate lines while the top
+sources' gate line VBS, four times larger with those sources, was still on its way down from VDD (3.39 V at
+0.5 us after the edge, while VABP was already back). The same netlist with PD and PDB taken from the bias
+block, which releases every line on the PD edge, woke in 1.67 us. The redesign takes PD and PDB from the bias
+block, and its startup bench wakes in 2.6 us to 3.2 us at the five corners (CI run at 85221b5).
+
 Drawing the input stage
 -----------------------
 

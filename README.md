@@ -16,7 +16,7 @@ pair that is left runs at four times its mid-range current and the sum sqrt(Ip) 
           [ 1:3 mirrors   ]           [ class-AB     ]<---------[ source and ]
                 ^                     [ control      ] CMP=DN2   [ Miller     ]
                 |                           ^          CMN=DP2   [ caps       ]
-   VBN VBP VSWN VSWP              VBN VBP VCN VCP                  ^ PD PDB
+   VBN VBP VSWN VSWP          VBN VBP VCN VCP PD PDB               ^ PD PDB
                 |                           |                      |
           [ rrbuf_bias: reference, source, cascode and switch voltages, PD inverter ]
                 ^ IBIAS   ^ PD
@@ -33,56 +33,62 @@ pair that is left runs at four times its mid-range current and the sum sqrt(Ip) 
 
 ## Results
 
-The input stage is drawn (layout/rrbuf_input.tcl, 78.3 um x 172.6 um, plotted in doc/layout.png) and is clean
+The input stage is drawn (layout/rrbuf_input.tcl, 61.5 um x 179.8 um, plotted in doc/layout.png) and is clean
 in the PDK's DRC and LVS. A real-number model (model/rrbuf.sv) stands in for the buffer in chip simulations.
 The figures below come from the run `signoff run signoff/rrbuf.toml` in CI (`.ci/run` in a fresh clone at
-commit 7964cbf, with the same figures as the earlier CI run at 47a30fe). It simulates the extracted input stage
-(wiring capacitance, 704 fF in all) with the schematic bias block, summing stage and output stage, at the five
-corners tt (3.0 V, 27 C), ss_cold (2.5 V, -40 C), ss_hot (2.5 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot
-(3.6 V, 85 C), and runs the model with parameters from block runs of the same corner. That run ended SIGNOFF PASS, and signoff/pending is empty.
+commit 85221b5). It simulates the extracted input stage (wiring capacitance, 803 fF in all) with the schematic
+bias block, summing stage and output stage, at the five corners tt (3.0 V, 27 C), ss_cold (2.5 V, -40 C),
+ss_hot (2.5 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), and runs the model with parameters from
+block runs of the same corner. That run ended SIGNOFF PASS, and signoff/pending is empty.
 `signoff run signoff/rrbuf_input.toml`, the input stage's own sign-off (DRC, LVS, extraction, the gm bench and
 our own rule script), ended SIGNOFF PASS in the same CI run.
 
 | Row | Limit | Worst | Corner | Status |
 | --- | --- | --- | --- | --- |
-| ugf_ratio (UGF max/min, VCM from VSS to VDD) | at most 1.5 | 1.281 | ff_hot | met |
-| ugf_min | at least 3 MHz | 3.65 MHz | ss_hot | met |
-| phase_margin (follower, input 0.15 V to VDD - 0.15 V) | at least 55 deg | 66.2 deg | ff_cold | met |
-| dc_gain (mid common mode, 1 Hz) | at least 80 dB | 85.2 dB | ff_hot | met |
-| swing_high | at most 150 mV | 16.1 mV | ss_hot | met |
-| swing_low | at most 150 mV | 16.8 mV | ss_hot | met |
-| offset_sigma (30 fixed-seed samples) | at most 3 mV | 1.88 mV | tt | met |
-| supply_current | at most 350 uA | 195 uA | tt | met |
-| buffer_typical (step settling to 1 mV) | at most 2 us | 0.620 us | tt | met |
-| buffer (step settling to 1 mV) | at most 2 us | 0.631 us | ff_cold | met |
-| startup (wake-up) | at most 10 us | 1.64 us | ss_cold | met |
-| model_ugf (model against transistors) | at most 10 % | 4.90 % | ff_hot | met |
-| noise_1k (stretch) | at most 60 nV/rtHz | 183 nV/rtHz | ff_hot | missed, gates nothing |
-| thd (stretch, on the model) | at most -60 dB | -91.6 dB | ff_hot | met |
-| istage_current (project row) | at most 55 uA | 54.1 uA | ff_cold | met |
-| pd_current (project row) | at most 1 uA | 0.010 uA | ss_hot | met |
-| dc_gain_low_supply (project row, every corner at 2.5 V) | at least 80 dB | 81.8 dB | ff_hot | met |
-| model_ugf_min (project row, the model's own least UGF) | at least 3 MHz | 3.65 MHz | ss_hot | met |
-| gm_ratio (input stage alone, gm bench) | at most 1.5 | 1.236 | ff_hot | met |
-| latchup_tie_distance (project row, LU.b by our own script) | at most 20 um | 9.72 um | | met |
+| ugf_ratio (UGF max/min, VCM from VSS to VDD) | at most 1.5 | 1.302 | ss_hot | met |
+| ugf_min | at least 3 MHz | 3.59 MHz | ss_hot | met |
+| phase_margin (follower, input 0.15 V to VDD - 0.15 V) | at least 55 deg | 68.2 deg | ff_cold | met |
+| dc_gain (mid common mode, 1 Hz) | at least 80 dB | 92.0 dB | ff_hot | met |
+| swing_high | at most 150 mV | 32.7 mV | ss_hot | met |
+| swing_low | at most 150 mV | 12.1 mV | ss_hot | met |
+| offset_sigma (30 fixed-seed samples) | at most 3 mV | 1.17 mV | tt | met |
+| supply_current | at most 350 uA | 243 uA | tt | met |
+| buffer_typical (step settling to 1 mV) | at most 2 us | 0.623 us | tt | met |
+| buffer (step settling to 1 mV) | at most 2 us | 0.646 us | ff_hot | met |
+| startup (wake-up) | at most 10 us | 3.18 us | ss_hot | met |
+| model_ugf (model against transistors) | at most 10 % | 4.40 % | ss_cold | met |
+| noise_1k (stretch) | at most 60 nV/rtHz | 120.8 nV/rtHz | ff_hot | missed, gates nothing |
+| thd (stretch, on the model) | at most -60 dB | -79.8 dB | ss_cold | met |
+| istage_current (project row) | at most 55 uA | 53.1 uA | ff_cold | met |
+| pd_current (project row) | at most 1 uA | 0.012 uA | ss_hot | met |
+| dc_gain_low_supply (project row, every corner at 2.5 V) | at least 80 dB | 87.0 dB | ff_hot | met |
+| model_ugf_min (project row, the model's own least UGF) | at least 3 MHz | 3.62 MHz | ss_hot | met |
+| pair_ft_ratio (project row, least pair fT over the largest UGF) | at least 3 | 3.14 | ff_cold | met |
+| mirror_pole_ratio (project row, bottom mirror's pole over the largest UGF) | at least 2.7 | 2.82 | ff_cold | met |
+| gm_ratio (input stage alone, gm bench) | at most 1.5 | 1.275 | ss_hot | met |
+| latchup_tie_distance (project row, LU.b by our own script) | at most 20 um | 14.3 um | | met |
 | wide_metal_spacing (project row, by our own script) | 0 | 0 | | met |
 
-At tt, before and after the core was drawn (schematic with estimated wire loads, then extracted), the UGF runs
-from 4.21 to 5.30 MHz and from 4.20 to 5.29 MHz over the common mode (ratio 1.26 both), the phase margin is
-68.3 and 68.4 degrees, a0 is 93.0 dB both, the supply current 195 uA both, and a 2.6 V step settles to 1 mV in
-0.50 us and 0.62 us. The wake-up takes 1.60 us, the input stage draws at most 52.3 uA, the input noise is
-161 nV/rtHz at 1 kHz, and the follower loop's own UGF (loopgain bench, no row) runs from 4.29 to 4.98 MHz. The
-model's UGF is within 3.55 % of the transistors' over the sweep at tt (4.90 % at worst), its least UGF is
-4.24 MHz, and its THD as a 1 kHz follower is -97.1 dB. The planted faults are caught: mirror_output (UGF ratio
-2.31 to 2.51), miller_size (least UGF 1.88 MHz on the transistors and 1.89 MHz on the model, at ss_hot) and
-pd_ignored (281 uA to 345 uA in power-down). The datasheet (doc/datasheet.rst) has every corner, both UGF
-readings, the model and its use in a chip simulation, and the layout. doc/failures.rst has the three noise
-attempts.
+The quiet redesign took the pairs to their fT limit, degenerated the summing stage far more heavily and drew
+the core again. At tt the UGF runs from 4.24 to 5.26 MHz over the common mode (ratio 1.24), the phase margin is
+70.6 degrees, a0 is 96.6 dB, the supply current 243 uA, and a 2.6 V step settles to 1 mV in 0.62 us. The
+wake-up takes 2.9 us, the input stage draws at most 51.2 uA, and the input noise is 103.5 nV/rtHz at 1 kHz,
+against 161 for the first cut (CI run at 7964cbf). The noise row stays missed: the pairs at their fT limit and
+the summing stage's thermal noise under its binding drops put this stage's floor at 64.7 nV/rtHz at tt, and the
+bottom mirror's flicker noise, which its pole rule leaves, adds the rest (datasheet, Noise; doc/failures.rst
+has the three attempts). The model's UGF is within 1.77 % of the transistors' over the sweep at tt (4.40 % at
+worst), and its THD as a 1 kHz follower is -90.5 dB. The planted faults are caught: mirror_output (UGF ratio
+2.27 to 2.44), miller_size (least UGF 1.84 MHz on the transistors and 1.85 MHz on the model, at ss_hot),
+pd_ignored (204 uA to 215 uA in power-down) and, on the drawn core, mirror_unit (LVS). Outside CI, on the same
+netlists (commit db7cb9e), the four range crossings met every limit, 300 offset samples gave a sigma of
+1.05 mV, and the loop gain with the kit's NQS card on the pairs gave 68.35 degrees at ff_cold. The datasheet
+(doc/datasheet.rst) has every corner, the noise breakdown and floor, both UGF readings, the model and its use in
+a chip simulation, and the layout.
 
 ## Use
 
 ```
-make             # step and openloop benches at tt
+make             # the drawn core (as make layout), then the step and openloop benches at tt
 make layout      # build/gds/rrbuf_input.gds from layout/rrbuf_input.tcl (Magic)
 make test        # the list of open items, then layout, signoff run on every configuration in signoff/,
                  # the model's testbench and the tests, side by side
@@ -91,7 +97,8 @@ make nqs         # loopgain bench at ff_cold with the NQS card on the input pair
 make mismatch    # 300-sample offset run, outside CI
 make model       # the model's self-checking testbench (Icarus) and its lint (Verilator)
 make model-parameters  # build/model/rrbuf_CORNER.par for chip simulations, one per corner
-make plots       # the datasheet's PNG curves from the last signoff run, and doc/layout.png (needs gnuplot)
+make plots       # the datasheet's PNG curves from the last signoff run, and doc/layout.png (needs gnuplot,
+                 # Debian package gnuplot-nox, which CI does not use)
 ```
 
 rrbuf has no logic: PD is a static pin, so there is no synthesised block and no OpenROAD flow.
