@@ -408,9 +408,9 @@ Offset with 300 samples
 `make mismatch` runs the offset bench with 300 fixed-seed samples at tt on the extracted core. Run outside CI on
 the netlists of commit db7cb9e, which are those of the CI run, it gave a sigma of 1.05 mV (from -3.22 mV to
 +3.03 mV), against 1.17 mV for the 30 samples of the sign-off row. The first cut gave 1.94 mV with 300 samples
-on its schematic. The heavier degeneration lowers the summing devices' gm, which the architecture plan (its offset
-budget) and design review finding 7 give as the larger share of the offset; the offset bench does not split
-the spread by device.
+on its schematic. The heavier degeneration lowers the summing devices' gm, which the architecture plan (its
+offset budget) and design review finding 7 give as the larger share of the offset; the offset bench does not
+split the spread by device.
 
 Range crossings
 ---------------
