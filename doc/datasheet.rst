@@ -76,9 +76,9 @@ mirror_pole_ratio), and the first cut had no bench for the last two. Margins tha
 a row: the DC gain at 2.5 V is at least 87.0 dB at every corner (aim 84 dB) and the 30-sample offset sigma is
 1.17 mV (aim 1.6 mV).
 
-The redesign costs supply current (243 uA at tt against 195 uA), mostly because the output pair runs at a
-larger gate drive and idle current (see Sizing), and wake-up time (2.9 us against 1.6 us), whose cause was not
-traced. Both stay well inside their rows.
+The redesign costs supply current (243 uA at tt against 195 uA; the output pair alone idles at 73 uA, see
+Sizing; how the 48 uA divide between blocks was not traced) and wake-up time (2.9 us against 1.6 us), whose
+cause was not traced either. Both stay well inside their rows.
 
 .. image:: ugf_vcm.png
 
@@ -472,10 +472,12 @@ The summing stage is sized for noise under its headroom:
 
 The output pair runs at a larger gate drive than in the first cut, to leave the top stack the drop of its
 degeneration: MOP 40/0.5 um and MON 36/0.6 um. The class-AB bias stacks run at 10 uA each through 1/8 replicas
-of the output devices, so by that ratio the output pair idles near 80 uA, twice the plan's 40 uA budget; no
-bench prints the output pair's own idle current, and the supply row (243 uA at tt against 350 uA) holds the
-whole. MON is wide enough to keep VGN below the bottom mirror's gate FB at the lowest mirror current, or the
-floating current source's NMOS takes the whole branch (design review finding 20).
+of the output devices, so by that ratio the output pair idles near 80 uA. The operating point of the supply
+bench's deck at tt, taken once outside CI from the CI run at 9411632 (same netlists as 85221b5), gives 73 uA in
+each output device with OUT at mid-supply, against the plan's 40 uA budget. No CI bench prints it; the supply
+row (243 uA at tt against 350 uA) holds the whole. MON is wide enough to keep VGN below the bottom mirror's gate
+FB at the lowest mirror current, or the floating current source's NMOS takes the whole branch (design review
+finding 20).
 
 Power-down
 ----------
@@ -516,5 +518,5 @@ attempts brought it from 161 to 103.5 nV/rtHz at tt, above this stage's floor of
 alone exceed 60 nV/rtHz at ss_hot. No bench measures the transistors' own distortion, and the model's THD does
 not stand in for it (see Real-number model). The model's settling was compared with the transistors once,
 outside CI, on the first cut. The crossings, the 300-sample offset run and the NQS run were run once outside CI
-and are not part of CI. The output pair's idle current, the input pairs' drain-source voltages at the far rail
-and the device behind the 3.66 V reading are not printed by any bench.
+and are not part of CI. The output pair's idle current (read once outside CI), the input pairs' drain-source
+voltages at the far rail and the device behind the 3.66 V reading are not printed by any bench.

@@ -56,7 +56,7 @@ the first cut or another run.
    * - 6
      - ff_cold, 3.6 V: phase-margin lags summed one pole at a time leave 47 degrees
      - serious
-     - UGF aimed at 4.5 MHz at tt, output pole from the output pair (near 80 uA since the quiet redesign),
+     - UGF aimed at 4.5 MHz at tt, output pole from the output pair (73 uA at tt since the quiet redesign),
        whole loop simulated
      - loopgain bench (pm_min_deg, gain_margin_db), run. Least phase margin 68.2 degrees (ff_cold) and least
        gain margin 14.6 dB (ff_hot)
@@ -156,11 +156,11 @@ the first cut or another run.
        allows, from the N pair's drain, while the binding drops are the bottom mirror at VCM = 0 and the
        output-branch cascodes under the output PMOS's gate drive
      - fatal for the noise budget
-     - the output pair runs at a larger gate drive (40/0.5 um and 36/0.6 um, idling near 80 uA by its
-       class-AB replicas' ratio), which leaves the top sources 5.5 kOhm of degeneration. The bottom takes
-       3.6 kOhm, which the P pair leaves at VCM = 0 and ff_hot (quiet attempt 2 broke with 4.6 kOhm). The noise
-       bench prints each group's share. The row stays missed (103.5 nV/rtHz at tt, 120.8 at ff_hot), above a
-       floor of 64.7 and 72.1 (datasheet, Noise)
+     - the output pair runs at a larger gate drive (40/0.5 um and 36/0.6 um, idling at 73 uA at tt in one
+       operating point of the supply deck, outside CI), which leaves the top sources 5.5 kOhm of degeneration.
+       The bottom takes 3.6 kOhm, which the P pair leaves at VCM = 0 and ff_hot (quiet attempt 2 broke with 4.6
+       kOhm). The noise bench prints each group's share. The row stays missed (103.5 nV/rtHz at tt, 120.8 at
+       ff_hot), above a floor of 64.7 and 72.1 (datasheet, Noise)
      - noise bench (vn_pairs_nv, vn_sources_nv, vn_mirror_nv, vn_degeneration_nv, vn_rest_nv), run. The
        floor's thermal share from the noise deck with its summary at 100 kHz, run once outside CI at tt and
        ff_hot. The drops at 2.5 V ss_cold, ff_hot and the four crossings: openloop, step and crossings runs
