@@ -2,17 +2,23 @@
 .include spice/rrbuf_bias.spice
 .include spice/rrbuf_sum.spice
 .include spice/rrbuf_out.spice
-.include benches/sense.inc
+.include benches/gm.inc
 
 .param vcm_step=0.01
 .csparam vsup={vdd}
 .csparam dvcm={vcm_step}
 
+* The copies' differential inputs sit 2 mV above and below the stage's own, 4 mV
+* apart: a 1 % gm error would take 4 nA of current error, and the pairs' own
+* curvature over that span stays below 0.1 %.
+.param gm_delta=2m
+.csparam delta={gm_delta}
+
 * 1 TOhm from every node to ground lets Newton find the operating point at ss_cold
 * without ngspice's transient fallback
 .options rshunt=1e12
-* Newton from the initial guess failed at every step of this deck at every corner of the
-* sign-off run, and dynamic gmin stepping found the point; noopiter starts there
+* Newton from the initial guess fails at the first point; dynamic gmin stepping finds
+* it, and every later point starts from the one before
 .options noopiter
 
 Vdd vdd 0 {vdd}
@@ -20,51 +26,32 @@ Vdd vdd 0 {vdd}
 Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
 
-* inputs: VCM with half the AC on each, through 1 kOhm
-* VCMDC is VCM without its AC, for the servo's level shift; each step moves both by
-* alter, so the circuit is not parsed again
-Vcm cm 0 dc 0 ac 0.5
-Vcmdc cmdc 0 dc 0
+* VCM through 1 kOhm
+Vcm cm 0 dc 0
 Rinp cm inp 1k
 
-* The summing stage's outputs run to a rail without the output stage and a DC
-* loop, so OUT is held at mid-supply by the openloop bench's LC servo on INN.
-Lsv out sv 1e9
-Csv sv 0 2.533e3
-* the openloop bench's helper for ngspice's transient operating point
-Vhelp help 0 dc 0 pwl(0 1 1 1)
-Bsv innbase 0 v='v(cmdc) + v(sv) + v(help)*(v(out) - v(sv)) - vdd/2'
-Vinn innsrc innbase dc 0 ac 0.5 180
+* The summing stage's outputs run to a rail without the output stage and a DC loop,
+* so OUT is held at mid-supply by the openloop bench's DC servo, INN = VCM + OUT -
+* VDD/2 (its LC pair is a short in DC).
+Bsv innsrc 0 v = v(cm) + v(out) - vdd/2
 Rinn innsrc inn 1k
 
-Xdut inp inn out pd ib vdd 0 rrbuf_sense
+Xdut inp inn out pd ib vdd 0 rrbuf_gm delta={gm_delta}
 .include benches/load.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
-let step = 0
-let vcm = 0
-while vcm < vsup + 1e-6
-  alter vcm dc = vcm
-  alter vcmdc dc = vcm
-  op
-  let held = v(out) - vsup/2
-  if abs(held) > 20e-3
-    echo gm: operating point lost at VCM $&vcm, OUT off mid-supply by $&held V
-    quit 1
-  end
-
-  * 1 kHz: the loop is open and the drain nodes are still low impedance
-  ac lin 1 1k 1k
-  let gmn = (i(v.xdut.vdn2) - i(v.xdut.vdn1))/(v(inp) - v(inn))
-  let gmp = (i(v.xdut.vdp1) - i(v.xdut.vdp2))/(v(inp) - v(inn))
-  let gm = gmn + gmp
-  wrdata gm_{$&step}.txt gm gmn gmp
-  echo "$&step $&vcm" >> gm_index.txt
-  destroy all
-  let step = step + 1
-  let vcm = vcm + dvcm
-end
+dc vcm 0 $&vsup $&dvcm
+let vcm = v(cm)
+let held = v(out) - vsup/2
+let up = i(v.xdut.vdn2u) - i(v.xdut.vdn1u)
+let down = i(v.xdut.vdn2d) - i(v.xdut.vdn1d)
+let gmn = (up - down)/(2*delta)
+let up = i(v.xdut.vdp1u) - i(v.xdut.vdp2u)
+let down = i(v.xdut.vdp1d) - i(v.xdut.vdp2d)
+let gmp = (up - down)/(2*delta)
+let gm = gmn + gmp
+wrdata gm.txt vcm held gm gmn gmp
 .endc
 .end

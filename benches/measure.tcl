@@ -7,7 +7,7 @@ namespace eval measure {
     namespace export read_table crossing_unity phase_deg phase_margin \
         gain_margin gain_db_at settle_time mean_over worst_max worst_min figure read_text \
         read_index sweep rail_figures log_interpolate join_tables swing_limits read_values \
-        read_noise_summary least_transit mirror_pole
+        read_noise_summary least_transit mirror_pole gm_sweep
 }
 
 # Number checks
@@ -294,6 +294,38 @@ proc measure::sweep {folder name {expected {}}} {
         error "measure: $name: [llength $steps] steps, expected $expected"
     }
     return $steps
+}
+
+# The gm deck's DC sweep (columns vcm, held, gm, gmn, gmp): it must run from VSS to
+# VDD in steps of step volts with OUT held within 20 mV of mid-supply, and gm keeps
+# its sign, so a drain current read the wrong way round shows as a negative gm
+# rather than as a plausible magnitude. Returns the table.
+proc measure::gm_sweep {path vdd step} {
+    set table [read_table $path]
+    foreach column {vcm held gm gmn gmp} {
+        if {![dict exists $table $column]} {
+            error "measure: $path: no column $column"
+        }
+    }
+    set vcms [dict get $table vcm]
+    set expected [expr {int(round($vdd / $step)) + 1}]
+    if {[llength $vcms] != $expected} {
+        error "measure: $path: [llength $vcms] common modes, expected $expected"
+    }
+    set index 0
+    foreach vcm $vcms held [dict get $table held] gm [dict get $table gm] {
+        if {abs($vcm - $index * $step) > 1e-6} {
+            error "measure: $path: common mode $vcm V where the sweep should be at [expr {$index * $step}] V"
+        }
+        if {abs($held) > 20e-3} {
+            error "measure: $path: operating point lost at VCM $vcm V, OUT off mid-supply by $held V"
+        }
+        if {!($gm > 0.0)} {
+            error "measure: $path: gm $gm S at VCM $vcm V is not positive"
+        }
+        incr index
+    }
+    return $table
 }
 
 # Transient figures

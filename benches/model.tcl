@@ -46,11 +46,8 @@ deck::simulate swing benches/swing.sp
 deck::simulate offset model/offset.sp
 
 # parameters
-set gm [params::gm_table $folder]
+set gm [params::gm_table [file join $folder gm.txt] $vdd 0.05]
 set grid [lmap row $gm {lindex $row 0}]
-if {abs([lindex $grid 0]) > 1e-6 || abs([lindex $grid end] - $vdd) > 1e-6} {
-    error "model: the gm sweep runs from [lindex $grid 0] V to [lindex $grid end] V, not rail to rail"
-}
 set pi [expr {acos(-1.0)}]
 set totals [lmap row $gm {expr {[lindex $row 1] + [lindex $row 2]}}]
 set miller_table [measure::read_table miller_both.txt]

@@ -9,6 +9,9 @@
 * Newton from the initial guess failed at every step of this deck at every corner of the
 * sign-off run, and dynamic gmin stepping found the point; noopiter starts there
 .options noopiter
+* The AC analysis finds its own operating point at each step. keepopinfo keeps it as
+* the plot op1, where OUT is checked, so no separate op is run.
+.options keepopinfo
 
 Vdd vdd 0 {vdd}
 .include benches/bias.inc
@@ -48,13 +51,12 @@ let vcm = 0
 while vcm < vsup + 1e-6
   alter vcm dc = vcm
   alter vcmdc dc = vcm
-  op
-  let held = v(out) - vsup/2
+  ac dec 20 1 100meg
+  let held = op1.v(out) - vsup/2
   if abs(held) > 20e-3
     echo openloop: operating point lost at VCM $&vcm, OUT off mid-supply by $&held V
     quit 1
   end
-  ac dec 20 1 100meg
   let h = v(out)/(v(inp) - v(inn))
   wrdata openloop_{$&step}.txt h
   echo "$&step $&vcm" >> openloop_index.txt

@@ -16,22 +16,12 @@ proc params::require_grid {name have want} {
     }
 }
 
-# gm sweep (gm_index.txt and gm_N.txt with gmn and gmp at 1 kHz):
-# list of {vcm gm_n gm_p}. The real parts keep their sign, and their sum must be positive.
-proc params::gm_table {folder} {
+# gm sweep (the gm deck's DC table, see measure::gm_sweep) on a grid of step volts:
+# list of {vcm gm_n gm_p}
+proc params::gm_table {path vdd step} {
+    set table [measure::gm_sweep $path $vdd $step]
     set rows {}
-    foreach step [measure::sweep $folder gm] {
-        lassign $step vcm table
-        foreach column {gmn.re gmp.re} {
-            if {![dict exists $table $column]} {
-                error "params: gm sweep at VCM $vcm V has no column $column"
-            }
-        }
-        set gm_n [lindex [dict get $table gmn.re] 0]
-        set gm_p [lindex [dict get $table gmp.re] 0]
-        if {!($gm_n + $gm_p > 0.0)} {
-            error "params: gm $gm_n + $gm_p S at VCM $vcm V is not positive"
-        }
+    foreach vcm [dict get $table vcm] gm_n [dict get $table gmn] gm_p [dict get $table gmp] {
         lappend rows [list $vcm $gm_n $gm_p]
     }
     if {[llength $rows] < 2} {

@@ -221,6 +221,48 @@ proc negate {file column folder} {
     write_text $path [join $lines \n]
 }
 
+# The field at column of the first data row at or after time (or sweep value) is set to value.
+proc set_field {file column time value folder} {
+    set path [file join $folder $file]
+    set lines [split [read_text $path] \n]
+    for {set row 1} {$row < [llength $lines]} {incr row} {
+        set fields [regexp -all -inline {\S+} [lindex $lines $row]]
+        if {[llength $fields] && [lindex $fields 0] >= $time} {
+            lset fields $column $value
+            lset lines $row " [join $fields { }]"
+            write_text $path [join $lines \n]
+            return
+        }
+    }
+    error "$file has no row at $time"
+}
+
+# The first data row at or after time (or sweep value) is taken out.
+proc drop_row {file time folder} {
+    set path [file join $folder $file]
+    set lines [split [read_text $path] \n]
+    for {set row 1} {$row < [llength $lines]} {incr row} {
+        set fields [regexp -all -inline {\S+} [lindex $lines $row]]
+        if {[llength $fields] && [lindex $fields 0] >= $time} {
+            write_text $path [join [lreplace $lines $row $row] \n]
+            return
+        }
+    }
+    error "$file has no row at $time"
+}
+
+proc rename_column {file old new folder} {
+    set path [file join $folder $file]
+    set lines [split [read_text $path] \n]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set index [lsearch -exact $header $old]
+    if {$index < 0} {
+        error "$file has no column $old"
+    }
+    lset lines 0 [join [lreplace $header $index $index $new] { }]
+    write_text $path [join $lines \n]
+}
+
 # Tolerance match
 
 # The expected result is a list of {target tolerance} pairs, one pair per element of the actual result.
@@ -680,25 +722,33 @@ test gm-3.1 {table for the model} -body {
     set rows
 } -match within -result {301 0 100.0 0.5 60.0 0.3 150.0 0.75}
 
-test gm-4.1 {step table missing} -body {
-    bench gm standin_gm.sp -params $n_strong -tamper {remove_file gm_150.txt}
+test gm-4.1 {sweep table missing} -body {
+    bench gm standin_gm.sp -params $n_strong -tamper {remove_file gm.txt}
 } -returnCodes error -match glob -result {*exited with status*no such file}
 
-test gm-4.2 {step table with a garbled real part} -body {
-    bench gm standin_gm.sp -params $n_strong -tamper {garble gm_150.txt 1 0}
+test gm-4.2 {sweep table with a garbled gm} -body {
+    bench gm standin_gm.sp -params $n_strong -tamper {garble gm.txt 3 1.5}
 } -returnCodes error -match glob -result {*exited with status*is not a finite number}
 
-test gm-4.3 {index missing} -body {
-    bench gm standin_gm.sp -params $n_strong -tamper {remove_file gm_index.txt}
-} -returnCodes error -match glob -result {*exited with status*no such file}
+test gm-4.3 {sweep short of VDD} -body {
+    bench gm standin_gm.sp -params $n_strong -tamper {drop_last gm.txt}
+} -returnCodes error -match glob -result {*exited with status*300 common modes, expected 301}
 
-test gm-4.4 {sweep short of VDD} -body {
-    bench gm standin_gm.sp -params $n_strong -tamper {drop_last gm_index.txt}
-} -returnCodes error -match glob -result {*exited with status*300 steps, expected 301}
-
-test gm-4.5 {gm read negative} -body {
-    bench gm standin_gm.sp -params $n_strong -tamper {negate gm_40.txt 1}
+test gm-4.4 {gm read negative} -body {
+    bench gm standin_gm.sp -params $n_strong -tamper {negate gm.txt 3}
 } -returnCodes error -match glob -result {*exited with status*is not positive}
+
+test gm-4.5 {OUT off mid-supply at one step} -body {
+    bench gm standin_gm.sp -params $n_strong -tamper {set_field gm.txt 2 1.5 0.025}
+} -returnCodes error -match glob -result {*exited with status*operating point lost at VCM 1.5*}
+
+test gm-4.6 {a step missing inside the sweep} -body {
+    bench gm standin_gm.sp -params $n_strong -tamper {drop_row gm.txt 1.5}
+} -returnCodes error -match glob -result {*exited with status*300 common modes, expected 301}
+
+test gm-4.7 {no gmn column} -body {
+    bench gm standin_gm.sp -params $n_strong -tamper {rename_column gm.txt gmn gmx}
+} -returnCodes error -match glob -result {*exited with status*no column gmn}
 
 # Start-up
 

@@ -105,6 +105,89 @@ test sense-1.2 {each input-stage drain meets only its own source} -body {
     list [llength [sources $sense]] $reached
 } -result {4 {1 1 1 1}}
 
+# The gm bench's copy holds the top cell's wiring and two more input stages, whose
+# inputs and drains follow the stage's own through controlled sources
+
+set gm [file join $root benches gm.inc]
+
+proc input_ports {path name} {
+    foreach line [instances $path] {
+        if {[lindex $line 0] eq $name} {
+            return [lrange $line 1 end-1]
+        }
+    }
+    error "no $name in $path"
+}
+
+# element lines of a file whose names start with letter, as lists of fields
+proc elements {path letter} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set found {}
+    foreach line $lines {
+        if {[regexp "^\\s*$letter" $line]} {
+            lappend found [regexp -all -inline {\S+} $line]
+        }
+    }
+    return $found
+}
+
+test gm-1.1 {gm copy without its two extra stages wires the leaf cells as the top cell does} -body {
+    set main [lmap line [instances $gm] {
+        if {[lindex $line 0] in {Xup Xdown}} continue
+        set line
+    }]
+    expr {$main eq [instances [file join $root spice rrbuf.spice]]}
+} -result 1
+
+test gm-1.2 {each extra stage shares only the bias lines and supplies with the circuit} -body {
+    set others {}
+    foreach line [instances $gm] {
+        if {[lindex $line 0] ni {Xup Xdown}} {
+            lappend others {*}[lrange $line 1 end-1]
+        }
+    }
+    lmap copy {Xup Xdown} {
+        lmap net [input_ports $gm $copy] {expr {$net in $others ? $net : [continue]}}
+    }
+} -result {{VBN VBP VSWN VSWP VDD VSS} {VBN VBP VSWN VSWP VDD VSS}}
+
+test gm-1.3 {each extra stage's drains follow the stage's own drains through a 0 V source} -body {
+    set followers [dict create]
+    foreach fields [elements $gm E] {
+        lassign $fields name plus minus control reference gain
+        if {$minus ne "VSS" || $reference ne "VSS" || $gain ne "1"} {
+            error "$name is not a unity follower to VSS"
+        }
+        dict set followers $plus $control
+    }
+    set links [dict create]
+    foreach fields [elements $gm V] {
+        lassign $fields name plus minus value
+        if {$value ne "0"} {
+            error "$name is not a 0 V source"
+        }
+        dict set links $plus $minus
+        dict set links $minus $plus
+    }
+    lmap copy {Xup Xdown} {
+        lmap net [lrange [input_ports $gm $copy] 2 5] {
+            dict get $followers [dict get $links $net]
+        }
+    }
+} -result {{DN1 DN2 DP1 DP2} {DN1 DN2 DP1 DP2}}
+
+test gm-1.4 {the extra stages' inputs sit above and below the stage's own by half of delta} -body {
+    set drives [dict create]
+    foreach fields [elements $gm B] {
+        dict set drives [lindex $fields 1] [join [lrange $fields 3 end] " "]
+    }
+    lmap copy {Xup Xdown} {
+        lmap net [lrange [input_ports $gm $copy] 0 1] {dict get $drives $net}
+    }
+} -result {{{v = v(INP,VSS) + delta/2} {v = v(INN,VSS) - delta/2}} {{v = v(INP,VSS) - delta/2} {v = v(INN,VSS) + delta/2}}}
+
 # The model bench's Miller copy adds AC current sources to the top cell's wiring, one
 # across each pair's drains and one from VSS into each side of the bottom mirror
 
