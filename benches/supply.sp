@@ -1,9 +1,11 @@
-* rrbuf supply current at mid-supply, then in power-down
-.include spice/rrbuf.spice
+* rrbuf supply current by block at mid-supply, then in power-down; output pair and input pairs over the common mode
+.include benches/blocks.inc
 
 * 1 TOhm from every node to ground lets Newton find the operating point of the
 * extracted core at ss_cold without ngspice's transient fallback
 .options rshunt=1e12
+
+.csparam vsup={vdd}
 
 Vdd vdd 0 {vdd}
 .include benches/bias.inc
@@ -12,14 +14,56 @@ Rpd pdsrc pd 1k
 Vin insrc 0 {vdd/2}
 Rinp insrc inp 1k
 
-Xdut inp out out pd ib vdd 0 rrbuf
+* follower with a level shift, INN = OUT + VIN - VDD/2: the plain follower at
+* VIN = VDD/2, and OUT held at mid-supply while the DC sweep moves VIN
+Einn innsrc 0 vol='v(out) + v(insrc) - vdd/2'
+Rinn innsrc inn 1k
+
+* each block's supply and ground through its own 0 V source
+Vsupply_bias vdd vdd_bias 0
+Vsupply_input vdd vdd_input 0
+Vsupply_sum vdd vdd_sum 0
+Vsupply_out vdd vdd_out 0
+Vground_bias vss_bias 0 0
+Vground_input vss_input 0 0
+Vground_sum vss_sum 0 0
+Vground_out vss_out 0 0
+
+Xdut inp inn out pd ib vdd_bias vss_bias vdd_input vss_input vdd_sum vss_sum vdd_out vss_out rrbuf_blocks
 .include benches/load.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* rrbuf_sum is split by device, because it is still a schematic in sign-off. Once
+* it is drawn, extraction renumbers its devices: these probes then find nothing,
+* the lets below fail and no table is written.
+save vdd#branch vsupply_bias#branch vsupply_input#branch vsupply_out#branch vground_out#branch
++ ib out xdut.vgp xdut.vgn vdd xdut.dn1 xdut.dn2 xdut.dp1 xdut.dp2 xdut.xinput.tn xdut.xinput.tp
++ @n.xdut.xsum.xms1.nsg13_hv_pmos[ise] @n.xdut.xsum.xms2.nsg13_hv_pmos[ise]
++ @n.xdut.xsum.xmbs.nsg13_hv_pmos[ise] @n.xdut.xsum.xmabn_i1.nsg13_hv_pmos[ise]
++ @n.xdut.xsum.xmabn_i2.nsg13_hv_pmos[ise] @n.xdut.xsum.xmop_r.nsg13_hv_pmos[ise]
+
 tran 20n 100u
 let idd = -i(vdd)
-wrdata supply.txt idd v(ib) v(out) v(xdut.vgp) v(xdut.vgn) v(vdd)
+
+* shares of idd, each as drawn from VDD: the bias legs; the P tail and PMOS 1:3
+* mirror; the top sources with their gate-line replica XMBS, which also feed the
+* N pair and the bottom mirror; the two class-AB stacks, XMABN_I1 and XMABN_I2 over
+* XMABN_R and XMON_R, and XMOP_R over XMABP_R and XMABP_I1 and I2; MOP.
+* PSP gives a PMOS terminal current with an NMOS sign, so a source on VDD reads negative.
+let idd_bias = i(vsupply_bias)
+let idd_input = i(vsupply_input)
+let idd_summing = -(@n.xdut.xsum.xms1.nsg13_hv_pmos[ise] + @n.xdut.xsum.xms2.nsg13_hv_pmos[ise] + @n.xdut.xsum.xmbs.nsg13_hv_pmos[ise])
+let idd_class_ab = -(@n.xdut.xsum.xmabn_i1.nsg13_hv_pmos[ise] + @n.xdut.xsum.xmabn_i2.nsg13_hv_pmos[ise] + @n.xdut.xsum.xmop_r.nsg13_hv_pmos[ise])
+let idd_output = i(vsupply_out)
+wrdata supply.txt idd v(ib) v(out) v(xdut.vgp) v(xdut.vgn) v(vdd) idd_bias idd_input idd_summing idd_class_ab idd_output
+
+* common mode from VSS to VDD, OUT at mid-supply
+dc vin 0 $&vsup 0.01
+let out_p = i(vsupply_out)
+let out_n = i(vground_out)
+wrdata supply_dc.txt out_p out_n v(xdut.dn1) v(xdut.dn2) v(xdut.xinput.tn) v(xdut.dp1) v(xdut.dp2) v(xdut.xinput.tp) v(out)
 .endc
 .end

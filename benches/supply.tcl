@@ -1,11 +1,91 @@
-# supply figures: quiescent and power-down current, IBIAS pin in power-down
+# supply figures: current by block, power-down, output pair and input pairs over the common mode
 source [file join [file dirname [info script]] measure.tcl]
 
+set vdd $env(SIGNOFF_VDD)
 set table [measure::read_table [file join $env(SIGNOFF_DIR) supply.txt]]
+set sweep [measure::read_table [file join $env(SIGNOFF_DIR) supply_dc.txt]]
 set times [dict get $table time]
-set current [dict get $table idd]
 
-measure::figure idd_ua [expr {[measure::mean_over $times $current 40e-6 50e-6] * 1e6}]
-measure::figure ipd_ua [expr {[measure::mean_over $times $current 90e-6 100e-6] * 1e6}]
-measure::figure ibias_pd_v [measure::mean_over $times [dict get $table v(ib)] 90e-6 100e-6]
+proc column {table name file} {
+    if {![dict exists $table $name]} {
+        error "supply: $file has no column $name"
+    }
+    dict get $table $name
+}
+
+# the settled follower and power-down
+set idd [measure::mean_over $times [column $table idd supply.txt] 40e-6 50e-6]
+set ipd [measure::mean_over $times [column $table idd supply.txt] 90e-6 100e-6]
+set ibias_pd [measure::mean_over $times [column $table v(ib) supply.txt] 90e-6 100e-6]
+
+# The shares must add up to idd. What lies between them is the leakage of the
+# summing stage's unprobed devices (off pull-offs, well junctions), under 1 nA at
+# every corner, so 10 nA still catches a missed or doubled probe of 5 uA or more.
+set shares {bias input summing class_ab output}
+set total 0.0
+foreach share $shares {
+    set mean($share) [measure::mean_over $times [column $table idd_$share supply.txt] 40e-6 50e-6]
+    set total [expr {$total + $mean($share)}]
+}
+if {!(abs($total - $idd) <= 10e-9)} {
+    set listed [join [lmap share $shares {format "%s %.3f" $share [expr {$mean($share) * 1e6}]}] ", "]
+    error [format "supply: the shares (%s uA) add up to %.3f uA, idd is %.3f uA" $listed \
+        [expr {$total * 1e6}] [expr {$idd * 1e6}]]
+}
+
+# the DC sweep must reach both rails in 10 mV steps
+set common [column $sweep v-sweep supply_dc.txt]
+if {[llength $common] != int(round($vdd / 0.01)) + 1 || abs([lindex $common 0]) > 1e-6
+        || abs([lindex $common end] - $vdd) > 1e-6} {
+    error [format "supply: the DC sweep has %d points from %g to %g V, expected 10 mV steps from 0 to %s V" \
+        [llength $common] [lindex $common 0] [lindex $common end] $vdd]
+}
+
+# OUT held at mid-supply at every point, or the loop was lost there
+foreach vcm $common out [column $sweep v(out) supply_dc.txt] {
+    if {abs($out - $vdd / 2.0) > 0.02} {
+        error [format "supply: OUT is %.3f V at VCM %.2f V, off mid-supply" $out $vcm]
+    }
+}
+
+# output pair: MOP from the block's supply pin, MON from its ground pin
+set pmos [column $sweep out_p supply_dc.txt]
+set nmos [column $sweep out_n supply_dc.txt]
+set out_min [measure::worst_min [concat $pmos $nmos]]
+
+# both devices at mid common mode, between the two points around it
+set middle [expr {$vdd / 2.0}]
+set index [lsearch -bisect -real $common $middle]
+if {$index < 0 || $index >= [llength $common] - 1} {
+    error "supply: mid common mode $middle V lies outside the sweep"
+}
+set low [lindex $common $index]
+set weight [expr {($middle - $low) / ([lindex $common $index+1] - $low)}]
+set out_mid [measure::worst_min [lmap current [list $pmos $nmos] {
+    expr {[lindex $current $index] + $weight * ([lindex $current $index+1] - [lindex $current $index])}
+}]]
+
+# input pairs: largest |VDS| of either device
+proc largest_vds {sweep drains tail} {
+    set values {}
+    foreach drain $drains {
+        foreach vd [column $sweep v(xdut.$drain) supply_dc.txt] vs [column $sweep v(xdut.xinput.$tail) supply_dc.txt] {
+            lappend values [expr {abs($vd - $vs)}]
+        }
+    }
+    measure::worst_max $values
+}
+set vds_n [largest_vds $sweep {dn1 dn2} tn]
+set vds_p [largest_vds $sweep {dp1 dp2} tp]
+
+measure::figure idd_ua [expr {$idd * 1e6}]
+measure::figure ipd_ua [expr {$ipd * 1e6}]
+measure::figure ibias_pd_v $ibias_pd
 measure::rail_figures $table
+foreach share $shares {
+    measure::figure idd_${share}_ua [expr {$mean($share) * 1e6}]
+}
+measure::figure out_min_ua [expr {$out_min * 1e6}]
+measure::figure out_mid_ua [expr {$out_mid * 1e6}]
+measure::figure pair_vds_n_v $vds_n
+measure::figure pair_vds_p_v $vds_p

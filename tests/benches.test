@@ -105,7 +105,7 @@ proc bench {name standin args} {
         foreach line [split [read_text [file join $::root benches $name.sp]] \n] {
             if {![regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> include]} {
                 lappend deck $line
-            } elseif {$include in {spice/rrbuf.spice benches/split.inc}} {
+            } elseif {$include in {spice/rrbuf.spice benches/split.inc benches/blocks.inc}} {
                 lappend deck $replacement
                 incr substituted
             } elseif {[string match benches/* $include] || $include in $blocks} {
@@ -219,6 +219,35 @@ proc negate {file column folder} {
     lset fields $column [expr {-[lindex $fields $column]}]
     lset lines 1 " [join $fields { }]"
     write_text $path [join $lines \n]
+}
+
+# The column named to gets the values of the column named from.
+proc copy_column {file from to folder} {
+    set path [file join $folder $file]
+    set rows [lmap line [split [string trim [read_text $path]] \n] {regexp -all -inline {\S+} $line}]
+    set source [lsearch -exact [lindex $rows 0] $from]
+    set target [lsearch -exact [lindex $rows 0] $to]
+    if {$source < 0 || $target < 0} {
+        error "$file has no column $from or $to"
+    }
+    set lines [list " [join [lindex $rows 0] { }]"]
+    foreach row [lrange $rows 1 end] {
+        lset row $target [lindex $row $source]
+        lappend lines " [join $row { }]"
+    }
+    write_text $path [join $lines \n]\n
+}
+
+# The column named is left out, header and data.
+proc drop_column {file name folder} {
+    set path [file join $folder $file]
+    set rows [lmap line [split [string trim [read_text $path]] \n] {regexp -all -inline {\S+} $line}]
+    set index [lsearch -exact [lindex $rows 0] $name]
+    if {$index < 0} {
+        error "$file has no column $name"
+    }
+    set lines [lmap row $rows {string cat " " [join [lreplace $row $index $index] " "]}]
+    write_text $path [join $lines \n]\n
 }
 
 # Tolerance match
@@ -471,11 +500,29 @@ test offset-1.2 {negative offset} -body {
 
 # Supply current
 
-set supply {dut_idd 200e-6 dut_ipd 1e-6 dut_ibias_pd 0.3 dut_gate_p 0.5 dut_gate_n 0.5}
+set supply {dut_ipd 1e-6 dut_ibias_pd 0.3 dut_gate_p 0.5 dut_gate_n 0.5}
+
+# each share at mid-supply, in the order bias, input, summing, class-AB, output
+proc supply_shares {params} {
+    set defaults {dut_bias 25e-6 dut_input 10e-6 dut_source 50e-6 dut_replica 10e-6
+        dut_stack 10e-6 dut_mop_low 60e-6 dut_mop_high 100e-6}
+    dict with defaults {}
+    dict with params {}
+    list $dut_bias $dut_input [expr {2.0 * $dut_source + $dut_replica}] [expr {2.0 * $dut_stack}] \
+        [expr {0.5 * ($dut_mop_low + $dut_mop_high)}]
+}
+
+proc supply_expected {params} {
+    set expected {}
+    foreach share [supply_shares $params] {
+        lappend expected {*}[relative [expr {$share * 1e6}] 0.001]
+    }
+    return $expected
+}
 
 test supply-1.1 {quiescent current} -body {
     figure supply standin_supply.sp idd_ua -params $supply
-} -match within -result [relative [expr {[dict get $supply dut_idd] * 1e6}] 0.005]
+} -match within -result [relative [expr {[tcl::mathop::+ {*}[supply_shares $supply]] * 1e6}] 0.001]
 
 test supply-1.2 {power-down current} -body {
     figure supply standin_supply.sp ipd_ua -params $supply
@@ -490,6 +537,111 @@ test supply-1.4 {rail figures} -body {
     set figures [bench supply standin_supply.sp -params $supply]
     list [dict get $figures vgs_max_v] [dict get $figures vds_max_v]
 } -match within -result [rail_expected $supply]
+
+# Shares by block
+
+set supply_names {idd_bias_ua idd_input_ua idd_summing_ua idd_class_ab_ua idd_output_ua}
+
+# no two shares alike, so one read in the place of another is seen
+set unequal [dict merge $supply {dut_bias 7e-6 dut_input 13e-6 dut_source 40e-6 dut_replica 6e-6
+    dut_stack 11e-6 dut_mop_low 30e-6 dut_mop_high 120e-6}]
+
+test supply-2.1 {shares} -body {
+    set figures [bench supply standin_supply.sp -params $supply]
+    lmap name $supply_names {dict get $figures $name}
+} -match within -result [supply_expected $supply]
+
+test supply-2.2 {unequal shares} -body {
+    set figures [bench supply standin_supply.sp -params $unequal]
+    lmap name $supply_names {dict get $figures $name}
+} -match within -result [supply_expected $unequal]
+
+test supply-2.3 {current in the summing stage that no probe reads} -body {
+    bench supply standin_supply.sp -params [dict merge $supply {dut_stray 5e-6}]
+} -returnCodes error -match glob -result {*exited with status*add up to 245.000 uA, idd is 250.000 uA}
+
+# ngspice writes no table when a let names a device it lacks
+test supply-2.4 {a probed device renamed} -body {
+    bench supply standin_supply.sp -params [dict merge $supply {dut_renamed 1}]
+} -returnCodes error -match glob -result {*exited with status*supply.txt: no such file}
+
+test supply-2.5 {a share read twice} -body {
+    bench supply standin_supply.sp -params $supply -tamper {copy_column supply.txt idd_bias idd_input}
+} -returnCodes error -match glob -result {*exited with status*add up to 260.000 uA, idd is 245.000 uA}
+
+test supply-2.6 {a share with a garbled field} -body {
+    bench supply standin_supply.sp -params $supply -tamper {garble supply.txt 9 45e-6}
+} -returnCodes error -match glob -result {*exited with status*is not a finite number}
+
+test supply-2.7 {a share missing from the table} -body {
+    bench supply standin_supply.sp -params $supply -tamper {drop_column supply.txt idd_class_ab}
+} -returnCodes error -match glob -result {*exited with status*no column idd_class_ab}
+
+# Output pair and input pairs over the common mode
+
+# The PMOS is least at VSS and both devices at mid common mode in the first set,
+# the NMOS at VDD and at mid in the second. DN1 and DP2 are farther from their
+# tails in the first, DN2 and DP1 in the second.
+set pmos_least [dict merge $supply {dut_mop_low 40e-6 dut_mop_high 100e-6 dut_mon_low 90e-6
+    dut_mon_high 60e-6 dut_dn1 0.3 dut_dn2 0.4 dut_dp1 0.25 dut_dp2 0.2}]
+set nmos_least [dict merge $supply {dut_mop_low 100e-6 dut_mop_high 70e-6 dut_mon_low 80e-6
+    dut_mon_high 30e-6 dut_dn1 0.45 dut_dn2 0.35 dut_dp1 0.15 dut_dp2 0.3}]
+
+# least current of either device, then the lesser at mid common mode, in uA
+proc out_expected {params} {
+    dict with params {
+        set least [expr {min($dut_mop_low, $dut_mop_high, $dut_mon_low, $dut_mon_high) * 1e6}]
+        set middle [expr {min($dut_mop_low + $dut_mop_high, $dut_mon_low + $dut_mon_high) * 0.5e6}]
+    }
+    list $least 0.01 $middle 0.01
+}
+
+# TN at VSS and TP at VDD at the far rail
+proc vds_expected {params} {
+    dict with params {
+        list [expr {$::vdd - min($dut_dn1, $dut_dn2)}] 1e-3 [expr {$::vdd - min($dut_dp1, $dut_dp2)}] 1e-3
+    }
+}
+
+test supply-3.1 {output PMOS least} -body {
+    set figures [bench supply standin_supply.sp -params $pmos_least]
+    list [dict get $figures out_min_ua] [dict get $figures out_mid_ua]
+} -match within -result [out_expected $pmos_least]
+
+test supply-3.2 {output NMOS least} -body {
+    set figures [bench supply standin_supply.sp -params $nmos_least]
+    list [dict get $figures out_min_ua] [dict get $figures out_mid_ua]
+} -match within -result [out_expected $nmos_least]
+
+test supply-3.3 {pair VDS, DN1 and DP2 farthest} -body {
+    set figures [bench supply standin_supply.sp -params $pmos_least]
+    list [dict get $figures pair_vds_n_v] [dict get $figures pair_vds_p_v]
+} -match within -result [vds_expected $pmos_least]
+
+test supply-3.4 {pair VDS, DN2 and DP1 farthest} -body {
+    set figures [bench supply standin_supply.sp -params $nmos_least]
+    list [dict get $figures pair_vds_n_v] [dict get $figures pair_vds_p_v]
+} -match within -result [vds_expected $nmos_least]
+
+test supply-3.5 {sweep table missing} -body {
+    bench supply standin_supply.sp -params $pmos_least -tamper {remove_file supply_dc.txt}
+} -returnCodes error -match glob -result {*exited with status*supply_dc.txt: no such file}
+
+test supply-3.6 {sweep with a garbled output current} -body {
+    bench supply standin_supply.sp -params $pmos_least -tamper {garble supply_dc.txt 1 1.0}
+} -returnCodes error -match glob -result {*exited with status*is not a finite number}
+
+test supply-3.7 {sweep short of VDD} -body {
+    bench supply standin_supply.sp -params $pmos_least -tamper {drop_last supply_dc.txt}
+} -returnCodes error -match glob -result {*exited with status*300 points from 0 to 2.99 V, expected 10 mV steps from 0 to 3.0 V}
+
+test supply-3.8 {OUT lost at the first point of the sweep} -body {
+    bench supply standin_supply.sp -params $pmos_least -tamper {negate supply_dc.txt 9}
+} -returnCodes error -match glob -result {*exited with status*OUT is -1.500 V at VCM 0.00 V, off mid-supply}
+
+test supply-3.9 {sweep without a tail voltage} -body {
+    bench supply standin_supply.sp -params $pmos_least -tamper {drop_column supply_dc.txt v(xdut.xinput.tp)}
+} -returnCodes error -match glob -result {*exited with status*no column v(xdut.xinput.tp)}
 
 # Noise
 

@@ -37,6 +37,21 @@ test split-1.2 {only the input stage has its own supply pins} -body {
     }
 } -result Xinput
 
+# The supply bench's copy gives every block its own supply and ground pins
+
+test blocks-1.1 {blocks copy wires the leaf cells as the top cell does} -body {
+    set folded [lmap line [instances [file join $root benches blocks.inc]] {
+        regsub -all {\m(VDD|VSS)[BISO]\M} $line {\1}
+    }]
+    expr {[lsort $folded] eq [instances [file join $root spice rrbuf.spice]]}
+} -result 1
+
+test blocks-1.2 {each block has a supply and a ground pin of its own} -body {
+    lsort [lmap line [instances [file join $root benches blocks.inc]] {
+        list [lindex $line 0] {*}[lsearch -all -inline -regexp [lrange $line 1 end] {^(VDD|VSS)}]
+    }]
+} -result {{Xbias VDDB VSSB} {Xinput VDDI VSSI} {Xout VDDO VSSO} {Xsum VDDS VSSS}}
+
 # The gm bench's copy has a 0 V source between each input-stage drain and the
 # blocks that load it
 
