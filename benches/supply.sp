@@ -1,4 +1,4 @@
-* rrbuf supply current by block at mid-supply, then in power-down; output pair and input pairs over the common mode
+* rrbuf supply current by block, power-down current, and the output and input pairs over the common mode
 .include benches/blocks.inc
 
 * 1 TOhm from every node to ground lets Newton find the operating point of the
@@ -14,8 +14,8 @@ Rpd pdsrc pd 1k
 Vin insrc 0 {vdd/2}
 Rinp insrc inp 1k
 
-* follower with a level shift, INN = OUT + VIN - VDD/2: the plain follower at
-* VIN = VDD/2, and OUT held at mid-supply while the DC sweep moves VIN
+* level-shifted follower, INN = OUT + VIN - VDD/2. At VIN = VDD/2 it is the plain
+* follower, and in the DC sweep it holds OUT at mid-supply
 Einn innsrc 0 vol='v(out) + v(insrc) - vdd/2'
 Rinn innsrc inn 1k
 
@@ -48,10 +48,12 @@ save vdd#branch vsupply_bias#branch vsupply_input#branch vsupply_out#branch vgro
 tran 20n 100u
 let idd = -i(vdd)
 
-* shares of idd, each as drawn from VDD: the bias legs; the P tail and PMOS 1:3
-* mirror; the top sources with their gate-line replica XMBS, which also feed the
-* N pair and the bottom mirror; the two class-AB stacks, XMABN_I1 and XMABN_I2 over
-* XMABN_R and XMON_R, and XMOP_R over XMABP_R and XMABP_I1 and I2; MOP.
+* shares of idd, each as drawn from VDD
+*   bias: the five legs of rrbuf_bias (IBIAS comes from the bench's own supply)
+*   input: the P tail and the PMOS 1:3 mirror (the N side runs on the top sources)
+*   summing: top sources XMS1 and XMS2 and their gate-line replica XMBS
+*   class_ab: XMABN_I1 and XMABN_I2 atop the N stack, XMOP_R atop the P stack
+*   output: MOP
 * PSP gives a PMOS terminal current with an NMOS sign, so a source on VDD reads negative.
 let idd_bias = i(vsupply_bias)
 let idd_input = i(vsupply_input)
