@@ -1,4 +1,4 @@
-* rrbuf follower offset at mid-supply from a settled transient
+* rrbuf follower offset at mid-supply, with the P pair alone and with the N pair alone
 .include spice/rrbuf.spice
 
 * 1 TOhm from every node to ground lets Newton find the operating point of the
@@ -9,7 +9,9 @@ Vdd vdd 0 {vdd}
 .include benches/bias.inc
 Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
-Vin insrc 0 {vdd/2}
+
+* mid-supply until 20 us, then 0.3 V (N pair off), then VDD - 0.3 V (P pair off)
+Vin insrc 0 pwl(0 {vdd/2} 20u {vdd/2} 20.1u 0.3 30u 0.3 30.1u {vdd-0.3})
 Rinp insrc inp 1k
 
 Xdut inp out out pd ib vdd 0 rrbuf
@@ -18,7 +20,7 @@ Xdut inp out out pd ib vdd 0 rrbuf
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 20u
+tran 20n 40u
 let error = v(out) - v(inp)
 wrdata offset.txt error
 .endc

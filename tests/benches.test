@@ -209,6 +209,20 @@ proc garble {file column time folder} {
     error "$file has no row at $time"
 }
 
+# Rows from time on are dropped.
+proc cut_after {file time folder} {
+    set path [file join $folder $file]
+    set lines [split [string trim [read_text $path]] \n]
+    set kept [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        if {[lindex $line 0] >= $time} {
+            break
+        }
+        lappend kept $line
+    }
+    write_text $path [join $kept \n]\n
+}
+
 proc drop_last {file folder} {
     set path [file join $folder $file]
     write_text $path [join [lrange [split [string trim [read_text $path]] \n] 0 end-1] \n]\n
@@ -542,6 +556,37 @@ test offset-1.1 {positive offset} -body {
 test offset-1.2 {negative offset} -body {
     figure offset standin_amp.sp vos_mv -params $negative
 } -match within -result [offset_expected $negative]
+
+# The follower's error at input v is (VDD/2 - v + A vos)/(1 + A), because the
+# stand-in's output sits at mid-supply plus its open-loop drive.
+proc error_mv {gain offset input} {
+    expr {(0.5 * $::vdd - $input + $gain * $offset) / (1.0 + $gain) * 1e3}
+}
+
+proc offsets_expected {params} {
+    dict with params {
+        set middle [error_mv $dut_gain $dut_offset [expr {0.5 * $::vdd}]]
+        set low [error_mv $dut_gain $dut_offset_low 0.3]
+        set high [error_mv $dut_gain $dut_offset_high [expr {$::vdd - 0.3}]]
+    }
+    list $middle 0.005 $low 0.005 $high 0.005 [expr {$low - $high}] 0.005
+}
+
+proc offset_figures {params} {
+    set figures [bench offset standin_amp.sp -params $params]
+    lmap name {vos_mv vos_low_mv vos_high_mv step_mv} {dict get $figures $name}
+}
+
+set falling_offset {dut_gain 1e5 dut_offset 0.4e-3 dut_offset_low 1.3e-3 dut_offset_high -0.6e-3}
+set rising_offset {dut_gain 1e5 dut_offset -0.2e-3 dut_offset_low -0.9e-3 dut_offset_high 1.7e-3}
+
+test offset-2.1 {P pair and N pair offsets, low above high} -body {
+    offset_figures $falling_offset
+} -match within -result [offsets_expected $falling_offset]
+
+test offset-2.2 {P pair and N pair offsets, high above low} -body {
+    offset_figures $rising_offset
+} -match within -result [offsets_expected $rising_offset]
 
 # Supply current
 
@@ -964,6 +1009,22 @@ test damage-1.1 {offset table missing} -body {
 test damage-1.2 {offset table with a garbled error field} -body {
     bench offset standin_amp.sp -params $positive -tamper {garble offset.txt 1 19e-6}
 } -returnCodes error -match glob -result {*exited with status*is not a finite number}
+
+test damage-1.6 {offset table with a garbled error field at the low input} -body {
+    bench offset standin_amp.sp -params $falling_offset -tamper {garble offset.txt 1 29e-6}
+} -returnCodes error -match glob -result {*exited with status*is not a finite number}
+
+test damage-1.7 {offset table with a garbled error field at the high input} -body {
+    bench offset standin_amp.sp -params $falling_offset -tamper {garble offset.txt 1 39e-6}
+} -returnCodes error -match glob -result {*exited with status*is not a finite number}
+
+test damage-1.8 {offset table cut short inside the high input's window} -body {
+    bench offset standin_amp.sp -params $falling_offset -tamper {cut_after offset.txt 39e-6}
+} -returnCodes error -match glob -result {*exited with status*before 40 us}
+
+test damage-1.9 {offset table cut short before the high input} -body {
+    bench offset standin_amp.sp -params $falling_offset -tamper {cut_after offset.txt 30e-6}
+} -returnCodes error -match glob -result {*exited with status*before 40 us}
 
 test damage-1.3 {openloop step table missing} -body {
     bench openloop standin_amp.sp -params $flat -tamper {remove_file openloop_12.txt}
