@@ -7,7 +7,7 @@ namespace eval measure {
     namespace export read_table crossing_unity phase_deg phase_margin \
         gain_margin gain_db_at settle_time mean_over worst_max worst_min figure read_text \
         read_index sweep rail_figures log_interpolate join_tables swing_limits read_values \
-        read_noise_summary least_transit mirror_pole gm_sweep
+        read_noise_summary least_transit mirror_pole gm_sweep signed_gain_db_at
 }
 
 # Number checks
@@ -230,6 +230,23 @@ proc measure::gain_margin {freqs re im} {
         }
     }
     list [expr {-[decibels [lindex $magnitudes end]]}] 1
+}
+
+# Gain in dB at f0 with the sign of its real part there: a gain whose low-frequency
+# pole lies in the right half plane has a phase between -90 and -180 degrees, and an
+# inverted gain of 119 dB prints as -119.
+proc measure::signed_gain_db_at {freqs re im f0} {
+    set gain [gain_db_at $freqs $re $im $f0]
+    set f0 [expr {min(max($f0, [lindex $freqs 0]), [lindex $freqs end])}]
+    for {set i 1} {$i < [llength $freqs]} {incr i} {
+        set low [lindex $freqs $i-1]
+        set high [lindex $freqs $i]
+        if {$f0 <= $high} {
+            set weight [expr {log($f0 / $low) / log($high / $low)}]
+            set real [expr {[lindex $re $i-1] + $weight * ([lindex $re $i] - [lindex $re $i-1])}]
+            return [expr {$real < 0.0 ? -$gain : $gain}]
+        }
+    }
 }
 
 proc measure::gain_db_at {freqs re im f0} {

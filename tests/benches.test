@@ -399,6 +399,21 @@ test openloop-2.5 {gain falling with VCM: UGF ratio} -body {
     figure openloop standin_amp.sp ugf_ratio -params $falling
 } -match within -result [relative [expr {[lindex [amp_unity $falling] 0] / [lindex [amp_unity $falling] 1]}] 0.01]
 
+# a gain inverted above dut_invert: a0 keeps its sign and the inverted steps are counted
+test openloop-3.1 {gain inverted above 1.225 V: a0 at mid-supply reads negative} -body {
+    set figures [bench openloop standin_amp.sp -params {dut_gain 1e4 dut_slope 0 dut_pole 100 dut_invert 1.225}]
+    list [dict get $figures a0_db] [dict get $figures a0_inverted_steps]
+} -match within -result {-80.0 0.05 36 0}
+
+test openloop-3.2 {gain inverted above 2.525 V: a0 positive, the top ten steps counted} -body {
+    set figures [bench openloop standin_amp.sp -params {dut_gain 1e4 dut_slope 0 dut_pole 100 dut_invert 2.525}]
+    list [dict get $figures a0_db] [dict get $figures a0_inverted_steps]
+} -match within -result {80.0 0.05 10 0}
+
+test openloop-3.3 {no inversion} -body {
+    figure openloop standin_amp.sp a0_inverted_steps -params $flat
+} -result 0
+
 # Loop gain
 
 set twopole {dut_gain 1e4 dut_pole 100 dut_second 2e6}
