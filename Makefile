@@ -3,7 +3,7 @@
 CONFIG := signoff/rrbuf.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all layout test signoff unit model model-parameters pending crossings nqs mismatch plots clean
+.PHONY: all layout test signoff unit model model-parameters pending crossings nqs mismatch plots cpu clean
 
 # step and openloop benches at the typical corner, on the drawn input stage
 all: layout
@@ -83,6 +83,10 @@ plots: layout
 	tclsh doc/layout.tcl build/gds/rrbuf_input.gds
 	$(SIM) openloop --corner tt --schematic --out build/plots/openloop_schematic
 	tclsh doc/plots.tcl $(RUN) build/plots/openloop_schematic/spec/openloop/tt
+
+# CPU minutes per configuration and bench of the last `make test`, from its run folders
+cpu:
+	@tclsh doc/cpu.tcl $(CONFIGS:signoff/%.toml=build/signoff/%)
 
 clean:
 	rm -rf build spec
