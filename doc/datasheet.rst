@@ -5,7 +5,7 @@ rrbuf is a rail-to-rail input and output unity-gain buffer for IHP SG13G2, built
 2.5 V to 3.6 V rail and -40 C to 85 C. It drives 10 pF in parallel with 10 kOhm to mid-supply, which is the
 sampling capacitor of the ADC it feeds. The input stage is drawn (layout/rrbuf_input.tcl) and the other three
 blocks are schematics. Unless a paragraph names another run, every figure on this page comes from the run
-`signoff run signoff/rrbuf.toml` in CI's `.ci/run` at commit 85221b5 (a fresh clone), which simulates the
+`signoff run signoff/rrbuf.toml` in CI's `.ci/run` at commit 822c0dc (a fresh clone), which simulates the
 extracted input stage (Magic, wiring capacitance only) with the schematic bias block, summing stage and output
 stage. Figures marked first cut come from the CI run at commit 7964cbf, on the extracted first-cut core, before
 the quiet redesign (doc/failures.rst, "Quiet redesign"). Figures marked model come from the real-number model
@@ -47,7 +47,7 @@ Figure                                          Limit         tt         tt     
 UGF over VCM, least (MHz)                       >= 3          4.20       4.24       3.59       ss_hot
 UGF over VCM, largest (MHz)                                   5.29       5.26       6.87       ff_cold
 UGF ratio                                       <= 1.5        1.26       1.24       1.30       ss_hot
-input-stage gm ratio (gm bench)                 <= 1.5        1.22       1.22       1.28       ss_hot
+input-stage gm ratio (gm bench)                 <= 1.5        1.22       1.22       1.27       ss_hot
 phase margin, follower (deg)                    >= 55         68.4       70.6       68.2       ff_cold
 gain margin, follower (dB)                                    14.0       15.9       14.6       ff_hot
 DC gain at mid common mode (dB)                 >= 80         93.0       96.6       92.0       ff_hot
@@ -55,15 +55,19 @@ DC gain, every corner at 2.5 V (dB)             >= 80         93.7       98.8   
 swing to VDD (mV)                               <= 150        12.4       25.3       32.7       ss_hot
 swing to VSS (mV)                               <= 150        12.8       8.9        12.1       ss_hot
 offset sigma, 30 samples (mV)                   <= 3          1.88       1.17       1.17       tt
+offset step across the handover (mV)            (0.15)                   -0.141     -0.362     ss_cold
+offset step sigma, 30 samples (mV)              <= 1.5                   1.17       1.17       tt
 supply current (uA)                             <= 350        195        243        254        ss_hot
+output pair's least current over VCM (uA)                                68.0       60.5       ss_cold
+input pairs' largest VDS (V)                                             2.40       3.07       ff_cold
 power-down current (uA)                         <= 1          0.004      0.009      0.012      ss_hot
 settling of a 0.2 V to VDD - 0.2 V step (us)    <= 2          0.62       0.62       0.65       ff_hot
 settling of a 0.3 V step near a rail (us)                     0.18       0.20       0.24       ss_hot
 wake-up (us)                                    <= 10         1.60       2.88       3.18       ss_hot
 input-stage current (uA)                        <= 55         52.3       51.2       53.1       ff_cold
 input noise at 1 kHz (nV/rtHz)                  (<= 60)       161        103.5      120.8      ff_hot
-model UGF error against the transistors (%)     <= 10         3.55       1.77       4.40       ss_cold
-model least UGF (MHz)                           >= 3          4.24       4.27       3.62       ss_hot
+model UGF error against the transistors (%)     <= 10         3.55       1.76       4.50       ss_cold
+model least UGF (MHz)                           >= 3          4.24       4.27       3.63       ss_hot
 THD on the model, 1 kHz follower (dB)           (<= -60)      -97.1      -90.5      -79.8      ss_cold
 least pair fT over the largest UGF              >= 3                     3.81       3.14       ff_cold
 bottom mirror's pole over the largest UGF       >= 2.7                   3.25       2.82       ff_cold
@@ -71,14 +75,15 @@ bottom mirror's pole over the largest UGF       >= 2.7                   3.25   
 
 The supply-current row holds at tt alone; its worst value is that of the supply bench at the other corners. The
 noise and THD rows are stretch goals. Noise is missed (see Noise below) and THD is met on the model. The model's
-least UGF, the pair fT ratio and the mirror-pole ratio are project rows (model_ugf_min, pair_ft_ratio and
-mirror_pole_ratio), and the first cut had no bench for the last two. Margins that the redesign aimed at without
-a row: the DC gain at 2.5 V is at least 87.0 dB at every corner (aim 84 dB) and the 30-sample offset sigma is
-1.17 mV (aim 1.6 mV).
+least UGF, the pair fT ratio, the mirror-pole ratio and the two offset-step rows are project rows (model_ugf_min,
+pair_ft_ratio, mirror_pole_ratio, offset_step and offset_step_sigma), and the first cut had no bench for the last
+four. offset_step is a stretch row (its limit in brackets), missed at ss_cold and ff_cold (see Offset across the
+handover). The output pair's current and the pairs' drain-source voltage have no row. Margins that the redesign
+aimed at without a row: the DC gain at 2.5 V is at least 87.0 dB at every corner (aim 84 dB) and the 30-sample
+offset sigma is 1.17 mV (aim 1.6 mV).
 
-The redesign costs supply current (243 uA at tt against 195 uA; the output pair alone idles at 73 uA, see
-Sizing; how the 48 uA divide between blocks was not traced) and wake-up time (2.9 us against 1.6 us), whose
-cause was not traced either. Both stay well inside their rows.
+The redesign costs supply current (243 uA at tt against 195 uA, see Supply current by block) and wake-up time
+(2.9 us against 1.6 us, see Power-down). Both stay well inside their rows.
 
 .. image:: ugf_vcm.png
 
@@ -86,6 +91,51 @@ The curves on this page come from the bench folders of the CI run at commit 8522
 its openloop bench at tt, ss_hot and ff_cold, and from a schematic run at tt outside CI (`make plots`), whose
 input stage carries no wire loads. That run gives 4.239 MHz to 5.277 MHz, so its curve lies on the extracted
 tt curve within 0.3 %.
+
+Supply current by block
+-----------------------
+
+The supply bench splits the quiescent current of the follower at mid-supply between the blocks. It runs a copy
+of the buffer (benches/blocks.inc) with every block on its own supply pins beside the top cell, at the same
+input, and reads each block's current from its own pins. Inside rrbuf_sum, which is one block with two budget
+lines, the top sources and the class-AB stacks are told apart by the source currents of their devices. The
+shares must add up to the top cell's supply current within 10 nA, or the bench fails. Figures in uA:
+
+==========================  ======  ======  =======  ======  =======  =======
+Share                       Budget  tt      ss_cold  ss_hot  ff_cold  ff_hot
+==========================  ======  ======  =======  ======  =======  =======
+bias block                  15      26.0    25.6     25.6    26.7     26.4
+input stage                 50      10.5    21.7     23.9    10.7     10.6
+summing sources             60      112.7   110.7    110.9   115.5    114.4
+class-AB stacks             10      20.6    20.0     20.2    21.2     21.0
+output pair                 40      73.1    69.3     73.0    79.0     79.7
+whole buffer                175     242.9   247.3    253.6   253.0    252.2
+==========================  ======  ======  =======  ======  =======  =======
+
+Each share is the current that its devices draw from VDD:
+
+- bias block: the five 5.2 uA legs that make VBP, VSWN, VSWP, VCN and VCP. The specification's 15 uA counts
+  the 5 uA reference, which here comes from the bench and is not in the share. Each cascode and switch
+  voltage has a replica leg of its own, which the budget did not count.
+- input stage: the P tail and the PMOS 1:3 mirror. The N pair draws its current through the top sources, so
+  it falls in the summing share. Its budget of 50 uA applies with the common mode at a rail, which the istage
+  bench covers (istage_current). At 2.5 V the share is 22 uA to 24 uA at mid-supply, because the switch window
+  is closed there (design review finding 15): MSN already carries about 3 uA, and the PMOS mirror draws four
+  times that.
+- summing sources: the two top sources at 51 uA each and their 10 uA gate-line replica (XMBS). Each source
+  carries 4 Iref for one N device while slewing plus 10 uA (design review finding 5), which the plan's 100 uA
+  already counts. The replica leg came with the quiet redesign's degenerated gate line.
+- class-AB stacks: two stacks of 10 uA each, where the budget counts one.
+- output pair: the output PMOS. The stacks set the pair's current through replicas at 1/8 of the output
+  devices' width, so it idles near 8 x 10 uA. The quiet redesign doubled it so that MOP's VSG (0.83 V) leaves
+  the degenerated top stack its drop, and it stays there because it sets the second pole (design review C1).
+
+The output pair's current over the common mode comes from a DC sweep of the copy's common mode from VSS to VDD
+in 10 mV steps with OUT at mid-supply, as in the openloop bench. It rises with the common mode, from 68 uA where
+the P pair runs alone to 93 uA near VDD at tt. Its least (out_min_ua) lies at VCM = 0 at every corner: 60.5 uA
+at ss_cold, 64.2 uA at ss_hot, 68.0 uA at tt, 73.6 uA at ff_cold and 74.4 uA at ff_hot. Both output devices
+carry the same current there, to within the load's current from OUT's error. The architecture's phase-margin
+budget assumed a class-AB floor of 25 uA, which the design keeps with a wide margin.
 
 Two UGF readings
 ----------------
@@ -110,7 +160,28 @@ ff_hot     4.28 / 5.40, 1.261                  3.96 / 5.16, 1.304
 Since the redesign the follower loop's own least UGF lies below the openloop reading at every corner, by 1.5 %
 at tt and 8 % at ss_hot and ff_hot, so the openloop reading is no longer the conservative one for the least
 UGF. The follower loop's figures still meet both rows' limits: 3.31 MHz at least and a ratio of 1.368 at most,
-both at ss_hot. Where in the range the two readings part was not traced.
+both at ss_hot.
+
+The two readings part at the ends of the follower's range, because the follower's output sits at its input
+level. At VDD - 0.15 V the output PMOS carries the load's 110 uA to 165 uA on top of its idle current, so its
+saturation voltage (0.35 V to 0.44 V) is well above the 0.15 V it is given. It runs deep in triode, and its
+channel conductance (0.74 mS to 1.23 mS) loads OUT more than the 10 pF does at the UGF. The follower's least
+UGF therefore lies at the top of its range at tt, ss_hot and ff_hot (4.17 MHz at 2.85 V, 3.31 MHz at 2.35 V and
+3.96 MHz at 3.45 V), where the openloop bench, with OUT at mid-supply, reads 4.78, 3.76 and 4.93 MHz. The output
+NMOS at 0.15 V has a lower saturation voltage and conductance, so the bottom end falls less (about 4 % to 6 %).
+These runs were made outside CI on the netlists of the CI run, with copies of the two decks:
+
+- the openloop deck with its servo holding OUT at the common mode instead of mid-supply reproduces the fall (12 %
+  to 20 % at the top point), and with the AC on INN instead of INP it matches the loopgain bench within 0.4 %
+  at every point at all three corners;
+- the loopgain deck with the load returned to the input level, so that it draws no current, recovers about 60 %
+  of the fall, and OUT's position alone makes the rest;
+- the first cut's wider output PMOS (80/0.5 um) recovers 28 % to 39 % of the fall but lowers the loop's UGF
+  elsewhere by up to 4.4 %. The first cut's own loop fell by 3.1 % at the top point, against 12 % now.
+
+In mid-range (0.65 V to VDD - 0.65 V) the two readings differ only by the common-mode term above: the openloop
+reading stands up to 4.9 % above the loop at its peaks and 1 % to 2.3 % below it in its valleys, where the
+openloop bench finds its least at tt and ff_hot.
 
 .. image:: loopgain.png
 
@@ -152,7 +223,7 @@ wiring capacitance on the signal nets    DN1 9.8 fF, DN2 13.2 fF, DP1 15.5 fF, D
 DRC (PDK KLayout deck), LVS, extraction  clean, match, done (`signoff run signoff/rrbuf_input.toml`)
 LU.b, own script                         every N+ area within 14.3 um of a substrate tie (limit 20 um)
 wide-metal spacing, own script           0 violations
-gm ratio, gm bench, extracted            1.217 (tt) to 1.275 (ss_hot)
+gm ratio, gm bench, extracted            1.217 (tt) to 1.271 (ss_hot)
 =======================================  =============================================================
 
 Each net's figure sums every wiring capacitor that touches it, so a capacitor between two of these nets counts
@@ -183,19 +254,26 @@ beyond 14.3 um of a tie.
 Input-stage transconductance
 ----------------------------
 
-The gm bench drives the drawn input stage differentially at DC common modes from VSS to VDD in 10 mV steps, with
-its drains loaded by the schematic summing stage (through 0 V sense sources) and OUT held at mid-supply by a
-slow servo, and reads gm at 1 kHz. These figures come from `signoff run signoff/rrbuf_input.toml` in the same
-CI run, on the extracted core.
+The gm bench sweeps the common mode of the drawn input stage from VSS to VDD in 10 mV steps, in one DC sweep.
+The stage is loaded by the schematic summing stage, and OUT is held at mid-supply by the openloop bench's servo
+in its DC form (INN = VCM + OUT - VDD/2). Two more copies of the input stage (benches/gm.inc) sit on the same
+bias lines and common mode, with their drains held at the stage's own drain voltages and their differential
+input 2 mV above and below the stage's own. gm is the difference of their drain currents over the 4 mV between
+them. Each point of the sweep starts from the one before, so a corner takes about 6 s. The earlier form of the
+bench solved an operating point from scratch at each of the 251 to 361 common modes and read gm at 1 kHz, which
+took about 250 s a corner. Both were run at ss_hot on the same netlists outside CI, and they agree within 0.4 %
+at every common mode (the DC reading is the higher, most at VSS), and within 0.3 % in the least, the most and
+the ratio at all five corners. These figures come from `signoff run signoff/rrbuf_input.toml` in the same CI
+run, on the extracted core.
 
 =========  ==========  ==========  ========
 Corner     least (uS)  most (uS)   ratio
 =========  ==========  ==========  ========
 tt         96.1        117.0       1.217
-ss_cold    115.8       141.7       1.224
-ss_hot     89.6        114.2       1.275
+ss_cold    115.9       141.7       1.222
+ss_hot     89.9        114.2       1.271
 ff_cold    112.7       137.9       1.224
-ff_hot     88.3        109.5       1.240
+ff_hot     88.4        109.6       1.240
 =========  ==========  ==========  ========
 
 The most lies in a transition at every corner. The least lies in mid-range, where each pair runs at Iref, at
@@ -220,8 +298,8 @@ from block runs on the same netlists, never from the openloop run it is compared
 =========================  ==================================================================================
 Parameter                  Block run
 =========================  ==================================================================================
-gm_n, gm_p over VCM        gm bench deck on the extracted input stage, loaded by the summing stage, 50 mV
-                           steps from VSS to VDD, read at 1 kHz
+gm_n, gm_p over VCM        gm bench deck on the extracted input stage, loaded by the summing stage, its DC
+                           sweep in 50 mV steps from VSS to VDD
 Cm, second pole, delay     model/miller.sp: OUT against a differential AC current across the input-stage
                            drains, inputs at mid-supply. Cm from the magnitude at 100 kHz, the pole from the
                            magnitude at the middle of the UGF range, the delay from the phase left over there
@@ -249,25 +327,28 @@ Corner     Cm      pole     delay     slew      model UGF  openloop   error   at
            (pF)    (MHz)    (ns)      least     least      least      (%)     (V)     (dB)
                                       (uA)      (MHz)      (MHz)
 =========  ======  =======  ========  ========  =========  =========  ======  ======  =======
-tt         3.556   32.4     1.81      20.5      4.267      4.235      1.77    2.05    -90.5
-ss_cold    3.897   30.8     1.29      20.2      4.675      4.481      4.40    0.55    -79.8
-ss_hot     3.911   29.6     2.01      20.7      3.617      3.586      1.66    1.40    -87.8
-ff_cold    3.200   34.3     1.54      20.7      5.532      5.487      2.71    0.50    -88.8
-ff_hot     3.225   29.7     2.41      20.8      4.313      4.282      1.98    0.00    -93.8
+tt         3.556   32.4     1.81      20.5      4.267      4.235      1.76    2.05    -90.5
+ss_cold    3.897   30.8     1.29      20.2      4.682      4.481      4.50    0.20    -79.8
+ss_hot     3.911   29.6     2.01      20.7      3.631      3.586      1.65    1.40    -87.8
+ff_cold    3.200   34.3     1.54      20.7      5.532      5.487      2.79    0.45    -88.8
+ff_hot     3.225   29.7     2.41      20.8      4.315      4.282      1.52    2.75    -93.8
 =========  ======  =======  ========  ========  =========  =========  ======  ======  =======
 
-Cm follows the PDK's MIM factor (1.1 at wcs, 0.9 at bcs). The model's least UGF lies within 1 % of the
-transistors' at four corners and 4.3 % above it at ss_cold. Its largest error falls at or near VSS at ss_cold,
-ff_cold and ff_hot, where the P pair takes over, and in mid-range at tt and ss_hot. The model's THD comes from
-its tables over the common mode (offset, gm and slew current). The model has no other nonlinearity inside the
-follower's range, so its THD says little about the distortion of the transistors, which no bench measures. Why
-the figure at ss_cold stands 8 dB to 14 dB above the other corners was not traced.
+Cm follows the PDK's MIM factor (1.1 at wcs, 0.9 at bcs). The model's least UGF lies within 1.3 % of the
+transistors' at four corners and 4.5 % above it at ss_cold. Its largest error falls near VSS at ss_cold and
+ff_cold, where the P pair takes over, near VDD at ff_hot, and in mid-range at tt and ss_hot. Since the gm bench
+became a DC sweep, its table reads up to 0.4 % higher near VSS than the 1 kHz reading it replaced, which moved
+the largest errors by up to 0.5 % (the CI run at 85221b5 gave 4.40 % at ss_cold and 1.98 % at ff_hot). The
+model's THD comes from its tables over the common mode (offset, gm and slew current). The model has no other
+nonlinearity inside the follower's range, so its THD follows the offset's change across the handover, and the
+figure at ss_cold stands 8 dB to 14 dB above the other corners because that change is largest there (see Offset
+across the handover). No bench measures the transistors' own distortion.
 
 .. image:: model.png
 
 The planted fault miller_size draws both Miller capacitors at twice their area. In the run's faults check it
 takes the transistors' least UGF to 1.841 MHz at ss_hot (2.836 MHz at most over the corners). Its second
-entry, miller_size_model, takes the model's own least UGF to 1.854 MHz at ss_hot (2.843 MHz at most). Both
+entry, miller_size_model, takes the model's own least UGF to 1.856 MHz at ss_hot (2.843 MHz at most). Both
 fall below their 3 MHz rows, and the model follows the slip because it takes Cm from its own AC bench.
 
 The model is held to the UGF alone. A step of 0.2 V to 2.8 V on the model with the first cut's tt parameter
@@ -412,6 +493,55 @@ on its schematic. The heavier degeneration lowers the summing devices' gm, which
 offset budget) and design review finding 7 give as the larger share of the offset; the offset bench does not
 split the spread by device.
 
+Offset across the handover
+--------------------------
+
+The follower's offset is not the same with either pair alone, and its change across the handover between the
+pairs is what distorts a rail-to-rail sine. The offset bench holds the follower at mid-supply, then at 0.3 V
+(the P pair alone), then at VDD - 0.3 V (the N pair alone), and prints the error OUT - IN of each settled state
+and the step, the first minus the second. The step is the model's VOS_N - VOS_P.
+
+=========  ===========  ================  =================  ==========
+Corner     mid-supply   P pair alone      N pair alone       step
+           (mV)         (mV)              (mV)               (mV)
+=========  ===========  ================  =================  ==========
+tt         -0.033       -0.149            -0.008             -0.141
+ss_cold    -0.022       -0.370            -0.008             -0.362
+ss_hot     -0.022       -0.141            -0.009             -0.132
+ff_cold    -0.018       -0.182            -0.005             -0.177
+ff_hot     -0.019       -0.079            -0.022             -0.057
+=========  ===========  ================  =================  ==========
+
+The P pair's error comes from the bottom mirror. With the P pair alone at 4 Iref the mirror carries about
+70 uA, and at ss_cold its drain-source voltage (0.150 V) falls below its saturation voltage (0.193 V), so its
+output conductance rises from 3 uS to 115 uS. The NMOS cascodes above it have different drains (FB, the
+mirror's gate, stands 0.33 V above VGN), which puts 1.6 mV between DP1 and DP2. On the triode mirror that is
+43 nA between its two sides, and over the P pair's 116 uS it is 0.37 mV at the input. At tt the mirror is just
+at the edge of saturation, which leaves 0.15 mV. These device figures come from DC follower sweeps with the
+PDK's operating-point values, outside CI. The three attempts to give the mirror more drain voltage at cold are
+in doc/failures.rst ("Offset step across the handover"). None is kept, because each broke a row or brought the
+buffer near an inverted low-frequency gain and an oscillating wake-up (design review findings 23 and 24), so
+the stretch row offset_step (0.15 mV, which keeps the model's THD near -88 dB) stays missed at ss_cold and
+ff_cold.
+
+In a chip the step is set by mismatch. Over the 30 samples of the offset row at tt its sigma is 1.17 mV, held
+by the row offset_step_sigma (1.5 mV), against 0.14 mV of systematic step. The model's THD testbench on the tt
+parameter file of the CI run, with VOS_N - VOS_P set to the step, gives (Icarus, outside CI):
+
+=========================================  =========
+VOS_N - VOS_P                              THD (dB)
+=========================================  =========
+0 (the systematic step only, -0.141 mV)    -90.5
++1 sigma (+1.17 mV)                        -83.5
+-1 sigma (-1.17 mV)                        -80.8
++3 sigma (+3.51 mV)                        -73.5
+-3 sigma (-3.51 mV)                        -72.5
+=========================================  =========
+
+So a chip's THD is set by its pairs' mismatch, not by the systematic step: a typical part reads about -82 dB
+and a three-sigma part about -73 dB, inside the specification's -60 dB stretch row. The two signs differ
+because the systematic step adds to one and subtracts from the other.
+
 Range crossings
 ---------------
 
@@ -473,9 +603,8 @@ The summing stage is sized for noise under its headroom:
 The output pair runs at a larger gate drive than in the first cut, to leave the top stack the drop of its
 degeneration: MOP 40/0.5 um and MON 36/0.6 um. The class-AB bias stacks run at 10 uA each through 1/8 replicas
 of the output devices, so by that ratio the output pair idles near 80 uA. The operating point of the supply
-bench's deck at tt, taken once outside CI from the CI run at 9411632 (same netlists as 85221b5), gives 73 uA in
-each output device with OUT at mid-supply, against the plan's 40 uA budget. No CI bench prints it; the supply
-row (243 uA at tt against 350 uA) holds the whole. MON is wide enough to keep VGN below the bottom mirror's gate
+bench gives 73 uA in each output device at tt with OUT at mid-supply (see Supply current by block), against
+the plan's 40 uA budget. MON is wide enough to keep VGN below the bottom mirror's gate
 FB at the lowest mirror current, or the floating current source's NMOS takes the whole branch (design review
 finding 20).
 
@@ -492,6 +621,21 @@ is 12 nA at worst (ss_hot), IBIAS sits at 8 mV or less, and the startup bench wa
 2.6 us to 3.2 us at the five corners. The planted fault pd_ignored ties the bias block's PD to VSS, and the
 buffer then draws 204 uA to 215 uA in power-down.
 
+The wake-up time is set by the PD release, never by the supply ramp (OUT follows within 0.16 us of VDD reaching
+99 % at tt, ss_hot and ff_cold), and at tt and ss_hot by the release with the input at VDD - 0.2 V. The line
+that settles last is VBS, the gate line of the two 480/6 um top sources. PD holds it at VDD. After the release
+the 10 uA replica leg pulls it down at about 1 V/us into about 11 pF of gate, and then it settles with a time
+constant of 0.6 us, from 50 kOhm to 57 kOhm of replica and rppd against that gate. The first cut's line
+(240/2 um sources) settled ten times faster. While VBS still moves, OUT lags the input by about 18 ns times its
+slope at ss_hot (15 ns at tt), so OUT comes within 1 mV at 3.18 us and 2.88 us, while VBS itself reaches 1 mV of
+its final level only at 5.4 us and 4.8 us. Its level matters little: gates held 30 mV off VBS move the settled
+OUT by 0.05 mV at most. With the top sources' gates driven from an ideal copy of VBS, the figure falls to
+2.11 us (ss_hot) and 1.96 us (tt), and with the cascode gates driven from an ideal copy of VCP as well, to
+1.80 us and 1.71 us. These runs were made outside CI on the netlists of the CI run, with copies of the startup
+deck. Which node turns the moving top-source current into OUT's error was not traced. Shorter top sources at
+the same W/L (320/4 um over a 64/4 um replica) would cut the gate load to 0.44 times, which the low-power mode
+needs (design review C4).
+
 Voltage ratings
 ---------------
 
@@ -502,21 +646,50 @@ rating (the benches print vgs_max_v and vds_max_v, 3.6 V at the ff corners in th
 - the output pair at the swing limits, with VDD less about 10 mV to 30 mV drain to source;
 - the class-AB pair in power-down, with VGP at VDD and VGN at VSS.
 
-The supply and startup benches read a largest drain-source voltage of 3.66 V at ff_cold, 63 mV above VDD. Which
-device and which moment of the run was not traced.
+The supply and startup benches read a largest drain-source voltage of 3.66 V at ff_cold. It is VGP - VGN on the
+class-AB pair (XMABP and XMABN) as PD is asserted: VGP rises 58 mV above VDD and VGN dips 5 mV below VSS,
+10.7 ns after PD starts to rise, and the excess over VDD lasts 4 ns above 10 mV and 23 ns above 1 mV. VCP's
+rise through the cascode MC4 lifts VGP faster than the 2/0.5 um pull-off XMOFFP holds it, and VABP's rise on
+XMABP most likely adds to it. Both class-AB devices are already off at the peak.
 
-On the first cut the input pairs stayed just below the rating: with the common mode at the far rail at ff_cold
-(3.6 V) the idle N pair had 3.16 V from drain to source and the idle P pair 3.10 V, read from the openloop
-bench's operating points at VCM = 0 and VCM = VDD. No bench prints these two, and they were not read again
-after the redesign.
+The rail figures read only OUT, VGP and VGN. With every node saved, runs of the supply and startup decks at
+ff_cold outside CI, on the netlists of the CI run, show larger voltages on nodes that float in power-down:
+
+- PD lifts DN1, DN2 and FA, which nothing drives in power-down, up to 0.43 V above VDD (4.03 V), most likely
+  through the gate overlap of the top sources and cascodes as VBS and VCP swing up by 1.2 V to 1.4 V. They stay
+  near 3.8 V through power-down, where only junction leakage sets their level, so the model's figure there is
+  uncertain. The floating source's NMOS (XMFN) then has up to 3.98 V from gate to drain, and the N pair's
+  drains stand up to 4.03 V above the substrate. The same rise, 0.16 V to 0.38 V above VDD, shows at tt and
+  ss_hot. The power-down switches that pull DN1 and DN2 to VDD and DP1 and DP2 to VSS, which the shared-input
+  mode adds (design review C3), hold these nodes.
+- After the PD release VABN dips to -150 mV for about 0.5 us, which puts 3.75 V on XMABN_I1 and XMABN_I2. What
+  pulls it below VSS was not traced.
+
+The supply bench prints the input pairs' largest drain-source voltage over a DC sweep of the common mode from
+VSS to VDD with OUT at mid-supply (pair_vds_n_v and pair_vds_p_v). It falls at the far rail: XMN1 with the
+common mode at VSS and XMP2 at VDD. At ff_cold it is 3.04 V for the N pair and 3.07 V for the P pair, inside
+the rating and below the first cut's 3.16 V and 3.10 V.
 
 What is not done
 ----------------
 
 The stretch row noise_1k is missed at every corner (see Noise): the quiet redesign and its three recorded
 attempts brought it from 161 to 103.5 nV/rtHz at tt, above this stage's floor of 64.7 nV/rtHz, and the pairs
-alone exceed 60 nV/rtHz at ss_hot. No bench measures the transistors' own distortion, and the model's THD does
-not stand in for it (see Real-number model). The model's settling was compared with the transistors once,
-outside CI, on the first cut. The crossings, the 300-sample offset run and the NQS run were run once outside CI
-and are not part of CI. The output pair's idle current (read once outside CI), the input pairs' drain-source
-voltages at the far rail and the device behind the 3.66 V reading are not printed by any bench.
+alone exceed 60 nV/rtHz at ss_hot. The stretch row offset_step is missed at ss_cold and ff_cold, and its three
+recorded attempts are in doc/failures.rst. No bench measures the transistors' own distortion, and the model's
+THD does not stand in for it (see Real-number model). The model's settling was compared with the transistors
+once, outside CI, on the first cut.
+
+Three faults found in this step's runs are open, and none of them breaks a row (doc/design_review.rst):
+
+- at ff_cold the open-loop gain at 1 Hz is inverted with the common mode above about 2.45 V (finding 23), whose
+  cause is not traced;
+- a 79 MHz oscillation after the PD release at ss_cold, seen only with the NMOS cascodes' bias raised, which is
+  most likely a second state of the design itself (finding 24);
+- DN1, DN2 and FA rise above VDD in power-down, up to 4.03 V at ff_cold (finding 22), which the power-down
+  switches of the shared-input mode will hold.
+
+The crossings, the 300-sample offset run and the NQS run were run once outside CI on the netlists of commit
+db7cb9e, which are this run's, and are not part of CI; the crossings were not run again for the benches that
+changed since (gm, openloop, loopgain, offset and supply). The wake-up, two-UGF and 3.66 V traces, the device
+figures of the offset step and the chip THD figures come from runs outside CI, each named where it is used.

@@ -1,16 +1,17 @@
 Design review
 =============
 
-The plan was reviewed before design work. The review read the plan and worked its concrete cases through it step
-by step. Nothing was simulated in that review, so its numbers were estimates until a bench confirmed them.
-Findings 1 to 13 come from that review, findings 14 and 15 from a second reading of the plan, finding 16 from a
-reading of the first cut's benches, and findings 17 and 18 from the noise attempts (doc/failures.rst). Findings
-B1 to B5 come from the review of the plan for the quiet redesign, and findings 19 to 21 from the redesign's own
-attempts. The table keeps each finding's failing case, its severity, what was done, and the bench, test or run
-that covers it. "Run" means the bench ran at all five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) in `signoff
-run signoff/rrbuf.toml`, with the drawn input stage extracted and the other three blocks as schematic, unless
-the row says otherwise. Figures quoted in a row come from that run in CI at commit 85221b5, unless the row names
-the first cut or another run.
+The plan was reviewed before design work. The review read the plan and worked its concrete cases through it step by
+step. Nothing was simulated in that review, so its numbers were estimates until a bench confirmed them. Findings 1
+to 13 come from that review, findings 14 and 15 from a second reading of the plan, finding 16 from a reading of the
+first cut's benches, and findings 17 and 18 from the noise attempts (doc/failures.rst). Findings B1 to B5 come from
+the review of the plan for the quiet redesign, findings 19 to 21 from the redesign's own attempts, findings C1 to
+C5 from the review of the plan for the modes and views, and findings 22 to 25 from the repairs after the quiet
+redesign (its traces and the offset step's attempts). The table keeps each finding's failing case, its severity,
+what was done, and the bench, test or run that covers it. "Run" means the bench ran at all five corners (tt,
+ss_cold, ss_hot, ff_cold, ff_hot) in `signoff run signoff/rrbuf.toml`, with the drawn input stage extracted and the
+other three blocks as schematic, unless the row says otherwise. Figures quoted in a row come from that run in CI at
+commit 822c0dc, unless the row names the first cut or another run.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +73,7 @@ the first cut or another run.
      - Cm comes from the model bench's own AC run of the summing and output stages (model/miller.sp) at the
        same corner
      - model bench, run: Cm 3.556 pF at tt, 3.897 and 3.911 pF at ss (wcs), 3.200 and 3.225 pF at ff (bcs),
-       UGF error 4.40 % at worst. Test mim-1.1 in tests/model.test: one 1000 um2 cap_cmim read through the same
+       UGF error 4.50 % at worst. Test mim-1.1 in tests/model.test: one 1000 um2 cap_cmim read through the same
        fit gives 1.35, 1.50 and 1.65 pF at bcs, typical and wcs (pass)
    * - 9
      - ff corners: devices on the rails see 3.6 V against a 3.3 V rating
@@ -96,14 +97,16 @@ the first cut or another run.
      - a 1:1 mirror fault gives a UGF ratio of 1.4 to 1.6 and may pass
      - minor
      - the fault disconnects the NMOS mirror's outputs from the N tail
-     - fault mirror_output against ugf_ratio, run in the faults check: 2.27 to 2.44 over the corners. Since
-       the core is drawn, the fault patches the drawing and the schematic alike and rebuilds the GDS
+     - fault mirror_output against gm_ratio in `signoff run signoff/rrbuf_input.toml`, run in the faults
+       check: 2.29 to 2.47 over the corners. Since the core is drawn, the fault patches the drawing and the
+       schematic alike and rebuilds the GDS. Until the gm bench took 6 s a corner, the fault ran against
+       ugf_ratio (2.27 to 2.44, CI run at 85221b5)
    * - 13
      - the Miller-size fault moves no figure of the model
      - serious
      - the model bench prints its own least UGF, held to 3 MHz by the project row model_ugf_min
      - fault miller_size against ugf_min, run in the faults check: 1.841 MHz at ss_hot. Its second entry,
-       miller_size_model, against model_ugf_min: 1.854 MHz at ss_hot
+       miller_size_model, against model_ugf_min: 1.856 MHz at ss_hot
    * - 14
      - PD does nothing (PDB miswired): the buffer still draws 175 uA and wakes in 0 us, passing every row
      - serious
@@ -199,9 +202,11 @@ the first cut or another run.
        with both current switches on, and the transient fallback cannot settle the 1e-7 Hz servo, so OUT ends
        at a rail and the row reads nothing
      - serious (no measurement)
-     - switches at a quarter of a pair device's beta, and in the three servo decks a source that makes the
-       level shift follow OUT only during ngspice's transient operating point. Every deck that starts from an
-       operating point at full supply has 1 TOhm shunts (istage ran 30 minutes without them at ss_cold)
+     - switches at a quarter of a pair device's beta, and in the servo decks (openloop and the model bench's
+       Miller deck) a source that makes the level shift follow OUT only during ngspice's transient operating
+       point. The gm deck is a DC sweep with the servo's DC form and needs no such source. Every deck that
+       starts from an operating point at full supply has 1 TOhm shunts (istage ran 30 minutes without them at
+       ss_cold)
      - openloop, gm and model benches, run, and the crossings, run once outside CI
    * - 20
      - high common mode: when the bottom mirror's gate FB falls below VGN, the floating source's NMOS takes the
@@ -216,3 +221,139 @@ the first cut or another run.
      - 3.6 kOhm
      - openloop bench (ugf_ratio) at ss_cold, run, and the crossing ff with wcs passives at -40 C, run once
        outside CI
+   * - C1
+     - full power, ff_cold, 3.6 V: an output pair cut to its 40 uA budget at the same VSG halves the second
+       pole (gm of the output devices against the fixed capacitance of the wide summing devices at DN2 and
+       DP2), and the phase margin falls from 68 to about 60 degrees, about 50 at a 25 uA class-AB floor
+     - serious
+     - the output pair keeps its idle current. The supply bench prints each block's share of the supply
+       current and the output pair's least current over the common mode, and the datasheet gives each overrun
+       of the budget its reason (Supply current by block)
+     - supply bench (idd_bias_ua, idd_input_ua, idd_summing_ua, idd_class_ab_ua, idd_output_ua, out_min_ua),
+       run: the output pair idles at 73.1 uA at tt, and its least over the common mode is 60.5 uA (ss_cold).
+       Rows phase_margin and dc_gain_low_supply, run
+   * - C2
+     - low-power mode near VDD at ff_hot: at a quarter bias the degeneration drops fall, FB - VGN shrinks by
+       about 70 mV, and the floating source collapses as in quiet attempt 1
+     - serious
+     - not built yet: the low-power mode comes after these repairs, with FB - VGN printed in both modes
+     - none yet
+   * - C3
+     - handover of a shared sampling node at 3.6 V: the sleeping buffer's DN2 and DP2 float and are kicked
+       about 2 V past a rail through the Miller capacitors
+     - serious
+     - not built yet: the power-down switches on DN1, DN2, DP1 and DP2 come with the shared-input mode.
+       Finding 22 shows the same nodes above VDD in plain power-down
+     - none yet
+   * - C4
+     - low-power mode, PD release at ss_hot: VBS with about 10 pF of gate at a quarter of the replica current
+       wakes in 11.5 us to 12.7 us against the 10 us row
+     - serious
+     - not built yet. The trace of today's wake-up confirms that VBS sets it (datasheet, Power-down): with the
+       gates driven from an ideal copy of VBS the wake-up falls from 3.18 us to 2.11 us at ss_hot
+     - startup bench copies, run once outside CI at ss_hot and tt
+   * - C5
+     - CI past 120 minutes on a 2-core machine: the same netlists took 110 CPU-minutes on one machine and 179
+       on another, before the modes and the whole layout add their benches; the gm bench alone took 38 %
+     - fatal
+     - the gm bench is one DC sweep with two copies of the input stage (6 s a corner against 250 s, the same
+       figures within 0.4 %); the openloop and loopgain decks take OUT from their AC analysis's own operating
+       point instead of solving it twice (half the time, identical tables); mirror_output fails gm_ratio on the
+       gm bench; dc_gain_low_supply no longer repeats the openloop sweep at the ss corners, which run at 2.5 V
+       already; the CPU table below is read from the run's folders by doc/cpu.tcl
+     - CI's CPU time, run: 43.4 CPU-minutes and 8 min 21 s on 8 cores at commit 822c0dc, against 110
+       CPU-minutes and 19 min 26 s at 85221b5 on the same machine (CPU time of CI, below)
+   * - 22
+     - ff_cold, PD asserted: DN1, DN2 and FA float and rise up to 0.43 V above VDD (4.03 V), where they stay
+       through power-down, so XMFN sees 3.98 V from gate to drain and the N pair's drains 4.03 V to the
+       substrate; the benches' rail figures read only OUT, VGP and VGN and miss it
+     - serious (reliability, no row)
+     - not fixed in this step: the power-down switches that pull DN1 and DN2 to VDD and DP1 and DP2 to VSS
+       (finding C3) hold these nodes. The datasheet lists the voltages (Voltage ratings)
+     - copies of the supply and startup decks with every node saved, run once outside CI at ff_cold, ss_hot
+       and tt
+   * - 23
+     - ff_cold (3.6 V, -40 C), common mode from about 2.45 V to VDD: the open-loop gain at 1 Hz is inverted
+       (-119 dB at 3.0 V, a right-half-plane pole near 7 Hz), so the gate nodes' net conductance is negative
+       there. The DC gain rows read only the magnitude, so an inverted gain passed them
+     - serious (no row broken)
+     - the openloop bench reads a0 with the sign of the gain at 1 Hz, so an inversion at mid common mode
+       fails dc_gain and dc_gain_low_supply, and it prints a0_inverted_steps. The follower's loop still
+       crosses unity with its normal phase margin, because its gain is far above one at the pole. The cause
+       is not traced and nothing is fixed yet
+     - openloop bench (a0_db, a0_inverted_steps), run: 24 of 73 common modes inverted at ff_cold, none at the
+       other corners. Sweeps down to 0.1 mHz at 1.8 V and 3.0 V, outside CI
+   * - 24
+     - ss_cold, PD release with the input at mid-supply, with the NMOS cascodes' bias VCN raised by the second
+       step attempt (DP2 at 0.537 V): the follower falls into a lasting 79 MHz oscillation. Once started it
+       survives VCN pulled below the design's own value, so it is most likely a second state that the design
+       has as well
+     - serious (latent)
+     - none yet: the design keeps its VCN leg, whose DP2 (0.433 V at ss_cold) lies 93 mV below the first
+       variant that rang. The ring's loop is not traced
+     - startup bench, run. Startup decks with the VCN leg swept, run once outside CI at ss_cold and two crossings
+   * - 25
+     - ss_cold, 1 kHz follower from 0.2 V to 2.3 V: with the P pair alone the bottom mirror carries 70 uA and
+       runs in triode, so the cascodes' drain difference becomes a current error, and the follower's offset
+       moves by 0.36 mV across the handover. The model's THD reads -79.8 dB there, against about -90 dB at tt
+     - minor (the THD row is met)
+     - three attempts at the VCN leg (doc/failures.rst, "Offset step across the handover"), none kept, because
+       each broke a row or came near findings 23 and 24. The offset bench prints the step at every corner
+       under the stretch row offset_step, and its sigma over 30 samples under the row offset_step_sigma
+     - offset bench with the rows offset_step and offset_step_sigma, run
+
+CPU time of CI
+--------------
+
+`.ci/run` in a fresh clone at commit 822c0dc, with an empty HOME, took 8 min 21 s on 8 cores and 43.4
+CPU-minutes (user 2579 s, sys 23 s, from `time`). The same netlists at 85221b5 took 110 CPU-minutes on this
+machine and 179 on a slower one, so this run would take about 71 CPU-minutes there, under the 100 that leaves
+room for the drawn whole. The table below was written by doc/cpu.tcl (`make cpu`) from the run folders of
+that CI run. Each run's minutes are its wall time, from its first file written to its last. The two
+configurations and the tests ran side by side on 8 cores, so runs shared cores at times and the table adds up
+to 49.1 minutes against the 43.4 that `time` measured. The tests, the model's testbench and the layout took the
+rest of the CPU time.
+
+==================  ==========================================  ======  ========
+Configuration       Group                                         Runs   Minutes
+==================  ==========================================  ======  ========
+rrbuf               fault miller_size (openloop)                     5       3.1
+rrbuf               fault miller_size_model (model)                  5       6.6
+rrbuf               fault pd_ignored (supply)                        5       2.2
+rrbuf               istage                                           5       0.7
+rrbuf               loopgain                                         5       4.0
+rrbuf               model                                            5       7.4
+rrbuf               noise                                            5       0.2
+rrbuf               offset                                          35       3.4
+rrbuf               openloop                                         8       6.3
+rrbuf               startup                                          5       6.8
+rrbuf               step                                             5       2.4
+rrbuf               supply                                           5       2.5
+rrbuf               swing                                            5       0.9
+rrbuf               all                                                     46.6
+rrbuf_input         check drc                                        1       0.2
+rrbuf_input         check lvs                                        1       0.0
+rrbuf_input         check pex                                        1       0.0
+rrbuf_input         fault mirror_output (gm)                         5       0.9
+rrbuf_input         gm                                               5       1.1
+rrbuf_input         rules                                            5       0.3
+rrbuf_input         all                                                      2.5
+every one           all                                                     49.1
+==================  ==========================================  ======  ========
+
+What moved since 85221b5:
+
+- The gm bench is one DC sweep with two copies of the input stage at +-2 mV, 6 s a corner against about 250 s.
+  Run at ss_hot on the same netlists outside CI, the old and the new readings agree within 0.4 % at every
+  common mode, and the CI figures within 0.3 % at every corner.
+- The openloop and loopgain decks ran an op and then an AC analysis, which solved the same operating point
+  again. They now keep the AC analysis's own operating point (`.options keepopinfo`) and check OUT there. At
+  ff_hot this took openloop from 108 s to 56 s and loopgain from 60 s to 32 s, with tables identical to the
+  byte.
+- mirror_output fails gm_ratio on the gm bench (0.9 minutes) instead of ugf_ratio on the openloop bench.
+- dc_gain_low_supply no longer repeats the openloop sweep at ss_cold and ss_hot, which run at 2.5 V already.
+- The model bench gains from the two decks above (167 s to 79 s at ff_hot). It still runs the openloop sweep
+  again, about 35 s a corner, because a bench cannot read another bench's folder, and so does its fault.
+- The supply bench now carries the block copy beside the top cell (about 30 s a corner against 12 s), and the
+  offset bench's transient is twice as long for the two handover states.
+

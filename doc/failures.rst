@@ -336,3 +336,53 @@ The first known-answer test of the model's tone response (tests/model.test) ran 
 keep the run short, and read no unity crossing at any common mode. The model stops driving below 2.0 V of
 supply, so OUT only relaxed into the load. The test now runs at 3.0 V with a flat gm table and reads
 gm / (2 pi Cm) within 0.5 % at all 61 common modes.
+
+Offset step across the handover
+-------------------------------
+
+Since the quiet redesign the model's THD reads -79.8 dB at ss_cold against about -90 dB at tt, and a 1 kHz
+follower on the transistors agrees. The offset bench now prints the follower's error with the P pair alone
+(input 0.3 V) and with the N pair alone (VDD - 0.3 V), and their difference, the step. On the extracted core
+the step is -0.362 mV at ss_cold, -0.177 mV at ff_cold, -0.141 mV at tt, -0.132 mV at ss_hot and -0.057 mV at
+ff_hot (CI run at 822c0dc).
+
+The cause is the bottom mirror (XMB1 and XMB2, 110/3.2 um over 3.6 kOhm). With the P pair alone at 4 Iref the
+mirror carries about 70 uA, and at ss_cold its VCN leg leaves it 0.150 V from drain to source against a 0.193 V
+saturation voltage. In triode its output conductance is 115 uS, against 3 uS with the N pair alone at 30 uA.
+The NMOS cascodes above it have different drains: MC1's is FB, the mirror's gate, and MC2's is VGN, 0.33 V
+lower. Through the cascodes that difference puts 1.6 mV between DP1 and DP2, which the triode mirror turns into
+43 nA between its two sides. The P pair must supply that current, which is 0.37 mV at its 116 uS. At tt the
+mirror is only 7 mV into triode (41 uS), which leaves 0.15 mV. The top sources take no part: their currents
+differ by under 0.1 nA in every state. These figures come from DC follower sweeps with the kit's operating-point
+values, on the schematic and on the extracted core alike, outside CI.
+
+The VCN leg sets DP from an rppd copy of the degeneration at 50 uA plus a triode leg. At cold the triode leg
+drops least (0.200 V at ss_cold against 0.289 V at ss_hot) while the wcs rppd makes the mirror's own
+degeneration drop largest, so ss_cold is the worst main corner. Each attempt raised the VCN leg's drop at cold:
+
+1. rppd copy from 70 um to 105 um long, leg kept. The step at ss_cold fell to -0.082 mV and the model's THD
+   there to -91.6 dB. DP rose at every corner, and at ff_hot the cascode MC2 kept only 11 mV over its
+   saturation voltage, so the DC gain fell from 92.0 dB to 82.5 dB (81.7 dB at 2.5 V), 1.7 dB from its row.
+2. rppd copy 168 um long and a triode leg of 4.5/3 um instead of 1/3 um, so the added drop does not grow with
+   temperature. The steps fell to -0.038 mV to -0.068 mV at the five corners and every row held at ff_hot. At
+   ss_cold, input at mid-supply, the buffer fell after the PD release into a lasting 79 MHz oscillation, OUT
+   swinging from 0.89 V to 1.55 V with VGP and VGN moving about 1 V. The same deck wakes cleanly on the design
+   as it is. A sweep of the VCN leg's size put the first ringing variant at DP2 = 0.526 V at ss_cold and mid
+   common mode, against 0.433 V in the design. Once started, the ring survives with VCN pulled below the
+   design's own value, so it is most likely a second state that the design has as well, which the PD release
+   path reaches only with DP2 raised. Its loop was not traced.
+3. rppd copy 140 um long and a 2.25/3 um leg, which keeps DP2 at 0.492 V at ss_cold, 34 mV below the ring.
+   Every row held at the five corners, the steps fell to -0.079 mV (ss_cold), -0.093 mV (tt) and -0.107 mV
+   (ss_hot), and the model's THD rose to -91.8 dB at ss_cold, -89.1 dB at ss_hot and -93.8 dB at tt. But the
+   open-loop gain at 1 Hz at ff_cold read 134.7 dB against 114 dB, and a sweep down to 0.1 mHz showed why: at
+   mid common mode the low-frequency gain was inverted, -146 dB with a right-half-plane pole near 0.2 Hz. The
+   DC gain row read only the gain's magnitude, so it passed. The design as it is has the same inversion at
+   ff_cold, but only with the common mode above about 2.45 V (-119 dB at 3.0 V, pole near 7 Hz).
+
+None of the three is kept. The third would fail the DC gain row once the gain is read with its sign, and it
+brings the buffer within 34 mV of a wake-up that oscillates. The openloop bench now reads a0 with the sign of
+the gain at 1 Hz and prints the number of common modes whose gain is inverted there (a0_inverted_steps), which
+is 24 of 73 at ff_cold for the design as it is. The step is held by the stretch row offset_step (0.15 mV) and
+stays missed at ss_cold and ff_cold, and the model's THD at ss_cold stays at -79.8 dB, inside the
+specification's -60 dB stretch row. The inversion at ff_cold and the ring are open (doc/design_review.rst,
+findings 23 and 24), and a fix of the step waits for them.
