@@ -7,7 +7,7 @@ namespace eval measure {
     namespace export read_table crossing_unity phase_deg phase_margin \
         gain_margin gain_db_at settle_time mean_over worst_max worst_min figure read_text \
         read_index sweep rail_figures log_interpolate join_tables swing_limits read_values \
-        read_noise_summary least_transit mirror_pole gm_sweep signed_gain_db_at
+        read_noise_summary least_transit mirror_pole held_sweep gm_sweep signed_gain_db_at
 }
 
 # Number checks
@@ -313,10 +313,30 @@ proc measure::sweep {folder name {expected {}}} {
     return $steps
 }
 
-# The gm deck's DC sweep (columns vcm, held, gm, gmn, gmp): it must run from VSS to
-# VDD in steps of step volts with OUT held within 20 mV of mid-supply, and gm keeps
-# its sign, so a drain current read the wrong way round shows as a negative gm
-# rather than as a plausible magnitude. Returns the table.
+# A DC sweep with OUT held at mid-supply by a servo: its common modes must run from
+# VSS to VDD in steps of step volts, and OUT (outs) must stay within 20 mV of
+# mid-supply at every one, or the servo lost the operating point there.
+proc measure::held_sweep {path vcms outs vdd step} {
+    require_numbers $vcms "$path common modes"
+    set expected [expr {int(round($vdd / $step)) + 1}]
+    if {[llength $vcms] != $expected} {
+        error "measure: $path: [llength $vcms] common modes, expected $expected"
+    }
+    set index 0
+    foreach vcm $vcms out $outs {
+        if {abs($vcm - $index * $step) > 1e-6} {
+            error "measure: $path: common mode $vcm V where the sweep should be at [expr {$index * $step}] V"
+        }
+        if {abs($out - $vdd / 2.0) > 20e-3} {
+            error [format "measure: %s: operating point lost at VCM %.2f V, OUT at %.3f V" $path $vcm $out]
+        }
+        incr index
+    }
+}
+
+# The gm deck's DC sweep (columns vcm, held = OUT - VDD/2, gm, gmn, gmp) on the grid
+# of measure::held_sweep. gm keeps its sign, so a drain current read the wrong way
+# round shows as a negative gm rather than as a plausible magnitude. Returns the table.
 proc measure::gm_sweep {path vdd step} {
     set table [read_table $path]
     foreach column {vcm held gm gmn gmp} {
@@ -325,22 +345,11 @@ proc measure::gm_sweep {path vdd step} {
         }
     }
     set vcms [dict get $table vcm]
-    set expected [expr {int(round($vdd / $step)) + 1}]
-    if {[llength $vcms] != $expected} {
-        error "measure: $path: [llength $vcms] common modes, expected $expected"
-    }
-    set index 0
-    foreach vcm $vcms held [dict get $table held] gm [dict get $table gm] {
-        if {abs($vcm - $index * $step) > 1e-6} {
-            error "measure: $path: common mode $vcm V where the sweep should be at [expr {$index * $step}] V"
-        }
-        if {abs($held) > 20e-3} {
-            error "measure: $path: operating point lost at VCM $vcm V, OUT off mid-supply by $held V"
-        }
+    held_sweep $path $vcms [lmap held [dict get $table held] {expr {$held + $vdd / 2.0}}] $vdd $step
+    foreach vcm $vcms gm [dict get $table gm] {
         if {!($gm > 0.0)} {
             error "measure: $path: gm $gm S at VCM $vcm V is not positive"
         }
-        incr index
     }
     return $table
 }

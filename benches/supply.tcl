@@ -34,20 +34,9 @@ if {!(abs($total - $idd) <= 10e-9)} {
         [expr {$total * 1e6}] [expr {$idd * 1e6}]]
 }
 
-# the DC sweep must reach both rails in 10 mV steps
+# the DC sweep must reach both rails in 10 mV steps with OUT held at mid-supply
 set common [column $sweep v-sweep supply_dc.txt]
-if {[llength $common] != int(round($vdd / 0.01)) + 1 || abs([lindex $common 0]) > 1e-6
-        || abs([lindex $common end] - $vdd) > 1e-6} {
-    error [format "supply: the DC sweep has %d points from %g to %g V, expected 10 mV steps from 0 to %s V" \
-        [llength $common] [lindex $common 0] [lindex $common end] $vdd]
-}
-
-# OUT held at mid-supply at every point, or the loop was lost there
-foreach vcm $common out [column $sweep v(outc) supply_dc.txt] {
-    if {abs($out - $vdd / 2.0) > 0.02} {
-        error [format "supply: OUT is %.3f V at VCM %.2f V, off mid-supply" $out $vcm]
-    }
-}
+measure::held_sweep [file join $env(SIGNOFF_DIR) supply_dc.txt] $common [column $sweep v(outc) supply_dc.txt] $vdd 0.01
 
 # output pair: MOP from the block's supply pin, MON from its ground pin
 set pmos [column $sweep out_p supply_dc.txt]

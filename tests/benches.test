@@ -738,11 +738,11 @@ test supply-3.6 {sweep with a garbled output current} -body {
 
 test supply-3.7 {sweep short of VDD} -body {
     bench supply standin_supply.sp -params $pmos_least -tamper {drop_last supply_dc.txt}
-} -returnCodes error -match glob -result {*exited with status*300 points from 0 to 2.99 V, expected 10 mV steps from 0 to 3.0 V}
+} -returnCodes error -match glob -result {*exited with status*300 common modes, expected 301}
 
 test supply-3.8 {OUT lost at the first point of the sweep} -body {
     bench supply standin_supply.sp -params $pmos_least -tamper {negate supply_dc.txt 9}
-} -returnCodes error -match glob -result {*exited with status*OUT is -1.500 V at VCM 0.00 V, off mid-supply}
+} -returnCodes error -match glob -result {*exited with status*operating point lost at VCM 0.00 V, OUT at -1.500 V}
 
 test supply-3.9 {sweep without a tail voltage} -body {
     bench supply standin_supply.sp -params $pmos_least -tamper {drop_column supply_dc.txt v(xblocks.xinput.tp)}
@@ -955,7 +955,7 @@ test gm-4.4 {gm read negative} -body {
 
 test gm-4.5 {OUT off mid-supply at one step} -body {
     bench gm standin_gm.sp -params $n_strong -tamper {set_field gm.txt 2 1.5 0.025}
-} -returnCodes error -match glob -result {*exited with status*operating point lost at VCM 1.5*}
+} -returnCodes error -match glob -result {*exited with status*operating point lost at VCM 1.50 V, OUT at 1.525 V}
 
 test gm-4.6 {a step missing inside the sweep} -body {
     bench gm standin_gm.sp -params $n_strong -tamper {drop_row gm.txt 1.5}
