@@ -42,6 +42,13 @@ proc cpu::bench_runs {spec} {
     return $rows
 }
 
+# one more run of seconds in a group's {runs seconds}
+proc cpu::tally {name group seconds} {
+    upvar 1 $name totals
+    lassign [expr {[dict exists $totals $group] ? [dict get $totals $group] : {0 0.0}}] count sum
+    dict set totals $group [list [incr count] [expr {$sum + $seconds}]]
+}
+
 # One configuration's folder: {group runs seconds} rows, where a group is a bench, a
 # fault with its bench, or a tool check from report.json that has no run folders.
 proc cpu::configuration {folder} {
@@ -59,18 +66,12 @@ proc cpu::configuration {folder} {
     set totals [dict create]
     foreach row [bench_runs [file join $folder spec]] {
         lassign $row bench seconds
-        dict update totals $bench entry {
-            lassign [expr {[info exists entry] ? $entry : {0 0.0}}] count sum
-            set entry [list [incr count] [expr {$sum + $seconds}]]
-        }
+        tally totals $bench $seconds
     }
     foreach fault [lsort [glob -nocomplain -type d -tails -directory [file join $folder faults] *]] {
         foreach row [bench_runs [file join $folder faults $fault run spec]] {
             lassign $row bench seconds
-            dict update totals "fault $fault ($bench)" entry {
-                lassign [expr {[info exists entry] ? $entry : {0 0.0}}] count sum
-                set entry [list [incr count] [expr {$sum + $seconds}]]
-            }
+            tally totals "fault $fault ($bench)" $seconds
         }
     }
     if {![dict size $totals]} {
