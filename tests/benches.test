@@ -193,20 +193,25 @@ proc remove_file {file folder} {
     file delete [file join $folder $file]
 }
 
+# Index of the first data row of lines at or after time (or sweep value), and its fields
+proc row_at {file lines time} {
+    for {set row 1} {$row < [llength $lines]} {incr row} {
+        set fields [regexp -all -inline {\S+} [lindex $lines $row]]
+        if {[llength $fields] && [lindex $fields 0] >= $time} {
+            return [list $row $fields]
+        }
+    }
+    error "$file has no row at $time"
+}
+
 # The field at column of the first data row at or after time (or frequency) gets a stray letter.
 proc garble {file column time folder} {
     set path [file join $folder $file]
     set lines [split [read_text $path] \n]
-    for {set row 1} {$row < [llength $lines]} {incr row} {
-        set fields [regexp -all -inline {\S+} [lindex $lines $row]]
-        if {[llength $fields] && [lindex $fields 0] >= $time} {
-            lset fields $column [string range [lindex $fields $column] 0 end-1]x
-            lset lines $row " [join $fields { }]"
-            write_text $path [join $lines \n]
-            return
-        }
-    }
-    error "$file has no row at $time"
+    lassign [row_at $file $lines $time] row fields
+    lset fields $column [string range [lindex $fields $column] 0 end-1]x
+    lset lines $row " [join $fields { }]"
+    write_text $path [join $lines \n]
 }
 
 # Rows from time on are dropped.
@@ -242,30 +247,18 @@ proc negate {file column folder} {
 proc set_field {file column time value folder} {
     set path [file join $folder $file]
     set lines [split [read_text $path] \n]
-    for {set row 1} {$row < [llength $lines]} {incr row} {
-        set fields [regexp -all -inline {\S+} [lindex $lines $row]]
-        if {[llength $fields] && [lindex $fields 0] >= $time} {
-            lset fields $column $value
-            lset lines $row " [join $fields { }]"
-            write_text $path [join $lines \n]
-            return
-        }
-    }
-    error "$file has no row at $time"
+    lassign [row_at $file $lines $time] row fields
+    lset fields $column $value
+    lset lines $row " [join $fields { }]"
+    write_text $path [join $lines \n]
 }
 
 # The first data row at or after time (or sweep value) is taken out.
 proc drop_row {file time folder} {
     set path [file join $folder $file]
     set lines [split [read_text $path] \n]
-    for {set row 1} {$row < [llength $lines]} {incr row} {
-        set fields [regexp -all -inline {\S+} [lindex $lines $row]]
-        if {[llength $fields] && [lindex $fields 0] >= $time} {
-            write_text $path [join [lreplace $lines $row $row] \n]
-            return
-        }
-    }
-    error "$file has no row at $time"
+    set row [lindex [row_at $file $lines $time] 0]
+    write_text $path [join [lreplace $lines $row $row] \n]
 }
 
 proc rename_column {file old new folder} {
