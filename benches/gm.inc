@@ -1,8 +1,8 @@
 * rrbuf with two copies of its input stage, for the stage's transconductance in a DC sweep
-.subckt rrbuf_gm INP INN OUT PD IBIAS VDD VSS delta=1m
-Xbias IBIAS PD PDB VBN VBP VCN VCP VSWN VSWP VDD VSS rrbuf_bias
+.subckt rrbuf_gm INP INN OUT PD LP IBIAS VDD VSS delta=1m
+Xbias IBIAS PD LP PDB LPB VBN VBP VCN VCP VSWN VSWP VDD VSS rrbuf_bias
 Xinput INP INN DN1 DN2 DP1 DP2 VBN VBP VSWN VSWP VDD VSS rrbuf_input
-Xsum DN1 DN2 DP1 DP2 VGP VGN VBN VBP VCN VCP PD PDB VDD VSS rrbuf_sum
+Xsum DN1 DN2 DP1 DP2 VGP VGN VBN VBP VCN VCP PD PDB LP LPB VDD VSS rrbuf_sum
 Xout VGP VGN OUT DN2 DP2 PD PDB VDD VSS rrbuf_out
 
 * The copies sit on the stage's own bias lines, common mode and drain voltages, with

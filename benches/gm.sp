@@ -25,6 +25,9 @@ Vdd vdd 0 {vdd}
 .include benches/bias.inc
 Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
+.param lp=0
+Vlp lpsrc 0 {lp*vdd}
+Rlp lpsrc lp 1k
 
 * VCM through 1 kOhm
 Vcm cm 0 dc 0
@@ -36,7 +39,7 @@ Rinp cm inp 1k
 Bsv innsrc 0 v = v(cm) + v(out) - vdd/2
 Rinn innsrc inn 1k
 
-Xdut inp inn out pd ib vdd 0 rrbuf_gm delta={gm_delta}
+Xdut inp inn out pd lp ib vdd 0 rrbuf_gm delta={gm_delta}
 .include benches/load.inc
 
 .control

@@ -13,6 +13,9 @@ Vssi vssi 0 0
 .include benches/bias.inc
 Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
+.param lp=0
+Vlp lpsrc 0 {lp*vdd}
+Rlp lpsrc lp 1k
 
 * triangle 0 -> VDD -> 0 over 2 ms for the transient, DC value for the sweep
 Vcm cm 0 dc 0 pwl(0 0 1m {vdd} 2m 0)
@@ -22,7 +25,7 @@ Rinp cm inp 1k
 Einn innsrc 0 vol='v(out) + v(cm) - vdd/2'
 Rinn innsrc inn 1k
 
-Xdut inp inn out pd ib vdd 0 vddi vssi rrbuf_split
+Xdut inp inn out pd lp ib vdd 0 vddi vssi rrbuf_split
 .include benches/load.inc
 
 .control

@@ -17,6 +17,9 @@ Vdd vdd 0 {vdd}
 .include benches/bias.inc
 Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
+.param lp=0
+Vlp lpsrc 0 {lp*vdd}
+Rlp lpsrc lp 1k
 
 Vin insrc 0 dc 1.5
 Rinp insrc inp 1k
@@ -24,7 +27,7 @@ Rinp insrc inp 1k
 * injection into the gate side of the loop, so T = -v(out)/v(inn)
 Vinj inn out dc 0 ac 1
 
-Xdut inp inn out pd ib vdd 0 rrbuf
+Xdut inp inn out pd lp ib vdd 0 rrbuf
 .include benches/load.inc
 
 .control

@@ -11,12 +11,15 @@ Vdd vdd 0 {vdd}
 .include benches/bias.inc
 Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
+.param lp=0
+Vlp lpsrc 0 {lp*vdd}
+Rlp lpsrc lp 1k
 
 * the source resistor is kept silent so that the figure is the buffer's own
 Vin insrc 0 dc {vdd/2} ac 1
 Rinp insrc inp 1k noisy=0
 
-Xdut inp out out pd ib vdd 0 rrbuf
+Xdut inp out out pd lp ib vdd 0 rrbuf
 .include benches/load.inc
 
 .control

@@ -17,6 +17,9 @@ Vdd vdd 0 {vdd}
 .include benches/bias.inc
 Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
+.param lp=0
+Vlp lpsrc 0 {lp*vdd}
+Rlp lpsrc lp 1k
 
 * input: VCM plus AC through 1 kOhm
 * VCMDC is VCM without its AC, for the servo's level shift; each step moves both by
@@ -40,7 +43,7 @@ Vhelp help 0 dc 0 pwl(0 1 1 1)
 Bsv innsrc 0 v='v(cmdc) + v(sv) + v(help)*(v(out) - v(sv)) - vdd/2'
 Rinn innsrc inn 1k
 
-Xdut inp inn out pd ib vdd 0 rrbuf
+Xdut inp inn out pd lp ib vdd 0 rrbuf
 .include benches/load.inc
 
 .control

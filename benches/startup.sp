@@ -17,12 +17,15 @@ XMB2 ib bref vdd vdd sg13_hv_pmos w=20u l=10u ng=2
 * PD high from 40 us to 70 us
 Vpd pdsrc 0 pwl(0 0 40u 0 40.01u {vdd} 70u {vdd} 70.01u 0)
 Rpd pdsrc pd 1k
+.param lp=0
+Elp lpsrc 0 vdd 0 {lp}
+Rlp lpsrc lp 1k
 
 * input scaled with the supply
 Ein insrc 0 vdd 0 0.5
 Rinp insrc inp 1k
 
-Xdut inp out out pd ib vddd 0 vddi vssi rrbuf_split
+Xdut inp out out pd lp ib vddd 0 vddi vssi rrbuf_split
 .include benches/load.inc
 
 .control

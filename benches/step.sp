@@ -9,6 +9,9 @@ Vdd vdd 0 {vdd}
 .include benches/bias.inc
 Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
+.param lp=0
+Vlp lpsrc 0 {lp*vdd}
+Rlp lpsrc lp 1k
 
 * edges at 2, 12, 22, 27, 32, 37 and 42 us, 10 ns each
 Vin insrc 0 pwl(0 0.2 2u 0.2 2.01u {vdd-0.2} 12u {vdd-0.2} 12.01u 0.2
@@ -16,7 +19,7 @@ Vin insrc 0 pwl(0 0.2 2u 0.2 2.01u {vdd-0.2} 12u {vdd-0.2} 12.01u 0.2
 + 37u {vdd-0.2} 37.01u {vdd-0.5} 42u {vdd-0.5} 42.01u {vdd-0.2})
 Rinp insrc inp 1k
 
-Xdut inp out out pd ib vdd 0 rrbuf
+Xdut inp out out pd lp ib vdd 0 rrbuf
 .include benches/load.inc
 
 .control

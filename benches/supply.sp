@@ -12,10 +12,13 @@ Vdd vdd 0 {vdd}
 .include benches/bias.inc
 Vpd pdsrc 0 pwl(0 0 50u 0 50.01u {vdd})
 Rpd pdsrc pd 1k
+.param lp=0
+Vlp lpsrc 0 {lp*vdd}
+Rlp lpsrc lp 1k
 Vin insrc 0 {vdd/2}
 Rinp insrc inp 1k
 
-Xdut inp out out pd ib vdd 0 rrbuf
+Xdut inp out out pd lp ib vdd 0 rrbuf
 .include benches/load.inc
 
 * The block copy runs beside the top cell on a supply of its own, with its own bias
@@ -41,7 +44,7 @@ Vground_input vss_input 0 0
 Vground_sum vss_sum 0 0
 Vground_out vss_out 0 0
 
-Xblocks cmp cmn outc pd ibc vdd_bias vss_bias vdd_input vss_input vdd_sum vss_sum vdd_out vss_out rrbuf_blocks
+Xblocks cmp cmn outc pd lp ibc vdd_bias vss_bias vdd_input vss_input vdd_sum vss_sum vdd_out vss_out rrbuf_blocks
 Clc outc 0 10p
 Rlc outc mid 10k
 
@@ -57,6 +60,7 @@ save vdd#branch vcopy#branch vsupply_bias#branch vsupply_input#branch vsupply_ou
 + @n.xblocks.xsum.xms1.nsg13_hv_pmos[ise] @n.xblocks.xsum.xms2.nsg13_hv_pmos[ise]
 + @n.xblocks.xsum.xmbs.nsg13_hv_pmos[ise] @n.xblocks.xsum.xmabn_i1.nsg13_hv_pmos[ise]
 + @n.xblocks.xsum.xmabn_i2.nsg13_hv_pmos[ise] @n.xblocks.xsum.xmop_r.nsg13_hv_pmos[ise]
++ @n.xblocks.xsum.xmabc_i.nsg13_hv_pmos[ise]
 
 tran 20n 100u
 let idd = -i(vdd)
@@ -65,13 +69,14 @@ let idd = -i(vdd)
 *   bias: the five legs of rrbuf_bias (IBIAS comes from the bench's own supply)
 *   input: the P tail and the PMOS 1:3 mirror (the N side runs on the top sources)
 *   summing: top sources XMS1 and XMS2 and their gate-line replica XMBS
-*   class_ab: XMABN_I1 and XMABN_I2 atop the N stack, XMOP_R atop the P stack
+*   class_ab: XMABN_I1 and XMABN_I2 atop the N stack, XMOP_R atop the P stack, and
+*   XMABC_I atop the cascode gate's diodes
 *   output: MOP
 * PSP gives a PMOS terminal current with an NMOS sign, so a source on VDD reads negative.
 let idd_bias = i(vsupply_bias)
 let idd_input = i(vsupply_input)
 let idd_summing = -(@n.xblocks.xsum.xms1.nsg13_hv_pmos[ise] + @n.xblocks.xsum.xms2.nsg13_hv_pmos[ise] + @n.xblocks.xsum.xmbs.nsg13_hv_pmos[ise])
-let idd_class_ab = -(@n.xblocks.xsum.xmabn_i1.nsg13_hv_pmos[ise] + @n.xblocks.xsum.xmabn_i2.nsg13_hv_pmos[ise] + @n.xblocks.xsum.xmop_r.nsg13_hv_pmos[ise])
+let idd_class_ab = -(@n.xblocks.xsum.xmabn_i1.nsg13_hv_pmos[ise] + @n.xblocks.xsum.xmabn_i2.nsg13_hv_pmos[ise] + @n.xblocks.xsum.xmop_r.nsg13_hv_pmos[ise] + @n.xblocks.xsum.xmabc_i.nsg13_hv_pmos[ise])
 let idd_output = i(vsupply_out)
 wrdata supply.txt idd v(ib) v(out) v(xdut.vgp) v(xdut.vgn) v(vdd) idd_bias idd_input idd_summing idd_class_ab idd_output
 

@@ -9,6 +9,9 @@ Vdd vdd 0 {vdd}
 .include benches/bias.inc
 Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
+.param lp=0
+Vlp lpsrc 0 {lp*vdd}
+Rlp lpsrc lp 1k
 
 * high for 20 us, then low for 20 us
 Vin insrc 0 pwl(0 {vdd/2+0.1} 20u {vdd/2+0.1} 20.01u {vdd/2-0.1})
@@ -16,7 +19,7 @@ Rinp insrc inp 1k
 Vref refsrc 0 {vdd/2}
 Rinn refsrc inn 1k
 
-Xdut inp inn out pd ib vdd 0 rrbuf
+Xdut inp inn out pd lp ib vdd 0 rrbuf
 .include benches/load.inc
 
 .control

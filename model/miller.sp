@@ -12,6 +12,9 @@ Vdd vdd 0 {vdd}
 .include benches/bias.inc
 Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
+.param lp=0
+Vlp lpsrc 0 {lp*vdd}
+Rlp lpsrc lp 1k
 
 * inputs at mid-supply with no AC, OUT held there by the openloop bench's LC servo
 .param vcm={vdd/2}
@@ -26,7 +29,7 @@ Rinn innsrc inn 1k
 
 * a differential signal current of 1 A in all: half from each pair, then each pair alone
 .param injn=0.25 injp=0.25 injp1=0 injp2=0
-Xdut inp inn out pd ib vdd 0 rrbuf_miller injn={injn} injp={injp} injp1={injp1} injp2={injp2}
+Xdut inp inn out pd lp ib vdd 0 rrbuf_miller injn={injn} injp={injp} injp1={injp1} injp2={injp2}
 .include benches/load.inc
 
 .control

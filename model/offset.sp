@@ -8,11 +8,14 @@ Vdd vdd 0 {vdd}
 .include benches/bias.inc
 Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
+.param lp=0
+Vlp lpsrc 0 {lp*vdd}
+Rlp lpsrc lp 1k
 
 Vin insrc 0 dc 0
 Rinp insrc inp 1k
 
-Xdut inp out out pd ib vdd 0 rrbuf
+Xdut inp out out pd lp ib vdd 0 rrbuf
 .include benches/load.inc
 
 * 0.15 V from each rail, as the loopgain bench, on the openloop bench's 50 mV grid

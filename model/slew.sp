@@ -9,6 +9,9 @@ Vdd vdd 0 {vdd}
 .include benches/bias.inc
 Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
+.param lp=0
+Vlp lpsrc 0 {lp*vdd}
+Rlp lpsrc lp 1k
 
 * VCM swept, INP and INN apart by the overdrive, each through 1 kOhm
 Vcm cm 0 dc 0
@@ -19,7 +22,7 @@ Rinn innsrc inn 1k
 
 * an ideal source holds OUT, so the output stage's own current goes into it
 Vout out 0 {vdd/2}
-Xdut inp inn out pd ib vdd 0 rrbuf_sense
+Xdut inp inn out pd lp ib vdd 0 rrbuf_sense
 
 .control
 set wr_singlescale

@@ -1,17 +1,36 @@
-* rrbuf_bias: reference, bias legs and power-down
-.subckt rrbuf_bias IBIAS PD PDB VBN VBP VCN VCP VSWN VSWP VDD VSS
+* rrbuf_bias: reference, bias legs, power-down and low-power mode
+.subckt rrbuf_bias IBIAS PD LP PDB LPB VBN VBP VCN VCP VSWN VSWP VDD VSS
 
-* PD inverter, minimum hv lengths of the 3.3 V gate rating
+* PD and LP inverters, minimum hv lengths of the 3.3 V gate rating
 XMIP PDB PD VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMIN PDB PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMLIP LPB LP VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMLIN LPB LP VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 * reference diode, the NMOS bias unit (5 uA); L 4 um so copies agree across drain voltages
 XMREF IBIAS IBIAS VSS VSS sg13_hv_nmos w=40u l=4u ng=4
 XMPASS IBIAS PDB VBN VSS sg13_hv_nmos w=2u l=0.6u ng=1
 
+* LP: three more reference units share IBIAS, so every unit copy runs at a quarter
+XMREF1 XREF IBIAS VSS VSS sg13_hv_nmos w=40u l=4u ng=4
+XMREF2 XREF IBIAS VSS VSS sg13_hv_nmos w=40u l=4u ng=4
+XMREF3 XREF IBIAS VSS VSS sg13_hv_nmos w=40u l=4u ng=4
+XMREF_S IBIAS LP XREF VSS sg13_hv_nmos w=4u l=0.6u ng=1
+
 * PMOS bias unit, L 4 um as for the NMOS unit
 XMN_BP VBP VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
 XMP_BP VBP VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
+
+* The VBP leg keeps 5 uA in LP, so VBP and the lines after it charge as fast as at
+* full power: three more sinks and three more diodes switch in beside the first.
+XMN_BP1 XNBP VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
+XMN_BP2 XNBP VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
+XMN_BP3 XNBP VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
+XMN_BP_S VBP LP XNBP VSS sg13_hv_nmos w=4u l=0.6u ng=1
+XMP_BP1 XPBP VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
+XMP_BP2 XPBP VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
+XMP_BP3 XPBP VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
+XMP_BP_S VBP LPB XPBP VDD sg13_hv_pmos w=8u l=0.5u ng=1
 
 * VSWN: MSN replica (6.5/16) at its full-current density on a triode leg of about
 * one tail VDSAT
@@ -25,19 +44,31 @@ XMSWP_R VSWP VSWP XSWP XSWP sg13_hv_pmos w=11u l=8u ng=1
 XMSWP_L XSWP VSWP VDD VDD sg13_hv_pmos w=6u l=3u ng=1
 
 * VCN: cascode replica at its density, on a 10x rppd copy of the bottom degeneration
-* (3.6 kOhm, 14 squares) and a triode leg that stands in for the bottom mirror's
-* saturation voltage
+* (3.6 kOhm, 14 squares, and its LP segment of 42) and a triode leg that stands in for
+* the bottom mirror's saturation voltage; the LP switch is a 1/10 copy of the mirror's.
+* In LP the triode leg is twice as long. At a quarter of its full-power drop the bottom
+* mirror fell into triode with the P pair alone at ss_cold, and at the full drop the
+* cascodes did at ff_hot.
 XMP_CN VCN VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 XMCN_R VCN VCN XCN1 VSS sg13_hv_nmos w=13u l=2u ng=2
-XRCN XCN1 XCN2 VSS rppd w=0.5u l=70u
-XMCN_L XCN2 VCN VSS VSS sg13_hv_nmos w=1u l=3u ng=1
+XRCN XCN1 XCN3 VSS rppd w=0.5u l=70u
+XRCN_LP XCN3 XCN2 VSS rppd w=0.5u l=210u
+XMCN_S XCN3 LPB XCN2 VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XMCN_L XCN2 VCN XCN4 VSS sg13_hv_nmos w=1u l=3u ng=1
+XMCN_L2 XCN4 VCN VSS VSS sg13_hv_nmos w=1u l=3u ng=1
+XMCN_LS XCN4 LPB VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
 
-* VCP: the same for the PMOS cascodes (5.5 kOhm copy), replica body on VDD as
-* theirs; the narrower triode leg gives the top sources 40 mV more drain voltage
+* VCP: the same for the PMOS cascodes (5.5 kOhm copy, LP segment of three times its
+* squares), replica body on VDD as theirs; the narrower triode leg gives the top
+* sources 40 mV more drain voltage, and it is twice as long in LP
 XMN_CP VCP VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4
 XMCP_R VCP VCP XCP1 VDD sg13_hv_pmos w=17u l=2u ng=2
-XRCP XCP2 XCP1 VSS rppd w=0.5u l=105u
-XMCP_L XCP2 VCP VDD VDD sg13_hv_pmos w=1.8u l=2u ng=1
+XRCP XCP3 XCP1 VSS rppd w=0.5u l=105u
+XRCP_LP XCP2 XCP3 VSS rppd w=0.5u l=315u
+XMCP_S XCP3 LP XCP2 VDD sg13_hv_pmos w=4u l=0.5u ng=1
+XMCP_L XCP2 VCP XCP4 VDD sg13_hv_pmos w=1.8u l=2u ng=1
+XMCP_L2 XCP4 VCP VDD VDD sg13_hv_pmos w=1.8u l=2u ng=1
+XMCP_LS XCP4 LP VDD VDD sg13_hv_pmos w=8u l=0.5u ng=1
 
 * power-down pull-offs and IBIAS shunt, small: they only hold lines that carry no current
 XMOFF_IB IBIAS PD VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
@@ -56,4 +87,5 @@ CWCP VCP VSS 20f
 CWSN VSWN VSS 10f
 CWSP VSWP VSS 10f
 CWPD PDB VSS 10f
+CWLP LPB VSS 10f
 .ends rrbuf_bias

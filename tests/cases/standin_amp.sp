@@ -2,7 +2,7 @@
 * built-in offset with its own value near each rail
 .param dut_gain=10k dut_slope=0 dut_pole=100 dut_offset=0 dut_offset_low=0 dut_offset_high=0 dut_invert=1e3
 
-.subckt rrbuf INP INN OUT PD IBIAS VDD VSS
+.subckt rrbuf INP INN OUT PD LP IBIAS VDD VSS
 * dut_offset_low below a quarter of the supply, dut_offset_high above three quarters
 Boffset offset VSS v = v(INP,VSS) < 0.25*v(VDD,VSS) ? {dut_offset_low} : (v(INP,VSS) > 0.75*v(VDD,VSS) ? {dut_offset_high} : {dut_offset})
 Bsign sign VSS v = v(INP,VSS) > {dut_invert} ? -1 : 1

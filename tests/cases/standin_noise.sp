@@ -34,7 +34,7 @@ XMB1 DP1 VBN VGP VSS sg13_hv_nmos r={dut_mirror}
 XRBS VDD SBS VSS rppd r=100k
 .ends rrbuf_sum
 
-.subckt rrbuf INP INN OUT PD IBIAS VDD VSS
+.subckt rrbuf INP INN OUT PD LP IBIAS VDD VSS
 Xinput INP INN DN1 DN2 DP1 DP2 VSS VSS VSS VSS VDD VSS rrbuf_input
 Xsum DN1 DN2 DP1 DP2 VGP VSS VSS VSS VSS VSS VDD VSS rrbuf_sum
 Rrest VGP sense {dut_rest}

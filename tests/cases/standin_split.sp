@@ -1,7 +1,7 @@
 * rrbuf_split stand-in: amplifier about mid-supply whose stage current rises near either rail
 .param dut_idle=10u dut_source=40u dut_sink=30u dut_reach=0.5
 
-.subckt rrbuf_split INP INN OUT PD IBIAS VDD VSS VDDI VSSI
+.subckt rrbuf_split INP INN OUT PD LP IBIAS VDD VSS VDDI VSSI
 Bout OUT VSS v = 0.5*v(VDD,VSS) + 1e4*v(INP,INN)
 
 * VDDI current returns through VSS and VSSI current comes from VDD, as in the real stage

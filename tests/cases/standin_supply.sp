@@ -39,7 +39,7 @@ BDP1 DP1 VSS v = {dut_dp1}
 BDP2 DP2 VSS v = {dut_dp2}
 .ends standin_input
 
-.subckt rrbuf_blocks INP INN OUT PD IBIAS VDDB VSSB VDDI VSSI VDDS VSSS VDDO VSSO
+.subckt rrbuf_blocks INP INN OUT PD LP IBIAS VDDB VSSB VDDI VSSI VDDS VSSS VDDO VSSO
 Basserted asserted VSSB v = 0.5*(1 + tanh((v(PD,VSSB) - 0.5*v(VDDB,VSSB))/0.05))
 Bbias VDDB VSSB i = {dut_bias}*(1 - v(asserted,VSSB)) + {dut_ipd}*v(asserted,VSSB)
 Bstage VDDI VSSI i = {dut_input}*(1 - v(asserted,VSSB))
@@ -60,8 +60,8 @@ Bvgn vgn VSSB v = {dut_gate_n}
 .ends rrbuf_blocks
 
 * the top cell: the same blocks on one supply, with its gate nodes at the top
-.subckt rrbuf INP INN OUT PD IBIAS VDD VSS
-Xblocks INP INN OUT PD IBIAS VDD VSS VDD VSS VDD VSS VDD VSS rrbuf_blocks
+.subckt rrbuf INP INN OUT PD LP IBIAS VDD VSS
+Xblocks INP INN OUT PD LP IBIAS VDD VSS VDD VSS VDD VSS VDD VSS rrbuf_blocks
 Bvgp vgp VSS v = {dut_gate_p}
 Bvgn vgn VSS v = {dut_gate_n}
 .ends rrbuf

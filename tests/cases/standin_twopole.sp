@@ -1,7 +1,7 @@
 * rrbuf stand-in: two-pole amplifier about mid-supply, gain sloped with v(INP)
 .param dut_gain=10k dut_slope=0 dut_pole=100 dut_second=2meg
 
-.subckt rrbuf INP INN OUT PD IBIAS VDD VSS
+.subckt rrbuf INP INN OUT PD LP IBIAS VDD VSS
 Bdrive drive VSS v = {dut_gain}*(1 + {dut_slope}*v(INP,VSS))*v(INP,INN)
 Rpole drive first 1e3
 Cpole first VSS {1/(6.283185307179586*1e3*dut_pole)}

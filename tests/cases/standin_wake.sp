@@ -2,7 +2,7 @@
 .param dut_tau=0.5u dut_follow_pd=0 dut_source=0 dut_sink=30u dut_leak=0.5u dut_pulldown=10meg
 .param dut_gate_p=-0.3 dut_gate_n=3.2
 
-.subckt rrbuf_split INP INN OUT PD IBIAS VDD VSS VDDI VSSI
+.subckt rrbuf_split INP INN OUT PD LP IBIAS VDD VSS VDDI VSSI
 Bawake awake VSS v = {dut_follow_pd} + (1 - {dut_follow_pd})*0.5*(1 - tanh((v(PD,VSS) - 0.5*v(VDD,VSS))/0.05))
 Bstate VSS state i = 1e-9*(v(awake,VSS)*v(INP,VSS) - v(state,VSS))/{dut_tau}
 Cstate state VSS 1n
