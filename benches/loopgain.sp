@@ -20,6 +20,8 @@ Rpd pdsrc pd 1k
 .param lp=0
 Vlp lpsrc 0 {lp*vdd}
 Rlp lpsrc lp 1k
+.param lp_sweep=1
+.csparam lp_sweep={lp_sweep}
 
 Vin insrc 0 dc 1.5
 Rinp insrc inp 1k
@@ -33,22 +35,35 @@ Xdut inp inn out pd lp ib vdd 0 rrbuf
 .control
 set wr_singlescale
 set wr_vecnames
-let step = 0
-let vin = 0.15
-while vin < vsup - 0.15 + 1e-6
-  alter vin dc = vin
-  ac dec 20 1 1g
-  let follow = op1.v(out) - vin
-  if abs(follow) > 20e-3
-    echo loopgain: operating point lost at input $&vin, OUT off by $&follow V
-    quit 1
+
+* full power, then LP, each over the follower's input range
+let modes = 1 + lp_sweep
+let mode = 0
+while mode < modes
+  if mode = 1
+    alter vlp dc = vsup
+    set sweep = loopgain_lp
+  else
+    set sweep = loopgain
   end
-  let t = -v(out)/v(inn)
-  wrdata loopgain_{$&step}.txt t
-  echo "$&step $&vin" >> loopgain_index.txt
-  destroy all
-  let step = step + 1
-  let vin = vin + 0.05
+  let step = 0
+  let vin = 0.15
+  while vin < vsup - 0.15 + 1e-6
+    alter vin dc = vin
+    ac dec 20 1 1g
+    let follow = op1.v(out) - vin
+    if abs(follow) > 20e-3
+      echo loopgain: operating point lost at input $&vin in $sweep, OUT off by $&follow V
+      quit 1
+    end
+    let t = -v(out)/v(inn)
+    wrdata {$sweep}_{$&step}.txt t
+    echo "$&step $&vin" >> {$sweep}_index.txt
+    destroy all
+    let step = step + 1
+    let vin = vin + 0.05
+  end
+  let mode = mode + 1
 end
 .endc
 .end

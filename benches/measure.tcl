@@ -645,6 +645,32 @@ proc measure::mirror_pole {freqs input_re input_im output_re output_im} {
     error "measure: the mirror transfer never falls 3 dB below [lindex $freqs end] Hz"
 }
 
+# Modes of a sweep
+
+# Modes that an AC deck swept in one run: full power ("") and LP ("_lp"), or full
+# power alone where the run set the deck parameter lp_sweep to 0
+proc measure::sweep_modes {bench} {
+    if {![info exists ::env(SIGNOFF_LP_SWEEP)]} {
+        return [list "" _lp]
+    }
+    set value $::env(SIGNOFF_LP_SWEEP)
+    if {![string is double -strict $value] || ($value != 0 && $value != 1)} {
+        error "$bench: lp_sweep is \"$value\", not 0 or 1"
+    }
+    if {$value == 0} {
+        return [list ""]
+    }
+    return [list "" _lp]
+}
+
+# A figure's name with the mode put before its unit (ugf_min_mhz, ugf_min_lp_mhz)
+proc measure::mode_name {name mode} {
+    if {[regexp {^(.*)_(mhz|db|deg|v|steps)$} $name -> stem unit]} {
+        return ${stem}${mode}_$unit
+    }
+    return $name$mode
+}
+
 # Report line
 
 proc measure::figure {name value {format %.4g}} {

@@ -11,6 +11,12 @@ XMON OUT VGN VSS VSS sg13_hv_nmos w=36u l=0.6u ng=6
 XCM1 CMP OUT cap_cmim w=34u l=34u
 XCM2 CMN OUT cap_cmim w=34u l=34u
 
+* Gate capacitors, 0.49 pF each. In LP the cascodes' own pole falls below the crossing
+* of the loop that each Miller capacitor closes round its output device, and without
+* them the follower rang at 38 MHz with the output device carrying the load.
+XCGP VDD VGP cap_cmim w=18u l=18u
+XCGN VGN VSS cap_cmim w=18u l=18u
+
 * power-down: both gates off, OUT floats
 XMOFFP VGP PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMOFFN VGN PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1

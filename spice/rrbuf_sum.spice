@@ -44,7 +44,8 @@ XMABN_C VGP VABC XAB VSS sg13_hv_nmos w=18u l=1u ng=2
 XMABC_I VABC VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 XMABC_R1 VABC VABC XABC1 VSS sg13_hv_nmos w=18u l=1u ng=2
 XMABC_R2 XABC1 XABC1 XABC2 VSS sg13_hv_nmos w=18u l=1u ng=2
-XMABC_R3 XABC2 XABC2 VSS VSS sg13_hv_nmos w=18u l=1u ng=2
+XMABC_R3 XABC2 XABC2 XABC3 VSS sg13_hv_nmos w=18u l=1u ng=2
+XMABC_S XABC3 PDB VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
 
 * NMOS cascodes, wide for a low saturation voltage
 XMC1 FB VCN DP1 VSS sg13_hv_nmos w=200u l=2u ng=20
@@ -80,7 +81,10 @@ XMOP_R XABP XABP VDD VDD sg13_hv_pmos w=5u l=0.5u ng=1
 XMOFF_AN VABN PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMOFF_AP VABP PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XMOFF_BS VBS PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
-XMOFF_AC VABC PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+
+* The cascode gate goes to VDD in power-down, with its diodes cut off at their foot, so
+* no terminal pair of the class-AB NMOS and its cascode sees more than VDD - VT.
+XMOFF_AC VABC PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 
 * In power-down the folding nodes are held at the rails. Left floating, the Miller
 * capacitors kick them past a rail when another buffer moves the shared output.

@@ -54,7 +54,7 @@ proc write_text {path text} {
 # before the post runs. A stand-in that defines kit cells itself takes -kit 0,
 # because the kit's own definitions would win over it.
 proc bench {name standin args} {
-    set options [dict merge {-params {} -tamper {} -kit 1} $args]
+    set options [dict merge {-params {} -tamper {} -kit 1 -env {}} $args]
     set params [dict get $options -params]
     set tamper [dict get $options -tamper]
     set kit [dict get $options -kit]
@@ -156,6 +156,9 @@ proc bench {name standin args} {
     cd $::root
     set ::env(SIGNOFF_DIR) $folder
     set ::env(SIGNOFF_VDD) $::vdd
+    dict for {variable value} [dict get $options -env] {
+        set ::env($variable) $value
+    }
     try {
         set status [catch {exec tclsh benches/$name.tcl 2> [file join $folder post.err]} output details]
     } finally {
@@ -254,6 +257,13 @@ proc set_field {file column time value folder} {
 }
 
 # The first data row at or after time (or sweep value) is taken out.
+# the last step of a swept deck's index left out
+proc drop_last_step {sweep folder} {
+    set path [file join $folder ${sweep}_index.txt]
+    set lines [split [string trim [read_text $path]] \n]
+    write_text $path [join [lrange $lines 0 end-1] \n]\n
+}
+
 proc drop_row {file time folder} {
     set path [file join $folder $file]
     set lines [split [read_text $path] \n]
@@ -407,6 +417,41 @@ test openloop-3.3 {no inversion} -body {
     figure openloop standin_amp.sp a0_inverted_steps -params $flat
 } -result 0
 
+# LP: the deck sweeps LP after full power, and reads FB - VGN at VCM = VDD in each
+set lp_half [dict merge $flat {dut_lp_gain 0.5}]
+
+test openloop-4.1 {LP at half the gain: UGF and a0 in LP, full power as it was} -body {
+    set figures [bench openloop standin_amp.sp -params $lp_half]
+    lmap name {ugf_min_mhz ugf_min_lp_mhz a0_db a0_lp_db} {dict get $figures $name}
+} -match within -result [list {*}[relative [expr {[onepole_unity 1e4 100] / 1e6}] 0.01] \
+    {*}[relative [expr {[onepole_unity 5e3 100] / 1e6}] 0.01] 80.0 0.05 [expr {80.0 - 20.0 * log10(2.0)}] 0.05]
+
+test openloop-4.2 {FB - VGN at VCM = VDD, 0.1 V at full power and 0.05 V in LP} -body {
+    set figures [bench openloop standin_amp.sp -params $lp_half]
+    list [dict get $figures fb_vgn_v] [dict get $figures fb_vgn_lp_v]
+} -match within -result {0.1 0.001 0.05 0.001}
+
+test openloop-4.3 {FB - VGN of the other sign in LP} -body {
+    figure openloop standin_amp.sp fb_vgn_lp_v -params [dict merge $flat {dut_fb_lp -0.03}]
+} -match within -result {-0.03 0.001}
+
+test openloop-4.4 {lp_sweep 0: full power alone} -body {
+    set figures [bench openloop standin_amp.sp -params $lp_half -env {SIGNOFF_LP_SWEEP 0}]
+    list [dict get $figures ugf_ratio] [dict exists $figures ugf_ratio_lp] [dict exists $figures fb_vgn_lp_v]
+} -match within -result {1.0 0.01 0 0 0 0}
+
+test openloop-4.5 {no LP sweep in the folder} -body {
+    bench openloop standin_amp.sp -params $lp_half -tamper {remove_file openloop_lp_index.txt}
+} -returnCodes error -match glob -result {*openloop_lp_index.txt*}
+
+test openloop-4.6 {lp_sweep neither 0 nor 1} -body {
+    bench openloop standin_amp.sp -params $lp_half -env {SIGNOFF_LP_SWEEP yes}
+} -returnCodes error -match glob -result {*lp_sweep*}
+
+test openloop-4.7 {the LP sweep one step short of VDD} -body {
+    bench openloop standin_amp.sp -params $lp_half -tamper {drop_last_step openloop_lp}
+} -returnCodes error -match glob -result {*steps*}
+
 # Loop gain
 
 set twopole {dut_gain 1e4 dut_pole 100 dut_second 2e6}
@@ -441,6 +486,25 @@ test loopgain-1.4 {two poles: loop UGF and its ratio} -body {
     list [dict get $figures ugf_min_mhz] [dict get $figures ugf_max_mhz] [dict get $figures ugf_ratio]
 } -match within -result [list {*}[relative [expr {$unity / 1e6}] 0.005] \
     {*}[relative [expr {$unity / 1e6}] 0.005] 1.0 0.005]
+
+# LP at half the loop gain, swept after full power in the same run
+set twopole_lp [dict merge $twopole {dut_lp_gain 0.5}]
+set lp_unity [twopole_unity 5e3 100 2e6]
+
+test loopgain-1.5 {LP at half the gain: phase margin and loop UGF in LP} -body {
+    set figures [bench loopgain standin_twopole.sp -params $twopole_lp]
+    lmap name {pm_min_deg pm_min_lp_deg ugf_min_lp_mhz} {dict get $figures $name}
+} -match within -result [list $twopole_margin 0.5 \
+    [expr {180.0 - $degrees * (atan($lp_unity / 100.0) + atan($lp_unity / 2e6))}] 0.5 \
+    {*}[relative [expr {$lp_unity / 1e6}] 0.005]]
+
+test loopgain-1.6 {lp_sweep 0: full power alone} -body {
+    dict exists [bench loopgain standin_twopole.sp -params $twopole_lp -env {SIGNOFF_LP_SWEEP 0}] pm_min_lp_deg
+} -result 0
+
+test loopgain-1.7 {no LP sweep in the folder} -body {
+    bench loopgain standin_twopole.sp -params $twopole_lp -tamper {remove_file loopgain_lp_index.txt}
+} -returnCodes error -match glob -result {*loopgain_lp_index.txt*}
 
 set twopole_rising [dict merge $twopole [list dut_slope [expr {1.0 / 6.0}]]]
 set twopole_falling [dict merge $twopole [list dut_slope [expr {-1.0 / 6.0}]]]
