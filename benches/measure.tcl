@@ -7,7 +7,8 @@ namespace eval measure {
     namespace export read_table crossing_unity phase_deg phase_margin \
         gain_margin gain_db_at settle_time mean_over worst_max worst_min figure read_text \
         read_index sweep rail_figures log_interpolate join_tables swing_limits read_values \
-        read_noise_summary least_transit mirror_pole held_sweep gm_sweep signed_gain_db_at
+        read_noise_summary least_transit mirror_pole held_sweep gm_sweep signed_gain_db_at \
+        grid beyond_rails
 }
 
 # Number checks
@@ -313,24 +314,32 @@ proc measure::sweep {folder name {expected {}}} {
     return $steps
 }
 
+# A DC sweep's values (what, in the plural, names them in errors) must run from 0
+# to stop in steps of step volts, none missing.
+proc measure::grid {path values stop step what} {
+    require_numbers $values "$path $what"
+    set expected [expr {int(round($stop / $step)) + 1}]
+    if {[llength $values] != $expected} {
+        error "measure: $path: [llength $values] $what, expected $expected"
+    }
+    set index 0
+    foreach value $values {
+        if {abs($value - $index * $step) > 1e-6} {
+            error "measure: $path: $value V where the sweep should be at [expr {$index * $step}] V"
+        }
+        incr index
+    }
+}
+
 # A DC sweep with OUT held at mid-supply by a servo: its common modes must run from
 # VSS to VDD in steps of step volts, and OUT (outs) must stay within 20 mV of
 # mid-supply at every one, or the servo lost the operating point there.
 proc measure::held_sweep {path vcms outs vdd step} {
-    require_numbers $vcms "$path common modes"
-    set expected [expr {int(round($vdd / $step)) + 1}]
-    if {[llength $vcms] != $expected} {
-        error "measure: $path: [llength $vcms] common modes, expected $expected"
-    }
-    set index 0
+    grid $path $vcms $vdd $step "common modes"
     foreach vcm $vcms out $outs {
-        if {abs($vcm - $index * $step) > 1e-6} {
-            error "measure: $path: common mode $vcm V where the sweep should be at [expr {$index * $step}] V"
-        }
         if {abs($out - $vdd / 2.0) > 20e-3} {
             error [format "measure: %s: operating point lost at VCM %.2f V, OUT at %.3f V" $path $vcm $out]
         }
-        incr index
     }
 }
 
@@ -444,6 +453,21 @@ proc measure::mean_over {times values t0 t1} {
         error "measure: the samples between $t0 and $t1 s span no time"
     }
     expr {$area / $span}
+}
+
+# Largest distance of any value outside the rails, max(v - VDD, -v), at the
+# sample's own supply; 0 when every value stays inside them
+proc measure::beyond_rails {supplies values} {
+    require_numbers $supplies beyond_rails
+    require_numbers $values beyond_rails
+    if {[llength $supplies] != [llength $values]} {
+        error "measure: beyond_rails needs equally long supply and value lists"
+    }
+    set largest 0.0
+    foreach supply $supplies value $values {
+        set largest [expr {max($largest, $value - $supply, -$value)}]
+    }
+    return $largest
 }
 
 # Corner reduction

@@ -364,6 +364,52 @@ test swing-2.1 {no supply column} -body {
     measure::swing_limits [dict create time {0 1} v(out) {0 0}]
 } -returnCodes error -match glob -result {*v(vdd)*}
 
+# DC sweep grid and rail excursions
+
+test grid-1.1 {0 to 0.3 V in 0.1 V steps} -body {
+    measure::grid sweep.txt {0.0 0.1 0.2 0.3} 0.3 0.1 points
+} -result {}
+
+test grid-2.1 {a point missing inside} -body {
+    measure::grid sweep.txt {0.0 0.1 0.3} 0.3 0.1 points
+} -returnCodes error -match glob -result {*sweep.txt: 3 points, expected 4}
+
+test grid-2.2 {sweep run the other way} -body {
+    measure::grid sweep.txt {0.3 0.2 0.1 0.0} 0.3 0.1 points
+} -returnCodes error -match glob -result {*0.3 V where the sweep should be at 0.0 V}
+
+test grid-2.3 {garbled point} -body {
+    measure::grid sweep.txt {0.0 0.1x 0.2 0.3} 0.3 0.1 points
+} -returnCodes error -match glob -result {*"0.1x" is not a finite number}
+
+test rails-1.1 {above VDD, then below VSS by more} -body {
+    measure::beyond_rails {3.0 3.0 3.0 3.0} {1.5 3.05 -0.08 0.2}
+} -match within -result {0.08 1e-12}
+
+test rails-1.2 {below VSS, then above VDD by more} -body {
+    measure::beyond_rails {3.0 3.0 3.0 3.0} {1.5 -0.05 3.12 0.2}
+} -match within -result {0.12 1e-12}
+
+test rails-1.3 {read against each sample's own supply} -body {
+    measure::beyond_rails {2.5 3.6} {2.6 3.55}
+} -match within -result {0.1 1e-12}
+
+test rails-1.4 {inside the rails: zero, not the distance to the nearer one} -body {
+    measure::beyond_rails {3.0 3.0} {0.3 2.7}
+} -result 0.0
+
+test rails-2.1 {lists of unequal length} -body {
+    measure::beyond_rails {3.0 3.0} {1.0}
+} -returnCodes error -match glob -result {*equally long*}
+
+test rails-2.2 {garbled value} -body {
+    measure::beyond_rails {3.0 3.0} {1.0 x}
+} -returnCodes error -match glob -result {*"x" is not a finite number}
+
+test rails-2.3 {no values} -body {
+    measure::beyond_rails {} {}
+} -returnCodes error -match glob -result {*empty list}
+
 # Corner reduction
 
 test worst-1.1 {maximum, either order} -body {
