@@ -9,9 +9,6 @@
 * Newton from the initial guess failed at every step of this deck at every corner of the
 * sign-off run, and dynamic gmin stepping found the point; noopiter starts there
 .options noopiter
-* The AC analysis finds its own operating point at each step. keepopinfo keeps it as
-* the plot op1, where OUT is checked, so no separate op is run.
-.options keepopinfo
 
 Vdd vdd 0 {vdd}
 .include benches/bias.inc
@@ -30,25 +27,5 @@ Vinj inn out dc 0 ac 1
 Xdut inp inn out pd lp ib vdd 0 rrbuf
 .include benches/load.inc
 
-.control
-set wr_singlescale
-set wr_vecnames
-let step = 0
-let vin = 0.15
-while vin < vsup - 0.15 + 1e-6
-  alter vin dc = vin
-  ac dec 20 1 1g
-  let follow = op1.v(out) - vin
-  if abs(follow) > 20e-3
-    echo loopgain: operating point lost at input $&vin, OUT off by $&follow V
-    quit 1
-  end
-  let t = -v(out)/v(inn)
-  wrdata loopgain_{$&step}.txt t
-  echo "$&step $&vin" >> loopgain_index.txt
-  destroy all
-  let step = step + 1
-  let vin = vin + 0.05
-end
-.endc
+.include benches/loopgain_control.inc
 .end
