@@ -7,7 +7,8 @@ namespace eval measure {
     namespace export read_table crossing_unity phase_deg phase_margin \
         gain_margin gain_db_at settle_time mean_over worst_max worst_min figure read_text \
         read_index sweep rail_figures log_interpolate join_tables swing_limits read_values \
-        read_noise_summary least_transit mirror_pole held_sweep gm_sweep signed_gain_db_at
+        read_noise_summary least_transit mirror_pole held_sweep gm_sweep signed_gain_db_at \
+        first_crossing recovery_time
 }
 
 # Number checks
@@ -406,6 +407,41 @@ proc measure::settle_time {times values reference tolerance t_start t_end} {
     set time_low [lindex $times $outside]
     set time_high [lindex $times $outside+1]
     expr {$time_low + $weight * ($time_high - $time_low) - $t_start}
+}
+
+# Time of the first sample from start on at or above level (rising 1) or at or below it (rising 0)
+proc measure::first_crossing {times values level start rising} {
+    if {[llength $values] != [llength $times]} {
+        error "measure: first_crossing needs equally long time and value lists"
+    }
+    foreach time $times value $values {
+        if {$time < $start} {
+            continue
+        }
+        if {$rising ? $value >= $level : $value <= $level} {
+            return $time
+        }
+    }
+    set way [expr {$rising ? "above" : "below"}]
+    error "measure: no sample at or $way $level after $start s"
+}
+
+# Time from start until OUT stays within 1 mV of the input and the input stage's
+# larger pin current, max(ivdd, ivss), stays below limit: the wake-up and
+# mode-change figure. A latched stage never gets below the limit.
+proc measure::recovery_time {table start stop limit} {
+    foreach column {time v(out) v(inp) ivdd ivss} {
+        if {![dict exists $table $column]} {
+            error "measure: recovery_time: no column $column"
+        }
+    }
+    set times [dict get $table time]
+    set stage [lmap source [dict get $table ivdd] sink [dict get $table ivss] {
+        expr {max($source, $sink)}
+    }]
+    set follow [settle_time $times [dict get $table v(out)] [dict get $table v(inp)] 1e-3 $start $stop]
+    set current [settle_time $times $stage 0.0 $limit $start $stop]
+    expr {max($follow, $current)}
 }
 
 # A window reaching past the data is clipped to the first and last sample.

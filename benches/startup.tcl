@@ -11,28 +11,6 @@ set stage_limit 55e-6
 
 set steps [measure::sweep $env(SIGNOFF_DIR) startup 3]
 
-proc first_above {times values level} {
-    foreach time $times value $values {
-        if {$value >= $level} {
-            return $time
-        }
-    }
-    error "startup: the supply never reached $level V"
-}
-
-# time until OUT stays within 1 mV of the input and the stage stays below 5.5 Iref
-proc wake {table start stop} {
-    global stage_limit
-    set times [dict get $table time]
-    set stage [lmap source [dict get $table ivdd] sink [dict get $table ivss] {
-        expr {max($source, $sink)}
-    }]
-    set follow [measure::settle_time $times [dict get $table v(out)] \
-        [dict get $table v(inp)] 1e-3 $start $stop]
-    set current [measure::settle_time $times $stage 0.0 $stage_limit $start $stop]
-    expr {max($follow, $current)}
-}
-
 set wakes {}
 set leakages {}
 set offsets {}
@@ -41,8 +19,8 @@ foreach step $steps {
     lassign $step gain table
     lappend tables $table
     set times [dict get $table time]
-    set ready [first_above $times [dict get $table v(vdd)] [expr {0.99 * $vdd}]]
-    lappend wakes [wake $table $ready 40e-6]
+    set ready [measure::first_crossing $times [dict get $table v(vdd)] [expr {0.99 * $vdd}] 0.0 1]
+    lappend wakes [measure::recovery_time $table $ready 40e-6 $stage_limit]
 
     set leakage [measure::mean_over $times [dict get $table idut] 60e-6 70e-6]
     set floating [expr {abs([measure::mean_over $times [dict get $table v(out)] 60e-6 70e-6] - $vdd / 2.0)}]
@@ -54,7 +32,7 @@ foreach step $steps {
     if {$gain != 0.5 && $floating > $floating_limit} {
         error "startup: OUT [format %.3g [expr {$floating * 1e3}]] mV off mid-supply in power-down at input gain $gain"
     }
-    lappend wakes [wake $table 70e-6 100e-6]
+    lappend wakes [measure::recovery_time $table 70e-6 100e-6 $stage_limit]
 }
 
 measure::figure wake_us [expr {[measure::worst_max $wakes] * 1e6}]

@@ -324,6 +324,53 @@ test settle-2.3 {reference of the wrong length} -body {
     measure::settle_time {0 1 2} {0 1 1} {1 1} 0.1 0 2
 } -returnCodes error -match glob -result {*reference*}
 
+# Edges and recovery
+
+test crossing-1.1 {first sample at or above a level} -body {
+    measure::first_crossing {0 1 2 3 4 5} {0 1 3 3 1 0} 2.0 0 1
+} -result 2
+
+test crossing-1.2 {first sample at or below a level after a start} -body {
+    measure::first_crossing {0 1 2 3 4 5} {0 1 3 3 1 0} 2.0 2 0
+} -result 4
+
+test crossing-1.3 {samples before the start are passed over} -body {
+    measure::first_crossing {0 1 2 3 4 5} {3 3 0 0 3 3} 2.0 1.5 1
+} -result 4
+
+test crossing-2.1 {never reaching the level} -body {
+    measure::first_crossing {0 1 2} {0 1 1.5} 2.0 0 1
+} -returnCodes error -match glob -result {*no sample at or above 2.0*}
+
+# OUT within 1 mV from 3 s, the larger pin current below 55 uA from 4.5 s
+set recovery {
+    time {0 1 2 3 4 5 6}
+    v(out) {1.0 1.1 1.01 1.0 1.0 1.0 1.0}
+    v(inp) {1.0 1.0 1.0 1.0 1.0 1.0 1.0}
+    ivdd {0 0 0 0 0 0 0}
+    ivss {10e-6 10e-6 10e-6 10e-6 100e-6 10e-6 10e-6}
+}
+
+test recovery-1.1 {the later of OUT and the stage current} -body {
+    measure::recovery_time $recovery 0 6 55e-6
+} -match within -result [list [expr {4.0 + 45.0 / 90.0}] 1e-9]
+
+test recovery-1.2 {OUT alone once the current stays low} -body {
+    measure::recovery_time [dict replace $recovery ivss {10e-6 10e-6 10e-6 10e-6 50e-6 10e-6 10e-6}] 0 6 55e-6
+} -match within -result [list [expr {2.0 + 9.0 / 10.0}] 1e-9]
+
+test recovery-1.3 {current on VDDI} -body {
+    measure::recovery_time [dict merge $recovery {ivdd {0 0 0 0 100e-6 0 0} ivss {0 0 0 0 0 0 0}}] 0 6 55e-6
+} -match within -result [list [expr {4.0 + 45.0 / 100.0}] 1e-9]
+
+test recovery-2.1 {no VSSI current column} -body {
+    measure::recovery_time [dict remove $recovery ivss] 0 6 55e-6
+} -returnCodes error -match glob -result {*no column ivss}
+
+test recovery-2.2 {stage latched to the end} -body {
+    measure::recovery_time [dict replace $recovery ivss {10e-6 10e-6 10e-6 10e-6 10e-6 10e-6 60e-6}] 0 6 55e-6
+} -returnCodes error -match glob -result {*not settled*}
+
 # Mean
 
 test mean-1.1 {whole trapezoid} -body {
