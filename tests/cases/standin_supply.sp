@@ -18,12 +18,14 @@ XMOP_X DOP VSS VDD VDD sg13_hv_pmos w=10u l=0.5u ng=1
 .else
 XMOP_R DOP VSS VDD VDD sg13_hv_pmos w=10u l=0.5u ng=1
 .endif
+XMABC_I DAC VSS VDD VDD sg13_hv_pmos w=10u l=0.5u ng=1
 BS1 DS1 VSS i = {dut_source}*(1 - v(ASSERTED,VSS))
 BS2 DS2 VSS i = {dut_source}*(1 - v(ASSERTED,VSS))
 BBS DBS VSS i = {dut_replica}*(1 - v(ASSERTED,VSS))
 BAN1 DAN1 VSS i = 0.5*{dut_stack}*(1 - v(ASSERTED,VSS))
 BAN2 DAN2 VSS i = 0.5*{dut_stack}*(1 - v(ASSERTED,VSS))
-BOP DOP VSS i = {dut_stack}*(1 - v(ASSERTED,VSS))
+BOP DOP VSS i = 0.5*{dut_stack}*(1 - v(ASSERTED,VSS))
+BAC DAC VSS i = 0.5*{dut_stack}*(1 - v(ASSERTED,VSS))
 Bstray VDD VSS i = {dut_stray}*(1 - v(ASSERTED,VSS))
 .ends standin_sum
 
