@@ -1008,6 +1008,89 @@ test startup-2.4 {power-down current above 1 uA} -body {
     bench startup standin_wake.sp -params [dict merge $wake {dut_leak 5e-6}]
 } -returnCodes error -match glob -result {*exited with status*drawn in power-down*}
 
+# Mode change
+
+set modes {dut_tau_full 0.3e-6 dut_tau_lp 0.8e-6 dut_tilt 0.5 dut_kick 0.1e-12 dut_offset 0
+    dut_source 0 dut_sink 30e-6 dut_sink_lp 0 dut_surge_source 0 dut_surge_sink 0
+    dut_gate_p -0.3 dut_gate_n 3.2}
+
+# An LP edge kicks the state by VDD k/(1 pF + k), which then decays with the mode's
+# time constant, tilted with the input, to the band: 1 mV for OUT, or where the
+# surge of the stage current falls under 55 uA. Inputs 0.2 V, VDD/2 and VDD - 0.2 V.
+proc change_expected {params mode {band 1e-3}} {
+    dict with params {
+        set kick [expr {$::vdd * $dut_kick / (1e-12 + $dut_kick)}]
+        set tau [expr {$mode eq "lp" ? $dut_tau_lp : $dut_tau_full}]
+        set tilts [lmap input [list 0.2 [expr {$::vdd / 2.0}] [expr {$::vdd - 0.2}]] {
+            expr {1.0 + $dut_tilt * ($input / $::vdd - 0.5)}
+        }]
+    }
+    set worst [tcl::mathfunc::max {*}$tilts]
+    relative [expr {$tau * $worst * log($kick / $band) * 1e6}] 0.03
+}
+
+proc changes {params} {
+    set figures [bench modes standin_modes.sp -params $params]
+    list [dict get $figures change_us] [dict get $figures to_lp_us] [dict get $figures to_full_us]
+}
+
+test modes-1.1 {LP slower, worst at the highest input} -body {
+    changes $modes
+} -match within -result [concat [change_expected $modes lp] [change_expected $modes lp] \
+    [change_expected $modes full]]
+
+test modes-1.2 {full power slower, worst at the lowest input} -body {
+    changes [dict merge $modes {dut_tau_full 0.8e-6 dut_tau_lp 0.3e-6 dut_tilt -0.5}]
+} -match within -result [apply {{params} {
+    concat [change_expected $params full] [change_expected $params lp] [change_expected $params full]
+}} [dict merge $modes {dut_tau_full 0.8e-6 dut_tau_lp 0.3e-6 dut_tilt -0.5}]]
+
+test modes-1.3 {rail figures led by vgp to vgn} -body {
+    set figures [bench modes standin_modes.sp -params $modes]
+    list [dict get $figures vgs_max_v] [dict get $figures vds_max_v]
+} -match within -result [rail_expected $modes]
+
+# a surge of 0.25 S on 30 uA crosses 55 uA at 0.1 mV, later than OUT
+test modes-1.4 {VSSI current settling after OUT} -body {
+    figure modes standin_modes.sp change_us -params [dict merge $modes {dut_surge_sink 0.25}]
+} -match within -result [change_expected $modes lp [expr {25e-6 / 0.25}]]
+
+test modes-1.5 {VDDI current settling after OUT} -body {
+    figure modes standin_modes.sp change_us -params [dict merge $modes {dut_sink 0 dut_surge_source 0.25}]
+} -match within -result [change_expected $modes lp [expr {55e-6 / 0.25}]]
+
+test modes-2.1 {stage latched in LP} -body {
+    bench modes standin_modes.sp -params [dict merge $modes {dut_sink_lp 60e-6}]
+} -returnCodes error -match glob -result {*exited with status*input gain*not settled*}
+
+test modes-2.2 {OUT off the input before LP rises} -body {
+    bench modes standin_modes.sp -params [dict merge $modes {dut_offset 5e-3}]
+} -returnCodes error -match glob -result {*exited with status*before LP rises}
+
+test modes-2.3 {table missing} -body {
+    bench modes standin_modes.sp -params $modes -tamper {remove_file modes_1.txt}
+} -returnCodes error -match glob -result {*exited with status*no such file}
+
+test modes-2.4 {index missing} -body {
+    bench modes standin_modes.sp -params $modes -tamper {remove_file modes_index.txt}
+} -returnCodes error -match glob -result {*exited with status*no such file}
+
+test modes-2.5 {garbled OUT after LP rises} -body {
+    bench modes standin_modes.sp -params $modes -tamper {garble modes_2.txt 3 6e-6}
+} -returnCodes error -match glob -result {*exited with status*is not a finite number}
+
+test modes-2.6 {LP never rising} -body {
+    bench modes standin_modes.sp -params $modes -tamper {copy_column modes_0.txt v(out) v(lp)}
+} -returnCodes error -match glob -result {*exited with status*input gain*no sample at or above*}
+
+test modes-2.7 {table cut short after LP falls} -body {
+    bench modes standin_modes.sp -params $modes -tamper {cut_after modes_2.txt 35e-6}
+} -returnCodes error -match glob -result {*exited with status*the table ends*after LP falls}
+
+test modes-2.8 {no stage current column} -body {
+    bench modes standin_modes.sp -params $modes -tamper {drop_column modes_1.txt ivss}
+} -returnCodes error -match glob -result {*exited with status*no column ivss}
+
 # Missing and damaged data
 
 test damage-1.1 {offset table missing} -body {
