@@ -2,6 +2,12 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set vdd $env(SIGNOFF_VDD)
+
+# The row holds the awake stage to 5.5 Iref at full power.
+if {[measure::low_power handover]} {
+    error "handover: run in LP, where the stage limit of the row does not apply"
+}
+
 set path [file join $env(SIGNOFF_DIR) handover.txt]
 set table [measure::read_table $path]
 

@@ -8,7 +8,8 @@ namespace eval measure {
         gain_margin gain_db_at settle_time mean_over worst_max worst_min figure read_text \
         read_index sweep rail_figures log_interpolate join_tables swing_limits read_values \
         read_noise_summary least_transit mirror_pole held_sweep gm_sweep signed_gain_db_at \
-        grid beyond_rails first_crossing recovery_time sweep_modes mode_name
+        grid beyond_rails first_crossing recovery_time sweep_modes mode_name \
+        low_power stage_limit
 }
 
 # Number checks
@@ -720,6 +721,28 @@ proc measure::sweep_modes {bench} {
         return [list ""]
     }
     return [list "" _lp]
+}
+
+# 1 when the run set the deck parameter lp to 1, 0 when it set 0 or left it at the
+# deck's default of full power
+proc measure::low_power {bench} {
+    if {![info exists ::env(SIGNOFF_LP)]} {
+        return 0
+    }
+    set value $::env(SIGNOFF_LP)
+    if {![string is double -strict $value] || ($value != 0 && $value != 1)} {
+        error "$bench: lp is \"$value\", not 0 or 1"
+    }
+    expr {$value == 1 ? 1 : 0}
+}
+
+# Largest input-stage pin current of an unlatched stage, 5.5 Iref: 55 uA at full
+# power (Iref 10 uA) and 13.75 uA in LP (Iref 2.5 uA)
+proc measure::stage_limit {lp} {
+    if {$lp ni {0 1}} {
+        error "measure: stage_limit: mode \"$lp\" is not 0 or 1"
+    }
+    expr {$lp ? 13.75e-6 : 55e-6}
 }
 
 # A figure's name with the mode put before its unit (ugf_min_mhz, ugf_min_lp_mhz)

@@ -2,7 +2,8 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set vdd $env(SIGNOFF_VDD)
-set stage_limit 55e-6
+set full_limit [measure::stage_limit 0]
+set lp_limit [measure::stage_limit 1]
 
 # Each mode must run at least 1.5 times the 10 us budget, so a slow change still
 # prints its figure and a table cut short fails.
@@ -16,7 +17,7 @@ set quiet 2e-6
 set guard 0.1e-6
 
 proc changes {table} {
-    global vdd stage_limit least_span quiet guard
+    global vdd full_limit lp_limit least_span quiet guard
     foreach name {time v(lp) v(inp) v(out) ivdd ivss} {
         if {![dict exists $table $name]} {
             error "no column $name"
@@ -36,12 +37,14 @@ proc changes {table} {
     }
 
     set before [expr {$rise - $guard}]
-    if {[catch {measure::recovery_time $table [expr {$before - $quiet}] $before $stage_limit} quiet_time]
+    if {[catch {measure::recovery_time $table [expr {$before - $quiet}] $before $full_limit} quiet_time]
             || $quiet_time > 0.0} {
         error "not settled at full power before LP rises"
     }
-    list [measure::recovery_time $table $rise [expr {$fall - $guard}] $stage_limit] \
-        [measure::recovery_time $table $fall $end $stage_limit]
+
+    # the stage is held to 5.5 Iref of the mode that each edge enters
+    list [measure::recovery_time $table $rise [expr {$fall - $guard}] $lp_limit] \
+        [measure::recovery_time $table $fall $end $full_limit]
 }
 
 set entering {}

@@ -7,7 +7,7 @@ set vdd $env(SIGNOFF_VDD)
 # load at mid-supply even with the input near a rail.
 set leakage_limit 1e-6
 set floating_limit 10e-3
-set stage_limit 55e-6
+set stage_limit [measure::stage_limit [measure::low_power startup]]
 
 set steps [measure::sweep $env(SIGNOFF_DIR) startup 3]
 

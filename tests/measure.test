@@ -766,5 +766,49 @@ test modes-2.2 {full power keeps the name} -body {
     lmap name {ugf_min_mhz ugf_ratio} {measure::mode_name $name ""}
 } -result {ugf_min_mhz ugf_ratio}
 
+# Mode of a run and its stage limit
+
+proc low_power_with {value} {
+    set saved [array get ::env SIGNOFF_LP]
+    array unset ::env SIGNOFF_LP
+    if {$value ne "unset"} {
+        set ::env(SIGNOFF_LP) $value
+    }
+    try {
+        measure::low_power bench
+    } finally {
+        array unset ::env SIGNOFF_LP
+        array set ::env $saved
+    }
+}
+
+test lowpower-1.1 {no lp: full power} -body {
+    low_power_with unset
+} -result 0
+
+test lowpower-1.2 {lp 0 and 1 as the sign-off tool writes them} -body {
+    lmap value {0 0.0 1 1.0} {low_power_with $value}
+} -result {0 0 1 1}
+
+test lowpower-2.1 {lp 0.5} -body {
+    low_power_with 0.5
+} -returnCodes error -match glob -result {bench: lp is "0.5", not 0 or 1}
+
+test lowpower-2.2 {lp garbled} -body {
+    low_power_with 1.0x
+} -returnCodes error -match glob -result {bench: lp is "1.0x", not 0 or 1}
+
+test lowpower-2.3 {lp empty} -body {
+    low_power_with ""
+} -returnCodes error -match glob -result {bench: lp is "", not 0 or 1}
+
+test stagelimit-1.1 {5.5 Iref at full power and in LP} -body {
+    list [measure::stage_limit 0] [measure::stage_limit 1]
+} -match within -result {55e-6 1e-12 13.75e-6 1e-12}
+
+test stagelimit-2.1 {no such mode} -body {
+    measure::stage_limit 2
+} -returnCodes error -match glob -result {*mode "2" is not 0 or 1}
+
 file delete -force $scratch
 cleanupTests

@@ -1,6 +1,6 @@
 * rrbuf_split stand-in: first-order follower whose time constant follows LP, kicked at each LP edge
 .param dut_tau_full=0.3u dut_tau_lp=0.8u dut_tilt=0.5 dut_kick=0.1p dut_offset=0
-.param dut_source=0 dut_sink=30u dut_sink_lp=0 dut_surge_source=0 dut_surge_sink=0
+.param dut_source=0 dut_sink=30u dut_sink_lp=8u dut_surge_source=0 dut_surge_sink=0
 .param dut_gate_p=-0.3 dut_gate_n=3.2
 
 .subckt rrbuf_split INP INN OUT PD LP IBIAS VDD VSS VDDI VSSI
@@ -17,9 +17,10 @@ Ckick LP state {dut_kick}
 
 Bout VSS OUT i = 100*v(state,OUT)
 
-* stage pin currents, with a surge that follows the state's distance from INP
+* stage pin currents, dut_sink at full power and dut_sink_lp in LP, with a surge
+* that follows the state's distance from INP
 Bsource VDDI VSS i = {dut_source} + {dut_surge_source}*abs(v(state,INP))
-Bsink VDD VSSI i = {dut_sink} + {dut_sink_lp}*v(mode,VSS) + {dut_surge_sink}*abs(v(state,INP))
+Bsink VDD VSSI i = {dut_sink}*(1 - v(mode,VSS)) + {dut_sink_lp}*v(mode,VSS) + {dut_surge_sink}*abs(v(state,INP))
 Bvgp vgp VSS v = {dut_gate_p}
 Bvgn vgn VSS v = {dut_gate_n}
 Rbias IBIAS VSS 100k
