@@ -6,8 +6,10 @@ step. Nothing was simulated in that review, so its numbers were estimates until 
 to 13 come from that review, findings 14 and 15 from a second reading of the plan, finding 16 from a reading of the
 first cut's benches, and findings 17 and 18 from the noise attempts (doc/failures.rst). Findings B1 to B5 come from
 the review of the plan for the quiet redesign, findings 19 to 21 from the redesign's own attempts, findings C1 to
-C5 from the review of the plan for the modes and views, and findings 22 to 25 from the repairs after the quiet
-redesign (its traces and the offset step's attempts). The table keeps each finding's failing case, its severity,
+C5 from the review of the plan for the modes and views, findings 22 to 25 from the repairs after the quiet
+redesign (its traces and the offset step's attempts), findings D1 to D5 from the review of the changed plan for
+the modes (a cascode on the class-AB NMOS and the replicas' LP triode legs), and findings 26 to 28 from the
+modes' own runs. The table keeps each finding's failing case, its severity,
 what was done, and the bench, test or run that covers it. "Run" means the bench ran at all five corners (tt,
 ss_cold, ss_hot, ff_cold, ff_hot) in `signoff run signoff/rrbuf.toml`, with the drawn input stage extracted and the
 other three blocks as schematic, unless the row says otherwise. Figures quoted in a row come from that run in CI at
@@ -236,22 +238,26 @@ commit 822c0dc, unless the row names the first cut or another run.
      - low-power mode near VDD at ff_hot: at a quarter bias the degeneration drops fall, FB - VGN shrinks by
        about 70 mV, and the floating source collapses as in quiet attempt 1
      - serious
-     - not built yet: the low-power mode comes after these repairs, with FB - VGN printed in both modes
-     - none yet
+     - every degeneration rppd (top sources, bottom mirror and the VBS, VCN and VCP replicas) has an LP segment
+       of three times its squares, shorted at full power by a switch in triode, so the drops stay in LP. The
+       replica legs' triode devices are twice as long in LP (doc/failures.rst, "Low-power cascode bias")
+     - openloop bench, both modes in one run (fb_vgn_v, fb_vgn_lp_v; rows ugf_ratio_lp, ugf_min_lp,
+       dc_gain_lp), run: FB - VGN at VCM = VDD is @FBVGN@
    * - C3
      - handover of a shared sampling node at 3.6 V: the sleeping buffer's DN2 and DP2 float and are kicked
        about 2 V past a rail through the Miller capacitors
      - serious
-     - not built yet: the power-down switches on DN1, DN2, DP1 and DP2 come with the shared-input mode.
-       Finding 22 shows the same nodes above VDD in plain power-down
-     - none yet
+     - power-down switches pull DN1 and DN2 to VDD (PMOS 2/0.5 um, gate PDB) and DP1 and DP2 to VSS (NMOS
+       1/0.6 um, gate PD) in rrbuf_sum. The waking buffer's own nodes still leave the rails (finding 28)
+     - handover bench (rows handover, handover_nodes, handover_stage, handover_asleep), leakage bench (rows
+       pd_leakage_out, pd_leakage_in) and loopgain_shared at ff_cold (row phase_margin_shared), run: @C3FIG@
    * - C4
      - low-power mode, PD release at ss_hot: VBS with about 10 pF of gate at a quarter of the replica current
        wakes in 11.5 us to 12.7 us against the 10 us row
      - serious
-     - not built yet. The trace of today's wake-up confirms that VBS sets it (datasheet, Power-down): with the
-       gates driven from an ideal copy of VBS the wake-up falls from 3.18 us to 2.11 us at ss_hot
-     - startup bench copies, run once outside CI at ss_hot and tt
+     - the top sources are 320/4 um over a 64/4 um replica (0.44 times the gate load), and the VBP leg keeps
+       5 uA in LP through three more sinks and three more diodes switched in by LP
+     - startup bench with LP asserted (row startup_lp), run: @C4FIG@
    * - C5
      - CI past 120 minutes on a 2-core machine: the same netlists took 110 CPU-minutes on one machine and 179
        on another, before the modes and the whole layout add their benches; the gm bench alone took 38 %
@@ -268,21 +274,21 @@ commit 822c0dc, unless the row names the first cut or another run.
        through power-down, so XMFN sees 3.98 V from gate to drain and the N pair's drains 4.03 V to the
        substrate; the benches' rail figures read only OUT, VGP and VGN and miss it
      - serious (reliability, no row)
-     - not fixed in this step: the power-down switches that pull DN1 and DN2 to VDD and DP1 and DP2 to VSS
-       (finding C3) hold these nodes. The datasheet lists the voltages (Voltage ratings)
-     - copies of the supply and startup decks with every node saved, run once outside CI at ff_cold, ss_hot
-       and tt
+     - the power-down switches of finding C3 hold DN1 and DN2 at VDD and DP1 and DP2 at VSS. FA, between the
+       top cascode and the floating source, has no switch of its own
+     - handover bench (nodes DN1, DN2, DP1, DP2 of the sleeping buffer), run. Copies of the supply and startup
+       decks with every node saved, run once outside CI at ff_cold, ss_hot and tt before the switches
    * - 23
      - ff_cold (3.6 V, -40 C), common mode from about 2.45 V to VDD: the open-loop gain at 1 Hz is inverted
        (-119 dB at 3.0 V, a right-half-plane pole near 7 Hz), so the gate nodes' net conductance is negative
-       there. The DC gain rows read only the magnitude, so an inverted gain passed them
-     - serious (no row broken)
-     - the openloop bench reads a0 with the sign of the gain at 1 Hz, so an inversion at mid common mode
-       fails dc_gain and dc_gain_low_supply, and it prints a0_inverted_steps. The follower's loop still
-       crosses unity with its normal phase margin, because its gain is far above one at the pole. The cause
-       is not traced and nothing is fixed yet
-     - openloop bench (a0_db, a0_inverted_steps), run: 24 of 73 common modes inverted at ff_cold, none at the
-       other corners. Sweeps down to 0.1 mHz at 1.8 V and 3.0 V, outside CI
+       there. The DC gain rows read only the magnitude, so an inverted gain passed them. The first cut of the
+       low-power mode inverted it at 56 of 73 common modes at ff_cold and 62 at ff_hot
+     - serious
+     - traced to the avalanche current of the class-AB NMOS XMABN at 2.2 V from drain to source
+       (doc/failures.rst, "Inverted low-frequency gain"). A cascode XMABN_C with its own gate leg now takes most
+       of that voltage. The openloop bench reads a0 with its sign in both modes and counts the inverted common
+       modes
+     - openloop bench (a0_db, a0_lp_db, a0_inverted_steps, a0_inverted_lp_steps), run: @INV@
    * - 24
      - ss_cold, PD release with the input at mid-supply, with the NMOS cascodes' bias VCN raised by the second
        step attempt (DP2 at 0.537 V): the follower falls into a lasting 79 MHz oscillation. Once started it
@@ -290,7 +296,8 @@ commit 822c0dc, unless the row names the first cut or another run.
        has as well
      - serious (latent)
      - none yet: the design keeps its VCN leg, whose DP2 (0.433 V at ss_cold) lies 93 mV below the first
-       variant that rang. The ring's loop is not traced
+       variant that rang. The ring's loop is not traced. The gate capacitors of finding 27 damp a loop of the
+       same kind; whether they remove this state was not run
      - startup bench, run. Startup decks with the VCN leg swept, run once outside CI at ss_cold and two crossings
    * - 25
      - ss_cold, 1 kHz follower from 0.2 V to 2.3 V: with the P pair alone the bottom mirror carries 70 uA and
@@ -301,6 +308,62 @@ commit 822c0dc, unless the row names the first cut or another run.
        each broke a row or came near findings 23 and 24. The offset bench prints the step at every corner
        under the stretch row offset_step, and its sigma over 30 samples under the row offset_step_sigma
      - offset bench with the rows offset_step and offset_step_sigma, run
+   * - 26
+     - LP at ss_cold with the P pair alone: the replica legs' triode devices drop a quarter of their
+       full-power voltage, the bottom mirror runs 24 mV from drain to source and the LP UGF ratio reads 1.95.
+       With the full-power drop kept instead, all four cascodes fall into triode at ff_hot and the LP DC gain
+       reads 64 dB
+     - serious
+     - the triode devices are twice as long in LP (doc/failures.rst, "Low-power cascode bias")
+     - openloop bench in LP (rows ugf_ratio_lp, ugf_min_lp, dc_gain_lp), run
+   * - 27
+     - LP with the output device carrying the load's current (tt at 2.6 V, ss_cold and ff_cold at 0.2 V): the
+       loop that each Miller capacitor closes round its output device through a cascode crosses above the
+       cascode's own pole, and the follower rings at 38 MHz to 57 MHz without decay. The loopgain bench read a
+       gain margin of -0.27 dB; the step and wake-up benches in LP did not settle at the cold corners
+     - serious
+     - gate capacitors of 0.49 pF on VGP (to VDD) and VGN (to VSS). Narrower cascodes only moved the ring
+       (doc/failures.rst, "Low-power ring of the cascoded Miller loops")
+     - loopgain bench in both modes (gain_margin_db, gain_margin_lp_db), step and startup benches in LP (rows
+       buffer_lp and startup_lp), run: @RING@
+   * - 28
+     - handover between two buffers: @HAND@
+     - @HANDSEV@
+     - @HANDFIX@
+     - handover bench (row handover_nodes), run
+   * - D1
+     - full power at ss_cold: the class-AB NMOS and its new cascode keep only 60 mV to 80 mV over their
+       saturation voltages (estimate from single devices of assumed size)
+     - minor
+     - none needed: at ss_cold the class-AB NMOS runs 0.47 V to 0.51 V from drain to source against 0.09 V to
+       0.17 V of saturation voltage, and the cascode is in triode near VDD as intended
+     - operating points of the follower at 0.15 V, 1.25 V and 2.35 V at ss_cold, full power, outside CI
+   * - D2
+     - power-down at 3.6 V with the cascode gate pulled to VSS: XMABN_C sees 3.6 V from gate to drain, past
+       the 3.3 V rating, and the new pulls put 3.6 V from gate to drain on the input pairs
+     - minor
+     - VABC is pulled to VDD in power-down and its diode stack is cut off at its foot (NMOS 4/0.6 um, gate
+       PDB). The pairs' gate-to-drain stress in power-down is listed in the datasheet (Voltage ratings)
+     - startup and leakage benches (power-down at every corner), run
+   * - D3
+     - fault pd_pulloff on a DC leakage sweep: VGP floats, and whether the fault fails rests on pA-level off
+       currents and the 1 TOhm shunts, not on the devices
+     - minor
+     - the leakage bench enters power-down from the running follower and then forces OUT, INN and INP in nine
+       holds of 100 us, so VGP starts from its active level
+     - fault pd_pulloff, run: @LEAKFAULT@
+   * - D4
+     - CI time of the modes: the LP halves of the openloop and loopgain sweeps, the new transients and the 30
+       LP offset samples bring the slower machine to about 160 CPU-minutes (estimate)
+     - minor
+     - measured instead of estimated: @D4@
+     - CI's CPU time (CPU time of CI, below)
+   * - D5
+     - latch checks in LP: a fixed 55 uA lets an LP input stage latched at 22 Iref pass
+     - minor
+     - the startup, modes and handover posts hold the stage to 5.5 Iref of the mode in force (13.75 uA in LP,
+       55 uA at full power). The LP stage settles at 13.07 uA at most (ff_cold, input VDD - 0.2 V)
+     - startup bench in LP and modes bench, run; tests of both posts in both modes
 
 CPU time of CI
 --------------

@@ -386,3 +386,60 @@ is 24 of 73 at ff_cold for the design as it is. The step is held by the stretch 
 stays missed at ss_cold and ff_cold, and the model's THD at ss_cold stays at -79.8 dB, inside the
 specification's -60 dB stretch row. The inversion at ff_cold and the ring are open (doc/design_review.rst,
 findings 23 and 24), and a fix of the step waits for them.
+
+Inverted low-frequency gain: avalanche in the class-AB NMOS
+------------------------------------------------------------
+
+The open-loop gain at 1 Hz was inverted at ff_cold with the common mode above about 2.45 V (design review,
+finding 23), and with the first cut of the low-power mode it was inverted at 56 of 73 common modes at ff_cold and
+62 at ff_hot. The kit's operating-point values at ff_hot, mid common mode, showed the cause. The class-AB NMOS
+XMABN (18/1 um, drain VGP, source VGN, body VSS) sees VGP - VGN, about VDD - 1.4 V, which is 2.2 V at 3.6 V. At
+that drain voltage its avalanche current to the substrate (PSP's iavl) was 4.5 nA, and on a single device it grows
+from 0.03 nA at 1.5 V to 20 nA at 2.25 V. The current leaves VGP and falls as VGN rises with the summing node, so
+it acts as a negative conductance on the high-impedance node, about as large as the cascodes' output conductance.
+Where it wins, the stage's DC gain changes sign behind a right-half-plane pole at a few hertz. The follower's loop
+still closes with its normal margin, because its gain is far above one at that pole.
+
+A cascode with an ideal gate bias (VGN + 1.9 V) in a copy of the ff_hot LP deck removed every inverted step. The
+design now has XMABN_C (18/1 um) between XMABN and VGP, its gate VABC on three stacked NMOS diodes fed by one PMOS
+unit. At 2.5 V the unit runs out of headroom and VABC sits near VDD, where the cascode is a closed switch. No
+common mode has an inverted gain at any corner in either mode since. The full-power DC gain at ff_hot reads
+82.6 dB against 92.0 dB before, because the old figure came from a net conductance near zero. These figures come
+from signoff sim runs of the openloop bench at the five corners, outside CI.
+
+Low-power cascode bias
+----------------------
+
+In LP the replica legs that set VCN and VCP run at a quarter current. Their triode devices stand in for the
+saturation voltage of the bottom mirror and of the top sources, and at a quarter current they drop about a quarter
+of their full-power voltage, while the real saturation voltages fall much less. Each attempt was judged on the
+openloop bench in LP (signoff sim, seven common modes per corner in a copy of the deck, outside CI):
+
+1. Triode legs left as they are. At ss_cold with the P pair alone the bottom mirror carries 1.4 times its nominal
+   current and ran 24 mV from drain to source against a 0.18 V saturation voltage. Its transfer fell, and the LP
+   UGF ratio was 1.95 (1.07 MHz at VSS against 2.09 MHz).
+2. Each triode device with a second one three times as long in series, shorted at full power, so the drop stays
+   as at full power. The UGF ratio at ss_cold fell to 1.25, but at ff_hot, where the output pair's VGS is
+   smallest, all four cascodes ran 27 mV to 43 mV from drain to source and the LP DC gain was 64 dB.
+3. The second device as long as the first (twice the drop of attempt 1). LP UGF ratio 1.23 at ss_cold and at
+   most 1.34 at every corner, LP DC gain at mid common mode 89 dB or more. Kept.
+
+Low-power ring of the cascoded Miller loops
+-------------------------------------------
+
+The loopgain bench in LP read a gain margin of -0.27 dB at tt with the input at 2.60 V, and a follower in LP with
+a 10 mV step at that input rang at 38 MHz with 42 mV peak to peak and did not decay. At ss_cold and ff_cold the
+same ring (53 MHz to 57 MHz) kept the LP step and wake-up benches from settling at 0.2 V. Each Miller capacitor
+closes a loop round its output device through a cascode: OUT, the cascode's source (DN2 or DP2), the gate node,
+the output device. In LP the cascode carries 8 uA to 13 uA and its own pole (gm over the 0.7 pF to 1.3 pF at its
+source) falls to about 40 MHz, while the output device carries the load's current at full strength (1.6 mS with
+160 uA at ff_cold), so that loop crosses above the cascode's pole. The plan's LP as first built (attempt 1 above)
+rang at ff_cold with inputs from 0.2 V to 0.6 V; the longer PMOS triode leg of attempt 3 made it ring at tt as
+well. These transients ran on copies of the loopgain deck, outside CI.
+
+1. Narrower cascodes (160/2 um PMOS, 100/2 um NMOS, alone and together), which lower the capacitance at their
+   sources. Each moved the ring from one rail to the other instead of removing it.
+2. Gate capacitors of 0.49 pF (cap_cmim, 18/18 um) from VGP to VDD and from VGN to VSS, which lower the crossing
+   of that loop. No ring at any of the seven inputs at tt or ff_cold in LP, and the LP gain margin is 14.8 dB or
+   more at every corner. The full-power phase margin at ff_cold fell from 68.2 to 63.6 degrees and the least UGF
+   at ss_hot from 3.59 MHz to 3.49 MHz (signoff sim, outside CI). Kept.
