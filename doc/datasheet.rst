@@ -636,6 +636,29 @@ deck. Which node turns the moving top-source current into OUT's error was not tr
 the same W/L (320/4 um over a 64/4 um replica) would cut the gate load to 0.44 times, which the low-power mode
 needs (design review C4).
 
+Shared node
+-----------
+
+Two buffers can drive one sampling capacitor, one awake and one in power-down. The handover bench hands the
+node over both ways between inputs of 0.2 V and VDD - 0.2 V, and its row handover_nodes keeps DN1, DN2, DP1,
+DP2, TN and TP of both buffers within 0.1 V outside the rails. Three things hold them:
+
+- The folding-node holds (XMPD_N1, XMPD_N2 to VDD, XMPD_P1, XMPD_P2 to VSS) are released late on a wake-up.
+  Their gate line PDD falls through a starved inverter on VBN into 0.22 pF, so they let go only about 0.5 us
+  after VBN is up. Released at the PD edge, the waking buffer's DN2 went to VDD + 0.45 V at ff_cold while the
+  load pulled the node toward mid-supply and no bias line was up yet.
+- A follower on VBN (XMCL, 20/4 um) holds TP near VSS in the waking buffer. VBP settles about 1 us after VBN,
+  and until then TP has no pull while the shared node drags it down through the P pair's gates. Without it TP
+  fell to -0.79 V at ff_cold as the waking buffer pulled the node from VDD - 0.2 V to 0.2 V.
+- The pull-offs of VBN, VSWN, VBP, VSWP, VCP and VBS are 30 um long, so these lines take about 1 us to reach
+  the rails. Pulled within 10 ns, their gate capacitance kicked the sleeping buffer's TN to -0.28 V, TP to
+  VDD + 0.19 V and DN1 to VDD + 0.14 V.
+
+With these, the handover bench (signoff sim, extracted input stage) reads 0.081 V at tt, 0.069 V at ss_cold,
+0.093 V at ss_hot, 0.059 V at ff_cold and 0.080 V at ff_hot. The largest is the sleeping buffer's DN2 against
+its 2/0.5 um hold while the awake buffer slews the node up. The late release adds about 0.14 us to the LP
+wake-up (5.49 us at ss_hot, against 5.36 us before).
+
 Voltage ratings
 ---------------
 

@@ -294,10 +294,11 @@ foreach pattern {{c b d a} {a d b c}} {
 set ntaps [list [expr {$y + 0.2}]]
 set y [expr {$y + 1.3}]
 
-# tails, two units each
+# tails, two units each, and the TP clamp (a tail unit on VBN) at the row's end
 set tail [list $ntail {TN VSS TN} VBN]
 set items [pattern_items {a a a a} [dict create a $tail] [list $ntail {VSS VSS VSS} VSS]]
-set box [row $y $items {TN VSS} {VBN VSS}]
+lappend items [list $ntail {TP VDD TP} VBN]
+set box [row $y $items {TN VSS TP VDD} {VBN VSS}]
 set extent [union $extent $box]
 set y [expr {[lindex $box 3] + 0.8}]
 lappend ntaps [expr {$y + 0.2}]

@@ -72,12 +72,18 @@ XMCP_LS XCP4 LP VDD VDD sg13_hv_pmos w=8u l=0.5u ng=1
 
 * power-down pull-offs and IBIAS shunt, small: they only hold lines that carry no current
 XMOFF_IB IBIAS PD VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
-XMOFF_BN VBN PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XMOFF_SWN VSWN PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMOFF_CN VCN PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XMOFF_BP VBP PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
-XMOFF_SWP VSWP PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
-XMOFF_CP VCP PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+
+* Slow pull-offs, L 30 um. At L 0.6 um the tail, switch and cascode gate lines jumped
+* to the rails within 10 ns of the PD edge, and their gate capacitance kicked TN to
+* -0.28 V, TP to VDD + 0.19 V and DN1 to VDD + 0.14 V (handover bench, ff_cold). Taking
+* about 1 us, the devices on these lines still conduct while they turn off, which
+* holds the nodes they drive.
+XMOFF_BN VBN PD VSS VSS sg13_hv_nmos w=1u l=30u ng=1
+XMOFF_SWN VSWN PD VSS VSS sg13_hv_nmos w=1u l=30u ng=1
+XMOFF_BP VBP PDB VDD VDD sg13_hv_pmos w=2u l=30u ng=1
+XMOFF_SWP VSWP PDB VDD VDD sg13_hv_pmos w=2u l=30u ng=1
+XMOFF_CP VCP PDB VDD VDD sg13_hv_pmos w=2u l=30u ng=1
 
 * wire loads
 CWBN VBN VSS 30f

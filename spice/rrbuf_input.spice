@@ -31,6 +31,13 @@ XMMP0 MIRP MIRP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 XMMP2 TP MIRP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 XMMP3 TP MIRP VDD VDD sg13_hv_pmos w=80u l=4u ng=8
 
+* TP clamp. After a wake-up VBN settles within about 0.4 us but VBP takes over 1 us,
+* and meanwhile the shared node drags TP below VSS through the P pair's gates. This
+* follower from VDD holds TP near VSS until the P tail runs; in operation TP sits at
+* least a VSG above VSS, which leaves it more than 0.5 V below threshold. Two fingers
+* of the tail unit, because at 10/4 um TP still fell to -0.14 V (ff_cold).
+XMCL VDD VBN TP VSS sg13_hv_nmos w=20u l=4u ng=2
+
 * NMOS 1:3 mirror from MSP into the N tail, same rules
 XMMN1 TN MIRN VSS VSS sg13_hv_nmos w=24u l=4u ng=4
 XMMN0 MIRN MIRN VSS VSS sg13_hv_nmos w=24u l=4u ng=4

@@ -80,7 +80,9 @@ XMOP_R XABP XABP VDD VDD sg13_hv_pmos w=5u l=0.5u ng=1
 * power-down pull-offs: class-AB gates off, because VGP and VGN are pulled apart
 XMOFF_AN VABN PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMOFF_AP VABP PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
-XMOFF_BS VBS PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+* L 30 um as the slow pull-offs in rrbuf_bias, so the top sources turn off without
+* kicking DN1 and DN2 past VDD
+XMOFF_BS VBS PDB VDD VDD sg13_hv_pmos w=2u l=30u ng=1
 
 * The cascode gate goes to VDD in power-down, with its diodes cut off at their foot, so
 * no terminal pair of the class-AB NMOS and its cascode sees more than VDD - VT.
@@ -88,10 +90,22 @@ XMOFF_AC VABC PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 
 * In power-down the folding nodes are held at the rails. Left floating, the Miller
 * capacitors kick them past a rail when another buffer moves the shared output.
-XMPD_N1 DN1 PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
-XMPD_N2 DN2 PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
-XMPD_P1 DP1 PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XMPD_P2 DP2 PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMPD_N1 DN1 PDDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMPD_N2 DN2 PDDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMPD_P1 DP1 PDD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMPD_P2 DP2 PDD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+
+* Late release of the folding-node holds. On a wake-up the shared node can still be
+* moving while no bias line is up, and released at the PD edge DN2 was kicked to
+* VDD + 0.45 V. PDD falls only once VBN is up, through a starved inverter (a 10/4 um
+* unit on VBN, 1.25 uA) into 0.22 pF, about 0.5 us at full power. It rises at once
+* on the PD edge, so the holds engage as fast as before.
+XMDL_P PDD PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMDL_N PDD PDB XDL VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMDL_I XDL VBN VSS VSS sg13_hv_nmos w=10u l=4u ng=1
+XCDL PDD VSS cap_cmim w=12u l=12u
+XMDLB_P PDDB PDD VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMDLB_N PDDB PDD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 * wire loads
 CWFA FA VSS 20f
