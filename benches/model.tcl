@@ -117,8 +117,8 @@ icarus model_thd [list -P thd_tb.PARAMETER_FILE="$parameters" -P thd_tb.OUTPUT_F
 set samples [compare::read_samples model_thd.txt]
 set thd [compare::thd_db [dict get $samples out] 4]
 
-# the transistors' openloop sweep, full power alone
-deck::simulate openloop benches/openloop.sp [dict create ".param lp_sweep=1" ".param lp_sweep=0"]
+# the transistors' openloop sweep
+deck::simulate openloop benches/openloop.sp
 set transistors [dict create]
 foreach step [measure::sweep $folder openloop [expr {int(round($vdd / 0.05)) + 1}]] {
     lassign $step vcm table

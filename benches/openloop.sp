@@ -21,9 +21,6 @@ Rpd pdsrc pd 1k
 Vlp lpsrc 0 {lp*vdd}
 Rlp lpsrc lp 1k
 
-* the model bench runs full power alone
-.param lp_sweep=1
-.csparam lp_sweep={lp_sweep}
 
 * input: VCM plus AC through 1 kOhm
 * VCMDC is VCM without its AC, for the servo's level shift; each step moves both by
@@ -53,37 +50,24 @@ Xdut inp inn out pd lp ib vdd 0 rrbuf
 .control
 set wr_singlescale
 set wr_vecnames
-
-* full power, then LP, each over the whole common-mode range
-let modes = 1 + lp_sweep
-let mode = 0
-while mode < modes
-  if mode = 1
-    alter vlp dc = vsup
-    set sweep = openloop_lp
-  else
-    set sweep = openloop
+let step = 0
+let vcm = 0
+while vcm < vsup + 1e-6
+  alter vcm dc = vcm
+  alter vcmdc dc = vcm
+  ac dec 20 1 100meg
+  let held = op1.v(out) - vsup/2
+  if abs(held) > 20e-3
+    echo openloop: operating point lost at VCM $&vcm, OUT off mid-supply by $&held V
+    quit 1
   end
-  let step = 0
-  let vcm = 0
-  while vcm < vsup + 1e-6
-    alter vcm dc = vcm
-    alter vcmdc dc = vcm
-    ac dec 20 1 100meg
-    let held = op1.v(out) - vsup/2
-    if abs(held) > 20e-3
-      echo openloop: operating point lost at VCM $&vcm in $sweep, OUT off mid-supply by $&held V
-      quit 1
-    end
-    let h = v(out)/(v(inp) - v(inn))
-    let fb_vgn = unitvec(length(h)) * (op1.v(xdut.xsum.fb) - op1.v(xdut.vgn))
-    wrdata {$sweep}_{$&step}.txt h fb_vgn
-    echo "$&step $&vcm" >> {$sweep}_index.txt
-    destroy all
-    let step = step + 1
-    let vcm = vcm + 0.05
-  end
-  let mode = mode + 1
+  let h = v(out)/(v(inp) - v(inn))
+  let fb_vgn = unitvec(length(h)) * (op1.v(xdut.xsum.fb) - op1.v(xdut.vgn))
+  wrdata openloop_{$&step}.txt h fb_vgn
+  echo "$&step $&vcm" >> openloop_index.txt
+  destroy all
+  let step = step + 1
+  let vcm = vcm + 0.05
 end
 .endc
 .end

@@ -42,6 +42,9 @@ proc params::miller_capacitance {table low_hz} {
 
 # Cm, then a second pole from the magnitude at reference_hz and a delay for the
 # phase that the pole leaves over. Returns a dict of miller_f, pole_hz and delay_s.
+# A magnitude that has not fallen below Cm's line at reference_hz (flat, or a slight
+# peak from a gate-node resonance) resolves no pole: pole_hz is then 1e12, which the
+# model takes as none, and the whole excess phase goes to the delay.
 proc params::miller {table low_hz reference_hz} {
     set miller [miller_capacitance $table $low_hz]
     set freqs [dict get $table frequency]
@@ -52,10 +55,15 @@ proc params::miller {table low_hz reference_hz} {
 
     set ratio [expr {2.0 * $pi * $reference_hz * $miller \
         * [measure::log_interpolate $freqs $magnitudes $reference_hz]}]
-    if {!($ratio < 1.0)} {
-        error "params: no roll-off beyond the Miller capacitance at $reference_hz Hz (ratio $ratio)"
+    set none 1e12
+    if {![measure::finite $ratio] || $ratio <= 0.0} {
+        error "params: transimpedance at $reference_hz Hz gives the ratio $ratio"
     }
-    set pole [expr {$reference_hz / sqrt(1.0 / ($ratio * $ratio) - 1.0)}]
+    if {$ratio < 1.0} {
+        set pole [expr {min($reference_hz / sqrt(1.0 / ($ratio * $ratio) - 1.0), $none)}]
+    } else {
+        set pole $none
+    }
 
     # phase at the reference by linear interpolation over log f
     set phases [measure::phase_deg $freqs $re $im]

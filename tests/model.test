@@ -218,9 +218,21 @@ test miller-1.1 {capacitance, pole and delay recovered} -body {
         [near [dict get $result delay_s] 3e-9 0.1e-9]
 } -result {1 1 1}
 
-test miller-2.1 {no roll-off above the Miller capacitance} -body {
-    params::miller [miller_table 3.6e-12 1e15 0.0] 1e5 5e6
-} -returnCodes error -match glob -result {*no roll-off*}
+test miller-2.1 {no roll-off above the Miller capacitance: no pole, the phase in the delay} -body {
+    set result [params::miller [miller_table 3.6e-12 1e15 3e-9] 1e5 5e6]
+    list [dict get $result pole_hz] [near [dict get $result delay_s] 3e-9 0.1e-9]
+} -result {1e12 1}
+
+test miller-2.3 {magnitude 2 % above the Miller line at the reference: no pole} -body {
+    set table [miller_table 3.6e-12 1e15 3e-9]
+    dict set table z.re [lmap f [dict get $table frequency] value [dict get $table z.re] {
+        expr {$f > 1e6 ? 1.02 * $value : $value}
+    }]
+    dict set table z.im [lmap f [dict get $table frequency] value [dict get $table z.im] {
+        expr {$f > 1e6 ? 1.02 * $value : $value}
+    }]
+    dict get [params::miller $table 1e5 5e6] pole_hz
+} -result 1e12
 
 test miller-2.2 {reference beyond the sweep} -body {
     params::miller [miller_table 3.6e-12 28e6 3e-9] 1e5 1e9
