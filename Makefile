@@ -3,7 +3,7 @@
 CONFIG := signoff/rrbuf.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all layout test signoff unit model model-parameters pending crossings nqs mismatch plots cpu clean
+.PHONY: all layout test signoff unit model model-parameters pending crossings lp-corners nqs mismatch plots cpu clean
 
 # step and openloop benches at the typical corner, on the drawn input stage
 all: layout
@@ -70,6 +70,15 @@ nqs: layout
 	@mkdir -p build
 	@signoff sim benches/nqs.toml nqs --corner ff_cold --out build/nqs > build/nqs.log 2>&1; \
 	    status=$$?; cat build/nqs.log; exit $$status
+
+# the LP rows that CI runs only where they bind (openloop, loopgain, startup and the mode
+# change), at all five corners, outside CI; figures land in build/lp_corners.log
+lp-corners: layout
+	@mkdir -p build
+	@for corner in $(CORNERS); do for bench in openloop loopgain startup; do \
+	    echo "$$bench $$corner --at lp=1"; done; echo "modes $$corner"; done | \
+	    xargs -P 8 -L 1 sh -c 'signoff sim $(CONFIG) $$0 --corner $$1 $$2 $$3 --out build/lp_corners/$$0_$$1 | head -n 2' \
+	    | sort | tee build/lp_corners.log
 
 # offset with 300 mismatch samples at tt, outside CI
 mismatch: layout

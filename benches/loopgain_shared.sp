@@ -18,8 +18,6 @@ Rpd pdsrc pd 1k
 .param lp=0
 Vlp lpsrc 0 {lp*vdd}
 Rlp lpsrc lp 1k
-.param lp_sweep=1
-.csparam lp_sweep={lp_sweep}
 
 Vin insrc 0 dc 1.5
 Rinp insrc inp 1k

@@ -8,7 +8,7 @@ namespace eval measure {
         gain_margin gain_db_at settle_time mean_over worst_max worst_min figure read_text \
         read_index sweep rail_figures log_interpolate join_tables swing_limits read_values \
         read_noise_summary least_transit mirror_pole held_sweep gm_sweep signed_gain_db_at \
-        grid beyond_rails first_crossing recovery_time sweep_modes mode_name \
+        grid beyond_rails first_crossing recovery_time \
         low_power stage_limit
 }
 
@@ -705,23 +705,7 @@ proc measure::mirror_pole {freqs input_re input_im output_re output_im} {
     error "measure: the mirror transfer never falls 3 dB below [lindex $freqs end] Hz"
 }
 
-# Modes of a sweep
-
-# Modes that an AC deck swept in one run: full power ("") and LP ("_lp"), or full
-# power alone where the run set the deck parameter lp_sweep to 0
-proc measure::sweep_modes {bench} {
-    if {![info exists ::env(SIGNOFF_LP_SWEEP)]} {
-        return [list "" _lp]
-    }
-    set value $::env(SIGNOFF_LP_SWEEP)
-    if {![string is double -strict $value] || ($value != 0 && $value != 1)} {
-        error "$bench: lp_sweep is \"$value\", not 0 or 1"
-    }
-    if {$value == 0} {
-        return [list ""]
-    }
-    return [list "" _lp]
-}
+# Mode of a run
 
 # 1 when the run set the deck parameter lp to 1, 0 when it set 0 or left it at the
 # deck's default of full power
@@ -743,14 +727,6 @@ proc measure::stage_limit {lp} {
         error "measure: stage_limit: mode \"$lp\" is not 0 or 1"
     }
     expr {$lp ? 13.75e-6 : 55e-6}
-}
-
-# A figure's name with the mode put before its unit (ugf_min_mhz, ugf_min_lp_mhz)
-proc measure::mode_name {name mode} {
-    if {[regexp {^(.*)_(mhz|db|deg|v|steps)$} $name -> stem unit]} {
-        return ${stem}${mode}_$unit
-    }
-    return $name$mode
 }
 
 # Report line

@@ -720,52 +720,6 @@ test mirror-2.4 {frequencies out of order} -body {
 } -returnCodes error -match glob -result {*positive and increasing*}
 
 
-# Modes of a sweep
-
-proc modes_with {value} {
-    set saved [array get ::env SIGNOFF_LP_SWEEP]
-    array unset ::env SIGNOFF_LP_SWEEP
-    if {$value ne "unset"} {
-        set ::env(SIGNOFF_LP_SWEEP) $value
-    }
-    try {
-        measure::sweep_modes bench
-    } finally {
-        array unset ::env SIGNOFF_LP_SWEEP
-        array set ::env $saved
-    }
-}
-
-test modes-1.1 {no lp_sweep: both modes} -body {
-    modes_with unset
-} -result {{} _lp}
-
-test modes-1.2 {lp_sweep 0: full power alone} -body {
-    modes_with 0
-} -result {{}}
-
-test modes-1.3 {lp_sweep 1.0: both modes} -body {
-    modes_with 1.0
-} -result {{} _lp}
-
-test modes-1.4 {lp_sweep 2} -body {
-    modes_with 2
-} -returnCodes error -match glob -result {bench: lp_sweep is "2"*}
-
-test modes-1.5 {lp_sweep empty} -body {
-    modes_with ""
-} -returnCodes error -match glob -result {bench: lp_sweep is ""*}
-
-test modes-2.1 {mode put before the unit} -body {
-    lmap name {ugf_min_mhz a0_db pm_min_deg fb_vgn_v a0_inverted_steps ugf_ratio} {
-        measure::mode_name $name _lp
-    }
-} -result {ugf_min_lp_mhz a0_lp_db pm_min_lp_deg fb_vgn_lp_v a0_inverted_lp_steps ugf_ratio_lp}
-
-test modes-2.2 {full power keeps the name} -body {
-    lmap name {ugf_min_mhz ugf_ratio} {measure::mode_name $name ""}
-} -result {ugf_min_mhz ugf_ratio}
-
 # Mode of a run and its stage limit
 
 proc low_power_with {value} {

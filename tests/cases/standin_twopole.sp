@@ -1,10 +1,9 @@
-* rrbuf stand-in: two-pole amplifier about mid-supply, gain sloped with v(INP), times dut_lp_gain in LP
-.param dut_gain=10k dut_slope=0 dut_pole=100 dut_second=2meg dut_rout=0 dut_sleep_cap=0 dut_lp_gain=1
+* rrbuf stand-in: two-pole amplifier about mid-supply, gain sloped with v(INP)
+.param dut_gain=10k dut_slope=0 dut_pole=100 dut_second=2meg dut_rout=0 dut_sleep_cap=0
 
 .subckt rrbuf INP INN OUT PD LP IBIAS VDD VSS
 Bawake awake VSS v = 0.5*(1 - tanh((v(PD,VSS) - 0.5*v(VDD,VSS))/0.05))
-Bmode mode VSS v = v(LP,VSS) > 0.5*v(VDD,VSS) ? {dut_lp_gain} : 1
-Bdrive drive VSS v = v(awake,VSS)*{dut_gain}*v(mode,VSS)*(1 + {dut_slope}*v(INP,VSS))*v(INP,INN)
+Bdrive drive VSS v = v(awake,VSS)*{dut_gain}*(1 + {dut_slope}*v(INP,VSS))*v(INP,INN)
 Rpole drive first 1e3
 Cpole first VSS {1/(6.283185307179586*1e3*dut_pole)}
 Ecopy copy VSS first VSS 1
