@@ -3,13 +3,16 @@ rrbuf datasheet
 
 rrbuf is a rail-to-rail input and output unity-gain buffer for IHP SG13G2, built from sg13_hv devices for the
 2.5 V to 3.6 V rail and -40 C to 85 C. It drives 10 pF in parallel with 10 kOhm to mid-supply, which is the
-sampling capacitor of the ADC it feeds. The input stage is drawn (layout/rrbuf_input.tcl) and the other three
-blocks are schematics. Unless a paragraph names another run, every figure on this page comes from the run
-`signoff run signoff/rrbuf.toml` in CI's `.ci/run` at commit 822c0dc (a fresh clone), which simulates the
-extracted input stage (Magic, wiring capacitance only) with the schematic bias block, summing stage and output
-stage. Figures marked first cut come from the CI run at commit 7964cbf, on the extracted first-cut core, before
-the quiet redesign (doc/failures.rst, "Quiet redesign"). Figures marked model come from the real-number model
-(model/rrbuf.sv) in Icarus, with parameters from block runs of the same corner.
+sampling capacitor of the ADC it feeds. It has a low-power mode (LP) at a quarter of the current, and two
+buffers can share one sampling capacitor, one awake and one in power-down. The input stage is drawn
+(layout/rrbuf_input.tcl) and the other three blocks are schematics. Unless a paragraph names another run, every
+figure on this page comes from the run `signoff run signoff/rrbuf.toml` in CI's `.ci/run` at commit 1793a0a (a
+fresh clone), which simulates the extracted input stage (Magic, wiring capacitance only) with the schematic bias
+block, summing stage and output stage. The LP figures at corners where CI no longer runs them come from the CI
+run at commit 2f69b61, on the same netlists, which ran every LP row at all five corners. Figures marked first
+cut come from the CI run at commit 7964cbf, on the extracted first-cut core, before the quiet redesign
+(doc/failures.rst, "Quiet redesign"). Figures marked model come from the real-number model (model/rrbuf.sv) in
+Icarus, with parameters from block runs of the same corner.
 
 Operation
 ---------
@@ -24,12 +27,17 @@ class-AB control sets the output pair's gates VGP and VGN, and two Miller capaci
 sources (DN2 and DP2) compensate the loop. The bias block's PD and PDB lines switch off the bias, summing and
 output stages together.
 
+LP switches three more reference units in beside the reference diode, so every unit current falls to a
+quarter (see Low-power mode). In power-down the folding nodes DN1 and DN2 are held at VDD and DP1 and DP2 at
+VSS, so a sleeping buffer can sit on a node that another buffer drives (see Shared node).
+
 =========================  ==========================================================
 Pin                        Function
 =========================  ==========================================================
 INP, INN                   inputs, VSS to VDD; INN tied to OUT as a buffer
 OUT                        output into 10 pF in parallel with 10 kOhm to VDD/2
 PD                         power-down, asserted high (VDD-level CMOS)
+LP                         low-power mode, asserted high (VDD-level CMOS)
 IBIAS                      5 uA into the IP; shunted to VSS in power-down
 VDD, VSS                   2.5 V to 3.6 V
 =========================  ==========================================================
@@ -44,33 +52,33 @@ cut's value at tt for comparison.
 Figure                                          Limit         tt         tt         worst      at
                                                               first cut
 ==============================================  ============  =========  =========  =========  ==========
-UGF over VCM, least (MHz)                       >= 3          4.20       4.24       3.59       ss_hot
-UGF over VCM, largest (MHz)                                   5.29       5.26       6.87       ff_cold
-UGF ratio                                       <= 1.5        1.26       1.24       1.30       ss_hot
+UGF over VCM, least (MHz)                       >= 3          4.20       4.15       3.49       ss_hot
+UGF over VCM, largest (MHz)                                   5.29       5.19       6.80       ff_cold
+UGF ratio                                       <= 1.5        1.26       1.25       1.31       ss_hot
 input-stage gm ratio (gm bench)                 <= 1.5        1.22       1.22       1.27       ss_hot
-phase margin, follower (deg)                    >= 55         68.4       70.6       68.2       ff_cold
-gain margin, follower (dB)                                    14.0       15.9       14.6       ff_hot
-DC gain at mid common mode (dB)                 >= 80         93.0       96.6       92.0       ff_hot
-DC gain, every corner at 2.5 V (dB)             >= 80         93.7       98.8       87.0       ff_hot
-swing to VDD (mV)                               <= 150        12.4       25.3       32.7       ss_hot
+phase margin, follower (deg)                    >= 55         68.4       66.2       63.6       ff_cold
+gain margin, follower (dB)                                    14.0       12.1       11.2       ff_cold
+DC gain at mid common mode (dB)                 >= 80         93.0       96.0       82.6       ff_hot
+DC gain, every corner at 2.5 V (dB)             >= 80         93.7       98.5       84.8       ff_hot
+swing to VDD (mV)                               <= 150        12.4       25.4       32.9       ss_hot
 swing to VSS (mV)                               <= 150        12.8       8.9        12.1       ss_hot
-offset sigma, 30 samples (mV)                   <= 3          1.88       1.17       1.17       tt
-offset step across the handover (mV)            (0.15)                   -0.141     -0.362     ss_cold
-offset step sigma, 30 samples (mV)              <= 1.5                   1.17       1.17       tt
-supply current (uA)                             <= 350        195        243        254        ss_hot
-output pair's least current over VCM (uA)                                68.0       60.5       ss_cold
-input pairs' largest VDS (V)                                             2.40       3.07       ff_cold
-power-down current (uA)                         <= 1          0.004      0.009      0.012      ss_hot
-settling of a 0.2 V to VDD - 0.2 V step (us)    <= 2          0.62       0.62       0.65       ff_hot
-settling of a 0.3 V step near a rail (us)                     0.18       0.20       0.24       ss_hot
-wake-up (us)                                    <= 10         1.60       2.88       3.18       ss_hot
+offset sigma, 30 samples (mV)                   <= 3          1.88       0.87       0.87       tt
+offset step across the handover (mV)            (0.15)                   -0.148     -0.377     ss_cold
+offset step sigma, 30 samples (mV)              <= 1.5                   1.02       1.02       tt
+supply current (uA)                             <= 350        195        246        256        ss_hot
+output pair's least current over VCM (uA)                                65.9       59.8       ss_cold
+input pairs' largest VDS (V)                                             2.39       3.07       ff_cold
+power-down current (uA)                         <= 1          0.004      0.010      0.013      ss_hot
+settling of a 0.2 V to VDD - 0.2 V step (us)    <= 2          0.62       0.61       0.73       ff_hot
+settling of a 0.3 V step near a rail (us)                     0.18       0.21       0.24       ss_hot
+wake-up (us)                                    <= 10         1.60       2.93       3.18       ss_hot
 input-stage current (uA)                        <= 55         52.3       51.2       53.1       ff_cold
-input noise at 1 kHz (nV/rtHz)                  (<= 60)       161        103.5      120.8      ff_hot
-model UGF error against the transistors (%)     <= 10         3.55       1.76       4.50       ss_cold
-model least UGF (MHz)                           >= 3          4.24       4.27       3.63       ss_hot
-THD on the model, 1 kHz follower (dB)           (<= -60)      -97.1      -90.5      -79.8      ss_cold
-least pair fT over the largest UGF              >= 3                     3.81       3.14       ff_cold
-bottom mirror's pole over the largest UGF       >= 2.7                   3.25       2.82       ff_cold
+input noise at 1 kHz (nV/rtHz)                  (<= 60)       161        103.7      121.1      ff_hot
+model UGF error against the transistors (%)     <= 10         3.55       2.23       5.02       ss_cold
+model least UGF (MHz)                           >= 3          4.24       4.18       3.55       ss_hot
+THD on the model, 1 kHz follower (dB)           (<= -60)      -97.1      -90.0      -79.5      ss_cold
+least pair fT over the largest UGF              >= 3                     3.87       3.17       ff_cold
+bottom mirror's pole over the largest UGF       >= 2.7                   3.30       2.85       ff_cold
 ==============================================  ============  =========  =========  =========  ==========
 
 The supply-current row holds at tt alone; its worst value is that of the supply bench at the other corners. The
@@ -78,19 +86,21 @@ noise and THD rows are stretch goals. Noise is missed (see Noise below) and THD 
 least UGF, the pair fT ratio, the mirror-pole ratio and the two offset-step rows are project rows (model_ugf_min,
 pair_ft_ratio, mirror_pole_ratio, offset_step and offset_step_sigma), and the first cut had no bench for the last
 four. offset_step is a stretch row (its limit in brackets), missed at ss_cold and ff_cold (see Offset across the
-handover). The output pair's current and the pairs' drain-source voltage have no row. Margins that the redesign
-aimed at without a row: the DC gain at 2.5 V is at least 87.0 dB at every corner (aim 84 dB) and the 30-sample
-offset sigma is 1.17 mV (aim 1.6 mV).
+handover). The output pair's current and the pairs' drain-source voltage have no row.
 
-The redesign costs supply current (243 uA at tt against 195 uA, see Supply current by block) and wake-up time
-(2.9 us against 1.6 us, see Power-down). Both stay well inside their rows.
+Against the CI run at 822c0dc, before the modes, the least phase margin fell from 68.2 to 63.6 degrees (ff_cold)
+and the least gain margin from 14.6 dB (ff_hot) to 11.2 dB (ff_cold), through the gate capacitors that keep LP
+from ringing (doc/failures.rst, "Low-power ring of the cascoded Miller loops"). The DC gain at ff_hot reads 82.6
+dB against 92.0 dB, because the old figure came from a net conductance near zero on the gate nodes, which the
+cascode on the class-AB NMOS removed (doc/failures.rst, "Inverted low-frequency gain"). The offset sigma fell
+from 1.17 mV to 0.87 mV over the same 30 samples.
 
 .. image:: ugf_vcm.png
 
-The curves on this page come from the bench folders of the CI run at commit 85221b5. The UGF curves come from
-its openloop bench at tt, ss_hot and ff_cold, and from a schematic run at tt outside CI (`make plots`), whose
-input stage carries no wire loads. That run gives 4.239 MHz to 5.277 MHz, so its curve lies on the extracted
-tt curve within 0.3 %.
+The curves on this page come from the bench folders of the CI run at commit 1793a0a (`make plots`). The UGF
+curves come from its openloop bench at tt, ss_hot and ff_cold at full power, and from a schematic run at tt
+outside CI, whose input stage carries no wire loads. That run gives 4.152 MHz to 5.204 MHz, so its curve lies
+on the extracted tt curve within 0.3 %.
 
 Supply current by block
 -----------------------
@@ -101,16 +111,16 @@ input, and reads each block's current from its own pins. Inside rrbuf_sum, which
 lines, the top sources and the class-AB stacks are told apart by the source currents of their devices. The
 shares must add up to the top cell's supply current within 10 nA, or the bench fails. Figures in uA:
 
-==========================  ======  ======  =======  ======  =======  =======
-Share                       Budget  tt      ss_cold  ss_hot  ff_cold  ff_hot
-==========================  ======  ======  =======  ======  =======  =======
-bias block                  15      26.0    25.6     25.6    26.7     26.4
-input stage                 50      10.5    21.7     23.9    10.7     10.6
-summing sources             60      112.7   110.7    110.9   115.5    114.4
-class-AB stacks             10      20.6    20.0     20.2    21.2     21.0
-output pair                 40      73.1    69.3     73.0    79.0     79.7
-whole buffer                175     242.9   247.3    253.6   253.0    252.2
-==========================  ======  ======  =======  ======  =======  =======
+==========================  ======  ======  =======  ======  =======  =======  =======
+Share                       Budget  tt      ss_cold  ss_hot  ff_cold  ff_hot   LP, tt
+==========================  ======  ======  =======  ======  =======  =======  =======
+bias block                  15      26.0    25.6     25.6    26.7     26.4     10.5
+input stage                 50      10.5    21.7     23.9    10.7     10.6     2.6
+summing sources             60      112.7   110.6    110.8   115.4    114.4    28.4
+class-AB stacks             10      25.8    20.5     24.0    26.5     26.4     6.5
+output pair                 40      70.9    68.6     72.2    74.5     75.2     18.7
+whole buffer                175     245.9   246.9    256.4   253.8    253.0    66.7
+==========================  ======  ======  =======  ======  =======  =======  =======
 
 Each share is the current that its devices draw from VDD:
 
@@ -125,17 +135,99 @@ Each share is the current that its devices draw from VDD:
 - summing sources: the two top sources at 51 uA each and their 10 uA gate-line replica (XMBS). Each source
   carries 4 Iref for one N device while slewing plus 10 uA (design review finding 5), which the plan's 100 uA
   already counts. The replica leg came with the quiet redesign's degenerated gate line.
-- class-AB stacks: two stacks of 10 uA each, where the budget counts one.
+- class-AB stacks: two stacks of 10 uA each, where the budget counts one, and the 5 uA leg of three NMOS
+  diodes that sets the gate VABC of the cascode on the class-AB NMOS (see Sizing).
 - output pair: the output PMOS. The stacks set the pair's current through replicas at 1/8 of the output
   devices' width, so it idles near 8 x 10 uA. The quiet redesign doubled it so that MOP's VSG (0.83 V) leaves
   the degenerated top stack its drop, and it stays there because it sets the second pole (design review C1).
 
+In LP every share falls to about a quarter but the bias block's, which keeps its 5 uA VBP leg (design review
+C4) while its four replica legs fall to a quarter. The LP supply current is 66.7 uA at tt against the project's
+70 uA row (supply_current_lp).
+
 The output pair's current over the common mode comes from a DC sweep of the copy's common mode from VSS to VDD
-in 10 mV steps with OUT at mid-supply, as in the openloop bench. It rises with the common mode, from 68 uA where
-the P pair runs alone to 93 uA near VDD at tt. Its least (out_min_ua) lies at VCM = 0 at every corner: 60.5 uA
-at ss_cold, 64.2 uA at ss_hot, 68.0 uA at tt, 73.6 uA at ff_cold and 74.4 uA at ff_hot. Both output devices
-carry the same current there, to within the load's current from OUT's error. The architecture's phase-margin
-budget assumed a class-AB floor of 25 uA, which the design keeps with a wide margin.
+in 10 mV steps with OUT at mid-supply, as in the openloop bench. It rises with the common mode from where the P
+pair runs alone. Its least (out_min_ua) lies at VCM = 0 at every corner: 59.8 uA at ss_cold, 63.3 uA at ss_hot,
+65.9 uA at tt, 69.4 uA at ff_cold and 70.1 uA at ff_hot (17.4 uA in LP at tt). Both output devices carry the
+same current there, to within the load's current from OUT's error. The architecture's phase-margin budget
+assumed a class-AB floor of 25 uA, which the design keeps at full power with a wide margin.
+
+Low-power mode
+--------------
+
+LP (asserted high, VDD-level CMOS) switches three more reference units in beside the reference diode, so the
+5 uA at IBIAS sets a quarter of the unit current and every copy in every block runs at a quarter. The VBP leg
+keeps its 5 uA through three more sinks and three more diodes switched in beside its own, so VBP and the lines
+after it charge as fast as at full power after a PD release. Three things keep the stage's headroom and its
+stability at a quarter current:
+
+- Every degeneration rppd has an LP segment of three times its squares, shorted at full power by a switch in
+  triode (PMOS 40/0.5 um on the top sources, NMOS 20/0.6 um on the bottom mirror, and scaled copies on the VBS,
+  VCN and VCP replicas), so the degeneration drops stay as at full power. FB - VGN with the N pair alone, which
+  the floating source needs above zero, is then the same in both modes (table below).
+- The triode devices of the VCN and VCP replica legs are twice as long in LP. Left at a quarter of their drop,
+  the bottom mirror fell into triode with the P pair alone at ss_cold; at the full drop, the cascodes did at
+  ff_hot (doc/failures.rst, "Low-power cascode bias").
+- The gate capacitors on VGP and VGN (0.49 pF each) keep the loops that the Miller capacitors close round the
+  output devices from ringing when the cascodes run at a quarter current and the output device carries the
+  load's current (doc/failures.rst, "Low-power ring of the cascoded Miller loops").
+
+The table gives each figure's worst value over the five corners in both modes, from the CI run, with the
+power-down figures beside them. The LP rows and their limits are the project's; every row of the
+specification holds with LP low.
+
+==============================================  ==========  ====================  ====================
+Figure                                          Limit       full power            LP
+==============================================  ==========  ====================  ====================
+UGF over VCM, least (MHz)                       >= 3, 0.75  3.49 (ss_hot)         1.23 (ss_hot)
+UGF over VCM, largest (MHz)                                 6.80 (ff_cold)        2.73 (ff_cold)
+UGF ratio                                       <= 1.5      1.31 (ss_hot)         1.34 (ff_hot)
+phase margin, follower (deg)                    >= 55       63.6 (ff_cold)        68.6 (ff_cold)
+gain margin, follower (dB)                                  11.2 (ff_cold)        14.7 (ff_cold)
+DC gain at mid common mode (dB)                 >= 80       82.6 (ff_hot)         89.4 (ff_hot)
+swing to VDD (mV)                               <= 150      32.9 (ss_hot)         32.3 (ss_hot)
+swing to VSS (mV)                               <= 150      12.1 (ss_hot)         11.7 (ss_hot)
+offset sigma, 30 samples at tt (mV)             <= 3        0.87                  0.74
+supply current at tt (uA)                       350, 70     245.9                 66.7
+settling of a 0.2 V to VDD - 0.2 V step (us)    2, 8        0.73 (ff_hot)         2.19 (ff_hot)
+wake-up (us)                                    <= 10       3.18 (ss_hot)         5.49 (ss_hot)
+==============================================  ==========  ====================  ====================
+
+Where a limit has two values, the first holds at full power and the second in LP. In power-down the buffer
+draws 13 nA at most (ss_hot), OUT forced anywhere from VSS to VDD draws 0.76 nA at most and INP and INN
+0.65 nA at most (both at ff_hot, rows pd_leakage_out at 10 nA and pd_leakage_in at 1 nA), and IBIAS sits at
+5 mV. CI runs the LP openloop rows at ss_hot and ff_hot, the LP phase margin at ff_cold and the LP wake-up at
+ss_hot, where each binds; the LP column's other corners come from the CI run at 2f69b61, and `make lp-corners`
+runs them again.
+
+FB - VGN at VCM = VDD (openloop bench, V):
+
+=========  ==========  ==========
+Corner     full power  LP
+=========  ==========  ==========
+tt         0.082       0.085
+ss_cold    0.106       0.104
+ss_hot     0.072       0.076
+ff_cold    0.095       0.097
+ff_hot     0.060       0.067
+=========  ==========  ==========
+
+LP cuts every block's current but the bias block's. The supply bench's shares at tt in uA:
+
+==========================  ==========  ======
+Share                       full power  LP
+==========================  ==========  ======
+bias block                  26.0        10.5
+input stage                 10.5        2.6
+summing sources             112.7       28.4
+class-AB stacks             25.8        6.5
+output pair                 70.9        18.7
+whole buffer                245.9       66.7
+==========================  ==========  ======
+
+The mode-change bench runs the follower at 0.2 V, VDD/2 and VDD - 0.2 V and raises and lowers LP through
+1 kOhm. OUT is back within 1 mV, with the input-stage current below 5.5 Iref of the new mode, in at most
+3.09 us (ss_hot). Entering LP is the slower edge, 3.09 us at worst against 1.16 us for leaving it.
 
 Two UGF readings
 ----------------
@@ -150,26 +242,31 @@ the follower loop's own UGF. The loopgain bench also prints the follower loop's 
 Corner     openloop, VSS to VDD                loopgain, follower loop
            least / largest (MHz), ratio        least / largest (MHz), ratio
 =========  ==================================  ==================================
-tt         4.24 / 5.26, 1.242                  4.17 / 5.03, 1.205
-ss_cold    4.48 / 5.80, 1.295                  4.33 / 5.59, 1.289
-ss_hot     3.59 / 4.67, 1.302                  3.31 / 4.52, 1.368
-ff_cold    5.49 / 6.87, 1.252                  5.36 / 6.53, 1.219
-ff_hot     4.28 / 5.40, 1.261                  3.96 / 5.16, 1.304
+tt         4.15 / 5.19, 1.251                  3.49 / 4.94, 1.417
+ss_cold    4.38 / 5.72, 1.305                  3.77 / 5.49, 1.455
+ss_hot     3.49 / 4.58, 1.312                  2.67 / 4.41, 1.655
+ff_cold    5.40 / 6.80, 1.261                  4.58 / 6.44, 1.406
+ff_hot     4.17 / 5.31, 1.272                  3.14 / 5.06, 1.609
 =========  ==================================  ==================================
 
-Since the redesign the follower loop's own least UGF lies below the openloop reading at every corner, by 1.5 %
-at tt and 8 % at ss_hot and ff_hot, so the openloop reading is no longer the conservative one for the least
-UGF. The follower loop's figures still meet both rows' limits: 3.31 MHz at least and a ratio of 1.368 at most,
-both at ss_hot.
+The follower loop's own least UGF lies below the openloop reading at every corner, by 16 % at tt and 24 % at
+ss_hot, so the openloop reading is not the conservative one for the least UGF. Held to the rows' limits, the
+follower loop's figures would miss both at ss_hot (2.67 MHz and a ratio of 1.655) and the ratio at ff_hot
+(1.609). Before the gate capacitors on VGP and VGN the loop read 3.31 MHz and 1.368 at worst (CI run at 822c0dc),
+and in loopgain runs outside CI on this step's netlists before the gate capacitors came in, 4.18 MHz and 1.199 at
+tt against 3.49 MHz and 1.417 with them. The capacitors slow the output stage where its device runs in triode at
+the ends of the follower's range (below). No row holds this reading; the UGF rows hold the openloop reading, and
+the loss is open in doc/design_review.rst (finding 29).
 
-The two readings part at the ends of the follower's range, because the follower's output sits at its input
-level. At VDD - 0.15 V the output PMOS carries the load's 110 uA to 165 uA on top of its idle current, so its
+The two readings part at the ends of the follower's range, because the follower's output sits at its input level.
+The figures in the rest of this paragraph and in the list come from the netlists of the CI run at 822c0dc, before
+the modes. At VDD - 0.15 V the output PMOS carries the load's 110 uA to 165 uA on top of its idle current, so its
 saturation voltage (0.35 V to 0.44 V) is well above the 0.15 V it is given. It runs deep in triode, and its
-channel conductance (0.74 mS to 1.23 mS) loads OUT more than the 10 pF does at the UGF. The follower's least
-UGF therefore lies at the top of its range at tt, ss_hot and ff_hot (4.17 MHz at 2.85 V, 3.31 MHz at 2.35 V and
-3.96 MHz at 3.45 V), where the openloop bench, with OUT at mid-supply, reads 4.78, 3.76 and 4.93 MHz. The output
-NMOS at 0.15 V has a lower saturation voltage and conductance, so the bottom end falls less (about 4 % to 6 %).
-These runs were made outside CI on the netlists of the CI run, with copies of the two decks:
+channel conductance (0.74 mS to 1.23 mS) loads OUT more than the 10 pF does at the UGF. The follower's least UGF
+therefore lies at the top of its range at tt, ss_hot and ff_hot (4.17 MHz at 2.85 V, 3.31 MHz at 2.35 V and 3.96
+MHz at 3.45 V), where the openloop bench, with OUT at mid-supply, reads 4.78, 3.76 and 4.93 MHz. The output NMOS
+at 0.15 V has a lower saturation voltage and conductance, so the bottom end falls less (about 4 % to 6 %). These
+runs were made outside CI on the netlists of the CI run, with copies of the two decks:
 
 - the openloop deck with its servo holding OUT at the common mode instead of mid-supply reproduces the fall (12 %
   to 20 % at the top point), and with the AC on INN instead of INP it matches the loopgain bench within 0.4 %
@@ -179,9 +276,9 @@ These runs were made outside CI on the netlists of the CI run, with copies of th
 - the first cut's wider output PMOS (80/0.5 um) recovers 28 % to 39 % of the fall but lowers the loop's UGF
   elsewhere by up to 4.4 %. The first cut's own loop fell by 3.1 % at the top point, against 12 % now.
 
-In mid-range (0.65 V to VDD - 0.65 V) the two readings differ only by the common-mode term above: the openloop
-reading stands up to 4.9 % above the loop at its peaks and 1 % to 2.3 % below it in its valleys, where the
-openloop bench finds its least at tt and ff_hot.
+On those netlists, in mid-range (0.65 V to VDD - 0.65 V), the two readings differ only by the common-mode term
+above: the openloop reading stands up to 4.9 % above the loop at its peaks and 1 % to 2.3 % below it in its
+valleys, where the openloop bench finds its least at tt and ff_hot.
 
 .. image:: loopgain.png
 
@@ -199,7 +296,8 @@ with a dummy unit at each row end. From the bottom up:
 
 - the NMOS 1:3 mirror, two rows of four units (a d b c, c b d a), so the diode unit d sits between output units
   and every device has its centroid at the array centre;
-- the two N tails, two units each, in one row;
+- the two N tails, two units each, in one row, with the TP clamp (XMCL, one more tail unit on VBN whose source
+  is TP) at the row's end;
 - the N pair as a cross-coupled quad (a b over b a) of one-finger 10.5/6.5 um units, with one finger of MSN
   (6.5/16 um, too long for the tail row) at the end of each pair row, all NMOS inside one substrate-tie ring
   with tap lines between the groups;
@@ -215,11 +313,11 @@ all rows. The twelve ports are labelled on their trunks.
 =======================================  =============================================================
 Figure                                   Value
 =======================================  =============================================================
-size                                     61.5 um x 179.8 um, 11,052 um2 (bounding box; first cut
-                                         78.3 um x 172.6 um, 13,511 um2)
-wiring capacitance, whole cell           803 fF (Magic, `parasitics = "c"`)
-wiring capacitance on the signal nets    DN1 9.8 fF, DN2 13.2 fF, DP1 15.5 fF, DP2 17.3 fF, INP 56.1 fF,
-                                         INN 51.7 fF, TN 70 fF, TP 195 fF, MIRN 103 fF, MIRP 254 fF
+size                                     70.3 um x 179.8 um, 12,638 um2 (bounding box; 61.5 um wide
+                                         before the TP clamp; first cut 78.3 um x 172.6 um, 13,511 um2)
+wiring capacitance, whole cell           825 fF (Magic, `parasitics = "c"`)
+wiring capacitance on the signal nets    DN1 9.9 fF, DN2 13.3 fF, DP1 15.6 fF, DP2 17.3 fF, INP 56.4 fF,
+                                         INN 52.0 fF, TN 70 fF, TP 204 fF, MIRN 103 fF, MIRP 255 fF
 DRC (PDK KLayout deck), LVS, extraction  clean, match, done (`signoff run signoff/rrbuf_input.toml`)
 LU.b, own script                         every N+ area within 14.3 um of a substrate tie (limit 20 um)
 wide-metal spacing, own script           0 violations
@@ -310,10 +408,12 @@ offset over VCM            model/offset.sp: IN - OUT of the follower from 0.15 V
 supply current             the operating point of the Miller deck
 =========================  ==================================================================================
 
-A single second pole cannot match both the magnitude and the phase of the measured transimpedance. At tt and
-4.5 MHz the magnitude is only 1.2 % below 1/(2 pi f Cm), while the phase lags 14.5 degrees beyond -90. The
-pole is therefore fitted to the magnitude, which sets the UGF, and a delay of about 3.5 ns supplies the rest
-of the phase.
+A single second pole cannot match both the magnitude and the phase of the measured transimpedance. Near the
+middle of the UGF range the magnitude lies only about 1 % below 1/(2 pi f Cm), while the phase lags well beyond
+-90 degrees. The pole is therefore fitted to the magnitude, which sets the UGF, and a delay of 4.6 ns to 6.9 ns
+supplies the rest of the phase (1.3 ns to 2.4 ns before the gate capacitors came in, CI run at 822c0dc). Where
+the magnitude has not fallen below Cm's line at all, as with the doubled Miller capacitors of the fault
+miller_size, the model takes no second pole (pole_hz 1e12) and puts the whole phase into the delay.
 
 The bench then runs the model in Icarus. model/ugf_tb.sv holds OUT at mid-supply at every common mode of the
 openloop sweep, with INN = VCM + OUT - VDD/2 as on the transistors, puts 23 tones of 50 uV from 1 MHz to
@@ -327,28 +427,29 @@ Corner     Cm      pole     delay     slew      model UGF  openloop   error   at
            (pF)    (MHz)    (ns)      least     least      least      (%)     (V)     (dB)
                                       (uA)      (MHz)      (MHz)
 =========  ======  =======  ========  ========  =========  =========  ======  ======  =======
-tt         3.556   32.4     1.81      20.5      4.267      4.235      1.76    2.05    -90.5
-ss_cold    3.897   30.8     1.29      20.2      4.682      4.481      4.50    0.20    -79.8
-ss_hot     3.911   29.6     2.01      20.7      3.631      3.586      1.65    1.40    -87.8
-ff_cold    3.200   34.3     1.54      20.7      5.532      5.487      2.79    0.45    -88.8
-ff_hot     3.225   29.7     2.41      20.8      4.315      4.282      1.52    2.75    -93.8
+tt         3.642   40.7     5.68      20.5      4.180      4.148      2.23    2.10    -90.0
+ss_cold    3.985   41.7     5.30      20.2      4.603      4.384      5.02    0.20    -79.5
+ss_hot     4.017   42.2     6.93      20.7      3.549      3.489      1.94    1.50    -87.3
+ff_cold    3.268   40.7     4.63      20.7      5.440      5.395      3.10    0.20    -89.3
+ff_hot     3.315   30.4     5.82      20.8      4.202      4.171      2.25    2.80    -92.9
 =========  ======  =======  ========  ========  =========  =========  ======  ======  =======
 
-Cm follows the PDK's MIM factor (1.1 at wcs, 0.9 at bcs). The model's least UGF lies within 1.3 % of the
-transistors' at four corners and 4.5 % above it at ss_cold. Its largest error falls near VSS at ss_cold and
-ff_cold, where the P pair takes over, near VDD at ff_hot, and in mid-range at tt and ss_hot. Since the gm bench
-became a DC sweep, its table reads up to 0.4 % higher near VSS than the 1 kHz reading it replaced, which moved
-the largest errors by up to 0.5 % (the CI run at 85221b5 gave 4.40 % at ss_cold and 1.98 % at ff_hot). The
-model's THD comes from its tables over the common mode (offset, gm and slew current). The model has no other
-nonlinearity inside the follower's range, so its THD follows the offset's change across the handover, and the
-figure at ss_cold stands 8 dB to 14 dB above the other corners because that change is largest there (see Offset
-across the handover). No bench measures the transistors' own distortion.
+Cm follows the PDK's MIM factor (1.1 at wcs, 0.9 at bcs), and it now counts part of the gate capacitors. The
+model's least UGF lies within 1.8 % of the transistors' at four corners and 5.0 % above it at ss_cold. Its
+largest error falls near VSS at ss_cold and ff_cold, where the P pair takes over, near VDD at ff_hot, and in
+mid-range at tt and ss_hot. Since the gm bench became a DC sweep, its table reads up to 0.4 % higher near VSS
+than the 1 kHz reading it replaced, which moved the largest errors by up to 0.5 % (the CI run at 85221b5 gave
+4.40 % at ss_cold and 1.98 % at ff_hot). The model has no LP mode yet, so it stands for the buffer at full power
+alone. The model's THD comes from its tables over the common mode (offset, gm and slew current). The model has no
+other nonlinearity inside the follower's range, so its THD follows the offset's change across the handover, and
+the figure at ss_cold stands 8 dB to 14 dB above the other corners because that change is largest there (see
+Offset across the handover). No bench measures the transistors' own distortion.
 
 .. image:: model.png
 
 The planted fault miller_size draws both Miller capacitors at twice their area. In the run's faults check it
-takes the transistors' least UGF to 1.841 MHz at ss_hot (2.836 MHz at most over the corners). Its second
-entry, miller_size_model, takes the model's own least UGF to 1.856 MHz at ss_hot (2.843 MHz at most). Both
+takes the transistors' least UGF to 1.816 MHz at ss_hot (2.809 MHz at most over the corners). Its second
+entry, miller_size_model, takes the model's own least UGF to 1.831 MHz at ss_hot (2.814 MHz at most). Both
 fall below their 3 MHz rows, and the model follows the slip because it takes Cm from its own AC bench.
 
 The model is held to the UGF alone. A step of 0.2 V to 2.8 V on the model with the first cut's tt parameter
@@ -402,7 +503,7 @@ supply dip, and fails on any unknown or non-finite output.
 Noise
 -----
 
-The noise row (60 nV/rtHz at 1 kHz, stretch) is missed at every corner: 103.5 nV/rtHz at tt and 120.8 at
+The noise row (60 nV/rtHz at 1 kHz, stretch) is missed at every corner: 103.7 nV/rtHz at tt and 121.1 at
 ff_hot, against 161 and 183 for the first cut. The noise bench runs ngspice's .noise on the follower at
 mid-supply and reads each device's share at 1 kHz from ngspice's per-device summary. benches/netlist.tcl sorts
 the devices into groups by their connections in the simulated netlist (the pairs by their gates on INP and INN,
@@ -414,12 +515,17 @@ referred to the input:
 Corner     total   pairs   top      bottom  degeneration  rest
                            sources  mirror  resistors
 =========  ======  ======  =======  ======  ============  ====
-tt         103.5   55.2    17.0     80.0    31.1          0.8
-ss_cold    71.8    50.2    9.7      46.8    18.8          0.6
-ss_hot     100.0   66.0    14.7     68.6    26.8          0.6
-ff_cold    83.8    45.5    13.7     64.3    25.1          0.8
-ff_hot     120.8   59.5    21.2     96.3    36.4          1.0
+tt         103.7   55.2    23.2     78.6    30.5          8.7
+ss_cold    72.1    50.2    13.3     46.0    18.5          5.9
+ss_hot     100.2   66.0    19.8     67.0    26.1          10.6
+ff_cold    84.2    45.5    18.9     63.4    24.8          5.2
+ff_hot     121.1   59.5    28.8     94.5    35.7          9.4
 =========  ======  ======  =======  ======  ============  ====
+
+Against the CI run at 822c0dc, before the modes, the top sources' group rose from 17.0 to 23.2 nV/rtHz at tt
+with their shorter 320/4 um devices, and the rest from 0.8 to 8.7 nV/rtHz with the devices this step added
+(the LP switches and segments, the replica legs, the class-AB cascode and its gate leg); which of them gives
+the rest was not traced. The floor below was worked out on the netlists of that run.
 
 The floor of this stage at Iref = 10 uA, from the project's own numbers:
 
@@ -440,7 +546,7 @@ The floor of this stage at Iref = 10 uA, from the project's own numbers:
   That is the floor of this stage with the summing devices' flicker noise taken away entirely. The review of
   the plan (design review finding B3) estimated 64 and 72.
 
-At tt the measured 103.5 nV/rtHz leaves 80.8 nV/rtHz in quadrature above that floor. That is the summing stage's
+At tt the 103.5 nV/rtHz of that run left 80.8 nV/rtHz in quadrature above that floor. That is the summing stage's
 flicker noise, most of it in the bottom mirror, whose group gives 80.0 nV/rtHz at 1 kHz against 14.0 at 100 kHz.
 Its flicker falls only with gate area, and its pole must stay at 2.7 times the largest UGF (design review
 finding B2, project row mirror_pole_ratio): at the same W/L the pole goes as 1/L^2 while the mirror's
@@ -468,20 +574,21 @@ ratios are taken to the largest UGF of the same corner's openloop sweep.
 Corner     fT, N     fT, P     least fT   mirror pole  mirror pole
            (MHz)     (MHz)     / UGF      (MHz)        / UGF
 =========  ========  ========  =========  ===========  ============
-tt         20.2      20.1      3.81       17.1         3.25
-ss_cold    29.9      28.0      4.83       16.4         2.83
-ss_hot     24.9      23.0      4.93       15.0         3.22
-ff_cold    21.6      23.2      3.14       19.3         2.82
-ff_hot     18.7      17.9      3.32       17.6         3.26
+tt         20.2      20.1      3.87       17.1         3.30
+ss_cold    29.9      28.0      4.90       16.4         2.87
+ss_hot     24.9      23.0      5.03       15.0         3.28
+ff_cold    21.6      23.2      3.17       19.4         2.85
+ff_hot     18.7      17.9      3.38       17.8         3.35
 =========  ========  ========  =========  ===========  ============
 
-The fT rule binds at ff_cold, where the UGF is highest (6.87 MHz) and the N pair slowest against it. The
-quasi-static loop gain leaves out the pairs' channel delay, so `make nqs` runs the loopgain bench at ff_cold
-with rfmode=1 on every pair device of the extracted netlist (12 devices, one per finger), which selects the
-kit's NQS card and adds gate and bulk resistance. Run outside CI at commit db7cb9e, whose netlists are those
-of the CI run, it gave a phase margin of 68.35 degrees and a gain margin of 15.66 dB, against 68.23 degrees
-and 14.86 dB in the quasi-static run of the CI run, with the follower's UGF from 5.35 to 6.50 MHz. The channel
-delay costs no phase margin there; why the NQS run comes out 0.1 degree higher was not traced.
+The fT rule binds at ff_cold, where the UGF is highest (6.80 MHz) and the N pair slowest against it. The
+quasi-static loop gain leaves out the pairs' channel delay, so `make nqs` runs the loopgain bench at ff_cold with
+rfmode=1 on every pair device of the extracted netlist (12 devices, one per finger), which selects the kit's NQS
+card and adds gate and bulk resistance. Run outside CI at commit db7cb9e, on the netlists of the CI run at
+822c0dc before the modes, and not run again since, it gave a phase margin of 68.35 degrees and a gain margin of
+15.66 dB, against 68.23 degrees and 14.86 dB in the quasi-static run of that CI run, with the follower's UGF from
+5.35 to 6.50 MHz. The channel delay costs no phase margin there; why the NQS run comes out 0.1 degree higher was
+not traced.
 
 Offset with 300 samples
 -----------------------
@@ -505,28 +612,30 @@ and the step, the first minus the second. The step is the model's VOS_N - VOS_P.
 Corner     mid-supply   P pair alone      N pair alone       step
            (mV)         (mV)              (mV)               (mV)
 =========  ===========  ================  =================  ==========
-tt         -0.033       -0.149            -0.008             -0.141
-ss_cold    -0.022       -0.370            -0.008             -0.362
-ss_hot     -0.022       -0.141            -0.009             -0.132
-ff_cold    -0.018       -0.182            -0.005             -0.177
-ff_hot     -0.019       -0.079            -0.022             -0.057
+tt         -0.034       -0.157            -0.008             -0.148
+ss_cold    -0.022       -0.385            -0.008             -0.377
+ss_hot     -0.024       -0.151            -0.010             -0.140
+ff_cold    -0.039       -0.191            -0.010             -0.181
+ff_hot     -0.086       -0.091            -0.041             -0.049
 =========  ===========  ================  =================  ==========
 
-The P pair's error comes from the bottom mirror. With the P pair alone at 4 Iref the mirror carries about
-70 uA, and at ss_cold its drain-source voltage (0.150 V) falls below its saturation voltage (0.193 V), so its
-output conductance rises from 3 uS to 115 uS. The NMOS cascodes above it have different drains (FB, the
-mirror's gate, stands 0.33 V above VGN), which puts 1.6 mV between DP1 and DP2. On the triode mirror that is
-43 nA between its two sides, and over the P pair's 116 uS it is 0.37 mV at the input. At tt the mirror is just
-at the edge of saturation, which leaves 0.15 mV. These device figures come from DC follower sweeps with the
-PDK's operating-point values, outside CI. The three attempts to give the mirror more drain voltage at cold are
-in doc/failures.rst ("Offset step across the handover"). None is kept, because each broke a row or brought the
-buffer near an inverted low-frequency gain and an oscillating wake-up (design review findings 23 and 24), so
-the stretch row offset_step (0.15 mV, which keeps the model's THD near -88 dB) stays missed at ss_cold and
-ff_cold.
+The P pair's error comes from the bottom mirror. On the netlists of the CI run at 822c0dc, with the P pair alone
+at 4 Iref the mirror carries about 70 uA, and at ss_cold its drain-source voltage (0.150 V) falls below its
+saturation voltage (0.193 V), so its output conductance rises from 3 uS to 115 uS. The NMOS cascodes above it
+have different drains (FB, the mirror's gate, stands 0.33 V above VGN), which puts 1.6 mV between DP1 and DP2. On
+the triode mirror that is 43 nA between its two sides, and over the P pair's 116 uS it is 0.37 mV at the input.
+At tt the mirror is just at the edge of saturation, which leaves 0.15 mV. These device figures come from DC
+follower sweeps with the PDK's operating-point values, outside CI. The three attempts to give the mirror more
+drain voltage at cold are in doc/failures.rst ("Offset step across the handover"). None is kept, because each
+broke a row or brought the buffer near an inverted low-frequency gain and an oscillating wake-up (design review
+findings 23 and 24), so the stretch row offset_step (0.15 mV, which keeps the model's THD near -88 dB) stays
+missed at ss_cold and ff_cold. The inverted gain is now fixed by the class-AB cascode, so the third attempt could
+be tried again; it was not in this step.
 
-In a chip the step is set by mismatch. Over the 30 samples of the offset row at tt its sigma is 1.17 mV, held
-by the row offset_step_sigma (1.5 mV), against 0.14 mV of systematic step. The model's THD testbench on the tt
-parameter file of the CI run, with VOS_N - VOS_P set to the step, gives (Icarus, outside CI):
+In a chip the step is set by mismatch. Over the 30 samples of the offset row at tt its sigma is 1.02 mV, held
+by the row offset_step_sigma (1.5 mV), against 0.15 mV of systematic step. The model's THD testbench on the tt
+parameter file of the CI run at 822c0dc, with VOS_N - VOS_P set to the step and a sigma of 1.17 mV then, gives
+(Icarus, outside CI, not run again on this step's parameters):
 
 =========================================  =========
 VOS_N - VOS_P                              THD (dB)
@@ -590,8 +699,9 @@ modulation raised the gain to about 3.2, which pushed the input-stage current ov
 
 The summing stage is sized for noise under its headroom:
 
-- top sources 480/6 um over 5.5 kOhm (rppd 8 um by 168 um), 50 uA each, their gate line VBS set by a 1/5
-  replica (96/6 um over 5 times the resistance) at 10 uA;
+- top sources 320/4 um over 5.5 kOhm (rppd 8 um by 168 um), 50 uA each, their gate line VBS set by a 1/5
+  replica (64/4 um over 5 times the resistance) at 10 uA; the quiet redesign's 480/6 um were shortened at the
+  same W/L for the LP wake-up (design review C4);
 - PMOS cascodes 320/2 um and NMOS cascodes 200/2 um, wide for a low saturation voltage;
 - bottom mirror 110/3.2 um over 3.6 kOhm (rppd 8 um by 112 um), 30 uA to 70 uA over the common mode, sized to
   its pole (see Noise);
@@ -608,18 +718,47 @@ the plan's 40 uA budget. MON is wide enough to keep VGN below the bottom mirror'
 FB at the lowest mirror current, or the floating current source's NMOS takes the whole branch (design review
 finding 20).
 
+The class-AB NMOS (XMABN, 18/1 um) has a cascode of the same size (XMABN_C) between its drain and VGP. Alone it
+would see VGP - VGN, 2.2 V at 3.6 V, where its avalanche current to the substrate falls as the gate nodes rise
+and acts as a negative conductance on them; that inverted the open-loop gain at low frequency at the fast
+corners (doc/failures.rst, "Inverted low-frequency gain"). The cascode's gate VABC sits on three stacked NMOS
+diodes of the same size fed by one PMOS unit, so at 3.6 V the class-AB NMOS keeps about 1 V. At 2.5 V the unit
+runs out of headroom, VABC sits near VDD and the cascode is a closed switch: at ss_cold the class-AB NMOS keeps
+0.47 V to 0.51 V from drain to source against 0.09 V to 0.17 V of saturation voltage (operating points of the
+follower at 0.15 V, 1.25 V and 2.35 V, outside CI).
+
+Gate capacitors of 0.49 pF (cap_cmim, 18 um square) go from VGP to VDD and from VGN to VSS. Each Miller
+capacitor closes a loop round its output device through a cascode, and in LP the cascode's own pole falls below
+that loop's crossing while the output device still carries the load's current. Without the capacitors the
+follower rang at 38 MHz to 57 MHz in LP (doc/failures.rst, "Low-power ring of the cascoded Miller loops"). They
+cost 4.6 degrees of full-power phase margin at ff_cold and most of the follower loop's own UGF at the ends of its
+range (see Two UGF readings). A smaller value was not tried.
+
 Power-down
 ----------
 
 PD pulls VBN, VSWN and VCN to VSS and VBP, VSWP and VCP to VDD, shunts IBIAS to VSS, pulls VGP to VDD and VGN
 to VSS, and leaves OUT to the load. rrbuf_sum takes PD and PDB from the bias block: PD pulls the class-AB line
-VABN to VSS, and PDB pulls VABP and the top sources' gate line VBS to VDD. Without that the class-AB pair would
-conduct between the pulled-apart gate nodes. The first cut sensed the fall of VBN inside rrbuf_sum instead,
-which a quarter-bias mode would trip (design review finding B4), and whose release order started a lasting
-oscillation in one noise attempt (doc/failures.rst, "Ring after the PD release, found"). The power-down current
-is 12 nA at worst (ss_hot), IBIAS sits at 8 mV or less, and the startup bench wakes the buffer from PD in
-2.6 us to 3.2 us at the five corners. The planted fault pd_ignored ties the bias block's PD to VSS, and the
-buffer then draws 204 uA to 215 uA in power-down.
+VABN to VSS, PDB pulls VABP, the top sources' gate line VBS and the cascode gate VABC to VDD, and the folding
+nodes DN1 and DN2 are held at VDD and DP1 and DP2 at VSS. Without that the class-AB pair would conduct between
+the pulled-apart gate nodes, and the folding nodes would float (design review C3 and finding 22). The pull-offs
+of VBN, VSWN, VBP, VSWP, VCP and VBS are 30 um long, so these lines reach the rails in about 1 us rather than
+10 ns, and the folding-node holds release late on a wake-up (see Shared node). The first cut sensed the fall of
+VBN inside rrbuf_sum instead, which a quarter-bias mode would trip (design review finding B4), and whose release
+order started a lasting oscillation in one noise attempt (doc/failures.rst, "Ring after the PD release,
+found"). The power-down current is 13 nA at worst (ss_hot), IBIAS sits at 5 mV, and the startup bench wakes the
+buffer from PD in 2.7 us to 3.2 us at full power and 4.5 us to 5.5 us in LP at the five corners. The planted
+fault pd_ignored ties the bias block's PD to VSS, and the buffer then draws 205 uA to 221 uA in power-down.
+
+The planted fault pd_pulloff leaves out the pull-off on VGP (XMOFFP) and is not caught, so it stands in
+signoff/pending. At the PD edge the folding-node hold takes DN2 to VDD while the slow pull-off leaves VCP low,
+so the top cascode MC4 carries VGP to VDD within 50 ns without XMOFFP, and leakage keeps it there (VDD to
+VDD + 0.12 V through the holds, leakage bench at tt with VGP saved, outside CI). OUT then leaks 1.04 nA at
+ff_hot against 0.76 nA with the pull-off (the CI run's faults check). XMOFFP stays in the design,
+because it holds VGP should a later change remove that path.
+
+The rest of this section traces the wake-up on the netlists of the CI run at 822c0dc, before the modes, with
+the 480/6 um top sources.
 
 The wake-up time is set by the PD release, never by the supply ramp (OUT follows within 0.16 us of VDD reaching
 99 % at tt, ss_hot and ff_cold), and at tt and ss_hot by the release with the input at VDD - 0.2 V. The line
@@ -632,9 +771,9 @@ its final level only at 5.4 us and 4.8 us. Its level matters little: gates held 
 OUT by 0.05 mV at most. With the top sources' gates driven from an ideal copy of VBS, the figure falls to
 2.11 us (ss_hot) and 1.96 us (tt), and with the cascode gates driven from an ideal copy of VCP as well, to
 1.80 us and 1.71 us. These runs were made outside CI on the netlists of the CI run, with copies of the startup
-deck. Which node turns the moving top-source current into OUT's error was not traced. Shorter top sources at
-the same W/L (320/4 um over a 64/4 um replica) would cut the gate load to 0.44 times, which the low-power mode
-needs (design review C4).
+deck. Which node turns the moving top-source current into OUT's error was not traced. The top sources are now
+320/4 um over a 64/4 um replica, 0.44 times the gate load, for the LP wake-up (design review C4); with them the
+full-power wake-up reads 3.18 us at ss_hot, as before, and the LP wake-up 5.49 us.
 
 Shared node
 -----------
@@ -654,10 +793,27 @@ DP2, TN and TP of both buffers within 0.1 V outside the rails. Three things hold
   the rails. Pulled within 10 ns, their gate capacitance kicked the sleeping buffer's TN to -0.28 V, TP to
   VDD + 0.19 V and DN1 to VDD + 0.14 V.
 
-With these, the handover bench (signoff sim, extracted input stage) reads 0.081 V at tt, 0.069 V at ss_cold,
-0.093 V at ss_hot, 0.059 V at ff_cold and 0.080 V at ff_hot. The largest is the sleeping buffer's DN2 against
-its 2/0.5 um hold while the awake buffer slews the node up. The late release adds about 0.14 us to the LP
-wake-up (5.49 us at ss_hot, against 5.36 us before).
+With these, the handover bench reads:
+
+=========  ==================  ============  =================  ===============
+Corner     shared node within  nodes beyond  awake stage (uA)   asleep supply
+           1 mV (us)           a rail (V)                       (uA)
+=========  ==================  ============  =================  ===============
+tt         2.93                0.081         51.1               0.014
+ss_cold    3.18                0.069         50.2               0.010
+ss_hot     3.18                0.093         49.9               0.017
+ff_cold    2.77                0.059         53.0               0.012
+ff_hot     2.74                0.080         52.0               0.025
+=========  ==================  ============  =================  ===============
+
+The rows are handover (10 us), handover_nodes (0.1 V), handover_stage (5.5 Iref, 55 uA) and handover_asleep
+(1 uA). The largest excursion is the sleeping buffer's DN2 against its 2/0.5 um hold while the awake buffer
+slews the node up, 7 mV inside the limit at ss_hot; a wider hold was not tried. The late release adds about
+0.14 us to the LP wake-up (5.49 us at ss_hot, against 5.36 us before it, signoff sim outside CI).
+
+The sleeping buffer adds its OUT capacitance to the shared node. The loopgain_shared bench repeats the follower's
+loop-gain sweep at ff_cold, where the phase margin is least, with a second buffer in power-down on OUT (its INN
+on OUT, its INP at mid-supply): 61.4 degrees against 63.6 without it (row phase_margin_shared, 55 degrees).
 
 Voltage ratings
 ---------------
@@ -667,24 +823,30 @@ rating (the benches print vgs_max_v and vds_max_v, 3.6 V at the ff corners in th
 
 - the PD inverter, with VDD across one device's gate and the other's drain;
 - the output pair at the swing limits, with VDD less about 10 mV to 30 mV drain to source;
-- the class-AB pair in power-down, with VGP at VDD and VGN at VSS.
+- the class-AB PMOS (XMABP) in power-down, with VGP at VDD and VGN at VSS; the class-AB NMOS and its cascode
+  share that voltage, because VABC goes to VDD in power-down (design review D2);
+- the input pairs in power-down, with DN1 and DN2 held at VDD and DP1 and DP2 at VSS: an N pair device whose
+  gate sits at VSS has VDD from gate to drain, and so has a P pair device whose gate sits at VDD.
 
-The supply and startup benches read a largest drain-source voltage of 3.66 V at ff_cold. It is VGP - VGN on the
+In the CI run at 1793a0a the largest drain-source voltage that a bench prints is 3.62 V (startup bench,
+ff_hot). On the netlists of the CI run at 822c0dc, before the modes, the supply and startup benches read a largest
+drain-source voltage of 3.66 V at ff_cold. It was VGP - VGN on the
 class-AB pair (XMABP and XMABN) as PD is asserted: VGP rises 58 mV above VDD and VGN dips 5 mV below VSS,
 10.7 ns after PD starts to rise, and the excess over VDD lasts 4 ns above 10 mV and 23 ns above 1 mV. VCP's
 rise through the cascode MC4 lifts VGP faster than the 2/0.5 um pull-off XMOFFP holds it, and VABP's rise on
 XMABP most likely adds to it. Both class-AB devices are already off at the peak.
 
 The rail figures read only OUT, VGP and VGN. With every node saved, runs of the supply and startup decks at
-ff_cold outside CI, on the netlists of the CI run, show larger voltages on nodes that float in power-down:
+ff_cold outside CI, on the same netlists, showed larger voltages on nodes that floated in power-down:
 
 - PD lifts DN1, DN2 and FA, which nothing drives in power-down, up to 0.43 V above VDD (4.03 V), most likely
   through the gate overlap of the top sources and cascodes as VBS and VCP swing up by 1.2 V to 1.4 V. They stay
   near 3.8 V through power-down, where only junction leakage sets their level, so the model's figure there is
   uncertain. The floating source's NMOS (XMFN) then has up to 3.98 V from gate to drain, and the N pair's
   drains stand up to 4.03 V above the substrate. The same rise, 0.16 V to 0.38 V above VDD, shows at tt and
-  ss_hot. The power-down switches that pull DN1 and DN2 to VDD and DP1 and DP2 to VSS, which the shared-input
-  mode adds (design review C3), hold these nodes.
+  ss_hot. DN1, DN2, DP1 and DP2 are now held at the rails in power-down (design review C3), and the handover
+  bench keeps them within 0.1 V of the rails. FA has no hold, and its level in power-down on this step's
+  netlists was not read.
 - After the PD release VABN dips to -150 mV for about 0.5 us, which puts 3.75 V on XMABN_I1 and XMABN_I2. What
   pulls it below VSS was not traced.
 
@@ -703,16 +865,19 @@ recorded attempts are in doc/failures.rst. No bench measures the transistors' ow
 THD does not stand in for it (see Real-number model). The model's settling was compared with the transistors
 once, outside CI, on the first cut.
 
-Three faults found in this step's runs are open, and none of them breaks a row (doc/design_review.rst):
+Open faults and unfinished checks (doc/design_review.rst):
 
-- at ff_cold the open-loop gain at 1 Hz is inverted with the common mode above about 2.45 V (finding 23), whose
-  cause is not traced;
-- a 79 MHz oscillation after the PD release at ss_cold, seen only with the NMOS cascodes' bias raised, which is
-  most likely a second state of the design itself (finding 24);
-- DN1, DN2 and FA rise above VDD in power-down, up to 4.03 V at ff_cold (finding 22), which the power-down
-  switches of the shared-input mode will hold.
+- the planted fault pd_pulloff is not caught, because the design holds VGP at VDD in power-down by another path
+  (see Power-down), and it stands in signoff/pending;
+- the follower loop's own UGF at the ends of its range reads 2.67 MHz and a ratio of 1.655 at ss_hot since the
+  gate capacitors came in (finding 29, see Two UGF readings); no row holds this reading;
+- a 79 MHz oscillation after the PD release at ss_cold, seen only with the NMOS cascodes' bias raised before
+  the modes, which was most likely a second state of the design itself (finding 24); whether the gate
+  capacitors remove it was not run;
+- FA has no hold in power-down, and its level there was not read on this step's netlists (finding 22).
 
-The crossings, the 300-sample offset run and the NQS run were run once outside CI on the netlists of commit
-db7cb9e, which are this run's, and are not part of CI; the crossings were not run again for the benches that
-changed since (gm, openloop, loopgain, offset and supply). The wake-up, two-UGF and 3.66 V traces, the device
-figures of the offset step and the chip THD figures come from runs outside CI, each named where it is used.
+The crossings, the 300-sample offset run and the NQS run were last run outside CI on the netlists of commit
+db7cb9e, before the repairs and the modes, and were not run again on this step's netlists. `make lp-corners`
+was not run either; the five-corner LP figures come from the CI run at 2f69b61, which ran every LP row at every
+corner on the same netlists. The wake-up, two-UGF and 3.66 V traces, the device figures of the offset step and
+the chip THD figures come from runs outside CI on the netlists of commit 822c0dc, each named where it is used.

@@ -6,14 +6,15 @@ step. Nothing was simulated in that review, so its numbers were estimates until 
 to 13 come from that review, findings 14 and 15 from a second reading of the plan, finding 16 from a reading of the
 first cut's benches, and findings 17 and 18 from the noise attempts (doc/failures.rst). Findings B1 to B5 come from
 the review of the plan for the quiet redesign, findings 19 to 21 from the redesign's own attempts, findings C1 to
-C5 from the review of the plan for the modes and views, findings 22 to 25 from the repairs after the quiet
-redesign (its traces and the offset step's attempts), findings D1 to D5 from the review of the changed plan for
-the modes (a cascode on the class-AB NMOS and the replicas' LP triode legs), and findings 26 to 28 from the
-modes' own runs. The table keeps each finding's failing case, its severity,
-what was done, and the bench, test or run that covers it. "Run" means the bench ran at all five corners (tt,
-ss_cold, ss_hot, ff_cold, ff_hot) in `signoff run signoff/rrbuf.toml`, with the drawn input stage extracted and the
-other three blocks as schematic, unless the row says otherwise. Figures quoted in a row come from that run in CI at
-commit 822c0dc, unless the row names the first cut or another run.
+C5 from the review of the plan for the modes and views, findings 22 to 25 from the repairs after the quiet redesign
+(its traces and the offset step's attempts), findings D1 to D5 from the review of the changed plan for the modes (a
+cascode on the class-AB NMOS and the replicas' LP triode legs), and findings 26 to 29 from the modes' own runs. The
+table keeps each finding's failing case, its severity, what was done, and the bench, test or run that covers it.
+"Run" means the bench ran at all five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) in `signoff run
+signoff/rrbuf.toml`, with the drawn input stage extracted and the other three blocks as schematic, unless the row
+says otherwise. Figures quoted in rows C2 to C4, 22, 23, 26 to 29 and D1 to D5 come from that run in CI at commit
+1793a0a, and in the other rows from the one at commit 822c0dc, before the modes, unless the row names the first cut
+or another run.
 
 .. list-table::
    :header-rows: 1
@@ -241,8 +242,9 @@ commit 822c0dc, unless the row names the first cut or another run.
      - every degeneration rppd (top sources, bottom mirror and the VBS, VCN and VCP replicas) has an LP segment
        of three times its squares, shorted at full power by a switch in triode, so the drops stay in LP. The
        replica legs' triode devices are twice as long in LP (doc/failures.rst, "Low-power cascode bias")
-     - openloop bench, both modes in one run (fb_vgn_v, fb_vgn_lp_v; rows ugf_ratio_lp, ugf_min_lp,
-       dc_gain_lp), run: FB - VGN at VCM = VDD is @FBVGN@
+     - openloop bench at full power and with LP asserted (fb_vgn_v; rows ugf_ratio_lp, ugf_min_lp, dc_gain_lp),
+       run: FB - VGN at VCM = VDD is 60 mV (ff_hot) to 106 mV (ss_cold) at full power and 67 mV to 104 mV in LP,
+       within 7 mV of each other at every corner (LP at tt, ss_cold and ff_cold from the CI run at 2f69b61)
    * - C3
      - handover of a shared sampling node at 3.6 V: the sleeping buffer's DN2 and DP2 float and are kicked
        about 2 V past a rail through the Miller capacitors
@@ -250,14 +252,18 @@ commit 822c0dc, unless the row names the first cut or another run.
      - power-down switches pull DN1 and DN2 to VDD (PMOS 2/0.5 um, gate PDB) and DP1 and DP2 to VSS (NMOS
        1/0.6 um, gate PD) in rrbuf_sum. The waking buffer's own nodes still leave the rails (finding 28)
      - handover bench (rows handover, handover_nodes, handover_stage, handover_asleep), leakage bench (rows
-       pd_leakage_out, pd_leakage_in) and loopgain_shared at ff_cold (row phase_margin_shared), run: @C3FIG@
+       pd_leakage_out, pd_leakage_in) and loopgain_shared at ff_cold (row phase_margin_shared), run: the shared
+       node settles in 3.18 us at worst (ss_cold and ss_hot), the folding nodes and TN and TP stay within 0.093 V
+       of the rails (ss_hot), OUT leaks 0.76 nA and INP and INN 0.65 nA at worst (ff_hot), and the follower keeps
+       61.4 degrees at ff_cold with a sleeping buffer on OUT
    * - C4
      - low-power mode, PD release at ss_hot: VBS with about 10 pF of gate at a quarter of the replica current
        wakes in 11.5 us to 12.7 us against the 10 us row
      - serious
      - the top sources are 320/4 um over a 64/4 um replica (0.44 times the gate load), and the VBP leg keeps
        5 uA in LP through three more sinks and three more diodes switched in by LP
-     - startup bench with LP asserted (row startup_lp), run: @C4FIG@
+     - startup bench with LP asserted (row startup_lp), run: 5.49 us at ss_hot; 4.46 us to 5.13 us at the other
+       corners in the CI run at 2f69b61
    * - C5
      - CI past 120 minutes on a 2-core machine: the same netlists took 110 CPU-minutes on one machine and 179
        on another, before the modes and the whole layout add their benches; the gm bench alone took 38 %
@@ -288,7 +294,9 @@ commit 822c0dc, unless the row names the first cut or another run.
        (doc/failures.rst, "Inverted low-frequency gain"). A cascode XMABN_C with its own gate leg now takes most
        of that voltage. The openloop bench reads a0 with its sign in both modes and counts the inverted common
        modes
-     - openloop bench (a0_db, a0_lp_db, a0_inverted_steps, a0_inverted_lp_steps), run: @INV@
+     - openloop bench in both modes (a0_db, a0_inverted_steps), run: no common mode inverted at any corner in
+       either mode (LP at tt, ss_cold and ff_cold from the CI run at 2f69b61). The DC gain at mid
+       common mode is least at ff_hot: 82.6 dB at full power and 89.4 dB in LP
    * - 24
      - ss_cold, PD release with the input at mid-supply, with the NMOS cascodes' bias VCN raised by the second
        step attempt (DP2 at 0.537 V): the follower falls into a lasting 79 MHz oscillation. Once started it
@@ -324,13 +332,27 @@ commit 822c0dc, unless the row names the first cut or another run.
      - serious
      - gate capacitors of 0.49 pF on VGP (to VDD) and VGN (to VSS). Narrower cascodes only moved the ring
        (doc/failures.rst, "Low-power ring of the cascoded Miller loops")
-     - loopgain bench in both modes (gain_margin_db, gain_margin_lp_db), step and startup benches in LP (rows
-       buffer_lp and startup_lp), run: @RING@
+     - loopgain bench in both modes (gain_margin_db), step and startup benches in LP (rows
+       buffer_lp and startup_lp), run: LP gain margin 14.7 dB at worst (ff_cold), LP step settling 2.19 us and LP
+       wake-up 5.49 us at worst (five corners in the CI run at 2f69b61)
    * - 28
-     - handover between two buffers: @HAND@
-     - @HANDSEV@
-     - @HANDFIX@
+     - handover between two buffers: the waking buffer's TP fell to -0.79 V at ff_cold, because the shared node
+       drags it through the P pair's gates while VBP still settles; its DN2 rose to VDD + 0.45 V, released at the
+       PD edge while the node moved; and the bias lines' fast pull-offs kicked the sleeping buffer's TN, TP and DN1
+       past the rails. 0.49 V to 0.79 V beyond a rail at every corner
+     - serious (junctions forward-biased at every handover)
+     - a follower on VBN holds TP (XMCL, 20/4 um, one more tail unit in the drawing); the
+       folding-node holds release about 0.5 us late through a starved inverter on VBN; the pull-offs of VBN, VSWN,
+       VBP, VSWP, VCP and VBS are 30 um long. One attempt, kept: 0.093 V at worst (ss_hot) against 0.1 V
      - handover bench (row handover_nodes), run
+   * - 29
+     - full power, the follower's own loop at the ends of its range: since the gate capacitors of finding
+       27 came in, the loop's least UGF reads 2.67 MHz and its ratio 1.655 at ss_hot (3.31 MHz and 1.368 before,
+       CI run at 822c0dc), where the output device runs in triode. The UGF rows hold the openloop reading, which
+       meets them (3.49 MHz and 1.312 at worst)
+     - minor (no row broken)
+     - none yet. A smaller gate capacitor, or one on a single side, was not tried
+     - loopgain bench (ugf_min_mhz, ugf_ratio), run
    * - D1
      - full power at ss_cold: the class-AB NMOS and its new cascode keep only 60 mV to 80 mV over their
        saturation voltages (estimate from single devices of assumed size)
@@ -351,12 +373,18 @@ commit 822c0dc, unless the row names the first cut or another run.
      - minor
      - the leakage bench enters power-down from the running follower and then forces OUT, INN and INP in nine
        holds of 100 us, so VGP starts from its active level
-     - fault pd_pulloff, run: @LEAKFAULT@
+     - fault pd_pulloff, run: not caught. Without XMOFFP the top cascode carries VGP
+       to VDD within 50 ns of the PD edge, and OUT leaks 1.04 nA at ff_hot against 0.76 nA; the fault stands in
+       signoff/pending. Before the slow pull-offs came in, the same bench caught it at every corner (41 nA to
+       124 nA, signoff sim outside CI)
    * - D4
      - CI time of the modes: the LP halves of the openloop and loopgain sweeps, the new transients and the 30
        LP offset samples bring the slower machine to about 160 CPU-minutes (estimate)
      - minor
-     - measured instead of estimated: @D4@
+     - measured instead of estimated: 75.4 CPU-minutes on this machine at 1793a0a, about 123 on the slower one
+       by the 179/110 ratio. The openloop and loopgain decks run one mode a run, so the miller_size fault reruns
+       the full-power sweep alone, and the LP rows whose five-corner sweep CI cannot afford run where they bind,
+       with `make lp-corners` for all five
      - CI's CPU time (CPU time of CI, below)
    * - D5
      - latch checks in LP: a fixed 55 uA lets an LP input stage latched at 22 Iref pass
@@ -368,55 +396,58 @@ commit 822c0dc, unless the row names the first cut or another run.
 CPU time of CI
 --------------
 
-`.ci/run` in a fresh clone at commit 822c0dc, with an empty HOME, took 8 min 21 s on 8 cores and 43.4
-CPU-minutes (user 2579 s, sys 23 s, from `time`). The same netlists at 85221b5 took 110 CPU-minutes on this
-machine and 179 on a slower one, so this run would take about 71 CPU-minutes there, under the 100 that leaves
-room for the drawn whole. The table below was written by doc/cpu.tcl (`make cpu`) from the run folders of
-that CI run. Each run's minutes are its wall time, from its first file written to its last. The two
-configurations and the tests ran side by side on 8 cores, so runs shared cores at times and the table adds up
-to 49.1 minutes against the 43.4 that `time` measured. The tests, the model's testbench and the layout took the
-rest of the CPU time.
+`.ci/run` in a fresh clone at commit 1793a0a, with an empty HOME, took 16 min 29 s on 8 cores and 75.4
+CPU-minutes (user 4489 s, sys 34 s, from `time`). By the ratio of the two machines on the same netlists (110 and
+179 CPU-minutes), that is about 123 CPU-minutes on the slower one, inside the 150 that keeps a 2-core machine
+under 120 minutes. Before the modes, at 822c0dc, CI took 43.4 CPU-minutes. A run at 2f69b61 with every LP row at
+all five corners and both modes in the openloop and loopgain decks took 93.6 CPU-minutes (about 152 on the
+slower machine), which is why the LP rows that bind at one or two corners run only there. The table below was
+written by doc/cpu.tcl (`make cpu`) from the run folders of the run at 1793a0a. Each run's minutes are its wall
+time, from its first file written to its last. The two configurations and the tests ran side by side on 8
+cores, so runs shared cores at times and the table adds up to 90.6 minutes against the 75.4 that `time`
+measured. The tests, the model's testbench and the layout took the rest of the CPU time.
 
 ==================  ==========================================  ======  ========
 Configuration       Group                                         Runs   Minutes
 ==================  ==========================================  ======  ========
-rrbuf               fault miller_size (openloop)                     5       3.1
-rrbuf               fault miller_size_model (model)                  5       6.6
-rrbuf               fault pd_ignored (supply)                        5       2.2
+rrbuf               fault lp_summing (supply)                        1       0.6
+rrbuf               fault miller_size (openloop)                     5       7.4
+rrbuf               fault miller_size_model (model)                  5      14.5
+rrbuf               fault pd_ignored (supply)                        5       4.9
+rrbuf               fault pd_pulloff (leakage)                       5       1.1
+rrbuf               handover                                         5       4.3
 rrbuf               istage                                           5       0.7
-rrbuf               loopgain                                         5       4.0
-rrbuf               model                                            5       7.4
+rrbuf               leakage                                          5       0.6
+rrbuf               loopgain                                         6       6.3
+rrbuf               loopgain_shared                                  1       2.3
+rrbuf               model                                            5       8.1
+rrbuf               modes                                            1       0.6
 rrbuf               noise                                            5       0.2
-rrbuf               offset                                          35       3.4
-rrbuf               openloop                                         8       6.3
-rrbuf               startup                                          5       6.8
-rrbuf               step                                             5       2.4
-rrbuf               supply                                           5       2.5
-rrbuf               swing                                            5       0.9
-rrbuf               all                                                     46.6
+rrbuf               offset                                          65       7.6
+rrbuf               openloop                                        10      10.1
+rrbuf               startup                                          6       8.6
+rrbuf               step                                            10       4.5
+rrbuf               supply                                           6       3.2
+rrbuf               swing                                           10       2.0
+rrbuf               all                                                     87.7
 rrbuf_input         check drc                                        1       0.2
+rrbuf_input         check lock                                       1       0.0
 rrbuf_input         check lvs                                        1       0.0
 rrbuf_input         check pex                                        1       0.0
-rrbuf_input         fault mirror_output (gm)                         5       0.9
-rrbuf_input         gm                                               5       1.1
-rrbuf_input         rules                                            5       0.3
-rrbuf_input         all                                                      2.5
-every one           all                                                     49.1
+rrbuf_input         fault mirror_output (gm)                         5       0.8
+rrbuf_input         gm                                               5       1.3
+rrbuf_input         rules                                            5       0.5
+rrbuf_input         all                                                      3.0
+every one           all                                                     90.6
 ==================  ==========================================  ======  ========
 
-What moved since 85221b5:
+What moved since 822c0dc:
 
-- The gm bench is one DC sweep with two copies of the input stage at +-2 mV, 6 s a corner against about 250 s.
-  Run at ss_hot on the same netlists outside CI, the old and the new readings agree within 0.4 % at every
-  common mode, and the CI figures within 0.3 % at every corner.
-- The openloop and loopgain decks ran an op and then an AC analysis, which solved the same operating point
-  again. They now keep the AC analysis's own operating point (`.options keepopinfo`) and check OUT there. At
-  ff_hot this took openloop from 108 s to 56 s and loopgain from 60 s to 32 s, with tables identical to the
-  byte.
-- mirror_output fails gm_ratio on the gm bench (0.9 minutes) instead of ugf_ratio on the openloop bench.
-- dc_gain_low_supply no longer repeats the openloop sweep at ss_cold and ss_hot, which run at 2.5 V already.
-- The model bench gains from the two decks above (167 s to 79 s at ff_hot). It still runs the openloop sweep
-  again, about 35 s a corner, because a bench cannot read another bench's folder, and so does its fault.
-- The supply bench now carries the block copy beside the top cell (about 30 s a corner against 12 s), and the
-  offset bench's transient is twice as long for the two handover states.
-
+- The LP rows add their own runs: the openloop deck at ss_hot and ff_hot, the loopgain deck at ff_cold, the
+  step and swing decks at every corner, the supply deck at tt, 30 offset samples at tt, and the startup deck at
+  ss_hot. The new benches (leakage, handover, loopgain_shared at ff_cold, modes at ss_hot) add about 8 minutes.
+- The miller_size_model fault now runs the model bench to its end at every corner. Since the gate capacitors,
+  the doubled Miller capacitors leave the transimpedance flat at the fit's reference, and the fit takes that as
+  no second pole instead of failing (model/params.tcl). Its wall minutes are inflated by the cores it shared.
+- The model bench still runs the openloop sweep again, about 35 s a corner, because a bench cannot read another
+  bench's folder, and so does its fault.

@@ -440,6 +440,48 @@ well. These transients ran on copies of the loopgain deck, outside CI.
 1. Narrower cascodes (160/2 um PMOS, 100/2 um NMOS, alone and together), which lower the capacitance at their
    sources. Each moved the ring from one rail to the other instead of removing it.
 2. Gate capacitors of 0.49 pF (cap_cmim, 18/18 um) from VGP to VDD and from VGN to VSS, which lower the crossing
-   of that loop. No ring at any of the seven inputs at tt or ff_cold in LP, and the LP gain margin is 14.8 dB or
-   more at every corner. The full-power phase margin at ff_cold fell from 68.2 to 63.6 degrees and the least UGF
-   at ss_hot from 3.59 MHz to 3.49 MHz (signoff sim, outside CI). Kept.
+   of that loop. No ring at any of the seven inputs at tt or ff_cold in LP, and the LP gain margin is 14.7 dB or
+   more at every corner (CI run at 1793a0a and, for the corners it skips, at 2f69b61). Kept. The capacitors cost
+   full-power phase margin (63.6 degrees at ff_cold against 68.2 in the CI run at 822c0dc) and most of the
+   follower loop's own UGF at the ends of its range (2.67 MHz at ss_hot against 3.31 MHz), which no row holds
+   (doc/design_review.rst, finding 29). A smaller value was not tried.
+
+Shared node past the rails
+--------------------------
+
+The handover bench (two buffers on one node, one waking as the other goes to power-down) first read 0.49 V to
+0.79 V beyond a rail at every corner. At ff_cold the waking buffer's TP fell to -0.79 V: its VBN was up 0.4 us
+after the PD edge but VBP took over 1 us, and until then nothing pulled TP up while the shared node dragged it
+down through the P pair's gates. Its DN2 rose to VDD + 0.45 V, released at the PD edge while the load moved the
+node and no bias line was up. The bias lines' pull-offs, 10 ns to the rails, kicked the sleeping buffer's TN to
+-0.28 V, TP to VDD + 0.19 V and DN1 to VDD + 0.14 V through the tails', switches' and sources' gates. Single
+changes in copies of the deck at ff_cold, outside CI, sorted the remedies: a 10/4 um clamp on TP left -0.14 V;
+PD-driven pulls on TN and TP fixed the sleep edges but not the waking TP; clamps on DP1 and DP2 changed nothing.
+One attempt combined a 20/4 um follower on VBN holding TP (one more tail unit in the drawing), a late release
+of the folding-node holds through a starved inverter on VBN, and 30 um pull-offs on VBN, VSWN, VBP, VSWP, VCP
+and VBS. It met the 0.1 V row at every corner (0.093 V at ss_hot) and was kept; the LP wake-up grew by about
+0.14 us.
+
+Planted fault pd_pulloff not caught
+-----------------------------------
+
+The fault leaves out XMOFFP, the pull-off on VGP. The leakage bench first read the fault from a DC sweep with PD
+held from the start, where VGP's level was set by pA-level off currents and the 1 TOhm shunts (design review
+D3), and it then entered power-down from the running follower, which caught the fault at every corner (41 nA
+to 124 nA). With the slow pull-offs and the late-released folding-node holds of the handover fix, the fault
+passes at every corner: at the PD edge DN2 goes to VDD while VCP still sits at 2.0 V, so the top cascode MC4
+carries VGP to VDD within 50 ns, and leakage keeps it there (leakage bench at tt with VGP saved, outside CI).
+OUT leaks 1.04 nA at ff_hot against 0.76 nA with the pull-off. The design is not weakened to catch it, and the
+fault stands in signoff/pending. A second slip on the same pull-off, drawn on VGN, was tried as a fault of its
+own: it puts 3.77 mA into the forced OUT at ff_hot, but at tt, ss_hot and ff_cold the faulted leakage deck lost
+its time step as the bench switch took OUT over, so signoff read no value there and did not count it as caught.
+It was dropped.
+
+CI past its CPU budget
+----------------------
+
+With every LP row at all five corners and both modes swept in the openloop and loopgain decks, CI took 93.6
+CPU-minutes at 2f69b61, about 152 on the slower machine. The miller_size fault alone reran both openloop sweeps
+at every corner. The decks now run one mode a run, and the LP rows that bind at one or two corners run only
+there (openloop at ss_hot and ff_hot, loopgain at ff_cold, startup and the mode change at ss_hot), with
+`make lp-corners` for all five: 75.4 CPU-minutes at 1793a0a.

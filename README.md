@@ -16,10 +16,10 @@ pair that is left runs at four times its mid-range current and the sum sqrt(Ip) 
           [ 1:3 mirrors   ]           [ class-AB     ]<---------[ source and ]
                 ^                     [ control      ] CMP=DN2   [ Miller     ]
                 |                           ^          CMN=DP2   [ caps       ]
-   VBN VBP VSWN VSWP          VBN VBP VCN VCP PD PDB               ^ PD PDB
+   VBN VBP VSWN VSWP      VBN VBP VCN VCP PD PDB LP LPB            ^ PD PDB
                 |                           |                      |
-          [ rrbuf_bias: reference, source, cascode and switch voltages, PD inverter ]
-                ^ IBIAS   ^ PD
+          [ rrbuf_bias: reference, source, cascode and switch voltages, PD and LP inverters ]
+                ^ IBIAS   ^ PD   ^ LP
 ```
 
 | Pin | Direction | Function |
@@ -28,78 +28,83 @@ pair that is left runs at four times its mid-range current and the sum sqrt(Ip) 
 | INN | input | inverting input, tied to OUT as a buffer |
 | OUT | output | into 10 pF in parallel with 10 kOhm to VDD/2 |
 | PD | input | power-down, asserted high |
+| LP | input | low-power mode, asserted high: every unit current at a quarter |
 | IBIAS | input | 5 uA bias current into the IP, shunted to VSS in power-down |
 | VDD, VSS | supply | 2.5 V to 3.6 V |
 
 ## Results
 
-The input stage is drawn (layout/rrbuf_input.tcl, 61.5 um x 179.8 um, plotted in doc/layout.png) and is clean
-in the PDK's DRC and LVS. A real-number model (model/rrbuf.sv) stands in for the buffer in chip simulations.
-The figures below come from the run `signoff run signoff/rrbuf.toml` in CI (`.ci/run` in a fresh clone at
-commit 822c0dc). It simulates the extracted input stage (wiring capacitance, 803 fF in all) with the schematic
-bias block, summing stage and output stage, at the five corners tt (3.0 V, 27 C), ss_cold (2.5 V, -40 C),
-ss_hot (2.5 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), and runs the model with parameters from
-block runs of the same corner. That run ended SIGNOFF PASS, and signoff/pending is empty.
+The input stage is drawn (layout/rrbuf_input.tcl, 70.3 um x 179.8 um, plotted in doc/layout.png) and is clean
+in the PDK's DRC and LVS. A real-number model (model/rrbuf.sv) stands in for the buffer at full power in chip
+simulations. The figures below come from the run `signoff run signoff/rrbuf.toml` in CI (`.ci/run` in a fresh
+clone at commit 1793a0a). It simulates the extracted input stage (wiring capacitance, 825 fF in all) with the
+schematic bias block, summing stage and output stage, at the five corners tt (3.0 V, 27 C), ss_cold (2.5 V,
+-40 C), ss_hot (2.5 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), and runs the model with
+parameters from block runs of the same corner. That run ended SIGNOFF OPEN: every row is met, and the one open
+item is the planted fault pd_pulloff, which is not caught and stands in signoff/pending (see below).
 `signoff run signoff/rrbuf_input.toml`, the input stage's own sign-off (DRC, LVS, extraction, the gm bench and
 our own rule script), ended SIGNOFF PASS in the same CI run.
 
-| Row | Limit | Worst | Corner | Status |
+| Row | Limit | Full power, worst | LP, worst | Status |
 | --- | --- | --- | --- | --- |
-| ugf_ratio (UGF max/min, VCM from VSS to VDD) | at most 1.5 | 1.302 | ss_hot | met |
-| ugf_min | at least 3 MHz | 3.59 MHz | ss_hot | met |
-| phase_margin (follower, input 0.15 V to VDD - 0.15 V) | at least 55 deg | 68.2 deg | ff_cold | met |
-| dc_gain (mid common mode, 1 Hz) | at least 80 dB | 92.0 dB | ff_hot | met |
-| swing_high | at most 150 mV | 32.7 mV | ss_hot | met |
-| swing_low | at most 150 mV | 12.1 mV | ss_hot | met |
-| offset_sigma (30 fixed-seed samples) | at most 3 mV | 1.17 mV | tt | met |
-| supply_current | at most 350 uA | 243 uA | tt | met |
-| buffer_typical (step settling to 1 mV) | at most 2 us | 0.623 us | tt | met |
-| buffer (step settling to 1 mV) | at most 2 us | 0.646 us | ff_hot | met |
-| startup (wake-up) | at most 10 us | 3.18 us | ss_hot | met |
-| model_ugf (model against transistors) | at most 10 % | 4.50 % | ss_cold | met |
-| noise_1k (stretch) | at most 60 nV/rtHz | 120.8 nV/rtHz | ff_hot | missed, gates nothing |
-| thd (stretch, on the model) | at most -60 dB | -79.8 dB | ss_cold | met |
-| offset_step (stretch, project row, the offset's change across the handover) | within 0.15 mV | -0.362 mV | ss_cold | missed, gates nothing |
-| offset_step_sigma (project row, the same over 30 fixed-seed samples) | at most 1.5 mV | 1.17 mV | tt | met |
-| istage_current (project row) | at most 55 uA | 53.1 uA | ff_cold | met |
-| pd_current (project row) | at most 1 uA | 0.012 uA | ss_hot | met |
-| dc_gain_low_supply (project row, every corner at 2.5 V) | at least 80 dB | 87.0 dB | ff_hot | met |
-| model_ugf_min (project row, the model's own least UGF) | at least 3 MHz | 3.63 MHz | ss_hot | met |
-| pair_ft_ratio (project row, least pair fT over the largest UGF) | at least 3 | 3.14 | ff_cold | met |
-| mirror_pole_ratio (project row, bottom mirror's pole over the largest UGF) | at least 2.7 | 2.82 | ff_cold | met |
-| gm_ratio (input stage alone, gm bench) | at most 1.5 | 1.271 | ss_hot | met |
-| latchup_tie_distance (project row, LU.b by our own script) | at most 20 um | 14.3 um | | met |
-| wide_metal_spacing (project row, by our own script) | 0 | 0 | | met |
+| ugf_ratio (UGF max/min, VCM from VSS to VDD) | at most 1.5 | 1.312 (ss_hot) | 1.341 (ff_hot) | met |
+| ugf_min | at least 3 MHz (LP: 0.75 MHz) | 3.49 MHz (ss_hot) | 1.23 MHz (ss_hot) | met |
+| phase_margin (follower, input 0.15 V to VDD - 0.15 V) | at least 55 deg | 63.6 deg (ff_cold) | 68.6 deg (ff_cold) | met |
+| dc_gain (mid common mode, 1 Hz) | at least 80 dB | 82.6 dB (ff_hot) | 89.4 dB (ff_hot) | met |
+| swing_high | at most 150 mV | 32.9 mV (ss_hot) | 32.3 mV (ss_hot) | met |
+| swing_low | at most 150 mV | 12.1 mV (ss_hot) | 11.7 mV (ss_hot) | met |
+| offset_sigma (30 fixed-seed samples, tt) | at most 3 mV | 0.87 mV | 0.74 mV | met |
+| supply_current (tt) | at most 350 uA (LP: 70 uA) | 245.9 uA | 66.7 uA | met |
+| buffer (step settling to 1 mV; buffer_typical at tt) | at most 2 us (LP: 8 us) | 0.731 us (ff_hot) | 2.19 us (ff_hot) | met |
+| startup (wake-up) | at most 10 us | 3.18 us (ss_hot) | 5.49 us (ss_hot) | met |
+| model_ugf (model against transistors) | at most 10 % | 5.02 % (ss_cold) | | met |
+| noise_1k (stretch) | at most 60 nV/rtHz | 121.1 nV/rtHz (ff_hot) | | missed, gates nothing |
+| thd (stretch, on the model) | at most -60 dB | -79.5 dB (ss_cold) | | met |
+| offset_step (stretch, the offset's change across the handover) | within 0.15 mV | -0.377 mV (ss_cold) | | missed, gates nothing |
+| offset_step_sigma (30 fixed-seed samples) | at most 1.5 mV | 1.02 mV | | met |
+| istage_current | at most 55 uA | 53.1 uA (ff_cold) | | met |
+| pd_current | at most 1 uA | 0.013 uA (ss_hot) | | met |
+| dc_gain_low_supply (every corner at 2.5 V) | at least 80 dB | 84.8 dB (ff_hot) | | met |
+| model_ugf_min (the model's own least UGF) | at least 3 MHz | 3.55 MHz (ss_hot) | | met |
+| pair_ft_ratio (least pair fT over the largest UGF) | at least 3 | 3.17 (ff_cold) | | met |
+| mirror_pole_ratio (bottom mirror's pole over the largest UGF) | at least 2.7 | 2.85 (ff_cold) | | met |
+| mode_change (LP raised and lowered, three inputs) | at most 10 us | | 3.09 us (ss_hot) | met |
+| pd_leakage_out (OUT forced VSS to VDD in power-down) | at most 10 nA | 0.76 nA (ff_hot) | | met |
+| pd_leakage_in (INP and INN in power-down) | at most 1 nA | 0.65 nA (ff_hot) | | met |
+| handover (shared node within 1 mV of the new input) | at most 10 us | 3.18 us (ss_cold) | | met |
+| handover_nodes (DN1, DN2, DP1, DP2, TN, TP beyond a rail) | at most 0.1 V | 0.093 V (ss_hot) | | met |
+| handover_stage, handover_asleep (no latched buffer) | 55 uA, 1 uA | 53.0 uA, 0.025 uA | | met |
+| phase_margin_shared (sleeping buffer on OUT, ff_cold) | at least 55 deg | 61.4 deg | | met |
+| gm_ratio (input stage alone, gm bench) | at most 1.5 | 1.271 (ss_hot) | | met |
+| latchup_tie_distance (LU.b by our own script) | at most 20 um | 14.3 um | | met |
+| wide_metal_spacing (by our own script) | 0 | 0 | | met |
 
-The quiet redesign took the pairs to their fT limit, degenerated the summing stage far more heavily and drew
-the core again. At tt the UGF runs from 4.24 to 5.26 MHz over the common mode (ratio 1.24), the phase margin is
-70.6 degrees, a0 is 96.6 dB, the supply current 243 uA, and a 2.6 V step settles to 1 mV in 0.62 us. The
-wake-up takes 2.9 us, the input stage draws at most 51.2 uA, and the input noise is 103.5 nV/rtHz at 1 kHz,
-against 161 for the first cut (CI run at 7964cbf). The noise row stays missed: the pairs at their fT limit and
-the summing stage's thermal noise under its binding drops put this stage's floor at 64.7 nV/rtHz at tt, and the
-bottom mirror's flicker noise, which its pole rule leaves, adds the rest (datasheet, Noise; doc/failures.rst
-has the three attempts). The model's UGF is within 1.76 % of the transistors' over the sweep at tt (4.50 % at
-worst), and its THD as a 1 kHz follower is -90.5 dB.
+offset_step, offset_step_sigma, istage_current and the rows below it are the project's own. The LP column's limits are those of the project's LP rows
+(ugf_ratio_lp, ugf_min_lp, phase_margin_lp, dc_gain_lp, swing_high_lp, swing_low_lp, offset_sigma_lp,
+supply_current_lp, buffer_lp, startup_lp). CI runs the LP openloop rows at ss_hot and ff_hot, the LP phase
+margin at ff_cold, and the LP wake-up and the mode change at ss_hot, where each binds; the CI run at 2f69b61 ran
+them at all five corners on the same netlists, and `make lp-corners` runs them again.
 
-The supply bench splits the current by block: at tt the bias block takes 26.0 uA, the input stage 10.5 uA at
-mid-supply, the top sources and their replica 112.7 uA, the class-AB stacks 20.6 uA and the output pair
-73.1 uA, whose least over the common mode is 60.5 uA (ss_cold). The offset bench prints the offset's change
-across the handover between the pairs, which sets the distortion: -0.141 mV at tt and -0.362 mV at ss_cold,
-where the bottom mirror leaves saturation with the P pair alone. Three attempts to shrink it broke other rows,
-and one of them showed that at ff_cold the open-loop gain at 1 Hz is inverted with the common mode above about
-2.45 V. The openloop bench now reads a0 with its sign and counts those common modes. Its sigma over 30 samples,
-1.17 mV, sets a chip's THD near -82 dB on the model. The datasheet has the traces of the wake-up time (the top
-sources' gate line VBS), of the two UGF readings (the output device in triode at the ends of the follower's
-range) and of the 3.66 V reading (VGP - VGN at the PD edge), and the open faults.
+LP switches three more reference units in beside the reference diode, so every unit current falls to a quarter,
+while the VBP leg keeps its 5 uA for the wake-up. The degeneration resistors gain LP segments so that their drops
+stay as at full power, and the cascode bias legs' triode devices are twice as long in LP. Gate capacitors of
+0.49 pF on VGP and VGN keep the cascoded Miller loops from ringing in LP; they cost 4.6 degrees of full-power
+phase margin at ff_cold. A cascode on the class-AB NMOS takes the avalanche current that had inverted the
+open-loop gain at low frequency at the fast corners. In power-down the folding nodes are held at the rails, the
+bias lines' pull-offs are slow and a clamp holds the P pairs' common source, so two buffers can share one
+sampling capacitor (datasheet, Low-power mode, Power-down and Shared node; doc/failures.rst has each attempt).
 
-The planted faults are caught: miller_size (least UGF 1.84 MHz on the transistors and 1.86 MHz on the model, at
-ss_hot), pd_ignored (204 uA to 215 uA in power-down) and, on the drawn core, mirror_output (gm ratio 2.29 to
-2.47) and mirror_unit (LVS). Outside CI, on the same netlists (commit db7cb9e), the four range crossings met
-every limit, 300 offset samples gave a sigma of 1.05 mV, and the loop gain with the kit's NQS card on the pairs
-gave 68.35 degrees at ff_cold. CI takes 8 min 21 s on 8 cores and 43.4 CPU-minutes (doc/design_review.rst has
-the split by bench). The datasheet (doc/datasheet.rst) has every corner, the supply by block, the offset across
-the handover, the noise breakdown and floor, both UGF readings, the model and its use in a chip simulation, and
-the layout.
+The planted faults miller_size (least UGF 1.82 MHz on the transistors and 1.83 MHz on the model, at ss_hot),
+pd_ignored (205 uA to 221 uA in power-down), lp_summing (80.8 uA in LP at tt) and, on the drawn core,
+mirror_output (gm ratio 2.29 to 2.47) and mirror_unit (LVS) are caught. pd_pulloff, which leaves out the
+pull-off on the output PMOS's gate, is not caught: at the PD edge the top cascode carries VGP to VDD from the
+held folding node, so OUT leaks as in the design (1.04 nA against 0.76 nA at ff_hot). It stands in
+signoff/pending, and the design was not weakened to catch it. The follower loop's own UGF at the ends of its
+range reads 2.67 MHz at ss_hot since the gate capacitors came in; no row holds that reading (doc/design_review.rst,
+finding 29). CI takes 16 min 29 s on 8 cores and 75.4 CPU-minutes (doc/design_review.rst has the split by
+bench). The datasheet (doc/datasheet.rst) has every corner in both modes, the supply by block, the shared node,
+the offset across the handover, the noise breakdown and floor, both UGF readings, the model and its use in a
+chip simulation, and the layout.
 
 ## Use
 
@@ -109,6 +114,7 @@ make layout      # build/gds/rrbuf_input.gds from layout/rrbuf_input.tcl (Magic)
 make test        # the list of open items, then layout, signoff run on every configuration in signoff/,
                  # the model's testbench and the tests, side by side
 make crossings   # one-off runs at the range crossings, outside CI
+make lp-corners  # the LP rows that CI runs where they bind, at all five corners, outside CI
 make nqs         # loopgain bench at ff_cold with the NQS card on the input pairs, outside CI (build/nqs.log)
 make mismatch    # 300-sample offset run, outside CI
 make model       # the model's self-checking testbench (Icarus) and its lint (Verilator)
@@ -118,7 +124,7 @@ make plots       # the datasheet's PNG curves from the last signoff run, and doc
 make cpu         # minutes per configuration and bench of the last make test, from its run folders
 ```
 
-rrbuf has no logic: PD is a static pin, so there is no synthesised block and no OpenROAD flow.
+rrbuf has no logic: PD and LP are static pins, so there is no synthesised block and no OpenROAD flow.
 
 `signoff` is a required tool. It runs the benches at every corner and judges each figure against the locked
 limits in signoff/rrbuf.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
