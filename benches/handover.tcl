@@ -13,10 +13,7 @@ set table [measure::read_table $path]
 
 proc column {name} {
     global table path
-    if {![dict exists $table $name]} {
-        error "handover: $path has no column $name"
-    }
-    dict get $table $name
+    measure::column $table $name $path
 }
 
 # the deck's schedule: A awake first, the PD edges (10 ns) at 20 and 50 us, the end at 80 us

@@ -15,10 +15,7 @@ set table [measure::read_table $path]
 
 proc column {name} {
     global table path
-    if {![dict exists $table $name]} {
-        error "leakage: $path has no column $name"
-    }
-    dict get $table $name
+    measure::column $table $name $path
 }
 
 # the deck's schedule: PD edge at 10 us, holds of 100 us from 16 us, INP outer,

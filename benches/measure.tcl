@@ -8,7 +8,7 @@ namespace eval measure {
         gain_margin gain_db_at settle_time mean_over worst_max worst_min figure read_text \
         read_index sweep rail_figures log_interpolate join_tables swing_limits read_values \
         read_noise_summary least_transit mirror_pole held_sweep gm_sweep signed_gain_db_at \
-        grid beyond_rails first_crossing recovery_time \
+        grid beyond_rails first_crossing recovery_time column \
         low_power stage_limit
 }
 
@@ -111,6 +111,14 @@ proc measure::read_table {path} {
         incr index
     }
     return $table
+}
+
+# One column of a table that read_table returned, by name; path names the file in the error
+proc measure::column {table name path} {
+    if {![dict exists $table $name]} {
+        error "measure: $path has no column $name"
+    }
+    dict get $table $name
 }
 
 # Frequency response helpers

@@ -6,17 +6,10 @@ set table [measure::read_table [file join $env(SIGNOFF_DIR) supply.txt]]
 set sweep [measure::read_table [file join $env(SIGNOFF_DIR) supply_dc.txt]]
 set times [dict get $table time]
 
-proc column {table name file} {
-    if {![dict exists $table $name]} {
-        error "supply: $file has no column $name"
-    }
-    dict get $table $name
-}
-
 # the settled follower and power-down
-set idd [measure::mean_over $times [column $table idd supply.txt] 40e-6 50e-6]
-set ipd [measure::mean_over $times [column $table idd supply.txt] 90e-6 100e-6]
-set ibias_pd [measure::mean_over $times [column $table v(ib) supply.txt] 90e-6 100e-6]
+set idd [measure::mean_over $times [measure::column $table idd supply.txt] 40e-6 50e-6]
+set ipd [measure::mean_over $times [measure::column $table idd supply.txt] 90e-6 100e-6]
+set ibias_pd [measure::mean_over $times [measure::column $table v(ib) supply.txt] 90e-6 100e-6]
 
 # The copy's shares must add up to the top cell's idd. What lies between them is the
 # leakage of the summing stage's unprobed devices (off pull-offs, well junctions),
@@ -25,7 +18,7 @@ set ibias_pd [measure::mean_over $times [column $table v(ib) supply.txt] 90e-6 1
 set shares {bias input summing class_ab output}
 set total 0.0
 foreach share $shares {
-    set mean($share) [measure::mean_over $times [column $table idd_$share supply.txt] 40e-6 50e-6]
+    set mean($share) [measure::mean_over $times [measure::column $table idd_$share supply.txt] 40e-6 50e-6]
     set total [expr {$total + $mean($share)}]
 }
 if {!(abs($total - $idd) <= 10e-9)} {
@@ -35,12 +28,12 @@ if {!(abs($total - $idd) <= 10e-9)} {
 }
 
 # the DC sweep must reach both rails in 10 mV steps with OUT held at mid-supply
-set common [column $sweep v-sweep supply_dc.txt]
-measure::held_sweep [file join $env(SIGNOFF_DIR) supply_dc.txt] $common [column $sweep v(outc) supply_dc.txt] $vdd 0.01
+set common [measure::column $sweep v-sweep supply_dc.txt]
+measure::held_sweep [file join $env(SIGNOFF_DIR) supply_dc.txt] $common [measure::column $sweep v(outc) supply_dc.txt] $vdd 0.01
 
 # output pair: MOP from the block's supply pin, MON from its ground pin
-set pmos [column $sweep out_p supply_dc.txt]
-set nmos [column $sweep out_n supply_dc.txt]
+set pmos [measure::column $sweep out_p supply_dc.txt]
+set nmos [measure::column $sweep out_n supply_dc.txt]
 set out_min [measure::worst_min [concat $pmos $nmos]]
 
 # both devices at mid common mode, between the two points around it
@@ -59,7 +52,7 @@ set out_mid [measure::worst_min [lmap current [list $pmos $nmos] {
 proc largest_vds {sweep drains tail} {
     set values {}
     foreach drain $drains {
-        foreach vd [column $sweep v(xblocks.$drain) supply_dc.txt] vs [column $sweep v(xblocks.xinput.$tail) supply_dc.txt] {
+        foreach vd [measure::column $sweep v(xblocks.$drain) supply_dc.txt] vs [measure::column $sweep v(xblocks.xinput.$tail) supply_dc.txt] {
             lappend values [expr {abs($vd - $vs)}]
         }
     }

@@ -764,5 +764,16 @@ test stagelimit-2.1 {no such mode} -body {
     measure::stage_limit 2
 } -returnCodes error -match glob -result {*mode "2" is not 0 or 1}
 
+
+# Columns
+
+test column-1.1 {a column by name} -body {
+    measure::column [dict create time {0 1} v(out) {1.5 1.6}] v(out) run.txt
+} -result {1.5 1.6}
+
+test column-1.2 {a missing column names its file} -body {
+    measure::column [dict create time {0 1}] v(out) run.txt
+} -returnCodes error -result {measure: run.txt has no column v(out)}
+
 file delete -force $scratch
 cleanupTests
