@@ -83,7 +83,8 @@ offset_step, offset_step_sigma, istage_current and the rows below it are the pro
 (ugf_ratio_lp, ugf_min_lp, phase_margin_lp, dc_gain_lp, swing_high_lp, swing_low_lp, offset_sigma_lp,
 supply_current_lp, buffer_lp, startup_lp). CI runs the LP openloop rows at ss_hot and ff_hot, the LP phase
 margin at ff_cold, and the LP wake-up and the mode change at ss_hot, where each binds; the CI run at 2f69b61 ran
-them at all five corners on the same netlists, and `make lp-corners` runs them again.
+them at all five corners on the same netlists, and `make lp-corners` (run once at 19cabb1, outside CI) gave the
+same figures.
 
 LP switches three more reference units in beside the reference diode, so every unit current falls to a quarter,
 while the VBP leg keeps its 5 uA for the wake-up. The degeneration resistors gain LP segments so that their drops
