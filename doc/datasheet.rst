@@ -193,10 +193,22 @@ settling of a 0.2 V to VDD - 0.2 V step (us)    2, 8        0.73 (ff_hot)       
 wake-up (us)                                    <= 10       3.18 (ss_hot)         5.49 (ss_hot)
 ==============================================  ==========  ====================  ====================
 
-Where a limit has two values, the first holds at full power and the second in LP. In power-down the buffer
-draws 13 nA at most (ss_hot), OUT forced anywhere from VSS to VDD draws 0.76 nA at most and INP and INN
-0.65 nA at most (both at ff_hot, rows pd_leakage_out at 10 nA and pd_leakage_in at 1 nA), and IBIAS sits at
-5 mV. CI runs the LP openloop rows at ss_hot and ff_hot, the LP phase margin at ff_cold and the LP wake-up at
+Where a limit has two values, the first holds at full power and the second in LP. In power-down:
+
+==============================================  ==========  ====================
+Figure                                          Limit       worst
+==============================================  ==========  ====================
+supply current, 40 us after the PD edge (nA)    <= 1000     13 (ss_hot)
+current into OUT, forced from VSS to VDD (nA)   <= 10       0.76 (ff_hot)
+current into INP or INN (nA)                    <= 1        0.65 (ff_hot)
+IBIAS (mV)                                                  8 (ss_hot)
+wake-up, full power / LP (us)                   <= 10       3.18 / 5.49 (ss_hot)
+==============================================  ==========  ====================
+
+The power-down rows are pd_current, pd_leakage_out and pd_leakage_in; the wake-up is the startup bench's
+slower of its two cases (see Power-down).
+
+CI runs the LP openloop rows at ss_hot and ff_hot, the LP phase margin at ff_cold and the LP wake-up at
 ss_hot, where each binds; the LP column's other corners come from the CI run at 2f69b61, and `make lp-corners`
 (run once at 19cabb1, outside CI) gave the same figures.
 
@@ -746,7 +758,7 @@ of VBN, VSWN, VBP, VSWP, VCP and VBS are 30 um long, so these lines reach the ra
 10 ns, and the folding-node holds release late on a wake-up (see Shared node). The first cut sensed the fall of
 VBN inside rrbuf_sum instead, which a quarter-bias mode would trip (design review finding B4), and whose release
 order started a lasting oscillation in one noise attempt (doc/failures.rst, "Ring after the PD release,
-found"). The power-down current is 13 nA at worst (ss_hot), IBIAS sits at 5 mV, and the startup bench wakes the
+found"). The power-down current is 13 nA at worst (ss_hot), IBIAS sits at 8 mV or less, and the startup bench wakes the
 buffer from PD in 2.7 us to 3.2 us at full power and 4.5 us to 5.5 us in LP at the five corners. The planted
 fault pd_ignored ties the bias block's PD to VSS, and the buffer then draws 205 uA to 221 uA in power-down.
 
