@@ -749,16 +749,16 @@ range (see Two UGF readings). A smaller value was not tried.
 Power-down
 ----------
 
-PD pulls VBN, VSWN and VCN to VSS and VBP, VSWP and VCP to VDD, shunts IBIAS to VSS, pulls VGP to VDD and VGN
-to VSS, and leaves OUT to the load. rrbuf_sum takes PD and PDB from the bias block: PD pulls the class-AB line
-VABN to VSS, PDB pulls VABP, the top sources' gate line VBS and the cascode gate VABC to VDD, and the folding
-nodes DN1 and DN2 are held at VDD and DP1 and DP2 at VSS. Without that the class-AB pair would conduct between
-the pulled-apart gate nodes, and the folding nodes would float (design review C3 and finding 22). The pull-offs
-of VBN, VSWN, VBP, VSWP, VCP and VBS are 30 um long, so these lines reach the rails in about 1 us rather than
-10 ns, and the folding-node holds release late on a wake-up (see Shared node). The first cut sensed the fall of
-VBN inside rrbuf_sum instead, which a quarter-bias mode would trip (design review finding B4), and whose release
-order started a lasting oscillation in one noise attempt (doc/failures.rst, "Ring after the PD release,
-found"). The power-down current is 13 nA at worst (ss_hot), IBIAS sits at 8 mV or less, and the startup bench wakes the
+PD pulls VBN, VSWN and VCN to VSS and VBP, VSWP and VCP to VDD, shunts IBIAS to VSS, pulls VGP to VDD and VGN to
+VSS, and leaves OUT to the load. rrbuf_sum takes PD and PDB from the bias block: PD pulls the class-AB line VABN
+to VSS, PDB pulls VABP, the top sources' gate line VBS and the cascode gate VABC to VDD, and the folding nodes
+DN1 and DN2 are held at VDD and DP1 and DP2 at VSS. Without that the class-AB pair would conduct between the
+pulled-apart gate nodes, and the folding nodes would float (design review C3 and finding 22). The pull-offs of
+VBN, VSWN, VBP, VSWP, VCP and VBS are 30 um long, so these lines reach the rails in about 1 us rather than 10 ns,
+and the folding-node holds release late on a wake-up (see Shared node). The first cut sensed the fall of VBN
+inside rrbuf_sum instead, which a quarter-bias mode would trip (design review finding B4), and whose release
+order started a lasting oscillation in one noise attempt (doc/failures.rst, "Ring after the PD release, found").
+The power-down current is 13 nA at worst (ss_hot), IBIAS sits at 8 mV or less, and the startup bench wakes the
 buffer from PD in 2.7 us to 3.2 us at full power and 4.5 us to 5.5 us in LP at the five corners. The planted
 fault pd_ignored ties the bias block's PD to VSS, and the buffer then draws 205 uA to 221 uA in power-down.
 
