@@ -889,7 +889,8 @@ Open faults and unfinished checks (doc/design_review.rst):
 - FA has no hold in power-down, and its level there was not read on this step's netlists (finding 22).
 
 The crossings, the 300-sample offset run and the NQS run were last run outside CI on the netlists of commit
-db7cb9e, before the repairs and the modes, and were not run again on this step's netlists. The five-corner LP figures come from the CI run at 2f69b61, which ran every LP row at every corner on the same
-netlists, and `make lp-corners`, run once outside CI at commit 19cabb1 (4 min 25 s on 8 cores), gave the same
-figures at every corner. The wake-up, two-UGF and 3.66 V traces, the device figures of the offset step and
-the chip THD figures come from runs outside CI on the netlists of commit 822c0dc, each named where it is used.
+db7cb9e, before the repairs and the modes, and were not run again on this step's netlists. The five-corner LP
+figures come from the CI run at 2f69b61, which ran every LP row at every corner on the same netlists, and
+`make lp-corners`, run once outside CI at commit 19cabb1 (4 min 25 s on 8 cores), gave the same figures at every
+corner. The wake-up, two-UGF and 3.66 V traces, the device figures of the offset step and the chip THD figures
+come from runs outside CI on the netlists of commit 822c0dc, each named where it is used.
