@@ -172,9 +172,9 @@ stability at a quarter current:
   output devices from ringing when the cascodes run at a quarter current and the output device carries the
   load's current (doc/failures.rst, "Low-power ring of the cascoded Miller loops").
 
-The table gives each figure's worst value over the five corners in both modes, from the CI run, with the
-power-down figures beside them. The LP rows and their limits are the project's; every row of the
-specification holds with LP low.
+The first table gives each figure's worst value over the five corners in both modes, from the CI run, and the
+second the power-down figures. The LP rows and their limits are the project's; every row of the specification
+holds with LP low.
 
 ==============================================  ==========  ====================  ====================
 Figure                                          Limit       full power            LP
