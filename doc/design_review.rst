@@ -381,8 +381,8 @@ or another run.
      - CI time of the modes: the LP halves of the openloop and loopgain sweeps, the new transients and the 30
        LP offset samples bring the slower machine to about 160 CPU-minutes (estimate)
      - minor
-     - measured instead of estimated: 75.4 CPU-minutes on this machine at 1793a0a, about 123 on the slower one
-       by the 179/110 ratio. The openloop and loopgain decks run one mode a run, so the miller_size fault reruns
+     - measured instead of estimated: 75.4 and 80.2 CPU-minutes on this machine at 1793a0a and 6ad402c, about
+       123 and 131 on the slower one by the 179/110 ratio. The openloop and loopgain decks run one mode a run, so the miller_size fault reruns
        the full-power sweep alone, and the LP rows whose five-corner sweep CI cannot afford run where they bind,
        with `make lp-corners` for all five
      - CI's CPU time (CPU time of CI, below)
@@ -397,48 +397,51 @@ CPU time of CI
 --------------
 
 `.ci/run` in a fresh clone at commit 1793a0a, with an empty HOME, took 16 min 29 s on 8 cores and 75.4
-CPU-minutes (user 4489 s, sys 34 s, from `time`). By the ratio of the two machines on the same netlists (110 and
-179 CPU-minutes), that is about 123 CPU-minutes on the slower one, inside the 150 that keeps a 2-core machine
-under 120 minutes. Before the modes, at 822c0dc, CI took 43.4 CPU-minutes. A run at 2f69b61 with every LP row at
-all five corners and both modes in the openloop and loopgain decks took 93.6 CPU-minutes (about 152 on the
-slower machine), which is why the LP rows that bind at one or two corners run only there. The table below was
-written by doc/cpu.tcl (`make cpu`) from the run folders of the run at 1793a0a. Each run's minutes are its wall
-time, from its first file written to its last. The two configurations and the tests ran side by side on 8
-cores, so runs shared cores at times and the table adds up to 90.6 minutes against the 75.4 that `time`
-measured. The tests, the model's testbench and the layout took the rest of the CPU time.
+CPU-minutes (user 4489 s, sys 34 s, from `time`). The same run at 6ad402c, whose netlists, benches and figures
+are the same (later commits touch the posts' column reading and the documents), took 17 min 9 s and 80.2
+CPU-minutes (user 4778 s, sys 36 s), so this machine varies by about 6 % between runs. By the ratio of the two
+machines on the same netlists (110 and 179 CPU-minutes), the slower run is about 131 CPU-minutes on the slower
+machine, inside the 150 that keeps a 2-core machine under 120 minutes. Before the modes, at 822c0dc, CI took 43.4
+CPU-minutes. A run at 2f69b61 with every LP row at all five corners and both modes in the openloop and loopgain
+decks took 93.6 CPU-minutes (about 152 on the slower machine), which is why the LP rows that bind at one or two
+corners run only there. The table below was written by doc/cpu.tcl (`make cpu`) from the run folders of the run
+at 6ad402c. Each run's minutes are its wall time, from its first file written to its last. The two
+configurations and the tests ran side by side on 8 cores, so runs shared cores at times and the table adds up to
+95.6 minutes against the 80.2 that `time` measured. The tests, the model's testbench and the layout took the
+rest of the CPU time.
 
 ==================  ==========================================  ======  ========
 Configuration       Group                                         Runs   Minutes
 ==================  ==========================================  ======  ========
 rrbuf               fault lp_summing (supply)                        1       0.6
-rrbuf               fault miller_size (openloop)                     5       7.4
-rrbuf               fault miller_size_model (model)                  5      14.5
-rrbuf               fault pd_ignored (supply)                        5       4.9
-rrbuf               fault pd_pulloff (leakage)                       5       1.1
-rrbuf               handover                                         5       4.3
+rrbuf               fault miller_size (openloop)                     5       7.6
+rrbuf               fault miller_size_model (model)                  5      14.6
+rrbuf               fault pd_ignored (supply)                        5       5.2
+rrbuf               fault pd_pulloff (leakage)                       5       1.3
+rrbuf               handover                                         5       4.7
 rrbuf               istage                                           5       0.7
-rrbuf               leakage                                          5       0.6
-rrbuf               loopgain                                         6       6.3
-rrbuf               loopgain_shared                                  1       2.3
-rrbuf               model                                            5       8.1
+rrbuf               leakage                                          5       0.7
+rrbuf               loopgain                                         6       6.8
+rrbuf               loopgain_shared                                  1       2.5
+rrbuf               model                                            5       8.5
 rrbuf               modes                                            1       0.6
 rrbuf               noise                                            5       0.2
-rrbuf               offset                                          65       7.6
-rrbuf               openloop                                        10      10.1
-rrbuf               startup                                          6       8.6
+rrbuf               offset                                          65       9.0
+rrbuf               openloop                                        10      10.3
+rrbuf               startup                                          6       8.9
 rrbuf               step                                            10       4.5
-rrbuf               supply                                           6       3.2
-rrbuf               swing                                           10       2.0
-rrbuf               all                                                     87.7
+rrbuf               supply                                           6       3.7
+rrbuf               swing                                           10       2.3
+rrbuf               all                                                     92.8
 rrbuf_input         check drc                                        1       0.2
 rrbuf_input         check lock                                       1       0.0
 rrbuf_input         check lvs                                        1       0.0
 rrbuf_input         check pex                                        1       0.0
 rrbuf_input         fault mirror_output (gm)                         5       0.8
-rrbuf_input         gm                                               5       1.3
-rrbuf_input         rules                                            5       0.5
-rrbuf_input         all                                                      3.0
-every one           all                                                     90.6
+rrbuf_input         gm                                               5       1.2
+rrbuf_input         rules                                            5       0.6
+rrbuf_input         all                                                      2.8
+every one           all                                                     95.6
 ==================  ==========================================  ======  ========
 
 What moved since 822c0dc:

@@ -484,4 +484,4 @@ With every LP row at all five corners and both modes swept in the openloop and l
 CPU-minutes at 2f69b61, about 152 on the slower machine. The miller_size fault alone reran both openloop sweeps
 at every corner. The decks now run one mode a run, and the LP rows that bind at one or two corners run only
 there (openloop at ss_hot and ff_hot, loopgain at ff_cold, startup and the mode change at ss_hot), with
-`make lp-corners` for all five: 75.4 CPU-minutes at 1793a0a.
+`make lp-corners` for all five: 75.4 CPU-minutes at 1793a0a and 80.2 at 6ad402c on the same netlists.

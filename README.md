@@ -79,12 +79,12 @@ our own rule script), ended SIGNOFF PASS in the same CI run.
 | latchup_tie_distance (LU.b by our own script) | at most 20 um | 14.3 um | | met |
 | wide_metal_spacing (by our own script) | 0 | 0 | | met |
 
-offset_step, offset_step_sigma, istage_current and the rows below it are the project's own. The LP column's limits are those of the project's LP rows
-(ugf_ratio_lp, ugf_min_lp, phase_margin_lp, dc_gain_lp, swing_high_lp, swing_low_lp, offset_sigma_lp,
-supply_current_lp, buffer_lp, startup_lp). CI runs the LP openloop rows at ss_hot and ff_hot, the LP phase
-margin at ff_cold, and the LP wake-up and the mode change at ss_hot, where each binds; the CI run at 2f69b61 ran
-them at all five corners on the same netlists, and `make lp-corners` (run once at 19cabb1, outside CI) gave the
-same figures.
+offset_step, offset_step_sigma, istage_current and the rows below it are the project's own. The LP column's
+limits are those of the project's LP rows (ugf_ratio_lp, ugf_min_lp, phase_margin_lp, dc_gain_lp, swing_high_lp,
+swing_low_lp, offset_sigma_lp, supply_current_lp, buffer_lp, startup_lp). CI runs the LP openloop rows at ss_hot
+and ff_hot, the LP phase margin at ff_cold, and the LP wake-up and the mode change at ss_hot, where each binds;
+the CI run at 2f69b61 ran them at all five corners on the same netlists, and `make lp-corners` (run once at
+19cabb1, outside CI) gave the same figures.
 
 LP switches three more reference units in beside the reference diode, so every unit current falls to a quarter,
 while the VBP leg keeps its 5 uA for the wake-up. The degeneration resistors gain LP segments so that their drops
@@ -97,15 +97,15 @@ sampling capacitor (datasheet, Low-power mode, Power-down and Shared node; doc/f
 
 The planted faults miller_size (least UGF 1.82 MHz on the transistors and 1.83 MHz on the model, at ss_hot),
 pd_ignored (205 uA to 221 uA in power-down), lp_summing (80.8 uA in LP at tt) and, on the drawn core,
-mirror_output (gm ratio 2.29 to 2.47) and mirror_unit (LVS) are caught. pd_pulloff, which leaves out the
-pull-off on the output PMOS's gate, is not caught: at the PD edge the top cascode carries VGP to VDD from the
-held folding node, so OUT leaks as in the design (1.04 nA against 0.76 nA at ff_hot). It stands in
-signoff/pending, and the design was not weakened to catch it. The follower loop's own UGF at the ends of its
-range reads 2.67 MHz at ss_hot since the gate capacitors came in; no row holds that reading (doc/design_review.rst,
-finding 29). CI takes 16 min 29 s on 8 cores and 75.4 CPU-minutes (doc/design_review.rst has the split by
-bench). The datasheet (doc/datasheet.rst) has every corner in both modes, the supply by block, the shared node,
-the offset across the handover, the noise breakdown and floor, both UGF readings, the model and its use in a
-chip simulation, and the layout.
+mirror_output (gm ratio 2.29 to 2.47) and mirror_unit (LVS) are caught. pd_pulloff, which leaves out the pull-off
+on the output PMOS's gate, is not caught: at the PD edge the top cascode carries VGP to VDD from the held folding
+node, so OUT leaks as in the design (1.04 nA against 0.76 nA at ff_hot). It stands in signoff/pending, and the
+design was not weakened to catch it. The follower loop's own UGF at the ends of its range reads 2.67 MHz at
+ss_hot since the gate capacitors came in; no row holds that reading (doc/design_review.rst, finding 29). CI takes
+16 min 29 s to 17 min 9 s on 8 cores and 75.4 to 80.2 CPU-minutes (doc/design_review.rst has the split by bench).
+The datasheet (doc/datasheet.rst) has every corner in both modes, the supply by block, the shared node, the
+offset across the handover, the noise breakdown and floor, both UGF readings, the model and its use in a chip
+simulation, and the layout.
 
 ## Use
 
