@@ -12,12 +12,21 @@ all: layout
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# the drawn input stage; Magic exits 0 after a script error, so the GDS itself is checked
+# Every drawn block, then the top cell that places them. Magic exits 0 after a script
+# error, so each GDS itself is checked.
+BLOCKS := $(sort $(filter-out rrbuf,$(patsubst layout/%.tcl,%,$(wildcard layout/rrbuf_*.tcl))))
+LAYOUT_CELLS := $(BLOCKS) $(if $(wildcard layout/rrbuf.tcl),rrbuf)
+
+define draw
+	rm -f build/gds/$(1).gds
+	$(MAGIC) layout/$(1).tcl > build/layout_$(1).log 2>&1 || { cat build/layout_$(1).log; exit 1; }
+	@test -s build/gds/$(1).gds || { cat build/layout_$(1).log; echo "layout: no GDS written for $(1)" >&2; exit 1; }
+
+endef
+
 layout:
 	mkdir -p build
-	rm -f build/gds/rrbuf_input.gds
-	$(MAGIC) layout/rrbuf_input.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
-	@test -s build/gds/rrbuf_input.gds || { cat build/layout.log; echo "layout: no GDS written" >&2; exit 1; }
+	$(foreach cell,$(LAYOUT_CELLS),$(call draw,$(cell)))
 
 # What is still open, then every configuration in signoff/ and the model's testbench with the
 # tests, side by side; each job's output is printed as it ends
