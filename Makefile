@@ -13,7 +13,8 @@ all: layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Every drawn block, then the top cell that places them. Magic exits 0 after a script
-# error, so each GDS itself is checked.
+# error, so each GDS itself is checked. Magic writes no EXTBlock on rppd, which the
+# GDS gets from layout/extblock.py.
 BLOCKS := $(sort $(filter-out rrbuf,$(patsubst layout/%.tcl,%,$(wildcard layout/rrbuf_*.tcl))))
 LAYOUT_CELLS := $(BLOCKS) $(if $(wildcard layout/rrbuf.tcl),rrbuf)
 
@@ -21,6 +22,7 @@ define draw
 	rm -f build/gds/$(1).gds
 	$(MAGIC) layout/$(1).tcl > build/layout_$(1).log 2>&1 || { cat build/layout_$(1).log; exit 1; }
 	@test -s build/gds/$(1).gds || { cat build/layout_$(1).log; echo "layout: no GDS written for $(1)" >&2; exit 1; }
+	$(if $(wildcard layout/extblock.py),$(PYTHON_EXE) layout/extblock.py build/gds/$(1).gds)
 
 endef
 
