@@ -3,7 +3,7 @@
 CONFIG := signoff/rrbuf.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all layout test signoff unit model model-parameters pending crossings lp-corners nqs mismatch plots cpu clean
+.PHONY: all layout test signoff unit model model-parameters pending crossings lp-corners compare-tt nqs mismatch plots cpu clean
 
 # step and openloop benches at the typical corner, on the drawn input stage
 all: layout
@@ -74,6 +74,20 @@ crossings: layout
 	    echo "$$bench $$corner"; done; done | \
 	    xargs -P 8 -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 | head -n 1' \
 	    | sort | tee build/crossings.log
+
+# every bench of the buffer at tt on the schematics and on the drawn blocks' extractions,
+# both modes where a bench has LP rows, outside CI; figures land in build/compare_tt.log
+COMPARE_BENCHES := openloop loopgain loopgain_shared step swing offset supply noise istage \
+	startup leakage handover modes model
+COMPARE_LP := openloop loopgain step swing supply startup offset
+compare-tt: layout
+	@mkdir -p build
+	@for view in schematic extracted; do \
+	    for bench in $(COMPARE_BENCHES); do echo "$$view $$bench"; done; \
+	    for bench in $(COMPARE_LP); do echo "$$view $$bench --at lp=1"; done; done | \
+	    xargs -P 8 -L 1 sh -c 'signoff sim $(CONFIG) $$1 --corner tt $$2 $$3 \
+	        $$(test $$0 = schematic && echo --schematic) --out build/compare_tt/$$0_$$1$$3 \
+	        | sed -n "1,2s/^/$$0 /p"' | sort | tee build/compare_tt.log
 
 # loop gain at ff_cold with the kit's NQS card on every input pair device, outside CI;
 # figures land in build/nqs.log

@@ -20,7 +20,7 @@ proc first {lines pattern} {
     lsearch -regexp $lines $pattern
 }
 
-foreach target {all crossings lp-corners nqs mismatch model-parameters plots} {
+foreach target {all crossings lp-corners compare-tt nqs mismatch model-parameters plots} {
     test order-$target "make $target draws the core before its first simulation" -body {
         set lines [recipe $target]
         set drawn [first $lines {magic .*layout/rrbuf_input\.tcl}]
