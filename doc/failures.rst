@@ -320,6 +320,23 @@ The first drawings of layout/rrbuf_input.tcl failed LVS and the PDK's DRC in the
   for the PDK's generated oxide to merge. The top and bottom ring lines now carry 0.36 um of tap diffusion
   instead of 0.3 um, and the n-wells grow to keep their 0.62 um around the wider taps (NW.e1).
 
+Drawing the output stage
+------------------------
+
+layout/rrbuf_out.tcl met these on its way to a clean DRC and LVS (`signoff run signoff/rrbuf_out.toml --only
+drc,lvs`) and in its extraction.
+
+- The 1 um finger of XMOFFN has via columns 0.77 um tall, too short for two tracks and below the 1 um that
+  the shared unit reader takes for a column. Its columns now carry their Metal2 0.45 um further down, and the
+  block script reads that unit itself.
+- At the generator's 90 % via coverage the same finger's column Metal2 ended 0.19 um from the gate pad
+  (M2.b). Its columns cover 70 % of the finger.
+- The stage extracts to 24 devices, four more than the 20 set aside for it in the CPU plan. The sixteen
+  output fingers and the two pull-offs are fixed by the class-AB replicas they copy, and each Miller capacitor
+  needs two units because the generator draws at most 30 um a side, so 24 is the least. Run side by side on
+  the same machine, the openloop bench at ss_hot (both modes) took 178 CPU-seconds on the extracted stage
+  against 152 on the schematic one, 17 % more.
+
 Model bench: THD code took a flat record for a tone
 ---------------------------------------------------
 
