@@ -1,0 +1,446 @@
+# rrbuf_sum layout from the PDK's sg13_hv generators and the kit's rppd PCell (run by make layout)
+
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+set script_folder [file dirname [file normalize [info script]]]
+begin_cell rrbuf_sum
+
+# Small units
+
+# A device under about 2 um wide has source and drain columns too short for the
+# tracks of a row of small devices, so its Metal2 columns are carried down to give
+# every unit the same span. The gate strip stays on top.
+proc small_unit {name type w l nf span} {
+    load $name
+    box values 0 0 0 0
+    set params [dict merge [sg13g2::${type}_defaults] [list w $w l $l nf $nf guard 0 \
+        topc 1 botc 0 conn_gates 1 viasrc 50 viadrn 50 viagate 100]]
+    sg13g2::${type}_draw $params
+    save $name
+
+    set channel [open $name.mag r]
+    set text [read $channel]
+    close $channel
+    set scale 0.01
+    if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
+        set scale [expr {0.01 * $numerator / double($denominator)}]
+    }
+    set layer ""
+    set columns {}
+    set gate {}
+    set first_gate {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {$layer ne "via1" || ![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} continue
+        lassign [lmap value [list $a $b $c $d] {expr {$value * $scale}}] x1 y1 x2 y2
+        if {($y1 + $y2) / 2.0 < $w / 2.0} {
+            lappend columns [list $x1 $y1 $x2 $y2]
+        } else {
+            set gate [union $gate [list $x1 $y1 $x2 $y2]]
+            if {![llength $first_gate] || $x1 < [lindex $first_gate 0]} {set first_gate [list $x1 $y1 $x2 $y2]}
+        }
+    }
+
+    # the box leaves out the wells, as unit_geometry does
+    set bbox {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} continue
+        if {$layer in {nwell pwell checkpaint}} continue
+        set bbox [union $bbox [lmap value [list $a $b $c $d] {expr {$value * $scale}}]]
+    }
+
+    # merge via pieces of one column, then extend each column's Metal2 down
+    set merged {}
+    foreach rect [lsort -real -index 0 $columns] {
+        set last [lindex $merged end]
+        if {[llength $last] && [lindex $rect 0] <= [lindex $last 2] + 1e-6} {
+            lset merged end [union $last $rect]
+        } else {
+            lappend merged $rect
+        }
+    }
+    set top [tcl::mathfunc::min {*}[lmap rect $merged {lindex $rect 3}]]
+    set bottom [expr {min($top - $span, [lindex $bbox 1])}]
+    set xs {}
+    foreach rect $merged {
+        set x [expr {([lindex $rect 0] + [lindex $rect 2]) / 2.0}]
+        lappend xs $x
+        paint_box metal2 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [lindex $rect 3]
+    }
+    save $name
+    lset bbox 1 $bottom
+
+    set ::units($name) [dict create bbox $bbox columns $xs column_bottom $bottom column_top $top \
+        gate $gate gate_x [expr {([lindex $first_gate 0] + [lindex $first_gate 2]) / 2.0}]]
+}
+
+# Well tie as a row unit: a vertical N+ strip with its Metal1 and one Via1
+# column, tied to VDD by the row's own VDD track and a pad above it for the gate
+# track. At 64 um and more a PMOS finger's middle lies over 20 um from the tap
+# lines above and below (LU.a), so the widest rows get one of these.
+proc tap_unit {name height} {
+    load $name
+    box values 0 0 0 0
+    set half [expr {$height / 2.0}]
+    paint_box hvnsd -0.4 -$half 0.4 $half
+    paint_box hvnsc -0.12 [expr {-$half + 0.3}] 0.12 [expr {$half - 0.3}]
+    paint_box metal1 -0.2 [expr {-$half + 0.2}] 0.2 [expr {$half + 1.0}]
+    paint_box via1 -0.1 [expr {-$half + 0.6}] 0.1 [expr {0.9 * $half}]
+    paint_box metal2 -0.15 [expr {-$half + 0.5}] 0.15 [expr {0.9 * $half + 0.1}]
+    paint_square via1 0 [expr {$half + 0.7}] 0.2
+    paint_square metal2 0 [expr {$half + 0.7}] 0.4
+    save $name
+    set ::units($name) [unit_geometry $name]
+}
+
+# Resistors
+
+# Bent rppd come from the kit's KLayout PCell, because Magic's own snake generator
+# stops with an unbalanced box stack. The cells are read back with gds readonly,
+# which keeps the PCell's layers (EXTBlock included); rppd.py lists each cell's
+# two Metal1 terminals in a side file.
+proc resistor_cells {specs} {
+    set gds [file join [pwd] rppd_cells.gds]
+    exec $::env(PYTHON_EXE) [file join $::script_folder rppd.py] $gds {*}$specs
+    gds readonly true
+    gds read $gds
+    set channel [open $gds.pins r]
+    foreach line [split [string trim [read $channel]] \n] {
+        set ::resistors([lindex $line 0]) [lrange $line 1 end]
+    }
+    close $channel
+}
+
+# Places resistor cells left to right, centred on x = 0 with the bottom of their
+# bodies at y, and runs each terminal on Metal2 to a track of its net below the
+# row (bottom terminals) or above it (top terminals). items: {cell {net net}},
+# the nets in the order of the side file's terminals. Returns the extent, tracks
+# included.
+proc resistor_row {y items} {
+    set gap 1.2
+    set width [expr {-$gap}]
+    foreach item $items {
+        lassign [lindex $::resistors([lindex $item 0]) 0] x1 y1 x2 y2
+        set width [expr {$width + $x2 - $x1 + $gap}]
+    }
+    set x [snap [expr {-$width / 2.0}]]
+    set xmin $x
+    set pins {}
+    set ymax $y
+    foreach item $items {
+        lassign $item cell nets
+        lassign $::resistors($cell) bbox first second
+        lassign $bbox x1 y1 x2 y2
+        set dx [snap [expr {$x - $x1}]]
+        set dy [snap [expr {$y - $y1}]]
+        getcell $cell child 0 0 parent $dx $dy
+        foreach pin [list $first $second] net $nets {
+            lassign $pin px1 py1 px2 py2
+            set px [snap [expr {($px1 + $px2) / 2.0 + $dx}]]
+            set py [snap [expr {($py1 + $py2) / 2.0 + $dy}]]
+            lappend pins [list $net $px $py [expr {$py > $y + ($y2 - $y1) / 2.0}]]
+        }
+        set ymax [expr {max($ymax, $y2 - $y1 + $y)}]
+        set x [expr {$x + $x2 - $x1 + $gap}]
+    }
+    set xmax [expr {$x - $gap}]
+
+    # one track a net on each side, in the order the terminals come
+    set xs [dict create]
+    foreach pin $pins {
+        lassign $pin net px py top
+        dict lappend xs $top,$net $px
+    }
+    set count(0) 0
+    set count(1) 0
+    dict for {key pin_xs} $xs {
+        lassign [split $key ,] top net
+        if {$top} {
+            set ty [snap [expr {$ymax + 1.2 + $count(1) * $::track_pitch}]]
+        } else {
+            set ty [snap [expr {$y - 1.2 - $count(0) * $::track_pitch}]]
+        }
+        incr count($top)
+        add_track $net $ty $pin_xs
+        dict set track_y $key $ty
+    }
+    foreach pin $pins {
+        lassign $pin net px py top
+        set ty [dict get $track_y $top,$net]
+        foreach layer {metal1 metal2} {paint_square $layer $px $py $::pad_size}
+        paint_square via1 $px $py $::via_size
+        paint_box metal2 [expr {$px - 0.15}] [expr {min($py, $ty) - 0.15}] [expr {$px + 0.15}] [expr {max($py, $ty) + 0.15}]
+    }
+    set low [expr {$y - 1.2 - max($count(0) - 1, 0) * $::track_pitch - 0.45}]
+    set high [expr {$count(1) ? $ymax + 1.2 + ($count(1) - 1) * $::track_pitch + 0.45 : $ymax}]
+    return [list $xmin $low $xmax $high]
+}
+
+# MIM capacitor with its centre at x y. The top plate runs on TopMetal1 to a
+# Metal5 island at its left, and each plate drops to Metal3 there, from where a
+# jumper at y_top or y_bottom reaches its net's trunk.
+proc cap_unit {name size x y top_net bottom_net trunk_x} {
+    load $name
+    box values 0 0 0 0
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $size l $size]]
+    save $name
+    load $::cell
+    getcell $name child 0 0 parent $x $y
+
+    set half [expr {$size / 2.0 + 0.6}]
+    set island_x [expr {$x - $half - 2.2}]
+    paint_square metal5 $island_x $y 2.0
+    paint_box metal6 [expr {$island_x - 1.0}] [expr {$y - 1.0}] [expr {$x - $size / 2.0 + 1.5}] [expr {$y + 1.0}]
+    paint_square via5 $island_x $y 0.62
+    set tab_y [expr {$y - $half - 1.5}]
+    paint_box metal5 [expr {$x - 1.0}] [expr {$tab_y - 1.0}] [expr {$x + 1.0}] [expr {$y - $half + 0.1}]
+
+    foreach {net px py} [list $top_net [expr {$island_x + 0.6}] [expr {$y + 0.6}] $bottom_net $x $tab_y] {
+        foreach layer {metal3 metal4} {paint_square $layer $px $py $::pad_size}
+        paint_square via3 $px $py $::via_size
+        paint_square via4 $px $py $::via_size
+        set trunk [dict get $trunk_x $net]
+        paint_box metal3 [expr {$px - 0.2}] [expr {$py - 0.15}] [expr {$trunk + 0.2}] [expr {$py + 0.15}]
+        paint_square via3 $trunk $py $::via_size
+        lappend ::stacks [list $net $trunk $py]
+    }
+    return [list [expr {$island_x - 1.0}] [expr {$tab_y - 1.0}] [expr {$x + $half}] [expr {$y + $half}]]
+}
+
+# Rings
+
+# Substrate ring around one group of rows, so that the ring's sides stay close
+# to tall NMOS fingers (LU.b)
+proc substrate_ring {extent} {
+    lassign $extent x1 y1 x2 y2
+    set ring [list [expr {$x1 - 1.2}] [expr {$y1 - 1.2}] [expr {$x2 + 1.2}] [expr {$y2 + 1.0}]]
+    tap_ring $ring sg13g2::hvsubconn_guard_draw hvpsd
+    lappend ::substrate_rings $ring
+    return $ring
+}
+set substrate_rings {}
+
+# Units
+
+unit rrbuf_sum_source sg13_hv_pmos 64 4 1
+unit rrbuf_sum_pcascode sg13_hv_pmos 80 2 1
+unit rrbuf_sum_ncascode sg13_hv_nmos 50 2 1
+unit rrbuf_sum_mirror sg13_hv_nmos 27.5 3.2 1
+unit rrbuf_sum_nunit sg13_hv_nmos 40 4 1
+unit rrbuf_sum_punit sg13_hv_pmos 40 4 2
+unit rrbuf_sum_pfloat sg13_hv_pmos 60 1 1
+unit rrbuf_sum_nfloat sg13_hv_nmos 18 1 1
+unit rrbuf_sum_preplica sg13_hv_pmos 36 1 1
+unit rrbuf_sum_pswitch sg13_hv_pmos 40 0.5 1
+unit rrbuf_sum_nswitch sg13_hv_nmos 20 0.6 1
+tap_unit rrbuf_sum_tap64 64
+tap_unit rrbuf_sum_tap80 80
+tap_unit rrbuf_sum_tap60 60
+
+set nspan 5.8
+small_unit rrbuf_sum_nreplica sg13_hv_nmos 10 1 1 $nspan
+small_unit rrbuf_sum_nout sg13_hv_nmos 4.5 0.6 1 $nspan
+small_unit rrbuf_sum_nfoot sg13_hv_nmos 4 0.6 1 $nspan
+small_unit rrbuf_sum_ndelay sg13_hv_nmos 10 4 1 $nspan
+small_unit rrbuf_sum_noff sg13_hv_nmos 1 0.6 1 $nspan
+set pspan 6.4
+small_unit rrbuf_sum_plp sg13_hv_pmos 8 0.5 1 $pspan
+small_unit rrbuf_sum_pout sg13_hv_pmos 5 0.5 1 $pspan
+small_unit rrbuf_sum_poff sg13_hv_pmos 2 0.5 1 $pspan
+small_unit rrbuf_sum_pslow sg13_hv_pmos 2 30 1 $pspan
+
+# Resistors: name, w, l of one stripe, bends. A stripe's l gives the PCell's own
+# total, (b + 1) l + b (2 w / 1.85 + 0.18 um), as the schematic's length.
+resistor_cells {
+    rrbuf_sum_rs:8:84:0
+    rrbuf_sum_rslp:4:80.99:2
+    rrbuf_sum_rb:8:112:0
+    rrbuf_sum_rblp:4:81.74:1
+    rrbuf_sum_rbs:1:105:0
+    rrbuf_sum_rbslp:1:77.8:3
+    rrbuf_sum_rdummy:1:84:0
+}
+
+load rrbuf_sum
+
+# NMOS, bottom up
+
+# bottom mirror, ABBA twice, with the small NMOS row under it in one ring
+set mirror rrbuf_sum_mirror
+set members [dict create a [list $mirror {DP1 SB1} FB] b [list $mirror {DP2 SB2} FB]]
+set dummy [list $mirror {VSS VSS} VSS]
+set items {}
+foreach {unit_name nets gate} {
+    rrbuf_sum_noff {VABN VSS} PD
+    rrbuf_sum_noff {DP1 VSS} PDD
+    rrbuf_sum_nout {XABN VSS} XABN
+    rrbuf_sum_nreplica {VABN XABN} VABN
+    rrbuf_sum_noff {PDDB VSS} PDD
+    rrbuf_sum_noff {PDD XDL} PDB
+    rrbuf_sum_ndelay {XDL VSS} VBN
+    rrbuf_sum_nfoot {XABC3 VSS} PDB
+    rrbuf_sum_noff {DP2 VSS} PDD
+} {
+    lappend items [list $unit_name $nets $gate]
+}
+set y 0
+set box [row $y $items {VABN DP1 XABN VSS PDDB PDD XDL XABC3 DP2} {PD PDD XABN VABN PDB VBN}]
+set extent $box
+set tap_y [expr {[lindex $box 3] + 1.0}]
+set y [expr {[lindex $box 3] + 2.1}]
+set box [row $y [pattern_items {a b b a a b b a} $members $dummy] {DP1 SB1 VSS SB2 DP2} {FB VSS}]
+set extent [union $extent $box]
+set ring [substrate_ring $extent]
+tap_line [lindex $ring 0] [lindex $ring 2] $tap_y hvpsc hvpsd
+
+# bottom cascodes in a ring of their own: at 50 um a finger's middle is 25 um
+# from the ring's top and bottom, so its sides must stay within 20 um (LU.b)
+set ncascode rrbuf_sum_ncascode
+set y [expr {[lindex $ring 3] + 1.5 + 1.2}]
+set members [dict create a [list $ncascode {FB DP1} VCN] b [list $ncascode {VGN DP2} VCN]]
+set box [row $y [pattern_items {a b b a a b b a} $members [list $ncascode {VSS VSS} VSS]] {FB DP1 VSS DP2 VGN} {VCN VSS}]
+set ring [substrate_ring $box]
+
+# class-AB NMOS, its cascode and bias diodes, bias units and LP switches;
+# the 40 um units at the row's ends, near the ring's sides
+set nunit rrbuf_sum_nunit
+set nfloat rrbuf_sum_nfloat
+set nswitch rrbuf_sum_nswitch
+set items {}
+foreach {unit_name nets gate} {
+    rrbuf_sum_nunit {VBS VSS} VBN
+    rrbuf_sum_nunit {VABP VSS} VBN
+    rrbuf_sum_nswitch {XB1 VSS} LPB
+    rrbuf_sum_nfloat {XABC2 XABC3} XABC2
+    rrbuf_sum_nfloat {XABC1 XABC2} XABC1
+    rrbuf_sum_nfloat {VABC XABC1} VABC
+    rrbuf_sum_nfloat {VGP XAB} VABC
+    rrbuf_sum_nfloat {XAB VGN} VABN
+    rrbuf_sum_nfloat {FA FB} VABN
+    rrbuf_sum_nswitch {XB2 VSS} LPB
+    rrbuf_sum_nunit {VABP VSS} VBN
+    rrbuf_sum_nunit {VBS VSS} VBN
+} {
+    lappend items [list $unit_name $nets $gate]
+}
+set y [expr {[lindex $ring 3] + 1.5 + 1.2}]
+set box [row $y $items {VBS VSS VABP XB1 XB2 XABC3 XABC2 XABC1 VABC VGP XAB VGN FA FB} {VBN LPB XABC2 XABC1 VABC VABN}]
+set ring [substrate_ring $box]
+
+# degeneration resistors in one row: top sources' mirrored about the middle of
+# their half, bottom mirror's likewise, dummies at the ends
+set y [expr {[lindex $ring 3] + 1.5 + 1.2 + 4.5}]
+set items {
+    {rrbuf_sum_rdummy {VSS VSS}}
+    {rrbuf_sum_rslp {VDD XS1}}
+    {rrbuf_sum_rs {XS1 XS1M}}
+    {rrbuf_sum_rs {XS1M SS1}}
+    {rrbuf_sum_rs {SS2 XS2M}}
+    {rrbuf_sum_rs {XS2M XS2}}
+    {rrbuf_sum_rslp {XS2 VDD}}
+    {rrbuf_sum_rblp {VSS XB1}}
+    {rrbuf_sum_rb {XB1 SB1}}
+    {rrbuf_sum_rb {SB2 XB2}}
+    {rrbuf_sum_rblp {XB2 VSS}}
+    {rrbuf_sum_rbs {XBS SBS}}
+    {rrbuf_sum_rbslp {VDD XBS}}
+    {rrbuf_sum_rdummy {VSS VSS}}
+}
+set box [resistor_row $y $items]
+set ring [substrate_ring $box]
+
+# PMOS, in one VDD well
+
+set ptaps {}
+set y [expr {[lindex $ring 3] + 3.0 + 1.2}]
+set items {}
+foreach {unit_name nets gate} {
+    rrbuf_sum_pslow {VBS VDD} PDB
+    rrbuf_sum_poff {VABP VDD} PDB
+    rrbuf_sum_poff {DN1 VDD} PDDB
+    rrbuf_sum_plp {XBS VDD} LP
+    rrbuf_sum_pout {XABP VDD} XABP
+    rrbuf_sum_poff {PDD VDD} PDB
+    rrbuf_sum_poff {PDDB VDD} PDD
+    rrbuf_sum_poff {DN2 VDD} PDDB
+    rrbuf_sum_poff {VABC VDD} PDB
+} {
+    lappend items [list $unit_name $nets $gate]
+}
+set box [row $y $items {VBS VABP DN1 XBS VDD XABP PDD PDDB DN2 VABC} {PDB PDDB LP XABP PDD}]
+set extent $box
+lappend ptaps [expr {[lindex $box 3] + 1.0}]
+set y [expr {[lindex $box 3] + 2.1}]
+
+# class-AB PMOS beside the floating source's PMOS, their replica, LP switches
+# of the top degeneration and the PMOS bias units
+set items {}
+foreach {unit_name nets gate} {
+    rrbuf_sum_punit {VABN VDD VABN} VBP
+    rrbuf_sum_pswitch {XS1 VDD} LP
+    rrbuf_sum_preplica {VABP XABP} VABP
+    rrbuf_sum_tap60 {VDD} VDD
+    rrbuf_sum_pfloat {FB FA} VABP
+    rrbuf_sum_pfloat {VGN VGP} VABP
+    rrbuf_sum_tap60 {VDD} VDD
+    rrbuf_sum_punit {VABC VDD VABC} VBP
+    rrbuf_sum_pswitch {XS2 VDD} LP
+    rrbuf_sum_punit {VABN VDD VABN} VBP
+} {
+    lappend items [list $unit_name $nets $gate]
+}
+set box [row $y $items {VABN VDD XS1 VABP XABP FB FA VGN VGP VABC XS2} {VBP LP VABP VDD}]
+set extent [union $extent $box]
+lappend ptaps [expr {[lindex $box 3] + 1.0}]
+set y [expr {[lindex $box 3] + 2.1}]
+
+# top cascodes, ABBA twice
+set pcascode rrbuf_sum_pcascode
+set members [dict create a [list $pcascode {FA DN1} VCP] b [list $pcascode {VGP DN2} VCP] \
+    t [list rrbuf_sum_tap80 VDD VDD]]
+set box [row $y [pattern_items {a b b a t a b b a} $members [list $pcascode {VDD VDD} VDD]] {FA DN1 VDD DN2 VGP} {VCP VDD}]
+set extent [union $extent $box]
+lappend ptaps [expr {[lindex $box 3] + 1.0}]
+set y [expr {[lindex $box 3] + 2.1}]
+
+# top sources, five fingers each, mirrored about their replica c
+set source rrbuf_sum_source
+set members [dict create a [list $source {DN1 SS1} VBS] b [list $source {DN2 SS2} VBS] \
+    c [list $source {SBS VBS} VBS] t [list rrbuf_sum_tap64 VDD VDD]]
+set box [row $y [pattern_items {a b a b a t c t b a b a b} $members [list $source {VDD VDD} VDD]] \
+    {DN1 SS1 VDD SBS VBS SS2 DN2} {VBS VDD}]
+set extent [union $extent $box]
+
+lassign $extent x1 y1 x2 y2
+set vddwell [list [expr {$x1 - 1.2}] [expr {$y1 - 1.2}] [expr {$x2 + 1.2}] [expr {$y2 + 1.0}]]
+tap_ring $vddwell sg13g2::hvnwell_draw hvnsd
+foreach tap_y $ptaps {
+    tap_line [lindex $vddwell 0] [lindex $vddwell 2] $tap_y hvnsc hvnsd
+}
+
+# Trunks
+
+set trunk_nets {
+    VSS PD PDB PDD PDDB XDL LPB XB1 SB1 DP1 VCN FB VGN VABN XABN XAB XABC3 XABC2
+    XABC1 VABC VBN VBS SBS XBS XS1 XS1M SS1 DN1 FA VCP VGP DN2 SS2 XS2M XS2 VABP XABP
+    DP2 SB2 XB2 VBP LP VDD
+}
+set trunk_x [trunk_positions $trunk_nets 1.0]
+
+# PDD delay capacitor under the bottom ring, top plate on PDD
+set bottom_ring [lindex $substrate_rings 0]
+set cap [cap_unit rrbuf_sum_delay 12 [expr {[dict get $trunk_x VSS] - 12.0}] \
+    [expr {[lindex $bottom_ring 1] - 9.5}] PDD VSS $trunk_x]
+
+foreach ring $substrate_rings {
+    set x [dict get $trunk_x VSS]
+    stack VSS $x [lindex $ring 1]
+    stack VSS $x [lindex $ring 3]
+}
+set x [dict get $trunk_x VDD]
+stack VDD $x [lindex $vddwell 1]
+stack VDD $x [lindex $vddwell 3]
+set reach [draw_trunks $trunk_x]
+
+trunk_ports {DN1 DN2 DP1 DP2 VGP VGN VBN VBP VCN VCP PD PDB LP LPB VDD VSS} $trunk_x $reach
+finish_cell
