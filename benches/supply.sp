@@ -52,33 +52,25 @@ Rlc outc mid 10k
 set wr_singlescale
 set wr_vecnames
 
-* rrbuf_sum is split by device, because it is still a schematic in sign-off. Once
-* it is drawn, extraction renumbers its devices: these probes then find nothing,
-* the lets below fail and no table is written.
-save vdd#branch vcopy#branch vsupply_bias#branch vsupply_input#branch vsupply_out#branch vground_out#branch
+save vdd#branch vcopy#branch vsupply_bias#branch vsupply_input#branch vsupply_sum#branch
++ vsupply_out#branch vground_out#branch
 + ib out xdut.vgp xdut.vgn vdd outc xblocks.dn1 xblocks.dn2 xblocks.dp1 xblocks.dp2 xblocks.xinput.tn xblocks.xinput.tp
-+ @n.xblocks.xsum.xms1.nsg13_hv_pmos[ise] @n.xblocks.xsum.xms2.nsg13_hv_pmos[ise]
-+ @n.xblocks.xsum.xmbs.nsg13_hv_pmos[ise] @n.xblocks.xsum.xmabn_i1.nsg13_hv_pmos[ise]
-+ @n.xblocks.xsum.xmabn_i2.nsg13_hv_pmos[ise] @n.xblocks.xsum.xmop_r.nsg13_hv_pmos[ise]
-+ @n.xblocks.xsum.xmabc_i.nsg13_hv_pmos[ise]
 
 tran 20n 100u
 let idd = -i(vdd)
 
-* shares of the copy's supply current, each as drawn from VDD
+* shares of the copy's supply current, each its block's own supply pin
 *   bias: the five legs of rrbuf_bias (IBIAS comes from the bench's own supply)
 *   input: the P tail and the PMOS 1:3 mirror (the N side runs on the top sources)
-*   summing: top sources XMS1 and XMS2 and their gate-line replica XMBS
-*   class_ab: XMABN_I1 and XMABN_I2 atop the N stack, XMOP_R atop the P stack, and
-*   XMABC_I atop the cascode gate's diodes
+*   summing: the top sources and their gate-line replica, with the class-AB stacks
 *   output: MOP
-* PSP gives a PMOS terminal current with an NMOS sign, so a source on VDD reads negative.
+* The drawn summing stage is simulated from its extraction, which renumbers its
+* devices, so the class-AB stacks can no longer be read apart from the sources.
 let idd_bias = i(vsupply_bias)
 let idd_input = i(vsupply_input)
-let idd_summing = -(@n.xblocks.xsum.xms1.nsg13_hv_pmos[ise] + @n.xblocks.xsum.xms2.nsg13_hv_pmos[ise] + @n.xblocks.xsum.xmbs.nsg13_hv_pmos[ise])
-let idd_class_ab = -(@n.xblocks.xsum.xmabn_i1.nsg13_hv_pmos[ise] + @n.xblocks.xsum.xmabn_i2.nsg13_hv_pmos[ise] + @n.xblocks.xsum.xmop_r.nsg13_hv_pmos[ise] + @n.xblocks.xsum.xmabc_i.nsg13_hv_pmos[ise])
+let idd_summing = i(vsupply_sum)
 let idd_output = i(vsupply_out)
-wrdata supply.txt idd v(ib) v(out) v(xdut.vgp) v(xdut.vgn) v(vdd) idd_bias idd_input idd_summing idd_class_ab idd_output
+wrdata supply.txt idd v(ib) v(out) v(xdut.vgp) v(xdut.vgn) v(vdd) idd_bias idd_input idd_summing idd_output
 
 * the copy's common mode from VSS to VDD, OUT at mid-supply
 dc vcm 0 $&vsup 0.01

@@ -11,11 +11,10 @@ set idd [measure::mean_over $times [measure::column $table idd supply.txt] 40e-6
 set ipd [measure::mean_over $times [measure::column $table idd supply.txt] 90e-6 100e-6]
 set ibias_pd [measure::mean_over $times [measure::column $table v(ib) supply.txt] 90e-6 100e-6]
 
-# The copy's shares must add up to the top cell's idd. What lies between them is the
-# leakage of the summing stage's unprobed devices (off pull-offs, well junctions),
-# under 1 nA at every corner, so 10 nA still catches a missed or doubled probe of
-# 5 uA or more, and a copy that is not wired as the top cell.
-set shares {bias input summing class_ab output}
+# The copy's shares, one supply pin each, must add up to the top cell's idd. 10 nA
+# catches a share read twice or in the place of another, and a copy that is not
+# wired as the top cell.
+set shares {bias input summing output}
 set total 0.0
 foreach share $shares {
     set mean($share) [measure::mean_over $times [measure::column $table idd_$share supply.txt] 40e-6 50e-6]
