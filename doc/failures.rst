@@ -485,3 +485,20 @@ CPU-minutes at 2f69b61, about 152 on the slower machine. The miller_size fault a
 at every corner. The decks now run one mode a run, and the LP rows that bind at one or two corners run only
 there (openloop at ss_hot and ff_hot, loopgain at ff_cold, startup and the mode change at ss_hot), with
 `make lp-corners` for all five: 75.4 CPU-minutes at 1793a0a and 80.2 at 6ad402c on the same netlists.
+
+Supply shares lost with the drawn summing stage
+-----------------------------------------------
+
+The supply deck read the summing and class-AB shares from the terminal currents of named devices in
+rrbuf_sum. Once the block is simulated from its extraction the devices are renumbered, the probes find
+nothing and the deck writes no table, so supply_current, pd_current and supply_current_lp got no value. The
+summing share is now the current of the block's own supply pin, which holds the class-AB stacks too, and the
+class-AB share is no longer printed.
+
+Summing-stage bench closed through its servo in LP
+--------------------------------------------------
+
+The first cut of the sum deck read a few kOhm into VGP and VGN in LP at ss_cold and ff_cold. There gmin and
+source stepping fail, ngspice takes its transient operating point, and HELP is 1 in that point, so the AC run
+saw the OUT servo closed. The deck now fails when HELP is not 0, runs one mode a run, and its LP row runs at
+ss_hot and ff_hot, where the operating point converges.
