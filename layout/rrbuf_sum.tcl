@@ -74,16 +74,17 @@ proc small_unit {name type w l nf span} {
         gate $gate gate_x [expr {([lindex $first_gate 0] + [lindex $first_gate 2]) / 2.0}]]
 }
 
-# Well tie as a row unit: a vertical N+ strip with its Metal1 and one Via1
-# column, tied to VDD by the row's own VDD track and a pad above it for the gate
-# track. At 64 um and more a PMOS finger's middle lies over 20 um from the tap
-# lines above and below (LU.a), so the widest rows get one of these.
-proc tap_unit {name height} {
+# Well or substrate tie as a row unit: a vertical tap strip with its Metal1 and
+# one Via1 column, tied by the row's own supply track and a pad above it for the
+# gate track. At 64 um and more a PMOS finger's middle lies over 20 um from the
+# tap lines above and below (LU.a), so the widest PMOS rows get one of these,
+# and so does the middle of the class-AB NMOS row (LU.b).
+proc tap_unit {name height {diffusion hvnsd} {contact hvnsc}} {
     load $name
     box values 0 0 0 0
     set half [expr {$height / 2.0}]
-    paint_box hvnsd -0.4 -$half 0.4 $half
-    paint_box hvnsc -0.12 [expr {-$half + 0.3}] 0.12 [expr {$half - 0.3}]
+    paint_box $diffusion -0.4 -$half 0.4 $half
+    paint_box $contact -0.12 [expr {-$half + 0.3}] 0.12 [expr {$half - 0.3}]
     paint_box metal1 -0.2 [expr {-$half + 0.2}] 0.2 [expr {$half + 1.0}]
     paint_box via1 -0.1 [expr {-$half + 0.6}] 0.1 [expr {0.9 * $half}]
     paint_box metal2 -0.15 [expr {-$half + 0.5}] 0.15 [expr {0.9 * $half + 0.1}]
@@ -220,6 +221,64 @@ proc substrate_ring {extent} {
 }
 set substrate_rings {}
 
+set substrate_rings {}
+
+# Columns
+
+# The block is folded into three columns side by side, NMOS, PMOS and resistors.
+# Each column is a cell of its own, drawn centred on x = 0 as rows are, and
+# placed with its top on the others'. Its tracks, ring stacks and rings are kept
+# in the column's coordinates and move with it; the trunks are drawn in
+# rrbuf_sum, one set over each column.
+proc begin_column {name} {
+    load $name
+    set ::tracks {}
+    set ::stacks {}
+    set ::substrate_rings {}
+    set ::well_rings {}
+}
+
+proc end_column {name extent} {
+    save $name
+    set ::columns($name) [dict create extent $extent tracks $::tracks stacks $::stacks \
+        substrate_rings $::substrate_rings well_rings $::well_rings]
+}
+
+proc shifted {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# Places a column with the left and top of its extent at x and top, and moves
+# its records with it. Returns the placed extent.
+proc place_column {name x top} {
+    set column $::columns($name)
+    lassign [dict get $column extent] x1 y1 x2 y2
+    set dx [snap [expr {$x - $x1}]]
+    set dy [snap [expr {$top - $y2}]]
+    load $::cell
+    getcell $name child 0 0 parent $dx $dy
+    set tracks {}
+    foreach track [dict get $column tracks] {
+        lassign $track net y xs
+        lappend tracks [list $net [expr {$y + $dy}] [lmap value $xs {expr {$value + $dx}}]]
+    }
+    set stacks {}
+    foreach stack [dict get $column stacks] {
+        lassign $stack net sx sy
+        lappend stacks [list $net [expr {$sx + $dx}] [expr {$sy + $dy}]]
+    }
+    dict set column tracks $tracks
+    dict set column stacks $stacks
+    foreach key {substrate_rings well_rings} {
+        dict set column $key [lmap ring [dict get $column $key] {shifted $ring $dx $dy}]
+    }
+    dict set column extent [shifted [dict get $column extent] $dx $dy]
+    dict set column x $dx
+    set ::columns($name) $column
+    return [dict get $column extent]
+}
+
 # Units
 
 unit rrbuf_sum_source sg13_hv_pmos 64 4 1
@@ -236,6 +295,7 @@ unit rrbuf_sum_nswitch sg13_hv_nmos 20 0.6 1
 tap_unit rrbuf_sum_tap64 64
 tap_unit rrbuf_sum_tap80 80
 tap_unit rrbuf_sum_tap60 60
+tap_unit rrbuf_sum_subtap18 18 hvpsd hvpsc
 
 set nspan 5.8
 small_unit rrbuf_sum_nreplica sg13_hv_nmos 10 1 1 $nspan
@@ -261,9 +321,9 @@ resistor_cells {
     rrbuf_sum_rdummy:1:84:0
 }
 
-load rrbuf_sum
+# NMOS column, bottom up
 
-# NMOS, bottom up
+begin_column rrbuf_sum_nmos
 
 # bottom mirror, ABBA twice, with the small NMOS row under it in one ring
 set mirror rrbuf_sum_mirror
@@ -292,6 +352,7 @@ set box [row $y [pattern_items {a b b a a b b a} $members $dummy] {DP1 SB1 VSS S
 set extent [union $extent $box]
 set ring [substrate_ring $extent]
 tap_line [lindex $ring 0] [lindex $ring 2] $tap_y hvpsc hvpsd
+set column_extent $ring
 
 # bottom cascodes in a ring of their own: at 50 um a finger's middle is 25 um
 # from the ring's top and bottom, so its sides must stay within 20 um (LU.b)
@@ -300,12 +361,11 @@ set y [expr {[lindex $ring 3] + 1.5 + 1.2}]
 set members [dict create a [list $ncascode {FB DP1} VCN] b [list $ncascode {VGN DP2} VCN]]
 set box [row $y [pattern_items {a b b a a b b a} $members [list $ncascode {VSS VSS} VSS]] {FB DP1 VSS DP2 VGN} {VCN VSS}]
 set ring [substrate_ring $box]
+set column_extent [union $column_extent $ring]
 
 # class-AB NMOS, its cascode and bias diodes, bias units and LP switches;
-# the 40 um units at the row's ends, near the ring's sides
-set nunit rrbuf_sum_nunit
-set nfloat rrbuf_sum_nfloat
-set nswitch rrbuf_sum_nswitch
+# the 40 um units at the row's ends, near the ring's sides, and a substrate
+# tie in the middle
 set items {}
 foreach {unit_name nets gate} {
     rrbuf_sum_nunit {VBS VSS} VBN
@@ -314,6 +374,7 @@ foreach {unit_name nets gate} {
     rrbuf_sum_nfloat {XABC2 XABC3} XABC2
     rrbuf_sum_nfloat {XABC1 XABC2} XABC1
     rrbuf_sum_nfloat {VABC XABC1} VABC
+    rrbuf_sum_subtap18 {VSS} VSS
     rrbuf_sum_nfloat {VGP XAB} VABC
     rrbuf_sum_nfloat {XAB VGN} VABN
     rrbuf_sum_nfloat {FA FB} VABN
@@ -324,35 +385,17 @@ foreach {unit_name nets gate} {
     lappend items [list $unit_name $nets $gate]
 }
 set y [expr {[lindex $ring 3] + 1.5 + 1.2}]
-set box [row $y $items {VBS VSS VABP XB1 XB2 XABC3 XABC2 XABC1 VABC VGP XAB VGN FA FB} {VBN LPB XABC2 XABC1 VABC VABN}]
+set box [row $y $items {VBS VSS VABP XB1 XB2 XABC3 XABC2 XABC1 VABC VGP XAB VGN FA FB} \
+    {VBN LPB XABC2 XABC1 VABC VABN VSS}]
 set ring [substrate_ring $box]
+set column_extent [union $column_extent $ring]
+end_column rrbuf_sum_nmos $column_extent
 
-# degeneration resistors in one row: top sources' mirrored about the middle of
-# their half, bottom mirror's likewise, dummies at the ends
-set y [expr {[lindex $ring 3] + 1.5 + 1.2 + 4.5}]
-set items {
-    {rrbuf_sum_rdummy {VSS VSS}}
-    {rrbuf_sum_rslp {VDD XS1}}
-    {rrbuf_sum_rs {XS1 XS1M}}
-    {rrbuf_sum_rs {XS1M SS1}}
-    {rrbuf_sum_rs {SS2 XS2M}}
-    {rrbuf_sum_rs {XS2M XS2}}
-    {rrbuf_sum_rslp {XS2 VDD}}
-    {rrbuf_sum_rblp {VSS XB1}}
-    {rrbuf_sum_rb {XB1 SB1}}
-    {rrbuf_sum_rb {SB2 XB2}}
-    {rrbuf_sum_rblp {XB2 VSS}}
-    {rrbuf_sum_rbs {XBS SBS}}
-    {rrbuf_sum_rbslp {VDD XBS}}
-    {rrbuf_sum_rdummy {VSS VSS}}
-}
-set box [resistor_row $y $items]
-set ring [substrate_ring $box]
+# PMOS column, in one VDD well
 
-# PMOS, in one VDD well
-
+begin_column rrbuf_sum_pmos
 set ptaps {}
-set y [expr {[lindex $ring 3] + 3.0 + 1.2}]
+set y 0
 set items {}
 foreach {unit_name nets gate} {
     rrbuf_sum_pslow {VBS VDD} PDB
@@ -417,30 +460,142 @@ tap_ring $vddwell sg13g2::hvnwell_draw hvnsd
 foreach tap_y $ptaps {
     tap_line [lindex $vddwell 0] [lindex $vddwell 2] $tap_y hvnsc hvnsd
 }
+lappend well_rings $vddwell
+end_column rrbuf_sum_pmos $vddwell
+
+# Resistor column
+
+# degeneration resistors in one row: top sources' mirrored about the middle of
+# their half, bottom mirror's likewise, dummies at the ends
+begin_column rrbuf_sum_resistors
+set items {
+    {rrbuf_sum_rdummy {VSS VSS}}
+    {rrbuf_sum_rslp {VDD XS1}}
+    {rrbuf_sum_rs {XS1 XS1M}}
+    {rrbuf_sum_rs {XS1M SS1}}
+    {rrbuf_sum_rs {SS2 XS2M}}
+    {rrbuf_sum_rs {XS2M XS2}}
+    {rrbuf_sum_rslp {XS2 VDD}}
+    {rrbuf_sum_rblp {VSS XB1}}
+    {rrbuf_sum_rb {XB1 SB1}}
+    {rrbuf_sum_rb {SB2 XB2}}
+    {rrbuf_sum_rblp {XB2 VSS}}
+    {rrbuf_sum_rbs {XBS SBS}}
+    {rrbuf_sum_rbslp {VDD XBS}}
+    {rrbuf_sum_rdummy {VSS VSS}}
+}
+set box [resistor_row 0 $items]
+set ring [substrate_ring $box]
+end_column rrbuf_sum_resistors $ring
+
+# Placement, tops aligned; 3 um between the rings' centre lines as between
+# the groups of the column
+load rrbuf_sum
+set gap 3.0
+set x 0
+foreach name {rrbuf_sum_nmos rrbuf_sum_pmos rrbuf_sum_resistors} {
+    set extent [place_column $name $x 0]
+    set x [expr {[lindex $extent 2] + $gap}]
+}
 
 # Trunks
 
-set trunk_nets {
+# One trunk a net over each column that uses it, in this order from the left
+set trunk_order {
     VSS PD PDB PDD PDDB XDL LPB XB1 SB1 DP1 VCN FB VGN VABN XABN XAB XABC3 XABC2
     XABC1 VABC VBN VBS SBS XBS XS1 XS1M SS1 DN1 FA VCP VGP DN2 SS2 XS2M XS2 VABP XABP
     DP2 SB2 XB2 VBP LP VDD
 }
-set trunk_x [trunk_positions $trunk_nets 1.0]
-
-# PDD delay capacitor under the bottom ring, top plate on PDD
-set bottom_ring [lindex $substrate_rings 0]
-set cap [cap_unit rrbuf_sum_delay 12 [expr {[dict get $trunk_x VSS] - 12.0}] \
-    [expr {[lindex $bottom_ring 1] - 9.5}] PDD VSS $trunk_x]
-
-foreach ring $substrate_rings {
-    set x [dict get $trunk_x VSS]
-    stack VSS $x [lindex $ring 1]
-    stack VSS $x [lindex $ring 3]
+foreach name {rrbuf_sum_nmos rrbuf_sum_pmos rrbuf_sum_resistors} {
+    set column $columns($name)
+    set nets {}
+    foreach track [dict get $column tracks] {lappend nets [lindex $track 0]}
+    foreach ring [dict get $column substrate_rings] {lappend nets VSS}
+    foreach ring [dict get $column well_rings] {lappend nets VDD}
+    set nets [lsort -unique $nets]
+    set ordered [lmap net $trunk_order {expr {$net in $nets ? $net : [continue]}}]
+    if {[llength $ordered] != [llength $nets]} {
+        error "trunks: [llength $nets] nets in $name, [llength $ordered] in the trunk order"
+    }
+    set positions [dict create]
+    dict for {net position} [trunk_positions $ordered 1.0] {
+        dict set positions $net [expr {$position + [dict get $column x]}]
+    }
+    dict set columns($name) trunk_x $positions
 }
-set x [dict get $trunk_x VDD]
-stack VDD $x [lindex $vddwell 1]
-stack VDD $x [lindex $vddwell 3]
-set reach [draw_trunks $trunk_x]
 
-trunk_ports {DN1 DN2 DP1 DP2 VGP VGN VBN VBP VCN VCP PD PDB LP LPB VDD VSS} $trunk_x $reach
+# ring ties on the trunks
+foreach name {rrbuf_sum_nmos rrbuf_sum_pmos rrbuf_sum_resistors} {
+    set ::stacks [dict get $columns($name) stacks]
+    set trunk_x [dict get $columns($name) trunk_x]
+    foreach ring [dict get $columns($name) substrate_rings] {
+        stack VSS [dict get $trunk_x VSS] [lindex $ring 1]
+        stack VSS [dict get $trunk_x VSS] [lindex $ring 3]
+    }
+    foreach ring [dict get $columns($name) well_rings] {
+        stack VDD [dict get $trunk_x VDD] [lindex $ring 1]
+        stack VDD [dict get $trunk_x VDD] [lindex $ring 3]
+    }
+    dict set columns($name) stacks $::stacks
+}
+
+# PDD delay capacitor in the block's lower left corner, under the NMOS column,
+# because it is the only device on Metal5 and TopMetal1
+set ::stacks [dict get $columns(rrbuf_sum_nmos) stacks]
+set left [lindex [dict get $columns(rrbuf_sum_nmos) extent] 0]
+set bottom [lindex [dict get $columns(rrbuf_sum_pmos) extent] 1]
+set cap [cap_unit rrbuf_sum_delay 12 [expr {$left + 10.0}] [expr {$bottom + 9.0}] PDD VSS \
+    [dict get $columns(rrbuf_sum_nmos) trunk_x]]
+dict set columns(rrbuf_sum_nmos) stacks $::stacks
+
+# Nets in more than one column are joined by Metal3 jumpers in a band above
+# the columns, from trunk to trunk
+set top 0
+foreach name [array names columns] {
+    set top [expr {max($top, [lindex [dict get $columns($name) extent] 3])}]
+}
+set jumper_y [expr {$top + 1.5}]
+foreach net $trunk_order {
+    set xs {}
+    foreach name {rrbuf_sum_nmos rrbuf_sum_pmos rrbuf_sum_resistors} {
+        set trunk_x [dict get $columns($name) trunk_x]
+        if {![dict exists $trunk_x $net]} continue
+        lappend xs [dict get $trunk_x $net]
+        dict lappend columns($name) stacks [list $net [dict get $trunk_x $net] $jumper_y]
+    }
+    if {[llength $xs] < 2} {
+        foreach name {rrbuf_sum_nmos rrbuf_sum_pmos rrbuf_sum_resistors} {
+            if {[dict exists $columns($name) trunk_x $net]} {
+                dict set columns($name) stacks [lrange [dict get $columns($name) stacks] 0 end-1]
+            }
+        }
+        continue
+    }
+    set low [expr {[tcl::mathfunc::min {*}$xs] - $track_width}]
+    set high [expr {[tcl::mathfunc::max {*}$xs] + $track_width}]
+    paint_box metal3 $low [expr {$jumper_y - $track_width / 2.0}] $high [expr {$jumper_y + $track_width / 2.0}]
+    foreach x $xs {
+        paint_square via3 $x $jumper_y $via_size
+    }
+    set jumper_y [expr {$jumper_y + $track_pitch}]
+}
+
+# tracks and trunks, a column at a time
+set port_x [dict create]
+set port_reach [dict create]
+foreach name {rrbuf_sum_nmos rrbuf_sum_pmos rrbuf_sum_resistors} {
+    set ::tracks [dict get $columns($name) tracks]
+    set ::stacks [dict get $columns($name) stacks]
+    set trunk_x [dict get $columns($name) trunk_x]
+    set reach [draw_trunks $trunk_x]
+    dict for {net span} $reach {
+        if {![dict exists $port_reach $net] || [lindex $span 1] > [lindex [dict get $port_reach $net] 1]} {
+            dict set port_reach $net $span
+            dict set port_x $net [dict get $trunk_x $net]
+        }
+    }
+}
+
+trunk_ports {DN1 DN2 DP1 DP2 VGP VGN VBN VBP VCN VCP PD PDB LP LPB VDD VSS} $port_x $port_reach
+puts "capacitor box: $cap"
 finish_cell
