@@ -491,9 +491,10 @@ end_column rrbuf_sum_resistors $ring
 # Placement, tops aligned; 3 um between the rings' centre lines as between
 # the groups of the column
 load rrbuf_sum
+set column_names {rrbuf_sum_nmos rrbuf_sum_pmos rrbuf_sum_resistors}
 set gap 3.0
 set x 0
-foreach name {rrbuf_sum_nmos rrbuf_sum_pmos rrbuf_sum_resistors} {
+foreach name $column_names {
     set extent [place_column $name $x 0]
     set x [expr {[lindex $extent 2] + $gap}]
 }
@@ -506,7 +507,7 @@ set trunk_order {
     XABC1 VABC VBN VBS SBS XBS XS1 XS1M SS1 DN1 FA VCP VGP DN2 SS2 XS2M XS2 VABP XABP
     DP2 SB2 XB2 VBP LP VDD
 }
-foreach name {rrbuf_sum_nmos rrbuf_sum_pmos rrbuf_sum_resistors} {
+foreach name $column_names {
     set column $columns($name)
     set nets {}
     foreach track [dict get $column tracks] {lappend nets [lindex $track 0]}
@@ -525,7 +526,7 @@ foreach name {rrbuf_sum_nmos rrbuf_sum_pmos rrbuf_sum_resistors} {
 }
 
 # ring ties on the trunks
-foreach name {rrbuf_sum_nmos rrbuf_sum_pmos rrbuf_sum_resistors} {
+foreach name $column_names {
     set ::stacks [dict get $columns($name) stacks]
     set trunk_x [dict get $columns($name) trunk_x]
     foreach ring [dict get $columns($name) substrate_rings] {
@@ -544,8 +545,8 @@ foreach name {rrbuf_sum_nmos rrbuf_sum_pmos rrbuf_sum_resistors} {
 set ::stacks [dict get $columns(rrbuf_sum_nmos) stacks]
 set left [lindex [dict get $columns(rrbuf_sum_nmos) extent] 0]
 set bottom [lindex [dict get $columns(rrbuf_sum_pmos) extent] 1]
-set cap [cap_unit rrbuf_sum_delay 12 [expr {$left + 10.0}] [expr {$bottom + 9.0}] PDD VSS \
-    [dict get $columns(rrbuf_sum_nmos) trunk_x]]
+cap_unit rrbuf_sum_delay 12 [expr {$left + 10.0}] [expr {$bottom + 9.0}] PDD VSS \
+    [dict get $columns(rrbuf_sum_nmos) trunk_x]
 dict set columns(rrbuf_sum_nmos) stacks $::stacks
 
 # Nets in more than one column are joined by Metal3 jumpers in a band above
@@ -556,26 +557,20 @@ foreach name [array names columns] {
 }
 set jumper_y [expr {$top + 1.5}]
 foreach net $trunk_order {
-    set xs {}
-    foreach name {rrbuf_sum_nmos rrbuf_sum_pmos rrbuf_sum_resistors} {
-        set trunk_x [dict get $columns($name) trunk_x]
-        if {![dict exists $trunk_x $net]} continue
-        lappend xs [dict get $trunk_x $net]
-        dict lappend columns($name) stacks [list $net [dict get $trunk_x $net] $jumper_y]
-    }
-    if {[llength $xs] < 2} {
-        foreach name {rrbuf_sum_nmos rrbuf_sum_pmos rrbuf_sum_resistors} {
-            if {[dict exists $columns($name) trunk_x $net]} {
-                dict set columns($name) stacks [lrange [dict get $columns($name) stacks] 0 end-1]
-            }
+    set ends [dict create]
+    foreach name $column_names {
+        if {[dict exists $columns($name) trunk_x $net]} {
+            dict set ends $name [dict get $columns($name) trunk_x $net]
         }
-        continue
     }
+    if {[dict size $ends] < 2} continue
+    set xs [dict values $ends]
     set low [expr {[tcl::mathfunc::min {*}$xs] - $track_width}]
     set high [expr {[tcl::mathfunc::max {*}$xs] + $track_width}]
     paint_box metal3 $low [expr {$jumper_y - $track_width / 2.0}] $high [expr {$jumper_y + $track_width / 2.0}]
-    foreach x $xs {
+    dict for {name x} $ends {
         paint_square via3 $x $jumper_y $via_size
+        dict lappend columns($name) stacks [list $net $x $jumper_y]
     }
     set jumper_y [expr {$jumper_y + $track_pitch}]
 }
@@ -583,7 +578,7 @@ foreach net $trunk_order {
 # tracks and trunks, a column at a time
 set port_x [dict create]
 set port_reach [dict create]
-foreach name {rrbuf_sum_nmos rrbuf_sum_pmos rrbuf_sum_resistors} {
+foreach name $column_names {
     set ::tracks [dict get $columns($name) tracks]
     set ::stacks [dict get $columns($name) stacks]
     set trunk_x [dict get $columns($name) trunk_x]
@@ -597,5 +592,4 @@ foreach name {rrbuf_sum_nmos rrbuf_sum_pmos rrbuf_sum_resistors} {
 }
 
 trunk_ports {DN1 DN2 DP1 DP2 VGP VGN VBN VBP VCN VCP PD PDB LP LPB VDD VSS} $port_x $port_reach
-puts "capacitor box: $cap"
 finish_cell
