@@ -391,7 +391,7 @@ set ring [substrate_ring $box]
 set column_extent [union $column_extent $ring]
 end_column rrbuf_sum_nmos $column_extent
 
-# PMOS column, in one VDD well
+# PMOS column, in one VDD well with the top sources' well apart
 
 begin_column rrbuf_sum_pmos
 set ptaps {}
@@ -443,16 +443,6 @@ set members [dict create a [list $pcascode {FA DN1} VCP] b [list $pcascode {VGP 
     t [list rrbuf_sum_tap80 VDD VDD]]
 set box [row $y [pattern_items {a b b a t a b b a} $members [list $pcascode {VDD VDD} VDD]] {FA DN1 VDD DN2 VGP} {VCP VDD}]
 set extent [union $extent $box]
-lappend ptaps [expr {[lindex $box 3] + 1.0}]
-set y [expr {[lindex $box 3] + 2.1}]
-
-# top sources, five fingers each, mirrored about their replica c
-set source rrbuf_sum_source
-set members [dict create a [list $source {DN1 SS1} VBS] b [list $source {DN2 SS2} VBS] \
-    c [list $source {SBS VBS} VBS] t [list rrbuf_sum_tap64 VDD VDD]]
-set box [row $y [pattern_items {a b a b a t c t b a b a b} $members [list $source {VDD VDD} VDD]] \
-    {DN1 SS1 VDD SBS VBS SS2 DN2} {VBS VDD}]
-set extent [union $extent $box]
 
 lassign $extent x1 y1 x2 y2
 set vddwell [list [expr {$x1 - 1.2}] [expr {$y1 - 1.2}] [expr {$x2 + 1.2}] [expr {$y2 + 1.0}]]
@@ -463,7 +453,7 @@ foreach tap_y $ptaps {
 lappend well_rings $vddwell
 end_column rrbuf_sum_pmos $vddwell
 
-# Resistor column
+# Resistor column, with the top sources above their resistors
 
 # degeneration resistors in one row: top sources' mirrored about the middle of
 # their half, bottom mirror's likewise, dummies at the ends
@@ -486,7 +476,19 @@ set items {
 }
 set box [resistor_row 0 $items]
 set ring [substrate_ring $box]
-end_column rrbuf_sum_resistors $ring
+
+# top sources, five fingers each, mirrored about their replica c
+set y [expr {[lindex $ring 3] + 3.0 + 1.2}]
+set source rrbuf_sum_source
+set members [dict create a [list $source {DN1 SS1} VBS] b [list $source {DN2 SS2} VBS] \
+    c [list $source {SBS VBS} VBS] t [list rrbuf_sum_tap64 VDD VDD]]
+set box [row $y [pattern_items {a b a b a t c t b a b a b} $members [list $source {VDD VDD} VDD]] \
+    {DN1 SS1 VDD SBS VBS SS2 DN2} {VBS VDD}]
+lassign $box x1 y1 x2 y2
+set vddwell [list [expr {$x1 - 1.2}] [expr {$y1 - 1.2}] [expr {$x2 + 1.2}] [expr {$y2 + 1.0}]]
+tap_ring $vddwell sg13g2::hvnwell_draw hvnsd
+lappend well_rings $vddwell
+end_column rrbuf_sum_resistors [union $ring $vddwell]
 
 # Placement, tops aligned; 3 um between the rings' centre lines as between
 # the groups of the column
@@ -544,7 +546,7 @@ foreach name $column_names {
 # because it is the only device on Metal5 and TopMetal1
 set ::stacks [dict get $columns(rrbuf_sum_nmos) stacks]
 set left [lindex [dict get $columns(rrbuf_sum_nmos) extent] 0]
-set bottom [lindex [dict get $columns(rrbuf_sum_pmos) extent] 1]
+set bottom [tcl::mathfunc::min {*}[lmap name $column_names {lindex [dict get $columns($name) extent] 1}]]
 cap_unit rrbuf_sum_delay 12 [expr {$left + 10.0}] [expr {$bottom + 9.0}] PDD VSS \
     [dict get $columns(rrbuf_sum_nmos) trunk_x]
 dict set columns(rrbuf_sum_nmos) stacks $::stacks
