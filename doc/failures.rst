@@ -502,3 +502,26 @@ The first cut of the sum deck read a few kOhm into VGP and VGN in LP at ss_cold 
 source stepping fail, ngspice takes its transient operating point, and HELP is 1 in that point, so the AC run
 saw the OUT servo closed. The deck now fails when HELP is not 0, runs one mode a run, and its LP row runs at
 ss_hot and ff_hot, where the operating point converges.
+
+Summing stage too tall for the top cell
+---------------------------------------
+
+The first cut of the drawn rrbuf_sum stacked every group in one column, 121 x 534 um, so the top cell that
+places the four blocks in a row came to 389 x 635 um against 0.1 mm2 and an aspect ratio under 2. The block is
+now folded into three columns side by side: the NMOS rings, the PMOS well with the cascodes, and the resistor
+row with the top sources in a well of their own above it. It is 221 x 216 um. Each column carries its own
+Metal4 trunks, and the 22 nets that two or three columns share are joined by Metal3 jumpers in a band above
+the columns, where no column has tracks. No device, finger count or matching pattern changed, and the
+extraction still holds 99 devices. The figures moved little: with the folded extraction the
+openloop bench at ff_hot reads a least UGF of 4.125 MHz (4.130 MHz with the first cut) and the loopgain bench at
+ff_cold a least phase margin of 61.76 degrees (61.9).
+
+Planted fault lp_summing reached no deck
+----------------------------------------
+
+lp_summing patched only spice/rrbuf_sum.spice. Once rrbuf_sum was drawn every bench simulated its extraction,
+so the patch changed nothing that ran, and its context no longer matched the schematic's single-finger units.
+The patch now draws the six more VBN units and the LP switch beside XMBS1 and XMBS2 in the class-AB NMOS row,
+adds them to the schematic alike, and rebuilds the layout (build = "make layout"), so LVS still matches.
+With the patched layout extracted (and the bias block and output stage from their schematics), the supply bench
+at tt in LP reads 80.93 uA against the 70 uA of supply_current_lp, and 66.83 uA without the patch.

@@ -225,11 +225,12 @@ set substrate_rings {}
 
 # Columns
 
-# The block is folded into three columns side by side, NMOS, PMOS and resistors.
-# Each column is a cell of its own, drawn centred on x = 0 as rows are, and
-# placed with its top on the others'. Its tracks, ring stacks and rings are kept
-# in the column's coordinates and move with it; the trunks are drawn in
-# rrbuf_sum, one set over each column.
+# The block is folded into three columns side by side: the NMOS rings, the
+# PMOS well, and the resistors with the top sources above them. Each column is
+# a cell of its own, drawn centred on x = 0 as rows are, and placed with its top
+# level with the others'. Its tracks, ring stacks and rings are kept in the
+# column's coordinates and move with it. The trunks are drawn in rrbuf_sum, one
+# set over each column.
 proc begin_column {name} {
     load $name
     set ::tracks {}
@@ -490,8 +491,7 @@ tap_ring $vddwell sg13g2::hvnwell_draw hvnsd
 lappend well_rings $vddwell
 end_column rrbuf_sum_resistors [union $ring $vddwell]
 
-# Placement, tops aligned; 3 um between the rings' centre lines as between
-# the groups of the column
+# Placement, tops aligned, 3 um between the rings of neighbouring columns
 load rrbuf_sum
 set column_names {rrbuf_sum_nmos rrbuf_sum_pmos rrbuf_sum_resistors}
 set gap 3.0
