@@ -485,3 +485,38 @@ CPU-minutes at 2f69b61, about 152 on the slower machine. The miller_size fault a
 at every corner. The decks now run one mode a run, and the LP rows that bind at one or two corners run only
 there (openloop at ss_hot and ff_hot, loopgain at ff_cold, startup and the mode change at ss_hot), with
 `make lp-corners` for all five: 75.4 CPU-minutes at 1793a0a and 80.2 at 6ad402c on the same netlists.
+
+Open snake rppd from Magic's generator
+--------------------------------------
+
+The first drawing of rrbuf_bias failed LVS with each snake rppd extracted from one terminal to itself. The
+PDK's Magic generator leaves out the 0.13 um of poly between the last finger and its end contact (the first
+end has it), and it also pops one box more than it pushes. The block script now paints that bridge as the
+first end has it and pushes a spare box before it calls the generator.
+
+Bent rppd longer than drawn
+---------------------------
+
+With 35 um fingers the four replica rppd extracted 1.3 % long (70.88 um for 70 um, 319.24 um for 315 um), past
+the 1 % that LVS allows, because Magic counts each bend and end as a little more length (0.53 um to 0.88 um a
+bend). The fingers are now that much shorter (34.53 um to 34.56 um, 17.04 um for the 70 um one), so the
+extraction gives the schematic's lengths within 0.02 um and the schematic keeps its values.
+
+Latch-up and implant rules on the 40 um bias fingers
+----------------------------------------------------
+
+With the bias units as single 40 um fingers (the VCN and VCP replicas 50 um and 80 um), the middle of a
+finger lay more than 20 um from the row's tap lines, and the PDK's DRC reported LU.a on the PMOS row. Each of
+these units now sits in its own generated guard ring. With only the top end of the gate contacted, the ring's
+implant came within 0.22 um of the bare gate end (pSD.j), so these units are contacted at both ends. On the
+1 um and 2 um fingers of the small devices, via columns at 90 % of the finger left 0.19 um of Metal2 to the
+gate strip (M2.b); they now stop 0.6 um short of the finger.
+
+Bias block over its device budget
+---------------------------------
+
+The extraction of rrbuf_bias has 58 devices against a budget of 55: 50 transistor fingers, four dummies and
+four rppd. At the fixed unit sizes the bias units alone take 22 fingers, and every other device is already one
+finger. One switch now shorts both LP parts of each replica leg (the LP rppd segment and the second triode
+device), which saved two devices. The remaining three would need a bias function taken out (a pull-off, the
+IBIAS shunt or the dummies), which was not done.
