@@ -40,9 +40,11 @@ def extblock(path):
     margin = round(HEAD_MARGIN_UM / layout.dbu)
     wanted = (salblock + heads.sized(margin)).merged()
 
+    # A file with nothing to add is left as Magic wrote it.
     missing = wanted - region(EXTBLOCK)
-    top.shapes(layout.layer(*EXTBLOCK)).insert(missing)
-    layout.write(path)
+    if not missing.is_empty():
+        top.shapes(layout.layer(*EXTBLOCK)).insert(missing)
+        layout.write(path)
     return bodies.count(), missing.count()
 
 

@@ -99,13 +99,21 @@ test extblock-1.2 {two rppd of different lengths, one of them mirrored} -body {
     list $status [extblocks two]
 } -result [list 0 [lsort [list [expected 0 0 10] [expected 5 0 35] [expected 19.5 0 10]]]]
 
-test extblock-1.3 {nothing without an rppd: an rhigh (nSD), a bare SalBlock, a gate} -body {
+proc bytes {name} {
+    set channel [open [file join $::scratch $name.gds] rb]
+    set data [read $channel]
+    close $channel
+    return $data
+}
+
+test extblock-1.3 {nothing without an rppd: an rhigh (nSD), a bare SalBlock, a gate; file left as it was} -body {
     write none [list [gds::structure TOP [list \
         [rppd 0 0 10] [gds::rect $::layer(nsd) -0.2 -0.7 0.7 10.7] \
         [gds::rect $::layer(salblock) 5 0 8 4] \
         [gds::rect $::layer(gatpoly) 10 0 10.5 6] [gds::rect $::layer(psd) 9 -1 12 7]]]]
-    list [run none] [extblocks none]
-} -match glob -result {{0 {*0 rppd, 0 EXTBlock polygons added}} {}}
+    set before [bytes none]
+    list [run none] [extblocks none] [expr {[bytes none] eq $before}]
+} -match glob -result {{0 {*0 rppd, 0 EXTBlock polygons added}} {} 1}
 
 test extblock-1.4 {a second run adds nothing} -body {
     write twice [list [gds::structure TOP [list [rppd 0 0 10]]]]
