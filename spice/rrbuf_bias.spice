@@ -52,9 +52,9 @@ XMSWP_L XSWP VSWP VDD VDD sg13_hv_pmos w=6u l=3u ng=1
 * drop the bottom mirror fell into triode with the P pair alone at ss_cold, and at the
 * full drop the cascodes did at ff_hot.
 * The LP segment and the second triode device sit side by side in the leg, so that one
-* switch shorts both at full power. The replica runs at a quarter of the density of the
-* old 13/2 um one, so its VGS is lower, and the triode devices are 3.45 um long (3 um
-* before) to hold VCN at tt in both modes.
+* switch shorts both at full power. At 50/2 um the replica runs at a quarter of the
+* density of a 13/2 um one, so its VGS is lower, and triode devices of 3.45 um (3 um
+* with the narrow replica) hold VCN at tt in both modes.
 XMP_CN VCN VBP VDD VDD sg13_hv_pmos w=80u l=4u ng=2
 XMCN_R VCN VCN XCN1 VSS sg13_hv_nmos w=50u l=2u ng=1
 XRCN XCN1 XCN3 VSS rppd w=0.5u l=70u
@@ -66,8 +66,8 @@ XMCN_L XCN4 VCN VSS VSS sg13_hv_nmos w=1u l=3.45u ng=1
 * VCP: the same for the PMOS cascodes (5.5 kOhm copy, LP segment of three times its
 * squares, one switch for both LP parts), replica body on VDD as theirs; the narrower
 * triode leg gives the top sources 40 mV more drain voltage, and it is twice as long in
-* LP. At the cascodes' 80/2 um finger the replica's VSG fell by about 0.1 V, which
-* triode devices of 2.75 um (2 um before) give back.
+* LP. At the cascodes' 80/2 um finger the replica's VSG is about 0.1 V lower than at
+* 17/2 um, which triode devices of 2.75 um (2 um with the narrow replica) give back.
 XMN_CP VCP VBN VSS VSS sg13_hv_nmos w=40u l=4u ng=1
 XMCP_R VCP VCP XCP1 VDD sg13_hv_pmos w=80u l=2u ng=1
 XRCP XCP3 XCP1 VSS rppd w=0.5u l=105u
