@@ -489,9 +489,9 @@ there (openloop at ss_hot and ff_hot, loopgain at ff_cold, startup and the mode 
 Open snake rppd from Magic's generator
 --------------------------------------
 
-The first drawing of rrbuf_bias failed LVS with each snake rppd extracted from one terminal to itself. The
-PDK's Magic generator leaves out the 0.13 um of poly between the last finger and its end contact (the first
-end has it), and it also pops one box more than it pushes. The block script now paints that bridge as the
+A test cell holding one snake rppd from the PDK's Magic generator extracted with both terminals on one net.
+The generator leaves out the 0.13 um of poly between the last finger and its end contact (the first end has
+it), and it also pops one box more than it pushes. The block script now paints that bridge as the
 first end has it and pushes a spare box before it calls the generator.
 
 Bent rppd longer than drawn
