@@ -133,16 +133,31 @@ proc resistor {name w l segments} {
     set ::units($name) [dict create bbox $bbox terminals [list [dict get $labels R1] [dict get $labels R2]]]
 }
 
-# Row placement as in row: items side by side, centred on x = 0, bottoms at y,
-# gap apart (unit_gap unless given)
-proc place_items {y items {gap ""}} {
+# Width of items placed side by side, gap apart
+proc items_width {items {gap ""}} {
     if {$gap eq ""} {set gap $::unit_gap}
     set width [expr {-$gap}]
     foreach item $items {
         lassign [dict get $::units([lindex $item 0]) bbox] x1 y1 x2 y2
         set width [expr {$width + $x2 - $x1 + $gap}]
     }
-    set x [snap [expr {-$width / 2.0}]]
+    return $width
+}
+
+# Row placement as in row: items side by side, centred on x = 0 unless the left
+# edge is given, bottoms at y, gap apart (unit_gap unless given)
+proc place_items {y items {gap ""} {left ""}} {
+    if {$gap eq ""} {set gap $::unit_gap}
+    set width [expr {-$gap}]
+    foreach item $items {
+        lassign [dict get $::units([lindex $item 0]) bbox] x1 y1 x2 y2
+        set width [expr {$width + $x2 - $x1 + $gap}]
+    }
+    if {$left eq ""} {
+        set left [expr {-$width / 2.0}]
+    }
+    set x [snap $left]
+    set xmin $x
     set placed {}
     foreach item $items {
         lassign [dict get $::units([lindex $item 0]) bbox] x1 y1 x2 y2
@@ -152,7 +167,7 @@ proc place_items {y items {gap ""}} {
         lappend placed [list $dx $dy]
         set x [expr {$x + $x2 - $x1 + $gap}]
     }
-    return [list $placed [expr {-$width / 2.0}] [expr {$x - $gap}]]
+    return [list $placed $xmin [expr {$x - $gap}]]
 }
 
 # Metal2 strap down or up a column to a Metal3 track
@@ -163,7 +178,7 @@ proc strap {x from to} {
 # A row of small devices whose columns are too short for tracks over them:
 # Metal2 straps take every column down to its net's track below the row. Gates
 # go up to tracks above, as in row. Returns the row's extent.
-proc low_row {y items sd_nets gate_nets} {
+proc low_row {y items sd_nets gate_nets {left ""}} {
     set track_ys [dict create]
     set index 0
     foreach net $sd_nets {
@@ -171,7 +186,7 @@ proc low_row {y items sd_nets gate_nets} {
         incr index
     }
     set device_y [expr {$y + [llength $sd_nets] * $::track_pitch + 0.4}]
-    lassign [place_items $device_y $items] placed xmin xmax
+    lassign [place_items $device_y $items "" $left] placed xmin xmax
 
     set sd_vias [dict create]
     set gate_vias [dict create]
@@ -220,10 +235,29 @@ proc low_row {y items sd_nets gate_nets} {
     return [list $xmin $y $xmax [expr {$gate_top + 0.55 + ($index - 1) * $::track_pitch + 0.15}]]
 }
 
+# One unit with its left edge at left and its bottom at y, a Metal3 track over
+# each column at the given heights and its gate track above the gate strip.
+# Returns its extent.
+proc side_unit {cell nets gate_net left y track_ys} {
+    lassign [place_items $y [list [list $cell]] "" $left] placed xmin xmax
+    lassign [lindex $placed 0] dx dy
+    set geometry $::units($cell)
+    foreach column [dict get $geometry columns] net $nets y_track $track_ys {
+        add_track $net [snap $y_track] [list [expr {$column + $dx}]]
+    }
+    lassign [dict get $geometry gate] gx1 gy1 gx2 gy2
+    set stub_x [snap [expr {[dict get $geometry gate_x] + $dx}]]
+    set y_gate [snap [expr {$gy2 + $dy + 0.55}]]
+    paint_box metal2 [expr {$stub_x - 0.15}] [expr {($gy1 + $gy2) / 2.0 + $dy}] \
+        [expr {$stub_x + 0.15}] [expr {$y_gate + 0.15}]
+    add_track $gate_net $y_gate [list $stub_x]
+    return [list $xmin $y $xmax [expr {$y_gate + 0.15}]]
+}
+
 # Resistors side by side, 1.5 um apart so that their SalBlock and EXTBlock stay
 # apart: terminals in the lower half go to tracks below the row, the others to
 # tracks above it
-proc resistor_row {y items low_nets high_nets} {
+proc resistor_row {y items low_nets high_nets {left ""}} {
     set track_ys [dict create]
     set index 0
     foreach net $low_nets {
@@ -231,7 +265,7 @@ proc resistor_row {y items low_nets high_nets} {
         incr index
     }
     set body_y [expr {$y + [llength $low_nets] * $::track_pitch + 0.4}]
-    lassign [place_items $body_y $items 1.5] placed xmin xmax
+    lassign [place_items $body_y $items 1.5 $left] placed xmin xmax
     set top [expr {$body_y + [tcl::mathfunc::max {*}[lmap item $items {
         lassign [dict get $::units([lindex $item 0]) bbox] x1 y1 x2 y2
         expr {$y2 - $y1}
@@ -329,7 +363,7 @@ set y [expr {[lindex $box 3] + 0.8}]
 lappend ntaps [expr {$y + 0.2}]
 set y [expr {$y + 1.3}]
 
-# inverters, switches, pull-offs and the triode legs
+# inverters, switches, pull-offs and the triode legs, at the right
 set items [list \
     [list rrbuf_bias_n1l06 {PDB VSS} PD] \
     [list rrbuf_bias_n1l06 {LPB VSS} LP] \
@@ -342,20 +376,21 @@ set items [list \
     [list rrbuf_bias_ntriode {XCN2 XCN4} VCN] \
     [list rrbuf_bias_ntriode {XCN4 VSS} VCN] \
     [list rrbuf_bias_nswleg {XSWN VSS} VSWN]]
+set right [expr {[lindex $extent 2] - [items_width $items]}]
 set box [low_row $y $items {PDB LPB IBIAS VCN VBN XREF VBP XNBP XCN3 XCN4 XCN2 XSWN VSS} \
-    {PD LP PDB LPB VCN VSWN}]
+    {PD LP PDB LPB VCN VSWN} $right]
 set extent [union $extent $box]
-set y [expr {[lindex $box 3] + 0.8}]
-lappend ntaps [expr {$y + 0.2}]
-set y [expr {$y + 1.3}]
 
-# replica degeneration rppd, bulk on the substrate
+# Replica degeneration rppd, bulk on the substrate, beside the small devices. Their
+# tracks start above those of the small devices, whose gate tracks start above the
+# rppd's lower tracks; the two sets share the trunks' x range.
 set items [list \
     [list rrbuf_bias_rcn {XCN1 XCN3}] \
     [list rrbuf_bias_rcn_lp {XCN3 XCN2}] \
     [list rrbuf_bias_rcp {XCP3 XCP1}] \
     [list rrbuf_bias_rcp_lp {XCP2 XCP3}]]
-set box [resistor_row $y $items {XCN1 XCN3 XCN2 XCP3 XCP2} {XCP1 XCP3}]
+set box [resistor_row [expr {$y + 13 * $track_pitch + 0.3}] $items {XCN1 XCN3 XCN2 XCP3 XCP2} {XCP1 XCP3} \
+    [lindex $extent 0]]
 set extent [union $extent $box]
 set nblock $extent
 
@@ -378,17 +413,25 @@ tap_ring $swpwell sg13g2::hvnwell_draw hvnsd
 # VDD well, bottom up
 
 # Bias units: the VBP diode with its three LP units, the VSWN and VCN sources,
-# a dummy at each end, then the VCP replica
+# a dummy at each end
 set y [expr {[lindex $swpwell 3] + 4.5 + 1.2}]
 set punit rrbuf_bias_punit
 set members [dict create \
     bp [list $punit {VDD VBP VDD} VBP] bpl [list $punit {VDD XPBP VDD} VBP] \
     swn [list $punit {VDD VSWN VDD} VBP] cn [list $punit {VDD VCN VDD} VBP]]
 set items [pattern_items {swn bpl bp bpl bpl cn} $members [list rrbuf_bias_pdummy {VDD VDD} VDD]]
-lappend items [list rrbuf_bias_pcascode {XCP1 VCP} VCP]
-set box [row $y $items {VDD VBP XPBP VSWN VCN VCP XCP1} {VBP VDD VCP}]
+set box [row $y $items {VDD VBP XPBP VSWN VCN} {VBP VDD}]
 set extent $box
-set y [expr {[lindex $box 3] + 0.8}]
+set units_top [lindex $box 3]
+
+# The VCP replica's 80 um finger stands at the row's right end, and the small
+# rows fill the space beside it. Its tracks cross the units' fingers low down,
+# clear of the row's own tracks. The tap lines stop short of it.
+set box [side_unit rrbuf_bias_pcascode {XCP1 VCP} VCP [expr {[lindex $extent 2] + 1.2}] $y \
+    [list [expr {$y + 5.0}] [expr {$y + 5.6}]]]
+set tap_end [expr {[lindex $box 0] - 1.0}]
+set extent [union $extent $box]
+set y [expr {$units_top + 0.8}]
 set ptaps [list [expr {$y + 0.2}]]
 set y [expr {$y + 1.3}]
 
@@ -419,7 +462,7 @@ lassign $extent x1 y1 x2 y2
 set vddwell [list [expr {$x1 - 1.2}] [expr {$y1 - 1.2}] [expr {$x2 + 1.2}] [expr {$y2 + 1.0}]]
 tap_ring $vddwell sg13g2::hvnwell_draw hvnsd
 foreach tap_y $ptaps {
-    tap_line [lindex $vddwell 0] [lindex $vddwell 2] $tap_y hvnsc hvnsd
+    tap_line [lindex $vddwell 0] $tap_end $tap_y hvnsc hvnsd
 }
 
 # Trunks
