@@ -5,7 +5,7 @@ begin_cell rrbuf_bias
 
 # Block procedures
 
-# Rectangles of one layer in a generated cell's .mag file, in um
+# Rectangles by layer and label positions of a generated cell's .mag file, in um
 proc mag_rects {name} {
     set channel [open $name.mag r]
     set text [read $channel]
