@@ -109,12 +109,13 @@ lp-corners: layout
 mismatch: layout
 	$(SIM) offset --samples 300 --out build/mismatch
 
-# the datasheet's curves: doc/layout.png from the GDS, the others from the bench folders of the
+# the datasheet's curves: doc/layout.png and doc/rrbuf_layout.png from the GDS, the others from the bench folders of the
 # last `signoff run signoff/rrbuf.toml` (RUN) and one schematic openloop run at tt; needs gnuplot
 RUN := build/signoff/rrbuf/spec
 plots: layout
 	@command -v gnuplot >/dev/null || { echo "plots: gnuplot is missing (Debian package gnuplot-nox)" >&2; exit 1; }
-	tclsh doc/layout.tcl build/gds/rrbuf_input.gds
+	tclsh doc/layout.tcl build/gds/rrbuf_input.gds doc/layout.png "rrbuf_input, drawn core from its GDS"
+	tclsh doc/layout.tcl build/gds/rrbuf.gds doc/rrbuf_layout.png "rrbuf top cell, from its GDS"
 	$(SIM) openloop --corner tt --schematic --out build/plots/openloop_schematic
 	tclsh doc/plots.tcl $(RUN) build/plots/openloop_schematic/spec/openloop/tt
 
