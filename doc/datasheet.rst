@@ -299,6 +299,77 @@ which is at ff_cold. The step response below is the step bench at tt.
 
 .. image:: step.png
 
+Layout
+------
+
+rrbuf is a hard macro of 421.4 um x 267.9 um (0.113 mm2, aspect ratio 1.57). The top cell, drawn by
+layout/rrbuf.tcl, places the four blocks in three columns: the bias block on the left, the output stage under
+the input stage in the middle, and the summing stage on the right. Each block's ports are labelled on its own
+Metal4 trunks. A straight Metal5 strap runs from each port up or down to a TopMetal1 line of its net, and the
+lines cross the blocks at fixed heights (y = 109 um to 198 um), where no block holds TopMetal1. The supply lines
+are 6 um wide. The output stage sits under the input stage because its MIM capacitors hold Metal5 and
+TopMetal1 and no strap may cross them; the input stage is shifted so that its trunks fall between the output
+stage's straps. The script checks both before it writes the GDS. `make layout` writes every block's GDS, the top
+cell's GDS and its LEF abstract (Magic's `lef write -hide`) to build/.
+
+.. image:: rrbuf_layout.png
+
+The picture is made from build/gds/rrbuf.gds by doc/layout.tcl (`make plots`).
+
+===========  ================  ==========  =========  ===========  ========  ==================
+Block        Size (um)         Area (um2)  Devices    Wiring (fF)  LU.b     Own row, worst
+===========  ================  ==========  =========  ===========  ========  ==================
+rrbuf_bias   86.3 x 221.3      19,094      58         1,260        13.5 um  unit error 7.81 %
+                                                                             (ff_cold, <= 10)
+rrbuf_input  70.3 x 179.8      12,638      136        825          14.3 um  gm ratio 1.271
+                                                                             (ss_hot, <= 1.5)
+rrbuf_sum    221.0 x 216.3     47,796      99         3,548        17.0 um  13.1 MOhm (ff_hot,
+                                                                             >= 10)
+rrbuf_out    91.9 x 82.2       7,547       24         116          5.4 um   idle 71.9 to 78.7 uA
+                                                                             (40 to 175)
+rrbuf        421.4 x 267.9     112,931     319        6,283        17.0 um  phase margin 61.8 deg
+                                                                             (ff_cold, >= 55)
+===========  ================  ==========  =========  ===========  ========  ==================
+
+Devices are the extraction's elements: one per drawn finger (dummies included), per rppd segment and per MIM
+unit. Every sign-off bench simulates each of them, and the 1,069 wiring capacitors between them, so the finger
+counts were chosen with CI's time in view: the top sources are five 64 um fingers each, the top cascodes four
+80 um fingers, the bottom cascodes four 50 um fingers and the mirror four 27.5 um fingers, and dummies are
+single fingers. Bias legs that copy a device of another block are drawn at that device's finger (the cascode
+replicas at 50/2 um and 80/2 um, the output-pair replicas at 5/0.5 um and 4.5/0.6 um, the switch replicas at
+the input stage's 6.5/16 um and 5.5/8 um), and the replicas' triode legs were lengthened to keep VCN and VCP
+within 3 mV of their values before. The straps between the blocks add 534 fF of wiring to the blocks' own 5,749.
+Each block is signed off on its own (signoff/rrbuf_bias.toml, rrbuf_sum.toml, rrbuf_out.toml,
+rrbuf_input.toml): DRC in the PDK's deck, LVS, extraction, our own rule script, the block's row and a planted
+layout fault that fails LVS. signoff/rrbuf_macro.toml does the same for the top cell from its own GDS, with the
+LEF checked and the follower's phase margin on the whole extraction at every corner:
+
+===========  =====  =======  =======  =======  =======
+Corner       tt     ss_cold  ss_hot   ff_cold  ff_hot
+===========  =====  =======  =======  =======  =======
+PM (deg)     64.3   63.9     65.1     61.8     62.8
+===========  =====  =======  =======  =======  =======
+
+The pins are on TopMetal1 at the cell's left edge, 1.8 um wide (the supplies 6 um). Coordinates are from the
+cell's lower-left corner, as in the LEF (build/lef/rrbuf.lef, CLASS BLOCK, SIZE 421.400 BY 267.850, ORIGIN
+2.000 0.000):
+
+======  =================  =====================
+Pin     y (um)             Layer
+======  =================  =====================
+IBIAS   123.50 to 125.30   TopMetal1
+INN     127.10 to 128.90   TopMetal1
+INP     130.70 to 132.50   TopMetal1
+LP      134.30 to 136.10   TopMetal1
+OUT     141.50 to 143.30   TopMetal1
+PD      145.10 to 146.90   TopMetal1
+VDD     182.10 to 188.10   TopMetal1
+VSS     191.90 to 197.90   TopMetal1
+======  =================  =====================
+
+Every pin starts at the cell's left edge. The rest of the cell is covered by obstructions on every
+layer up to TopMetal1, and TopMetal2 is free over the whole macro.
+
 Input stage layout
 ------------------
 

@@ -577,3 +577,33 @@ four rppd. At the fixed unit sizes the bias units alone take 22 fingers, and eve
 finger. One switch now shorts both LP parts of each replica leg (the LP rppd segment and the second triode
 device), which saved two devices. The remaining three would need a bias function taken out (a pull-off, the
 IBIAS shunt or the dummies), which was not done.
+
+Fault patches on the input stage after the shared drawing procedures
+--------------------------------------------------------------------
+
+Moving the drawing procedures of layout/rrbuf_input.tcl into layout/draw.tcl shifted the script's lines and
+replaced its trunk loop with trunk_positions, so the mirror_output and mirror_unit patches no longer applied,
+and a fault whose patch does not apply reads as an error, not a catch. Both patches were made again from the
+same edits on the new script. The GDS of rrbuf_input is unchanged by the move (an XOR of every layer before and
+after is empty).
+
+Top cell: straps of two blocks on one track
+-------------------------------------------
+
+With the output stage under the input stage, and both centred in their column, the input stage's trunks (on
+half-micron positions) fell 0.5 um from the output stage's straps, which run up through the input stage to
+their TopMetal1 lines. PDB's strap touched VDD's TopVia1 pad, LVS found PDB shorted to VDD and DRC found two
+Metal5 spaces under 0.21 um. The input stage is now shifted 28.6 um to the right, so its trunks fall between
+the output stage's straps at 6 um and 29 um from its centre, and layout/rrbuf.tcl stops with an error when
+two straps of different nets come within 0.85 um where their spans meet, or when a strap or a line crosses a
+block's Metal5 or TopMetal1. The first top cell, with the TopMetal1 lines in a channel above the blocks, was
+0.151 mm2; the lines now cross the blocks, which makes it 0.113 mm2.
+
+Planted fault pd_pulloff reached no deck
+----------------------------------------
+
+pd_pulloff deleted XMOFFP from spice/rrbuf_out.spice only, and once rrbuf_out was drawn every bench simulated
+its extraction, so the patch changed nothing that ran; its context also no longer matched once the wire-load
+capacitors were gone. The patch now ties the pull-off's drain to VDD in the drawing and in the schematic alike
+(build = "make layout"), so LVS still matches and the extraction loses the pull-off. It is still not caught,
+for the reason given under "Planted fault pd_pulloff not caught".

@@ -14,14 +14,15 @@ pair that is left runs at four times its mid-range current and the sum sqrt(Ip) 
           [ N and P pairs ]  DP1 DP2  [ folded       ]   VGN     [ class-AB   ]
           [ switches      ]---------->[ cascode and  ]--------->-[ common     ]
           [ 1:3 mirrors   ]           [ class-AB     ]<---------[ source and ]
-                ^                     [ control      ] CMP=DN2   [ Miller     ]
-                |                           ^          CMN=DP2   [ caps       ]
-   VBN VBP VSWN VSWP      VBN VBP VCN VCP PD PDB LP LPB            ^ PD PDB
+          [    drawn      ]           [ control      ] CMP=DN2   [ Miller     ]
+                ^                     [    drawn     ] CMN=DP2   [ caps drawn ]
+                |                           ^                      ^ PD PDB
+   VBN VBP VSWN VSWP      VBN VBP VCN VCP PD PDB LP LPB            |
                 |                           |                      |
-          [ rrbuf_bias: reference, source, cascode and switch voltages, PD and LP inverters ]
+          [ rrbuf_bias, drawn: reference, source, cascode and switch voltages, PD and LP inverters ]
                 ^ IBIAS   ^ PD   ^ LP
+          every block drawn; the top cell rrbuf places them and joins them (layout/rrbuf.tcl)
 ```
-
 | Pin | Direction | Function |
 | --- | --- | --- |
 | INP | input | non-inverting input, VSS to VDD |
@@ -110,17 +111,18 @@ simulation, and the layout.
 ## Use
 
 ```
-make             # the drawn core (as make layout), then the step and openloop benches at tt
-make layout      # build/gds/rrbuf_input.gds from layout/rrbuf_input.tcl (Magic)
+make             # every block and the top cell drawn (as make layout), then the step and openloop benches at tt
+make layout      # build/gds/*.gds from layout/*.tcl (Magic) and the top cell's LEF, build/lef/rrbuf.lef
 make test        # the list of open items, then layout, signoff run on every configuration in signoff/,
                  # the model's testbench and the tests, side by side
 make crossings   # one-off runs at the range crossings, outside CI
 make lp-corners  # the LP rows that CI runs where they bind, at all five corners, outside CI
+make compare-tt  # every bench at tt on the schematics and on the drawn blocks' extractions, outside CI
 make nqs         # loopgain bench at ff_cold with the NQS card on the input pairs, outside CI (build/nqs.log)
 make mismatch    # 300-sample offset run, outside CI
 make model       # the model's self-checking testbench (Icarus) and its lint (Verilator)
 make model-parameters  # build/model/rrbuf_CORNER.par for chip simulations, one per corner
-make plots       # the datasheet's PNG curves from the last signoff run, and doc/layout.png (needs gnuplot,
+make plots       # the datasheet's PNG curves from the last signoff run, and the two layout PNGs (needs gnuplot,
                  # Debian package gnuplot-nox, which CI does not use)
 make cpu         # minutes per configuration and bench of the last make test, from its run folders
 ```
@@ -140,9 +142,9 @@ tcllib and make where they are missing (and iverilog and verilator, should the i
 | Folder | Contents |
 | --- | --- |
 | spice | rrbuf.spice (top) and one file per leaf cell |
-| layout | rrbuf_input.tcl (the drawn core) and rules.tcl (our own LU.b and wide-metal check) |
+| layout | one script per drawn block (rrbuf_bias.tcl, rrbuf_input.tcl, rrbuf_sum.tcl, rrbuf_out.tcl), the top cell rrbuf.tcl, the drawing procedures they share (draw.tcl), rppd.py (the bent rppd of the summing stage from the PDK's KLayout PCell), extblock.py (EXTBlock on Magic's rppd) and rules.tcl (our own LU.b and wide-metal check) |
 | benches | one ngspice deck per bench, its Tcl post script, the bench copies of the top cell (gm.inc with two extra input stages, blocks.inc with a supply per block, split.inc and sense.inc), the measurement library measure.tcl, the netlist reader netlist.tcl (device groups by connectivity), and the command benches model.tcl and nqs.tcl, which share deck.tcl |
 | model | the real-number model rrbuf.sv, its testbenches, the model bench's block decks, and the Tcl that makes its parameters and compares it |
-| signoff | the sign-off configurations (rrbuf and the drawn rrbuf_input), the locked limits copies, and pending |
+| signoff | the sign-off configurations (rrbuf with every locked row, one per drawn block, and rrbuf_macro for the top cell), the locked limits copies, and pending |
 | tests | tcltest suites, stand-in decks in tests/cases, planted faults in tests/faults |
 | doc | datasheet, design review table, design failures, plots and their generators, and cpu.tcl, which reads CI's CPU table from the run folders |
