@@ -4,12 +4,15 @@ rrbuf datasheet
 rrbuf is a rail-to-rail input and output unity-gain buffer for IHP SG13G2, built from sg13_hv devices for the
 2.5 V to 3.6 V rail and -40 C to 85 C. It drives 10 pF in parallel with 10 kOhm to mid-supply, which is the
 sampling capacitor of the ADC it feeds. It has a low-power mode (LP) at a quarter of the current, and two
-buffers can share one sampling capacitor, one awake and one in power-down. The input stage is drawn
-(layout/rrbuf_input.tcl) and the other three blocks are schematics. Unless a paragraph names another run, every
-figure on this page comes from the run `signoff run signoff/rrbuf.toml` in CI's `.ci/run` at commit 1793a0a (a
-fresh clone), which simulates the extracted input stage (Magic, wiring capacitance only) with the schematic bias
-block, summing stage and output stage. The LP figures at corners where CI no longer runs them come from the CI
-run at commit 2f69b61, on the same netlists, which ran every LP row at all five corners. Figures marked first
+buffers can share one sampling capacitor, one awake and one in power-down. Every block is drawn, and the top
+cell is a hard macro of 0.113 mm2 with a LEF abstract (see Layout). The Characteristics table, the sections
+Layout and Schematic and whole extraction, and the README's results come from the run `signoff run
+signoff/rrbuf.toml` (and the other configurations in signoff/) in CI's `.ci/run` at commit ecb3263 (a fresh
+clone), which simulates the whole extraction (Magic, wiring capacitance only). The other sections keep the
+figures of the CI run at commit 1793a0a, which simulated the extracted input stage with the schematic bias
+block, summing stage and output stage, unless a paragraph names another run. The LP figures at corners where CI no
+longer runs them come from the CI run at commit 2f69b61, on the 1793a0a netlists, which ran every LP row at all
+five corners. Figures marked first
 cut come from the CI run at commit 7964cbf, on the extracted first-cut core, before the quiet redesign
 (doc/failures.rst, "Quiet redesign"). Figures marked model come from the real-number model (model/rrbuf.sv) in
 Icarus, with parameters from block runs of the same corner.
@@ -45,40 +48,40 @@ VDD, VSS                   2.5 V to 3.6 V
 Characteristics
 ---------------
 
-Worst value over the five corners and the value at tt (3.0 V, 27 C), both on the extracted core, with the first
-cut's value at tt for comparison.
+Worst value over the five corners and the value at tt (3.0 V, 27 C), both on the whole extraction (every block
+drawn), with the first cut's value at tt for comparison.
 
 ==============================================  ============  =========  =========  =========  ==========
 Figure                                          Limit         tt         tt         worst      at
                                                               first cut
 ==============================================  ============  =========  =========  =========  ==========
-UGF over VCM, least (MHz)                       >= 3          4.20       4.15       3.49       ss_hot
-UGF over VCM, largest (MHz)                                   5.29       5.19       6.80       ff_cold
-UGF ratio                                       <= 1.5        1.26       1.25       1.31       ss_hot
+UGF over VCM, least (MHz)                       >= 3          4.20       4.09       3.44       ss_hot
+UGF over VCM, largest (MHz)                                   5.29       5.13       6.72       ff_cold
+UGF ratio                                       <= 1.5        1.26       1.25       1.31       ss_cold
 input-stage gm ratio (gm bench)                 <= 1.5        1.22       1.22       1.27       ss_hot
-phase margin, follower (deg)                    >= 55         68.4       66.2       63.6       ff_cold
-gain margin, follower (dB)                                    14.0       12.1       11.2       ff_cold
-DC gain at mid common mode (dB)                 >= 80         93.0       96.0       82.6       ff_hot
-DC gain, every corner at 2.5 V (dB)             >= 80         93.7       98.5       84.8       ff_hot
-swing to VDD (mV)                               <= 150        12.4       25.4       32.9       ss_hot
-swing to VSS (mV)                               <= 150        12.8       8.9        12.1       ss_hot
-offset sigma, 30 samples (mV)                   <= 3          1.88       0.87       0.87       tt
-offset step across the handover (mV)            (0.15)                   -0.148     -0.377     ss_cold
-offset step sigma, 30 samples (mV)              <= 1.5                   1.02       1.02       tt
-supply current (uA)                             <= 350        195        246        256        ss_hot
-output pair's least current over VCM (uA)                                65.9       59.8       ss_cold
+phase margin, follower (deg)                    >= 55         68.4       64.7       62.3       ff_cold
+gain margin, follower (dB)                                    14.0       12.1       11.3       ff_cold
+DC gain at mid common mode (dB)                 >= 80         93.0       96.9       82.9       ff_hot
+DC gain, every corner at 2.5 V (dB)             >= 80         93.7       99.3       85.0       ff_hot
+swing to VDD (mV)                               <= 150        12.4       24.9       32.4       ss_hot
+swing to VSS (mV)                               <= 150        12.8       9.0        12.2       ss_hot
+offset sigma, 30 samples (mV)                   <= 3          1.88       0.90       0.90       tt
+offset step across the handover (mV)            (0.15)                   -0.144     -0.401     ss_cold
+offset step sigma, 30 samples (mV)              <= 1.5                   1.22       1.22       tt
+supply current (uA)                             <= 350        195        248        258        ss_hot
+output pair's least current over VCM (uA)                                68.5       62.6       ss_cold
 input pairs' largest VDS (V)                                             2.39       3.07       ff_cold
-power-down current (uA)                         <= 1          0.004      0.010      0.013      ss_hot
-settling of a 0.2 V to VDD - 0.2 V step (us)    <= 2          0.62       0.61       0.73       ff_hot
-settling of a 0.3 V step near a rail (us)                     0.18       0.21       0.24       ss_hot
-wake-up (us)                                    <= 10         1.60       2.93       3.18       ss_hot
-input-stage current (uA)                        <= 55         52.3       51.2       53.1       ff_cold
+power-down current (uA)                         <= 1          0.004      0.011      0.013      ss_hot
+settling of a 0.2 V to VDD - 0.2 V step (us)    <= 2          0.62       0.61       0.68       ff_hot
+settling of a 0.3 V step near a rail (us)                     0.18       0.22       0.25       ss_hot
+wake-up (us)                                    <= 10         1.60       3.04       3.30       ss_cold
+input-stage current (uA)                        <= 55         52.3       51.1       53.1       ff_cold
 input noise at 1 kHz (nV/rtHz)                  (<= 60)       161        103.7      121.1      ff_hot
-model UGF error against the transistors (%)     <= 10         3.55       2.23       5.02       ss_cold
-model least UGF (MHz)                           >= 3          4.24       4.18       3.55       ss_hot
-THD on the model, 1 kHz follower (dB)           (<= -60)      -97.1      -90.0      -79.5      ss_cold
-least pair fT over the largest UGF              >= 3                     3.87       3.17       ff_cold
-bottom mirror's pole over the largest UGF       >= 2.7                   3.30       2.85       ff_cold
+model UGF error against the transistors (%)     <= 10         3.55       2.41       5.69       ss_cold
+model least UGF (MHz)                           >= 3          4.24       4.13       3.51       ss_hot
+THD on the model, 1 kHz follower (dB)           (<= -60)      -97.1      -90.2      -79.0      ss_cold
+least pair fT over the largest UGF              >= 3                     3.91       3.20       ff_cold
+bottom mirror's pole over the largest UGF       >= 2.7                   3.26       2.83       ff_cold
 ==============================================  ============  =========  =========  =========  ==========
 
 The supply-current row holds at tt alone; its worst value is that of the supply bench at the other corners. The
@@ -88,7 +91,9 @@ pair_ft_ratio, mirror_pole_ratio, offset_step and offset_step_sigma), and the fi
 four. offset_step is a stretch row (its limit in brackets), missed at ss_cold and ff_cold (see Offset across the
 handover). The output pair's current and the pairs' drain-source voltage have no row.
 
-Against the CI run at 822c0dc, before the modes, the least phase margin fell from 68.2 to 63.6 degrees (ff_cold)
+Drawing the bias, summing and output stages took the least phase margin from 63.6 to 62.3 degrees (ff_cold) and
+the least UGF from 3.49 to 3.44 MHz (ss_hot), against the CI run at 1793a0a, where only the input stage was
+extracted (see Schematic and whole extraction). Against the CI run at 822c0dc, before the modes, the least phase margin fell from 68.2 to 63.6 degrees (ff_cold)
 and the least gain margin from 14.6 dB (ff_hot) to 11.2 dB (ff_cold), through the gate capacitors that keep LP
 from ringing (doc/failures.rst, "Low-power ring of the cascoded Miller loops"). The DC gain at ff_hot reads 82.6
 dB against 92.0 dB, because the old figure came from a net conductance near zero on the gate nodes, which the
@@ -369,6 +374,67 @@ VSS     191.90 to 197.90   TopMetal1
 
 Every pin starts at the cell's left edge. The rest of the cell is covered by obstructions on every
 layer up to TopMetal1, and TopMetal2 is free over the whole macro.
+
+Schematic and whole extraction
+------------------------------
+
+Every row at tt on the schematics (every block, no wiring) and on the whole extraction (every block drawn, with
+its wiring capacitance), both from `make compare-tt` at commit ecb3263 outside CI, beside the worst value over
+the corners where CI runs the row and the corner where it lies, from the CI run at ecb3263. LP rows are read at
+tt with LP high. Rows that CI runs at one or two corners (phase_margin_shared at ff_cold, the LP openloop rows at
+ss_hot and ff_hot, phase_margin_lp at ff_cold, startup_lp and mode_change at ss_hot) are read at tt by
+compare-tt alone.
+
+===================  ====================  =============  =============  ======  =======
+Row                  Limit                 Schematic, tt  Extracted, tt  Worst   at     
+===================  ====================  =============  =============  ======  =======
+ugf_ratio            <= 1.5                1.254          1.253          1.310   ss_cold
+ugf_min              >= 3 MHz              4.160          4.093          3.443   ss_hot
+phase_margin         >= 55 deg             66.77          64.67          62.30   ff_cold
+dc_gain              >= 80 dB              96.84          96.85          82.87   ff_hot
+swing_high           <= 150 mV             24.91          24.91          32.39   ss_hot
+swing_low            <= 150 mV             8.953          8.953          12.19   ss_hot
+offset_sigma         <= 3 mV               1.104          0.9            0.9     tt
+supply_current       <= 350 uA             248.4          248.4          248.4   tt
+buffer_typical       <= 2 us               0.599          0.607          0.607   tt
+buffer               <= 2 us               0.599          0.607          0.685   ff_hot
+startup              <= 10 us              2.921          3.044          3.297   ss_cold
+model_ugf            <= 10 %               2.496          2.411          5.686   ss_cold
+noise_1k             <= 60 nV/rtHz         103.8          103.7          121.1   ff_hot
+thd                  <= -60 dB             -90.16         -90.18         -78.97  ss_cold
+istage_current       <= 55 uA              51.10          51.10          53.06   ff_cold
+pd_current           <= 1 uA               0.00823        0.0106         0.0134  ss_hot
+model_ugf_min        >= 3 MHz              4.182          4.131          3.507   ss_hot
+pair_ft_ratio        >= 3                  3.734          3.912          3.198   ff_cold
+mirror_pole_ratio    >= 2.7                3.406          3.257          2.833   ff_cold
+offset_step          >= -0.15, <= 0.15 mV  -0.144         -0.144         -0.401  ss_cold
+offset_step_sigma    <= 1.5 mV             1.095          1.217          1.217   tt
+dc_gain_low_supply   >= 80 dB              99.32          99.31          85.03   ff_hot
+pd_leakage_out       <= 10 nA              0.00466        0.0034         0.49    ff_hot
+pd_leakage_in        <= 1 nA               0.244          0.271          0.649   ff_hot
+handover             <= 10 us              2.919          3.047          3.299   ss_cold
+handover_nodes       <= 0.1 V              0.0814         0.0819         0.0941  ss_hot
+handover_stage       <= 55 uA              50.96          50.96          52.91   ff_cold
+handover_asleep      <= 1 uA               0.0121         0.0147         0.0226  ff_hot
+phase_margin_shared  >= 55 deg             64.80          62.54          60.22   ff_cold
+ugf_ratio_lp         <= 1.5                1.302          1.304          1.341   ff_hot
+ugf_min_lp           >= 0.75 MHz           1.591          1.554          1.205   ss_hot
+dc_gain_lp           >= 80 dB              98.25          98.22          89.85   ff_hot
+phase_margin_lp      >= 55 deg             71.11          68.91          66.79   ff_cold
+buffer_lp            <= 8 us               1.801          1.864          2.232   ff_hot
+swing_high_lp        <= 150 mV             24.35          24.35          31.76   ss_hot
+swing_low_lp         <= 150 mV             8.728          8.728          11.78   ss_hot
+supply_current_lp    <= 70 uA              67.44          67.44          67.44   tt
+offset_sigma_lp      <= 3 mV               0.862          0.708          0.708   tt
+startup_lp           <= 10 us              5.076          5.346          5.836   ss_hot
+mode_change          <= 10 us              2.521          2.605          3.225   ss_hot
+===================  ====================  =============  =============  ======  =======
+
+The extraction costs the follower 2.1 degrees of phase margin at tt (2.2 in LP) and the sleeping-buffer case
+2.3 degrees, and the least UGF falls by 1.6 % (2.3 % in LP). The DC rows (supply, swing, the stage currents)
+do not see the wiring and read the same. The two sigma rows differ by more than the wiring would explain. Over
+30 samples a sigma has a standard error of about 13 %, and the per-finger netlist draws its mismatch for other
+instances than the schematic does. noise_1k and offset_step are stretch rows, missed as before.
 
 Input stage layout
 ------------------

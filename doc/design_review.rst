@@ -8,7 +8,8 @@ first cut's benches, and findings 17 and 18 from the noise attempts (doc/failure
 the review of the plan for the quiet redesign, findings 19 to 21 from the redesign's own attempts, findings C1 to
 C5 from the review of the plan for the modes and views, findings 22 to 25 from the repairs after the quiet redesign
 (its traces and the offset step's attempts), findings D1 to D5 from the review of the changed plan for the modes (a
-cascode on the class-AB NMOS and the replicas' LP triode legs), and findings 26 to 29 from the modes' own runs. The
+cascode on the class-AB NMOS and the replicas' LP triode legs), findings 26 to 29 from the modes' own runs, and
+findings 30 to 37 from drawing the whole buffer. The
 table keeps each finding's failing case, its severity, what was done, and the bench, test or run that covers it.
 "Run" means the bench ran at all five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) in `signoff run
 signoff/rrbuf.toml`, with the drawn input stage extracted and the other three blocks as schematic, unless the row
@@ -197,9 +198,10 @@ or another run.
    * - B5
      - once rrbuf_out is drawn and simulated from its extraction, the miller_size patch reaches no deck
      - serious
-     - not yet due: rrbuf_out is still a schematic, so the patch still reaches every deck. It must patch the
-       drawing too, with build = "make layout", when rrbuf_out is drawn
-     - faults check, run (miller_size and miller_size_model)
+     - the patch draws both Miller capacitors at twice their area in layout/rrbuf_out.tcl and in
+       spice/rrbuf_out.spice alike, and both fault entries rebuild the layout (build = "make layout")
+     - faults check, run at ecb3263: miller_size fails ugf_min (1.80 MHz at ss_hot) and miller_size_model
+       fails model_ugf_min (1.81 MHz at ss_hot), on the whole extraction
    * - 19
      - ff_cold, openloop deck: Newton, gmin and source stepping fail, because their paths pass through states
        with both current switches on, and the transient fallback cannot settle the 1e-7 Hz servo, so OUT ends
@@ -392,65 +394,149 @@ or another run.
      - the startup, modes and handover posts hold the stage to 5.5 Iref of the mode in force (13.75 uA in LP,
        55 uA at full power). The LP stage settles at 13.07 uA at most (ff_cold, input VDD - 0.2 V)
      - startup bench in LP and modes bench, run; tests of both posts in both modes
+   * - 30
+     - lp_summing once rrbuf_sum is drawn: the patch edits only the schematic, which no deck simulates, and its
+       context no longer matches the single-finger units, so the fault would error instead of being caught
+     - serious
+     - the patch draws the six more VBN units and the LP switch in the class-AB NMOS row and adds them to the
+       schematic alike (build = "make layout"); LVS of the patched copy matches
+     - faults check, run at ecb3263: supply_current_lp reads 81.5 uA at tt against 70
+   * - 31
+     - pd_pulloff once rrbuf_out is drawn: the same as finding 30 for the pull-off on VGP
+     - serious
+     - the patch ties the pull-off's drain to VDD in the drawing and the schematic alike (build = "make
+       layout"). It is still not caught (finding D3)
+     - faults check, run at ecb3263: OUT leaks 0.71 nA at ff_hot against 0.49 nA; open in signoff/pending
+   * - 32
+     - supply bench on the extracted summing stage: the block shares came from the terminal currents of named
+       devices, which the extraction renumbers, so supply_current, pd_current and supply_current_lp got no
+       value
+     - serious (rows unmeasured)
+     - the summing share is the current of the block's own supply pin (class-AB stacks included); the
+       class-AB share is no longer printed
+     - supply bench, run; its tests on the stand-in
+   * - 33
+     - a 34 um Miller capacitor: Magic's cap_cmim generator draws at most 30 um a side
+     - minor
+     - each Miller capacitor is two 24.03 um units, within 0.1 % of the plate, as two instances in the
+       schematic
+     - LVS of rrbuf_out, run; fault miller_plate (one unit's top plate off its strap) fails LVS
+   * - 34
+     - bent rppd: Magic's snake generator leaves the last end contact unconnected (the resistor extracts
+       open) and counts each bend as 0.53 um to 0.88 um more length, 1.3 % over the schematic
+     - serious (LVS)
+     - the bias block paints the missing poly and draws its fingers that much shorter; the summing stage
+       takes its bent rppd from the PDK's KLayout PCell (layout/rppd.py), which carries its own EXTBlock
+     - LVS of rrbuf_bias and rrbuf_sum, run
+   * - 35
+     - CI time of the whole extraction: one device per drawn finger (319 in all) and 1,069 wiring capacitors;
+       the openloop bench took 17.9 minutes in CI against 10.3 with the input stage alone extracted (runs at
+       ecb3263 and 6ad402c)
+     - serious (budget)
+     - finger counts chosen for it (the top sources five 64 um fingers, the cascodes four, dummies single
+       fingers), the fault pd_ignored aimed at the short leakage bench, and one row on the whole extraction
+       (the loopgain deck of signoff/rrbuf_macro.toml)
+     - CI's CPU time, run at ecb3263: 137.1 CPU-minutes (CPU time of CI, below)
+   * - 36
+     - top cell: straps of two blocks in one column fall 0.5 um apart, and a strap or a TopMetal1 line may
+       cross a block's MIM capacitors
+     - serious (short)
+     - the input stage is shifted in its column, and layout/rrbuf.tcl stops with an error when two straps of
+       different nets come within 0.85 um or a strap or line crosses a block's Metal5 or TopMetal1
+     - DRC and LVS of the top cell (signoff/rrbuf_macro.toml), run; fault out_strap (the Via4 under the OUT
+       strap left out) fails LVS
+   * - 37
+     - LP at ff_cold: the output pair idles at 21.5 uA against the 21.9 uA of out_quiescent_lp, and the LP
+       supply current read 70.98 uA, over 70 uA, with the input and output stages extracted and the other two
+       blocks as schematics (outside CI); no row holds it there (supply_current_lp holds at tt, 67.4 uA)
+     - minor (no row broken)
+     - none: the output pair's fingers now match the class-AB replica units, which raised its idle current
+       by about 3 %
+     - outstage bench of signoff/rrbuf_out.toml, run; supply bench in LP at ff_cold, outside CI, not rerun on
+       the whole extraction
 
 CPU time of CI
 --------------
 
-`.ci/run` in a fresh clone at commit 1793a0a, with an empty HOME, took 16 min 29 s on 8 cores and 75.4
-CPU-minutes (user 4489 s, sys 34 s, from `time`). The same run at 6ad402c, whose netlists, benches and figures
-are the same (later commits touch the posts' column reading and the documents), took 17 min 9 s and 80.2
-CPU-minutes (user 4778 s, sys 36 s), so this machine varies by about 6 % between runs. By the ratio of the two
-machines on the same netlists (110 and 179 CPU-minutes), the slower run is about 131 CPU-minutes on the slower
-machine, inside the 150 that keeps a 2-core machine under 120 minutes. Before the modes, at 822c0dc, CI took 43.4
-CPU-minutes. A run at 2f69b61 with every LP row at all five corners and both modes in the openloop and loopgain
-decks took 93.6 CPU-minutes (about 152 on the slower machine), which is why the LP rows that bind at one or two
-corners run only there. The table below was written by doc/cpu.tcl (`make cpu`) from the run folders of the run
-at 6ad402c. Each run's minutes are its wall time, from its first file written to its last. The two
-configurations and the tests ran side by side on 8 cores, so runs shared cores at times and the table adds up to
-95.6 minutes against the 80.2 that `time` measured. The tests, the model's testbench and the layout took the
-rest of the CPU time.
+`.ci/run` in a fresh clone at commit ecb3263, with an empty HOME, took 27 min 42 s on 8 cores and 137.1
+CPU-minutes (user 8149 s, sys 74 s, from `time`), with every block drawn and every bench simulating the whole
+extraction. That is under the 150 CPU-minutes of finding C5 on this machine, with 13 minutes to spare; by the
+ratio of the two machines on the same netlists (110 and 179 CPU-minutes) it would be about 223 CPU-minutes on
+the slower one. Before the blocks were drawn, at 6ad402c, CI took 17 min 9 s and 80.2 CPU-minutes (user 4778 s,
+sys 36 s), and at 1793a0a 75.4 CPU-minutes on the same netlists, so this machine varies by about 6 % between
+runs. Before the modes, at 822c0dc, CI took 43.4 CPU-minutes. The table below was written by doc/cpu.tcl (`make
+cpu`) from the run folders of the run at ecb3263. Each run's minutes are its wall time, from its first file
+written to its last. The configurations and the tests ran side by side on 8 cores, so runs shared cores at
+times and the table adds up to 175.7 minutes against the 137.1 that `time` measured. The tests, the model's
+testbench and the layout took the rest of the CPU time.
 
 ==================  ==========================================  ======  ========
 Configuration       Group                                         Runs   Minutes
 ==================  ==========================================  ======  ========
-rrbuf               fault lp_summing (supply)                        1       0.6
-rrbuf               fault miller_size (openloop)                     5       7.6
-rrbuf               fault miller_size_model (model)                  5      14.6
-rrbuf               fault pd_ignored (supply)                        5       5.2
-rrbuf               fault pd_pulloff (leakage)                       5       1.3
-rrbuf               handover                                         5       4.7
-rrbuf               istage                                           5       0.7
-rrbuf               leakage                                          5       0.7
-rrbuf               loopgain                                         6       6.8
-rrbuf               loopgain_shared                                  1       2.5
-rrbuf               model                                            5       8.5
-rrbuf               modes                                            1       0.6
-rrbuf               noise                                            5       0.2
-rrbuf               offset                                          65       9.0
-rrbuf               openloop                                        10      10.3
-rrbuf               startup                                          6       8.9
-rrbuf               step                                            10       4.5
-rrbuf               supply                                           6       3.7
-rrbuf               swing                                           10       2.3
-rrbuf               all                                                     92.8
-rrbuf_input         check drc                                        1       0.2
-rrbuf_input         check lock                                       1       0.0
+rrbuf               fault lp_summing (supply)                        1       1.5
+rrbuf               fault miller_size (openloop)                     5      11.7
+rrbuf               fault miller_size_model (model)                  5      20.3
+rrbuf               fault pd_ignored (leakage)                       5       2.8
+rrbuf               fault pd_pulloff (leakage)                       5       2.4
+rrbuf               handover                                         5       7.7
+rrbuf               istage                                           5       1.2
+rrbuf               leakage                                          5       1.1
+rrbuf               loopgain                                         6      13.3
+rrbuf               loopgain_shared                                  1       5.0
+rrbuf               model                                            5      11.3
+rrbuf               modes                                            1       1.1
+rrbuf               noise                                            5       0.3
+rrbuf               offset                                          65      17.9
+rrbuf               openloop                                        10      17.9
+rrbuf               startup                                          6      15.8
+rrbuf               step                                            10       8.2
+rrbuf               supply                                           6       6.0
+rrbuf               swing                                           10       5.4
+rrbuf               all                                                    150.9
+rrbuf_input         check drc                                        1       0.3
 rrbuf_input         check lvs                                        1       0.0
 rrbuf_input         check pex                                        1       0.0
-rrbuf_input         fault mirror_output (gm)                         5       0.8
-rrbuf_input         gm                                               5       1.2
+rrbuf_input         fault mirror_output (gm)                         5       1.2
+rrbuf_input         gm                                               5       1.5
 rrbuf_input         rules                                            5       0.6
-rrbuf_input         all                                                      2.8
-every one           all                                                     95.6
+rrbuf_input         all                                                      3.7
+rrbuf_bias          bias                                             5       0.2
+rrbuf_bias          check drc                                        1       0.1
+rrbuf_bias          check lock                                       1       0.0
+rrbuf_bias          check lvs                                        1       0.1
+rrbuf_bias          check pex                                        1       0.0
+rrbuf_bias          rules                                            5       0.2
+rrbuf_bias          all                                                      0.7
+rrbuf_sum           check drc                                        1       0.4
+rrbuf_sum           check lvs                                        1       0.2
+rrbuf_sum           check pex                                        1       0.2
+rrbuf_sum           rules                                            5       0.7
+rrbuf_sum           sum                                              7       0.8
+rrbuf_sum           all                                                      2.2
+rrbuf_out           check drc                                        1       0.3
+rrbuf_out           check lvs                                        1       0.0
+rrbuf_out           check pex                                        1       0.0
+rrbuf_out           outstage                                         5       1.6
+rrbuf_out           rules                                            5       0.0
+rrbuf_out           all                                                      2.1
+rrbuf_macro         check drc                                        1       1.0
+rrbuf_macro         check lef                                        1       0.1
+rrbuf_macro         check lvs                                        1       0.6
+rrbuf_macro         check pex                                        1       0.3
+rrbuf_macro         loopgain_macro                                   5      12.4
+rrbuf_macro         rules                                            5       1.8
+rrbuf_macro         all                                                     16.1
+every one           all                                                    175.7
 ==================  ==========================================  ======  ========
 
-What moved since 822c0dc:
+What moved since 6ad402c, when only the input stage was extracted:
 
-- The LP rows add their own runs: the openloop deck at ss_hot and ff_hot, the loopgain deck at ff_cold, the
-  step and swing decks at every corner, the supply deck at tt, 30 offset samples at tt, and the startup deck at
-  ss_hot. The new benches (leakage, handover, loopgain_shared at ff_cold, modes at ss_hot) add about 8 minutes.
-- The miller_size_model fault now runs the model bench to its end at every corner. Since the gate capacitors,
-  the doubled Miller capacitors leave the transimpedance flat at the fit's reference, and the fit takes that as
-  no second pole instead of failing (model/params.tcl). Its wall minutes are inflated by the cores it shared.
-- The model bench still runs the openloop sweep again, about 35 s a corner, because a bench cannot read another
-  bench's folder, and so does its fault.
+- Every bench of signoff/rrbuf.toml simulates 319 extracted devices and 1,069 wiring capacitors, where the
+  schematic bias, summing and output stages had about 100 devices, so each run takes 70 % to 100 % longer
+  (openloop 10.3 to 17.9 minutes, startup 8.9 to 15.8, offset 9.0 to 17.9).
+- The drawn blocks bring four small configurations (about 1 to 4 minutes each) and signoff/rrbuf_macro.toml,
+  whose loopgain deck on the whole extraction at five corners takes 12.4 minutes.
+- The fault pd_ignored now fails the leakage row (2.8 minutes) instead of pd_current on the supply bench (5.2
+  minutes at 6ad402c; not run on the whole extraction).
+- The model bench still runs the openloop sweep again, because a bench cannot read another bench's folder, and
+  so does its fault miller_size_model, now the largest item at 20.3 minutes.
