@@ -47,9 +47,8 @@ proc union {a b} {
 }
 
 
-# Reads a generated cell back from its .mag file: the bounding box, the
-# source/drain via columns and the gate strip, all in um from the cell origin.
-proc unit_geometry {name} {
+# Rectangles by layer and label positions of a saved cell's .mag file, in um
+proc mag_rects {name} {
     set channel [open $name.mag r]
     set text [read $channel]
     close $channel
@@ -57,17 +56,36 @@ proc unit_geometry {name} {
     if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
         set scale [expr {0.01 * $numerator / double($denominator)}]
     }
-    # the box leaves out the wells, so that neighbouring units share one
+    set rects [dict create]
+    set labels [dict create]
     set layer ""
-    set bbox {}
-    set vias {}
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} continue
-        set rect [lmap value [list $a $b $c $d] {expr {$value * $scale}}]
-        if {$layer ni {nwell pwell checkpaint}} {set bbox [union $bbox $rect]}
-        if {$layer eq "via1"} {lappend vias $rect}
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend rects $layer [lmap value [list $a $b $c $d] {expr {$value * $scale}}]
+        } elseif {[regexp {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $line -> a b text]} {
+            dict set labels $text [list [expr {$a * $scale}] [expr {$b * $scale}]]
+        }
     }
+    return [list $rects $labels]
+}
+
+# A unit's box leaves out the wells, so that neighbouring units share one
+proc unit_bbox {rects} {
+    set bbox {}
+    dict for {layer list} $rects {
+        if {$layer in {nwell pwell checkpaint}} continue
+        foreach rect $list {set bbox [union $bbox $rect]}
+    }
+    return $bbox
+}
+
+# Reads a generated cell back from its .mag file: the bounding box, the
+# source/drain via columns and the gate strip, all in um from the cell origin.
+proc unit_geometry {name} {
+    lassign [mag_rects $name] rects
+    set bbox [unit_bbox $rects]
+    set vias [expr {[dict exists $rects via1] ? [dict get $rects via1] : {}}]
 
     # via pieces that share an x range form one column
     set columns {}

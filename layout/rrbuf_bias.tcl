@@ -5,39 +5,12 @@ begin_cell rrbuf_bias
 
 # Block procedures
 
-# Rectangles by layer and label positions of a generated cell's .mag file, in um
-proc mag_rects {name} {
-    set channel [open $name.mag r]
-    set text [read $channel]
-    close $channel
-    set scale 0.01
-    if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
-        set scale [expr {0.01 * $numerator / double($denominator)}]
-    }
-    set rects [dict create]
-    set labels [dict create]
-    set layer ""
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend rects $layer [lmap value [list $a $b $c $d] {expr {$value * $scale}}]
-        } elseif {[regexp {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $line -> a b text]} {
-            dict set labels $text [list [expr {$a * $scale}] [expr {$b * $scale}]]
-        }
-    }
-    return [list $rects $labels]
-}
-
 # The geometry that unit_geometry gives, for devices whose via columns are
 # shorter than 1 um: Via1 pieces that start at the lowest Via1 edge are the
 # columns, the rest is the gate strip.
 proc small_geometry {name} {
     lassign [mag_rects $name] rects
-    set bbox {}
-    dict for {layer list} $rects {
-        if {$layer in {nwell pwell checkpaint}} continue
-        foreach rect $list {set bbox [union $bbox $rect]}
-    }
+    set bbox [unit_bbox $rects]
     set vias [lsort -real -index 0 [dict get $rects via1]]
     set bottom [tcl::mathfunc::min {*}[lmap rect $vias {lindex $rect 1}]]
     set columns {}

@@ -16,22 +16,11 @@ proc short_unit {name type w l drop} {
         topc 1 botc 0 conn_gates 1 viasrc 70 viadrn 70 viagate 100]]
     sg13g2::${type}_draw $params
     save $name
-    set channel [open $name.mag r]
-    set text [read $channel]
-    close $channel
-    regexp {magscale (\d+) (\d+)} $text -> numerator denominator
-    set scale [expr {0.01 * $numerator / double($denominator)}]
-
-    set layer ""
-    set bbox {}
+    lassign [mag_rects $name] rects
+    set bbox [unit_bbox $rects]
     set columns {}
     set gate {}
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} continue
-        set rect [lmap value [list $a $b $c $d] {expr {$value * $scale}}]
-        if {$layer ni {nwell pwell checkpaint}} {set bbox [union $bbox $rect]}
-        if {$layer ne "via1"} continue
+    foreach rect [dict get $rects via1] {
         lassign $rect x1 y1 x2 y2
         if {$y2 - $y1 > 0.5} {
             # the generator writes a column as abutting pieces

@@ -17,37 +17,20 @@ proc small_unit {name type w l nf span} {
     sg13g2::${type}_draw $params
     save $name
 
-    set channel [open $name.mag r]
-    set text [read $channel]
-    close $channel
-    set scale 0.01
-    if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
-        set scale [expr {0.01 * $numerator / double($denominator)}]
-    }
-    set layer ""
+    lassign [mag_rects $name] rects
     set columns {}
     set gate {}
     set first_gate {}
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {$layer ne "via1" || ![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} continue
-        lassign [lmap value [list $a $b $c $d] {expr {$value * $scale}}] x1 y1 x2 y2
+    foreach rect [dict get $rects via1] {
+        lassign $rect x1 y1 x2 y2
         if {($y1 + $y2) / 2.0 < $w / 2.0} {
-            lappend columns [list $x1 $y1 $x2 $y2]
+            lappend columns $rect
         } else {
-            set gate [union $gate [list $x1 $y1 $x2 $y2]]
-            if {![llength $first_gate] || $x1 < [lindex $first_gate 0]} {set first_gate [list $x1 $y1 $x2 $y2]}
+            set gate [union $gate $rect]
+            if {![llength $first_gate] || $x1 < [lindex $first_gate 0]} {set first_gate $rect}
         }
     }
-
-    # the box leaves out the wells, as unit_geometry does
-    set bbox {}
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} continue
-        if {$layer in {nwell pwell checkpaint}} continue
-        set bbox [union $bbox [lmap value [list $a $b $c $d] {expr {$value * $scale}}]]
-    }
+    set bbox [unit_bbox $rects]
 
     # merge via pieces of one column, then extend each column's Metal2 down
     set merged {}
