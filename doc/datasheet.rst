@@ -214,8 +214,10 @@ The power-down rows are pd_current, pd_leakage_out and pd_leakage_in; the wake-u
 slower of its two cases (see Power-down).
 
 CI runs the LP openloop rows at ss_hot and ff_hot, the LP phase margin at ff_cold and the LP wake-up at
-ss_hot, where each binds; the LP column's other corners come from the CI run at 2f69b61, and `make lp-corners`
-(run once at 19cabb1, outside CI) gave the same figures.
+ff_hot, where each binds; the LP column's other corners come from the CI run at 2f69b61. On the whole
+extraction, `make lp-corners` (run outside CI at commit ecb3263) confirms those corners except the LP wake-up,
+which is slowest at ff_hot (6.68 us, after a PD release with the input at 0.2 V) and not at ss_hot (5.84 us),
+so the startup_lp row now runs at ff_hot (design review, finding 38).
 
 FB - VGN at VCM = VDD (openloop bench, V):
 
@@ -806,23 +808,23 @@ Range crossings
 `make crossings` runs the openloop, loopgain, step, istage, startup and swing benches once, outside CI, at the
 corners that the ranges allow beyond the five sign-off corners: ff at 2.5 V and 85 C, ss at 3.6 V and -40 C, ss
 at 2.5 V and 85 C with bcs passives, and ff at 3.6 V and -40 C with wcs passives. It simulates the extracted core
-as the sign-off run does. Run on the netlists of commit db7cb9e, every figure met its limit:
+as the sign-off run does. Run outside CI on the whole extraction at commit ecb3263, every figure met its limit:
 
 ==================  ========  =======  ======  ======  =======  =======  ======  ========
 Crossing            UGF min   ratio    a0      PM      settle   wake     istage  swing
                     (MHz)              (dB)    (deg)   (us)     (us)     (uA)    (mV)
 ==================  ========  =======  ======  ======  =======  =======  ======  ========
-ff, 2.5 V, 85 C     4.54      1.16     87.0    67.9    0.53     2.90     50.4    24.4
-ss, 3.6 V, -40 C    4.30      1.24     99.0    72.2    0.67     2.90     52.5    29.8
-ss, bcs, 85 C       4.38      1.29     98.7    68.1    0.51     3.02     50.0    32.4
-ff, wcs, -40 C      4.52      1.25     106.8   71.5    0.96     2.76     53.1    19.1
+ff, 2.5 V, 85 C     4.40      1.18     85.0    63.6    0.56     2.77     50.3    24.1
+ss, 3.6 V, -40 C    4.24      1.25     97.8    68.8    0.61     3.11     52.4    29.4
+ss, bcs, 85 C       4.26      1.30     98.9    63.5    0.54     3.00     49.9    32.1
+ff, wcs, -40 C      4.46      1.26     95.5    68.2    0.78     2.89     53.1    18.7
 ==================  ========  =======  ======  ======  =======  =======  ======  ========
 
 The UGF columns are the openloop reading. The follower loop's own reading (loopgain bench) is lowest at ss with
-bcs passives and 85 C: 3.90 MHz at least and a ratio of 1.411. The step at ff with wcs passives and -40 C
-settles in 0.96 us, the longest of all runs, with DP2 rising to 1.82 V during the slew. The first cut's
-crossing runs gave 81.8 dB of DC gain at ff, 2.5 V and 85 C; the redesign gives 87.0 dB there, and the project
-row dc_gain_low_supply holds the gain at 2.5 V at every sign-off corner.
+bcs passives and 85 C: 3.22 MHz at least and a ratio of 1.67 (finding 29). The step at ff with wcs passives and
+-40 C settles in 0.78 us, the longest of all runs. The first cut's crossing runs gave 81.8 dB of DC gain at ff,
+2.5 V and 85 C; the whole extraction gives 85.0 dB there, and the project row dc_gain_low_supply holds the gain
+at 2.5 V at every sign-off corner.
 
 Sizing
 ------

@@ -9,7 +9,7 @@ the review of the plan for the quiet redesign, findings 19 to 21 from the redesi
 C5 from the review of the plan for the modes and views, findings 22 to 25 from the repairs after the quiet redesign
 (its traces and the offset step's attempts), findings D1 to D5 from the review of the changed plan for the modes (a
 cascode on the class-AB NMOS and the replicas' LP triode legs), findings 26 to 29 from the modes' own runs, and
-findings 30 to 37 from drawing the whole buffer. The
+findings 30 to 38 from drawing the whole buffer. The
 table keeps each finding's failing case, its severity, what was done, and the bench, test or run that covers it.
 "Run" means the bench ran at all five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) in `signoff run
 signoff/rrbuf.toml`, with the drawn input stage extracted and the other three blocks as schematic, unless the row
@@ -454,6 +454,13 @@ or another run.
        by about 3 %
      - outstage bench of signoff/rrbuf_out.toml, run; supply bench in LP at ff_cold, outside CI, not rerun on
        the whole extraction
+   * - 38
+     - LP wake-up from a PD release at ff_hot with the input at 0.2 V: 6.68 us on the whole extraction against
+       4.85 us on the schematics (make lp-corners and one schematic startup run at ff_hot, both at ecb3263
+       outside CI), so the row's binding corner moved from ss_hot (5.84 us) to ff_hot
+     - minor (no row broken; limit 10 us)
+     - startup_lp now runs at ff_hot, where it binds. Which wired node slows the low-input case was not traced
+     - startup bench in LP at ff_hot, run; `make lp-corners` for all five corners
 
 CPU time of CI
 --------------

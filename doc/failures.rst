@@ -607,3 +607,12 @@ its extraction, so the patch changed nothing that ran; its context also no longe
 capacitors were gone. The patch now ties the pull-off's drain to VDD in the drawing and in the schematic alike
 (build = "make layout"), so LVS still matches and the extraction loses the pull-off. It is still not caught,
 for the reason given under "Planted fault pd_pulloff not caught".
+
+Outside-CI configurations left on the schematic blocks
+------------------------------------------------------
+
+benches/crossings.toml and benches/nqs.toml listed only rrbuf_input with its layout, so after the other three
+blocks were drawn a first `make crossings` on this step's netlists simulated them as schematics while its
+figures read as the drawn buffer's. Both files now list the four drawn blocks as signoff/rrbuf.toml does, a
+test in tests/make.test compares their drawn cells with that file's, and the crossings and the NQS run were
+made again.

@@ -35,57 +35,64 @@ pair that is left runs at four times its mid-range current and the sum sqrt(Ip) 
 
 ## Results
 
-The input stage is drawn (layout/rrbuf_input.tcl, 70.3 um x 179.8 um, plotted in doc/layout.png) and is clean
-in the PDK's DRC and LVS. A real-number model (model/rrbuf.sv) stands in for the buffer at full power in chip
-simulations. The figures below come from the run `signoff run signoff/rrbuf.toml` in CI (`.ci/run` in a fresh
-clone at commit 1793a0a). It simulates the extracted input stage (wiring capacitance, 825 fF in all) with the
-schematic bias block, summing stage and output stage, at the five corners tt (3.0 V, 27 C), ss_cold (2.5 V,
--40 C), ss_hot (2.5 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), and runs the model with
-parameters from block runs of the same corner. That run ended SIGNOFF OPEN: every row is met, and the one open
-item is the planted fault pd_pulloff, which is not caught and stands in signoff/pending (see below).
-`signoff run signoff/rrbuf_input.toml`, the input stage's own sign-off (DRC, LVS, extraction, the gm bench and
-our own rule script), ended SIGNOFF PASS in the same CI run.
+Every block is drawn in Magic from the PDK's generators (layout/rrbuf_bias.tcl, rrbuf_input.tcl, rrbuf_sum.tcl,
+rrbuf_out.tcl), and the top cell rrbuf (layout/rrbuf.tcl) places them and joins them with Metal5 and TopMetal1
+straps: a hard macro of 421.4 um x 267.9 um (0.113 mm2), with its pins on TopMetal1 at the left edge and a LEF
+abstract in build/lef/rrbuf.lef (plotted in doc/rrbuf_layout.png). The figures below come from `.ci/run` in a
+fresh clone at commit ecb3263, where `signoff run signoff/rrbuf.toml` simulates the whole extraction (319
+devices and 6.3 pF of wiring capacitance) at the five corners tt (3.0 V, 27 C), ss_cold (2.5 V, -40 C), ss_hot
+(2.5 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), and runs the real-number model (model/rrbuf.sv)
+with parameters from block runs of the same corner. That run ended SIGNOFF OPEN: every row is met, and the one
+open item is the planted fault pd_pulloff, which is not caught and stands in signoff/pending (see below). The
+five configurations of the drawn cells (signoff/rrbuf_bias.toml, rrbuf_input.toml, rrbuf_sum.toml,
+rrbuf_out.toml and rrbuf_macro.toml for the top cell) ended SIGNOFF PASS in the same run: DRC in the PDK's deck,
+LVS, extraction, our own rule script, each block's own row, the top cell's LEF and its phase margin on the whole
+extraction, and a planted layout fault in each that fails LVS.
 
 | Row | Limit | Full power, worst | LP, worst | Status |
 | --- | --- | --- | --- | --- |
-| ugf_ratio (UGF max/min, VCM from VSS to VDD) | at most 1.5 | 1.312 (ss_hot) | 1.341 (ff_hot) | met |
-| ugf_min | at least 3 MHz (LP: 0.75 MHz) | 3.49 MHz (ss_hot) | 1.23 MHz (ss_hot) | met |
-| phase_margin (follower, input 0.15 V to VDD - 0.15 V) | at least 55 deg | 63.6 deg (ff_cold) | 68.6 deg (ff_cold) | met |
-| dc_gain (mid common mode, 1 Hz) | at least 80 dB | 82.6 dB (ff_hot) | 89.4 dB (ff_hot) | met |
-| swing_high | at most 150 mV | 32.9 mV (ss_hot) | 32.3 mV (ss_hot) | met |
-| swing_low | at most 150 mV | 12.1 mV (ss_hot) | 11.7 mV (ss_hot) | met |
-| offset_sigma (30 fixed-seed samples, tt) | at most 3 mV | 0.87 mV | 0.74 mV | met |
-| supply_current (tt) | at most 350 uA (LP: 70 uA) | 245.9 uA | 66.7 uA | met |
-| buffer (step settling to 1 mV; buffer_typical at tt) | at most 2 us (LP: 8 us) | 0.731 us (ff_hot) | 2.19 us (ff_hot) | met |
-| startup (wake-up) | at most 10 us | 3.18 us (ss_hot) | 5.49 us (ss_hot) | met |
-| model_ugf (model against transistors) | at most 10 % | 5.02 % (ss_cold) | | met |
+| ugf_ratio (UGF max/min, VCM from VSS to VDD) | at most 1.5 | 1.310 (ss_cold) | 1.341 (ff_hot) | met |
+| ugf_min | at least 3 MHz (LP: 0.75 MHz) | 3.44 MHz (ss_hot) | 1.21 MHz (ss_hot) | met |
+| phase_margin (follower, input 0.15 V to VDD - 0.15 V) | at least 55 deg | 62.3 deg (ff_cold) | 66.8 deg (ff_cold) | met |
+| dc_gain (mid common mode, 1 Hz) | at least 80 dB | 82.9 dB (ff_hot) | 89.9 dB (ff_hot) | met |
+| swing_high | at most 150 mV | 32.4 mV (ss_hot) | 31.8 mV (ss_hot) | met |
+| swing_low | at most 150 mV | 12.2 mV (ss_hot) | 11.8 mV (ss_hot) | met |
+| offset_sigma (30 fixed-seed samples, tt) | at most 3 mV | 0.90 mV | 0.71 mV | met |
+| supply_current (tt) | at most 350 uA (LP: 70 uA) | 248.4 uA | 67.4 uA | met |
+| buffer (step settling to 1 mV; buffer_typical at tt) | at most 2 us (LP: 8 us) | 0.685 us (ff_hot) | 2.23 us (ff_hot) | met |
+| startup (wake-up) | at most 10 us | 3.30 us (ss_cold) | 5.84 us (ss_hot) | met |
+| model_ugf (model against transistors) | at most 10 % | 5.69 % (ss_cold) | | met |
 | noise_1k (stretch) | at most 60 nV/rtHz | 121.1 nV/rtHz (ff_hot) | | missed, gates nothing |
-| thd (stretch, on the model) | at most -60 dB | -79.5 dB (ss_cold) | | met |
-| offset_step (stretch, the offset's change across the handover) | within 0.15 mV | -0.377 mV (ss_cold) | | missed, gates nothing |
-| offset_step_sigma (30 fixed-seed samples) | at most 1.5 mV | 1.02 mV | | met |
+| thd (stretch, on the model) | at most -60 dB | -79.0 dB (ss_cold) | | met |
+| offset_step (stretch, the offset's change across the handover) | within 0.15 mV | -0.401 mV (ss_cold) | | missed, gates nothing |
+| offset_step_sigma (30 fixed-seed samples) | at most 1.5 mV | 1.22 mV | | met |
 | istage_current | at most 55 uA | 53.1 uA (ff_cold) | | met |
 | pd_current | at most 1 uA | 0.013 uA (ss_hot) | | met |
-| dc_gain_low_supply (every corner at 2.5 V) | at least 80 dB | 84.8 dB (ff_hot) | | met |
-| model_ugf_min (the model's own least UGF) | at least 3 MHz | 3.55 MHz (ss_hot) | | met |
-| pair_ft_ratio (least pair fT over the largest UGF) | at least 3 | 3.17 (ff_cold) | | met |
-| mirror_pole_ratio (bottom mirror's pole over the largest UGF) | at least 2.7 | 2.85 (ff_cold) | | met |
-| mode_change (LP raised and lowered, three inputs) | at most 10 us | | 3.09 us (ss_hot) | met |
-| pd_leakage_out (OUT forced VSS to VDD in power-down) | at most 10 nA | 0.76 nA (ff_hot) | | met |
+| dc_gain_low_supply (every corner at 2.5 V) | at least 80 dB | 85.0 dB (ff_hot) | | met |
+| model_ugf_min (the model's own least UGF) | at least 3 MHz | 3.51 MHz (ss_hot) | | met |
+| pair_ft_ratio (least pair fT over the largest UGF) | at least 3 | 3.20 (ff_cold) | | met |
+| mirror_pole_ratio (bottom mirror's pole over the largest UGF) | at least 2.7 | 2.83 (ff_cold) | | met |
+| mode_change (LP raised and lowered, three inputs) | at most 10 us | | 3.23 us (ss_hot) | met |
+| pd_leakage_out (OUT forced VSS to VDD in power-down) | at most 10 nA | 0.49 nA (ff_hot) | | met |
 | pd_leakage_in (INP and INN in power-down) | at most 1 nA | 0.65 nA (ff_hot) | | met |
-| handover (shared node within 1 mV of the new input) | at most 10 us | 3.18 us (ss_cold) | | met |
-| handover_nodes (DN1, DN2, DP1, DP2, TN, TP beyond a rail) | at most 0.1 V | 0.093 V (ss_hot) | | met |
-| handover_stage, handover_asleep (no latched buffer) | 55 uA, 1 uA | 53.0 uA, 0.025 uA | | met |
-| phase_margin_shared (sleeping buffer on OUT, ff_cold) | at least 55 deg | 61.4 deg | | met |
-| gm_ratio (input stage alone, gm bench) | at most 1.5 | 1.271 (ss_hot) | | met |
-| latchup_tie_distance (LU.b by our own script) | at most 20 um | 14.3 um | | met |
-| wide_metal_spacing (by our own script) | 0 | 0 | | met |
+| handover (shared node within 1 mV of the new input) | at most 10 us | 3.30 us (ss_cold) | | met |
+| handover_nodes (DN1, DN2, DP1, DP2, TN, TP beyond a rail) | at most 0.1 V | 0.094 V (ss_hot) | | met |
+| handover_stage, handover_asleep (no latched buffer) | 55 uA, 1 uA | 52.9 uA, 0.023 uA | | met |
+| phase_margin_shared (sleeping buffer on OUT, ff_cold) | at least 55 deg | 60.2 deg | | met |
+| phase_margin_macro (top cell alone, signoff/rrbuf_macro.toml) | at least 55 deg | 61.8 deg (ff_cold) | | met |
+| gm_ratio (input stage alone, gm bench) | at most 1.5 | 1.269 (ss_hot) | | met |
+| bias_unit_error (bias block alone) | at most 10 % | 7.81 % (ff_cold) | | met |
+| sum_gain (summing stage alone, into the output gates) | at least 10 MOhm (LP: 65 MOhm) | 13.1 MOhm (ff_hot) | 156 MOhm (ff_hot) | met |
+| out_quiescent (output stage alone) | 40 uA to 175 uA (LP: 10 uA to 21.9 uA) | 71.9 uA to 78.7 uA | 17.9 uA to 21.5 uA | met |
+| latchup_tie_distance (LU.b by our own script, every drawn cell) | at most 20 um | 17.0 um (rrbuf_sum, rrbuf) | | met |
+| wide_metal_spacing (by our own script, every drawn cell) | 0 | 0 | | met |
 
 offset_step, offset_step_sigma, istage_current and the rows below it are the project's own. The LP column's
 limits are those of the project's LP rows (ugf_ratio_lp, ugf_min_lp, phase_margin_lp, dc_gain_lp, swing_high_lp,
 swing_low_lp, offset_sigma_lp, supply_current_lp, buffer_lp, startup_lp). CI runs the LP openloop rows at ss_hot
-and ff_hot, the LP phase margin at ff_cold, and the LP wake-up and the mode change at ss_hot, where each binds;
-the CI run at 2f69b61 ran them at all five corners on the same netlists, and `make lp-corners` (run once at
-19cabb1, outside CI) gave the same figures.
+and ff_hot, the LP phase margin at ff_cold, the LP wake-up at ff_hot and the mode change at ss_hot, where each
+binds: `make lp-corners`, run outside CI on the whole extraction at ecb3263, ran them at all five corners. It
+moved the LP wake-up's binding corner from ss_hot to ff_hot (6.68 us against 5.84 us), and the row followed.
 
 LP switches three more reference units in beside the reference diode, so every unit current falls to a quarter,
 while the VBP leg keeps its 5 uA for the wake-up. The degeneration resistors gain LP segments so that their drops
@@ -96,17 +103,18 @@ open-loop gain at low frequency at the fast corners. In power-down the folding n
 bias lines' pull-offs are slow and a clamp holds the P pairs' common source, so two buffers can share one
 sampling capacitor (datasheet, Low-power mode, Power-down and Shared node; doc/failures.rst has each attempt).
 
-The planted faults miller_size (least UGF 1.82 MHz on the transistors and 1.83 MHz on the model, at ss_hot),
-pd_ignored (205 uA to 221 uA in power-down), lp_summing (80.8 uA in LP at tt) and, on the drawn core,
-mirror_output (gm ratio 2.29 to 2.47) and mirror_unit (LVS) are caught. pd_pulloff, which leaves out the pull-off
-on the output PMOS's gate, is not caught: at the PD edge the top cascode carries VGP to VDD from the held folding
-node, so OUT leaks as in the design (1.04 nA against 0.76 nA at ff_hot). It stands in signoff/pending, and the
-design was not weakened to catch it. The follower loop's own UGF at the ends of its range reads 2.67 MHz at
-ss_hot since the gate capacitors came in; no row holds that reading (doc/design_review.rst, finding 29). CI takes
-16 min 29 s to 17 min 9 s on 8 cores and 75.4 to 80.2 CPU-minutes (doc/design_review.rst has the split by bench).
-The datasheet (doc/datasheet.rst) has every corner in both modes, the supply by block, the shared node, the
-offset across the handover, the noise breakdown and floor, both UGF readings, the model and its use in a chip
-simulation, and the layout.
+The planted faults miller_size (least UGF 1.80 MHz on the transistors and 1.81 MHz on the model, at ss_hot),
+pd_ignored (OUT forced in power-down draws 52 uA to 59 uA), lp_summing (81.5 uA in LP at tt), mirror_output (gm
+ratio 2.29 to 2.47) and the layout faults mirror_unit, bias_gate, sum_source, miller_plate and out_strap (each
+fails LVS) are caught. Every circuit fault in a drawn block patches the drawing and the schematic alike and
+rebuilds the layout. pd_pulloff, which takes the pull-off off the output PMOS's gate, is not caught: at the PD
+edge the top cascode carries VGP to VDD from the held folding node, so OUT leaks about as in the design (0.71 nA
+against 0.49 nA at ff_hot). It stands in signoff/pending, and the design was not weakened to catch it. The
+follower loop's own UGF at the ends of its range reads 2.60 MHz at ss_hot since the gate capacitors came in; no
+row holds that reading (doc/design_review.rst, finding 29). CI takes 27 min 42 s on 8 cores and 137.1
+CPU-minutes (doc/design_review.rst has the split by bench). The datasheet (doc/datasheet.rst) has every corner in both modes, the layout with its blocks, pins and LEF, every
+row on the schematics against the whole extraction, the supply by block, the shared node, the offset across the
+handover, the noise breakdown and floor, both UGF readings, and the model and its use in a chip simulation.
 
 ## Use
 
