@@ -102,10 +102,10 @@ from 1.17 mV to 0.87 mV over the same 30 samples.
 
 .. image:: ugf_vcm.png
 
-The curves on this page come from the bench folders of the CI run at commit 1793a0a (`make plots`). The UGF
-curves come from its openloop bench at tt, ss_hot and ff_cold at full power, and from a schematic run at tt
-outside CI, whose input stage carries no wire loads. That run gives 4.152 MHz to 5.204 MHz, so its curve lies
-on the extracted tt curve within 0.3 %.
+The curves on this page come from the bench folders of the CI run at commit ecb3263 on the whole extraction
+(`make plots`). The UGF curves come from its openloop bench at tt, ss_hot and ff_cold at full power, and from
+a schematic run at tt outside CI, in which no block carries wiring. That run gives 4.160 MHz to 5.216 MHz,
+against 4.093 MHz to 5.130 MHz on the whole extraction, so the wiring lowers the UGF by 1.6 % to 1.7 %.
 
 Supply current by block
 -----------------------
@@ -744,12 +744,13 @@ not traced.
 Offset with 300 samples
 -----------------------
 
-`make mismatch` runs the offset bench with 300 fixed-seed samples at tt on the extracted core. Run outside CI on
-the netlists of commit db7cb9e, which are those of the CI run, it gave a sigma of 1.05 mV (from -3.22 mV to
-+3.03 mV), against 1.17 mV for the 30 samples of the sign-off row. The first cut gave 1.94 mV with 300 samples
-on its schematic. The heavier degeneration lowers the summing devices' gm, which the architecture plan (its
-offset budget) and design review finding 7 give as the larger share of the offset; the offset bench does not
-split the spread by device.
+`make mismatch` runs the offset bench with 300 fixed-seed samples at tt, in both modes. Run outside CI on the
+whole extraction at commit ecb3263, it gave a sigma of 1.01 mV (from -2.27 mV to +3.04 mV) at full power and
+0.81 mV in LP, and a sigma of 1.04 mV for the offset step across the handover, against 0.90 mV, 0.71 mV and
+1.22 mV for the 30 samples of the sign-off rows. Before the blocks were drawn (commit db7cb9e, extracted input
+stage) the 300 samples gave 1.05 mV, and the first cut 1.94 mV on its schematic. The heavier degeneration
+lowers the summing devices' gm, which the architecture plan (its offset budget) and design review finding 7
+give as the larger share of the offset; the offset bench does not split the spread by device.
 
 Offset across the handover
 --------------------------
@@ -814,15 +815,15 @@ as the sign-off run does. Run outside CI on the whole extraction at commit ecb32
 Crossing            UGF min   ratio    a0      PM      settle   wake     istage  swing
                     (MHz)              (dB)    (deg)   (us)     (us)     (uA)    (mV)
 ==================  ========  =======  ======  ======  =======  =======  ======  ========
-ff, 2.5 V, 85 C     4.40      1.18     85.0    63.6    0.56     2.77     50.3    24.1
-ss, 3.6 V, -40 C    4.24      1.25     97.8    68.8    0.61     3.11     52.4    29.4
-ss, bcs, 85 C       4.26      1.30     98.9    63.5    0.54     3.00     49.9    32.1
-ff, wcs, -40 C      4.46      1.26     95.5    68.2    0.78     2.89     53.1    18.7
+ff, 2.5 V, 85 C     4.33      1.18     85.0    61.3    0.56     2.87     50.3    24.1
+ss, 3.6 V, -40 C    4.18      1.25     97.8    66.8    0.69     3.24     52.4    29.4
+ss, bcs, 85 C       4.19      1.30     98.9    60.9    0.54     3.10     49.9    32.1
+ff, wcs, -40 C      4.39      1.27     95.5    66.3    0.77     3.02     53.1    18.7
 ==================  ========  =======  ======  ======  =======  =======  ======  ========
 
 The UGF columns are the openloop reading. The follower loop's own reading (loopgain bench) is lowest at ss with
-bcs passives and 85 C: 3.22 MHz at least and a ratio of 1.67 (finding 29). The step at ff with wcs passives and
--40 C settles in 0.78 us, the longest of all runs. The first cut's crossing runs gave 81.8 dB of DC gain at ff,
+bcs passives and 85 C: 3.07 MHz at least and a ratio of 1.71 (finding 29). The step at ff with wcs passives and
+-40 C settles in 0.77 us, the longest of all runs. The first cut's crossing runs gave 81.8 dB of DC gain at ff,
 2.5 V and 85 C; the whole extraction gives 85.0 dB there, and the project row dc_gain_low_supply holds the gain
 at 2.5 V at every sign-off corner.
 

@@ -43,7 +43,7 @@ set plot {}
 set extent {}
 foreach {name pair colour} [concat $drawn $upper] {
     if {![dict exists $shapes $name]} {
-        if {$name in [dict keys $upper]} continue
+        if {$name in [lmap {upper_name upper_pair upper_colour} $upper {set upper_name}]} continue
         error "layout: no $name shapes in $gds"
     }
     set path [file join $scratch layout_$name.dat]
