@@ -1021,16 +1021,24 @@ Open faults and unfinished checks (doc/design_review.rst):
 
 - the planted fault pd_pulloff is not caught, because the design holds VGP at VDD in power-down by another path
   (see Power-down), and it stands in signoff/pending;
-- the follower loop's own UGF at the ends of its range reads 2.67 MHz and a ratio of 1.655 at ss_hot since the
-  gate capacitors came in (finding 29, see Two UGF readings); no row holds this reading;
+- the follower loop's own UGF at the ends of its range reads 2.60 MHz and a ratio of 1.665 at ss_hot on the
+  whole extraction (finding 29, see Two UGF readings); no row holds this reading;
 - a 79 MHz oscillation after the PD release at ss_cold, seen only with the NMOS cascodes' bias raised before
   the modes, which was most likely a second state of the design itself (finding 24); whether the gate
   capacitors remove it was not run;
-- FA has no hold in power-down, and its level there was not read on this step's netlists (finding 22).
+- FA has no hold in power-down, and its level there was not read on this step's netlists (finding 22);
+- the LP wake-up after a PD release at ff_hot with the input at 0.2 V is 1.8 us slower on the whole extraction
+  than on the schematics, and the wired node behind it was not traced (finding 38);
+- in LP at ff_cold the output pair idles at 21.5 uA against the 21.9 uA of out_quiescent_lp, and the LP supply
+  current read 70.98 uA there with the input and output stages extracted, where no row holds it (finding 37);
+- the bias block extracts to 58 devices and the output stage to 24, against 55 and 20 set aside for them. The
+  input stage's 48 dummy fingers, drawn as its two-finger units, could be single fingers, which would take
+  about 20 devices and some CPU time off every bench; that was not done.
 
-The crossings, the 300-sample offset run and the NQS run were last run outside CI on the netlists of commit
-db7cb9e, before the repairs and the modes, and were not run again on this step's netlists. The five-corner LP
-figures come from the CI run at 2f69b61, which ran every LP row at every corner on the same netlists, and
-`make lp-corners`, run once outside CI at commit 19cabb1 (4 min 25 s on 8 cores), gave the same figures at every
-corner. The wake-up, two-UGF and 3.66 V traces, the device figures of the offset step and the chip THD figures
-come from runs outside CI on the netlists of commit 822c0dc, each named where it is used.
+The sections Supply current by block, Low-power mode, Two UGF readings, Input-stage transconductance, Noise,
+Offset across the handover and Real-number model keep the figures of the CI run at 1793a0a, on the extracted
+input stage with the schematic bias, summing and output stages; the whole extraction's value of every row at tt
+and its worst corner are in Schematic and whole extraction. The crossings, the 300-sample offset run and the
+NQS run were run outside CI on the whole extraction at commit ecb3263, and `make lp-corners` at the same
+commit ran every LP row at all five corners. The wake-up, two-UGF and 3.66 V traces, the device figures of the
+offset step and the chip THD figures come from runs outside CI on the netlists of commit 822c0dc, each named where it is used.
