@@ -736,10 +736,12 @@ The fT rule binds at ff_cold, where the UGF is highest (6.80 MHz) and the N pair
 quasi-static loop gain leaves out the pairs' channel delay, so `make nqs` runs the loopgain bench at ff_cold with
 rfmode=1 on every pair device of the extracted netlist (12 devices, one per finger), which selects the kit's NQS
 card and adds gate and bulk resistance. Run outside CI at commit db7cb9e, on the netlists of the CI run at
-822c0dc before the modes, and not run again since, it gave a phase margin of 68.35 degrees and a gain margin of
-15.66 dB, against 68.23 degrees and 14.86 dB in the quasi-static run of that CI run, with the follower's UGF from
-5.35 to 6.50 MHz. The channel delay costs no phase margin there; why the NQS run comes out 0.1 degree higher was
-not traced.
+822c0dc before the modes, it gave a phase margin of 68.35 degrees and a gain margin of 15.66 dB, against 68.23
+degrees and 14.86 dB in the quasi-static run of that CI run, with the follower's UGF from 5.35 to 6.50 MHz. The
+channel delay cost no phase margin there; why the NQS run came out 0.1 degree higher was not traced. On the
+whole extraction (commit a73142d, outside CI) the NQS run gave no figure: at its first common mode gmin and
+source stepping failed, ngspice fell back to a transient operating point, and the bench stopped at its
+30-minute limit. The quasi-static loop gain of the same netlist gives 62.3 degrees at ff_cold.
 
 Offset with 300 samples
 -----------------------
@@ -1038,7 +1040,8 @@ Open faults and unfinished checks (doc/design_review.rst):
 The sections Supply current by block, Low-power mode, Two UGF readings, Input-stage transconductance, Noise,
 Offset across the handover and Real-number model keep the figures of the CI run at 1793a0a, on the extracted
 input stage with the schematic bias, summing and output stages; the whole extraction's value of every row at tt
-and its worst corner are in Schematic and whole extraction. The crossings, the 300-sample offset run and the
-NQS run were run outside CI on the whole extraction at commit ecb3263, and `make lp-corners` at the same
-commit ran every LP row at all five corners. The wake-up, two-UGF and 3.66 V traces, the device figures of the
+and its worst corner are in Schematic and whole extraction. The crossings and the 300-sample offset run were
+run outside CI on the whole extraction at commit ecb3263, and `make lp-corners` at the same commit ran every LP
+row at all five corners. The NQS run on the whole extraction found no operating point and gave no figure (see
+Pair fT and the bottom mirror's pole). The wake-up, two-UGF and 3.66 V traces, the device figures of the
 offset step and the chip THD figures come from runs outside CI on the netlists of commit 822c0dc, each named where it is used.

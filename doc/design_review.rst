@@ -9,7 +9,7 @@ the review of the plan for the quiet redesign, findings 19 to 21 from the redesi
 C5 from the review of the plan for the modes and views, findings 22 to 25 from the repairs after the quiet redesign
 (its traces and the offset step's attempts), findings D1 to D5 from the review of the changed plan for the modes (a
 cascode on the class-AB NMOS and the replicas' LP triode legs), findings 26 to 29 from the modes' own runs, and
-findings 30 to 38 from drawing the whole buffer. The
+findings 30 to 39 from drawing the whole buffer. The
 table keeps each finding's failing case, its severity, what was done, and the bench, test or run that covers it.
 "Run" means the bench ran at all five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) in `signoff run
 signoff/rrbuf.toml`, with the drawn input stage extracted and the other three blocks as schematic, unless the row
@@ -186,8 +186,10 @@ or another run.
      - the pairs stop at the fT limit (21/6.5 um N, 38.5/3.5 um P). The model bench prints each type's least
        fT, and the project row pair_ft_ratio holds the least fT at three times the largest UGF. `make nqs` runs
        the loopgain bench at ff_cold with the PDK's NQS card on every pair device
-     - model bench with the row pair_ft_ratio, run: 3.14 at ff_cold. `make nqs`, run once outside CI on the
-       netlists of commit db7cb9e: phase margin 68.35 degrees at ff_cold, against 68.23 quasi-static
+     - model bench with the row pair_ft_ratio, run: 3.20 at ff_cold on the whole extraction (CI run at
+       ecb3263). `make nqs`, run once outside CI on the netlists of commit db7cb9e: phase margin 68.35 degrees
+       at ff_cold, against 68.23 quasi-static. On the whole extraction (a73142d) it found no operating point
+       and gave no figure (doc/failures.rst), so the drawn buffer's NQS margin is not known
    * - B4
      - low-power mode at ff, 3.6 V: a quarter bias trips rrbuf_sum's local power-down sense, so OUT is not
        driven
@@ -461,6 +463,12 @@ or another run.
      - minor (no row broken; limit 10 us)
      - startup_lp now runs at ff_hot, where it binds. Which wired node slows the low-input case was not traced
      - startup bench in LP at ff_hot, run; `make lp-corners` for all five corners
+   * - 39
+     - the outside-CI configurations benches/crossings.toml and benches/nqs.toml still listed only rrbuf_input
+       with its layout, so their runs simulated the other blocks as schematics
+     - serious (records of the wrong netlist)
+     - both list the four drawn blocks; the first crossings run on this step's netlists was made again
+     - tests/make.test compares their drawn cells with signoff/rrbuf.toml's, run in CI
 
 CPU time of CI
 --------------

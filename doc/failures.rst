@@ -616,3 +616,12 @@ blocks were drawn a first `make crossings` on this step's netlists simulated the
 figures read as the drawn buffer's. Both files now list the four drawn blocks as signoff/rrbuf.toml does, a
 test in tests/make.test compares their drawn cells with that file's, and the crossings and the NQS run were
 made again.
+
+NQS run without an operating point on the whole extraction
+----------------------------------------------------------
+
+`make nqs` on the whole extraction (commit a73142d, outside CI) found no operating point at its first common
+mode: with rfmode=1 on the pair devices, gmin and source stepping both failed, ngspice fell back to a transient
+operating point, and the bench stopped at its 30-minute limit with no figure. On the netlists of commit db7cb9e,
+with only the input stage extracted, the same run had given its figures. It was not tried again with other
+operating-point options, so the channel delay's effect on the drawn buffer's phase margin is not known.
