@@ -8,7 +8,8 @@ buffers can share one sampling capacitor, one awake and one in power-down. Every
 cell is a hard macro of 0.113 mm2 with a LEF abstract (see Layout). The Characteristics table, the sections
 Layout and Schematic and whole extraction, and the README's results come from the run `signoff run
 signoff/rrbuf.toml` (and the other configurations in signoff/) in CI's `.ci/run` at commit ecb3263 (a fresh
-clone), which simulates the whole extraction (Magic, wiring capacitance only). The other sections keep the
+clone), which simulates the whole extraction (Magic, wiring capacitance only). The last CI run, at a73142d, gave
+the same figures, but for the LP wake-up, which it runs at ff_hot (6.68 us) instead of ss_hot (5.84 us). The other sections keep the
 figures of the CI run at commit 1793a0a, which simulated the extracted input stage with the schematic bias
 block, summing stage and output stage, unless a paragraph names another run. The LP figures at corners where CI no
 longer runs them come from the CI run at commit 2f69b61, on the 1793a0a netlists, which ran every LP row at all
@@ -382,9 +383,10 @@ Schematic and whole extraction
 
 Every row at tt on the schematics (every block, no wiring) and on the whole extraction (every block drawn, with
 its wiring capacitance), both from `make compare-tt` at commit ecb3263 outside CI, beside the worst value over
-the corners where CI runs the row and the corner where it lies, from the CI run at ecb3263. LP rows are read at
+the corners where CI runs the row and the corner where it lies, from the CI run at ecb3263 (startup_lp from the
+run at a73142d). LP rows are read at
 tt with LP high. Rows that CI runs at one or two corners (phase_margin_shared at ff_cold, the LP openloop rows at
-ss_hot and ff_hot, phase_margin_lp at ff_cold, startup_lp and mode_change at ss_hot) are read at tt by
+ss_hot and ff_hot, phase_margin_lp at ff_cold, startup_lp at ff_hot, mode_change at ss_hot) are read at tt by
 compare-tt alone.
 
 ===================  ====================  =============  =============  ======  =======
@@ -428,7 +430,7 @@ swing_high_lp        <= 150 mV             24.35          24.35          31.76  
 swing_low_lp         <= 150 mV             8.728          8.728          11.78   ss_hot
 supply_current_lp    <= 70 uA              67.44          67.44          67.44   tt
 offset_sigma_lp      <= 3 mV               0.862          0.708          0.708   tt
-startup_lp           <= 10 us              5.076          5.346          5.836   ss_hot
+startup_lp           <= 10 us              5.076          5.346          6.680   ff_hot
 mode_change          <= 10 us              2.521          2.605          3.225   ss_hot
 ===================  ====================  =============  =============  ======  =======
 

@@ -438,7 +438,7 @@ or another run.
      - finger counts chosen for it (the top sources five 64 um fingers, the cascodes four, dummies single
        fingers), the fault pd_ignored aimed at the short leakage bench, and one row on the whole extraction
        (the loopgain deck of signoff/rrbuf_macro.toml)
-     - CI's CPU time, run at ecb3263: 137.1 CPU-minutes (CPU time of CI, below)
+     - CI's CPU time, run at a73142d: 134.1 CPU-minutes and 28 min 30 s (CPU time of CI, below)
    * - 36
      - top cell: straps of two blocks in one column fall 0.5 um apart, and a strap or a TopMetal1 line may
        cross a block's MIM capacitors
@@ -462,7 +462,7 @@ or another run.
        outside CI), so the row's binding corner moved from ss_hot (5.84 us) to ff_hot
      - minor (no row broken; limit 10 us)
      - startup_lp now runs at ff_hot, where it binds. Which wired node slows the low-input case was not traced
-     - startup bench in LP at ff_hot, run; `make lp-corners` for all five corners
+     - startup bench in LP at ff_hot, run at a73142d: 6.68 us; `make lp-corners` for all five corners
    * - 39
      - the outside-CI configurations benches/crossings.toml and benches/nqs.toml still listed only rrbuf_input
        with its layout, so their runs simulated the other blocks as schematics
@@ -473,85 +473,87 @@ or another run.
 CPU time of CI
 --------------
 
-`.ci/run` in a fresh clone at commit ecb3263, with an empty HOME, took 27 min 42 s on 8 cores and 137.1
-CPU-minutes (user 8149 s, sys 74 s, from `time`), with every block drawn and every bench simulating the whole
-extraction. That is under the 150 CPU-minutes of finding C5 on this machine, with 13 minutes to spare; by the
-ratio of the two machines on the same netlists (110 and 179 CPU-minutes) it would be about 223 CPU-minutes on
-the slower one. Before the blocks were drawn, at 6ad402c, CI took 17 min 9 s and 80.2 CPU-minutes (user 4778 s,
+`.ci/run` in a fresh clone at commit a73142d, with an empty HOME and CI=true, took 28 min 30 s on 8 cores and
+134.1 CPU-minutes (user 7973 s, sys 72 s, from `time`), with every block drawn and every bench simulating the
+whole extraction. The run at ecb3263 took 27 min 42 s and 137.1 CPU-minutes (user 8149 s, sys 74 s) and gave
+the same figures in every configuration, but for startup_lp, which now runs at ff_hot instead of ss_hot. Both
+are under the 150 CPU-minutes of finding C5 on this machine, with 13 to 16 minutes to spare; by the ratio of
+the two machines on the same netlists (110 and 179 CPU-minutes) they would be about 220 CPU-minutes on the
+slower one. Before the blocks were drawn, at 6ad402c, CI took 17 min 9 s and 80.2 CPU-minutes (user 4778 s,
 sys 36 s), and at 1793a0a 75.4 CPU-minutes on the same netlists, so this machine varies by about 6 % between
 runs. Before the modes, at 822c0dc, CI took 43.4 CPU-minutes. The table below was written by doc/cpu.tcl (`make
-cpu`) from the run folders of the run at ecb3263. Each run's minutes are its wall time, from its first file
+cpu`) from the run folders of the run at a73142d. Each run's minutes are its wall time, from its first file
 written to its last. The configurations and the tests ran side by side on 8 cores, so runs shared cores at
-times and the table adds up to 175.7 minutes against the 137.1 that `time` measured. The tests, the model's
+times and the table adds up to 183.9 minutes against the 134.1 that `time` measured. The tests, the model's
 testbench and the layout took the rest of the CPU time.
 
 ==================  ==========================================  ======  ========
 Configuration       Group                                         Runs   Minutes
 ==================  ==========================================  ======  ========
-rrbuf               fault lp_summing (supply)                        1       1.5
-rrbuf               fault miller_size (openloop)                     5      11.7
-rrbuf               fault miller_size_model (model)                  5      20.3
-rrbuf               fault pd_ignored (leakage)                       5       2.8
-rrbuf               fault pd_pulloff (leakage)                       5       2.4
-rrbuf               handover                                         5       7.7
+rrbuf               fault lp_summing (supply)                        1       0.9
+rrbuf               fault miller_size (openloop)                     5       9.4
+rrbuf               fault miller_size_model (model)                  5      19.4
+rrbuf               fault pd_ignored (leakage)                       5       1.9
+rrbuf               fault pd_pulloff (leakage)                       5       1.5
+rrbuf               handover                                         5       8.7
 rrbuf               istage                                           5       1.2
 rrbuf               leakage                                          5       1.1
-rrbuf               loopgain                                         6      13.3
-rrbuf               loopgain_shared                                  1       5.0
-rrbuf               model                                            5      11.3
-rrbuf               modes                                            1       1.1
+rrbuf               loopgain                                         6      14.5
+rrbuf               loopgain_shared                                  1       5.3
+rrbuf               model                                            5      12.4
+rrbuf               modes                                            1       0.9
 rrbuf               noise                                            5       0.3
-rrbuf               offset                                          65      17.9
-rrbuf               openloop                                        10      17.9
-rrbuf               startup                                          6      15.8
-rrbuf               step                                            10       8.2
-rrbuf               supply                                           6       6.0
-rrbuf               swing                                           10       5.4
-rrbuf               all                                                    150.9
+rrbuf               offset                                          65      21.2
+rrbuf               openloop                                        10      19.1
+rrbuf               startup                                          6      16.8
+rrbuf               step                                            10       9.9
+rrbuf               supply                                           6       6.9
+rrbuf               swing                                           10       5.7
+rrbuf               all                                                    157.1
 rrbuf_input         check drc                                        1       0.3
-rrbuf_input         check lvs                                        1       0.0
+rrbuf_input         check lvs                                        1       0.1
 rrbuf_input         check pex                                        1       0.0
-rrbuf_input         fault mirror_output (gm)                         5       1.2
+rrbuf_input         fault mirror_output (gm)                         5       1.3
 rrbuf_input         gm                                               5       1.5
-rrbuf_input         rules                                            5       0.6
-rrbuf_input         all                                                      3.7
-rrbuf_bias          bias                                             5       0.2
-rrbuf_bias          check drc                                        1       0.1
+rrbuf_input         rules                                            5       0.3
+rrbuf_input         all                                                      3.4
+rrbuf_bias          bias                                             5       0.3
+rrbuf_bias          check drc                                        1       0.2
 rrbuf_bias          check lock                                       1       0.0
 rrbuf_bias          check lvs                                        1       0.1
 rrbuf_bias          check pex                                        1       0.0
-rrbuf_bias          rules                                            5       0.2
-rrbuf_bias          all                                                      0.7
-rrbuf_sum           check drc                                        1       0.4
+rrbuf_bias          rules                                            5       0.3
+rrbuf_bias          all                                                      0.8
+rrbuf_sum           check drc                                        1       0.5
 rrbuf_sum           check lvs                                        1       0.2
 rrbuf_sum           check pex                                        1       0.2
-rrbuf_sum           rules                                            5       0.7
+rrbuf_sum           rules                                            5       0.5
 rrbuf_sum           sum                                              7       0.8
-rrbuf_sum           all                                                      2.2
-rrbuf_out           check drc                                        1       0.3
+rrbuf_sum           all                                                      2.3
+rrbuf_out           check drc                                        1       0.4
 rrbuf_out           check lvs                                        1       0.0
 rrbuf_out           check pex                                        1       0.0
-rrbuf_out           outstage                                         5       1.6
-rrbuf_out           rules                                            5       0.0
-rrbuf_out           all                                                      2.1
+rrbuf_out           outstage                                         5       1.8
+rrbuf_out           rules                                            5       0.1
+rrbuf_out           all                                                      2.4
 rrbuf_macro         check drc                                        1       1.0
-rrbuf_macro         check lef                                        1       0.1
+rrbuf_macro         check lef                                        1       0.0
 rrbuf_macro         check lvs                                        1       0.6
 rrbuf_macro         check pex                                        1       0.3
-rrbuf_macro         loopgain_macro                                   5      12.4
+rrbuf_macro         loopgain_macro                                   5      14.1
 rrbuf_macro         rules                                            5       1.8
-rrbuf_macro         all                                                     16.1
-every one           all                                                    175.7
+rrbuf_macro         all                                                     17.9
+every one           all                                                    183.9
 ==================  ==========================================  ======  ========
 
 What moved since 6ad402c, when only the input stage was extracted:
 
 - Every bench of signoff/rrbuf.toml simulates 319 extracted devices and 1,069 wiring capacitors, where the
   schematic bias, summing and output stages had about 100 devices, so each run takes 70 % to 100 % longer
-  (openloop 10.3 to 17.9 minutes, startup 8.9 to 15.8, offset 9.0 to 17.9).
+  (openloop 10.3 to 19.1 minutes, startup 8.9 to 16.8, offset 9.0 to 21.2, against 6ad402c).
 - The drawn blocks bring four small configurations (about 1 to 4 minutes each) and signoff/rrbuf_macro.toml,
-  whose loopgain deck on the whole extraction at five corners takes 12.4 minutes.
+  whose loopgain deck on the whole extraction at five corners takes 14.1 minutes.
 - The fault pd_ignored now fails the leakage row (2.8 minutes) instead of pd_current on the supply bench (5.2
   minutes at 6ad402c; not run on the whole extraction).
 - The model bench still runs the openloop sweep again, because a bench cannot read another bench's folder, and
-  so does its fault miller_size_model, now the largest item at 20.3 minutes.
+  so does its fault miller_size_model, one of the largest items at 19.4 minutes.

@@ -39,7 +39,8 @@ Every block is drawn in Magic from the PDK's generators (layout/rrbuf_bias.tcl, 
 rrbuf_out.tcl), and the top cell rrbuf (layout/rrbuf.tcl) places them and joins them with Metal5 and TopMetal1
 straps: a hard macro of 421.4 um x 267.9 um (0.113 mm2), with its pins on TopMetal1 at the left edge and a LEF
 abstract in build/lef/rrbuf.lef (plotted in doc/rrbuf_layout.png). The figures below come from `.ci/run` in a
-fresh clone at commit ecb3263, where `signoff run signoff/rrbuf.toml` simulates the whole extraction (319
+fresh clone at commit a73142d (the run at ecb3263 gave the same, but for the LP wake-up, then run at ss_hot),
+where `signoff run signoff/rrbuf.toml` simulates the whole extraction (319
 devices and 6.3 pF of wiring capacitance) at the five corners tt (3.0 V, 27 C), ss_cold (2.5 V, -40 C), ss_hot
 (2.5 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), and runs the real-number model (model/rrbuf.sv)
 with parameters from block runs of the same corner. That run ended SIGNOFF OPEN: every row is met, and the one
@@ -60,7 +61,7 @@ extraction, and a planted layout fault in each that fails LVS.
 | offset_sigma (30 fixed-seed samples, tt) | at most 3 mV | 0.90 mV | 0.71 mV | met |
 | supply_current (tt) | at most 350 uA (LP: 70 uA) | 248.4 uA | 67.4 uA | met |
 | buffer (step settling to 1 mV; buffer_typical at tt) | at most 2 us (LP: 8 us) | 0.685 us (ff_hot) | 2.23 us (ff_hot) | met |
-| startup (wake-up) | at most 10 us | 3.30 us (ss_cold) | 5.84 us (ss_hot) | met |
+| startup (wake-up) | at most 10 us | 3.30 us (ss_cold) | 6.68 us (ff_hot) | met |
 | model_ugf (model against transistors) | at most 10 % | 5.69 % (ss_cold) | | met |
 | noise_1k (stretch) | at most 60 nV/rtHz | 121.1 nV/rtHz (ff_hot) | | missed, gates nothing |
 | thd (stretch, on the model) | at most -60 dB | -79.0 dB (ss_cold) | | met |
@@ -111,7 +112,7 @@ rebuilds the layout. pd_pulloff, which takes the pull-off off the output PMOS's 
 edge the top cascode carries VGP to VDD from the held folding node, so OUT leaks about as in the design (0.71 nA
 against 0.49 nA at ff_hot). It stands in signoff/pending, and the design was not weakened to catch it. The
 follower loop's own UGF at the ends of its range reads 2.60 MHz at ss_hot since the gate capacitors came in; no
-row holds that reading (doc/design_review.rst, finding 29). CI takes 27 min 42 s on 8 cores and 137.1
+row holds that reading (doc/design_review.rst, finding 29). CI takes 28 min 30 s on 8 cores and 134.1
 CPU-minutes (doc/design_review.rst has the split by bench). The datasheet (doc/datasheet.rst) has every corner in both modes, the layout with its blocks, pins and LEF, every
 row on the schematics against the whole extraction, the supply by block, the shared node, the offset across the
 handover, the noise breakdown and floor, both UGF readings, and the model and its use in a chip simulation.
