@@ -18,10 +18,15 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 BLOCKS := $(sort $(filter-out rrbuf,$(patsubst layout/%.tcl,%,$(wildcard layout/rrbuf_*.tcl))))
 LAYOUT_CELLS := $(BLOCKS) $(if $(wildcard layout/rrbuf.tcl),rrbuf)
 
+# A failed drawing names its cell and the script's own error first, then the log's end
+define draw_failed
+echo "layout: $(2) for $(1)" >&2; grep -m1 -A3 "^Error parsing" build/layout_$(1).log >&2; tail -n 20 build/layout_$(1).log; exit 1
+endef
+
 define draw
 	rm -f build/gds/$(1).gds
-	$(MAGIC) layout/$(1).tcl > build/layout_$(1).log 2>&1 || { cat build/layout_$(1).log; exit 1; }
-	@test -s build/gds/$(1).gds || { cat build/layout_$(1).log; echo "layout: no GDS written for $(1)" >&2; exit 1; }
+	$(MAGIC) layout/$(1).tcl > build/layout_$(1).log 2>&1 || { $(call draw_failed,$(1),magic exited with $$?); }
+	@test -s build/gds/$(1).gds || { $(call draw_failed,$(1),no GDS written); }
 	$(if $(wildcard layout/extblock.py),$(PYTHON_EXE) layout/extblock.py build/gds/$(1).gds)
 
 endef

@@ -625,3 +625,16 @@ mode: with rfmode=1 on the pair devices, gmin and source stepping both failed, n
 operating point, and the bench stopped at its 30-minute limit with no figure. On the netlists of commit db7cb9e,
 with only the input stage extracted, the same run had given its figures. It was not tried again with other
 operating-point options, so the channel delay's effect on the drawn buffer's phase margin is not known.
+
+Fault build failed when two drawings ran at once
+------------------------------------------------
+
+The CI run at c7de5ab ended SIGNOFF FAIL for rrbuf because the build of fault miller_size_model (`make layout`
+in its copy) wrote no GDS for rrbuf_sum; signoff quoted the log's first error-like line, one of Magic's
+harmless "writing out-of-date timestamp" messages, which hid the cause. The kit's KLayout PCell library writes
+each module it preprocesses to a fixed name in the temporary folder (/tmp/bondpad_code_pre.py and twelve
+more) and deletes it after the import. The four fault builds that run `make layout` start side by side, so one
+rppd.py deleted another's modules and stopped with FileNotFoundError. Six rppd.py runs started at once here
+failed three times with a shared /tmp and never with a folder each. layout/rrbuf_sum.tcl now runs rppd.py with
+TMPDIR in the cell's own build folder, and a failed drawing prints its cell and the script's own error before
+the log's end.

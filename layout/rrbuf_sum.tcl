@@ -82,10 +82,15 @@ proc tap_unit {name height {diffusion hvnsd} {contact hvnsc}} {
 # Bent rppd come from the kit's KLayout PCell, because Magic's own snake generator
 # stops with an unbalanced box stack. The cells are read back with gds readonly,
 # which keeps the PCell's layers (EXTBlock included); rppd.py lists each cell's
-# two Metal1 terminals in a side file.
+# two Metal1 terminals in a side file. The PCell library writes each module it
+# preprocesses under a fixed name in the temporary folder and deletes it after the
+# import, so two drawings at once (fault copies build side by side) would delete each
+# other's modules: rppd.py gets a temporary folder of its own in the cell's build folder.
 proc resistor_cells {specs} {
     set gds [file join [pwd] rppd_cells.gds]
-    exec $::env(PYTHON_EXE) [file join $::script_folder rppd.py] $gds {*}$specs
+    set tmp [file join [pwd] tmp]
+    file mkdir $tmp
+    exec env TMPDIR=$tmp $::env(PYTHON_EXE) [file join $::script_folder rppd.py] $gds {*}$specs
     gds readonly true
     gds read $gds
     set channel [open $gds.pins r]
