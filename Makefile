@@ -3,7 +3,7 @@
 CONFIG := signoff/rrbuf.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all layout test signoff unit model model-parameters pending crossings lp-corners compare-tt nqs mismatch plots cpu clean
+.PHONY: all layout test signoff unit symbol model model-parameters pending crossings lp-corners compare-tt nqs mismatch plots cpu clean
 
 # step and openloop benches at the typical corner, on the drawn input stage
 all: layout
@@ -50,6 +50,11 @@ signoff-%: layout
 
 unit: model
 	tclsh tests/all.tcl
+
+# rrbuf.sym in a one-instance schematic, netlisted by xschem into build/xschem/ and
+# checked against the .subckt line of spice/rrbuf.spice
+symbol:
+	tclsh xschem/netlist.tcl build/xschem
 
 # the model's self-checking testbench in Icarus, and Verilator's lint
 model:

@@ -134,6 +134,7 @@ make model-parameters  # build/model/rrbuf_CORNER.par for chip simulations, one 
 make plots       # the datasheet's PNG curves from the last signoff run, and the two layout PNGs (needs gnuplot,
                  # Debian package gnuplot-nox, which CI does not use)
 make cpu         # minutes per configuration and bench of the last make test, from its run folders
+make symbol      # the xschem symbol in a one-instance schematic, netlisted into build/xschem/ and checked
 ```
 
 rrbuf has no logic: PD and LP are static pins, so there is no synthesised block and no OpenROAD flow.
@@ -142,9 +143,49 @@ rrbuf has no logic: PD and LP are static pins, so there is no synthesised block 
 limits in signoff/rrbuf.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list in signoff/pending, which `make test` prints. The tools come
 with the machine image: ngspice 45, Magic 8.3 with the IHP SG13G2 kit under PDK_ROOT, Tcl 8.6 with tcllib
-(tcltest), Icarus Verilog 13, Verilator 5 and signoff. `.ci/run` checks them, installs the Debian packages tcl,
+(tcltest), Icarus Verilog 13, Verilator 5, xschem 3.4.7 and signoff. `.ci/run` checks them, installs the Debian packages tcl,
 tcllib and make where they are missing (and iverilog and verilator, should the image lack them), and runs
 `make test`.
+
+## Placing rrbuf in an xschem schematic
+
+The symbol xschem/rrbuf.sym places the macro in a chip's xschem schematics. It is drawn like the kit's own
+subcircuit symbols (`type=subcircuit`, `format="@name @pinlist @symname"`, `template="name=x1"`), so every
+instance is netlisted as one line that names the subcircuit rrbuf of spice/rrbuf.spice, with its nets in the
+order of that file's .subckt line. xschem finds the symbol once the folder xschem/ of this repository is on
+its search path, for example with a line in the chip's xschemrc after the kit's settings:
+
+```
+append XSCHEM_LIBRARY_PATH :/path/to/rrbuf/xschem
+```
+
+| Order | Pin | Direction | Function |
+| --- | --- | --- | --- |
+| 1 | INP | in | non-inverting input, VSS to VDD |
+| 2 | INN | in | inverting input, tied to OUT as a buffer |
+| 3 | OUT | out | output into 10 pF in parallel with 10 kOhm to VDD/2 |
+| 4 | PD | in | power-down, asserted high |
+| 5 | LP | in | low-power mode, asserted high |
+| 6 | IBIAS | in | 5 uA bias current into the IP, shunted to VSS in power-down |
+| 7, 8 | VDD, VSS | inout | supplies, 2.5 V to 3.6 V |
+
+The symbol has no schematic behind it and carries `default_schematic=ignore`, so xschem writes no empty
+.subckt rrbuf that would stand in for the real one. The chip's deck must include spice/rrbuf.spice and the four
+block files beside it (rrbuf_bias.spice, rrbuf_input.spice, rrbuf_sum.spice and rrbuf_out.spice).
+
+`make symbol` shows the flow on a schematic with one instance and a port label on every pin
+(build/xschem/rrbuf_instance.sch). It prints the xschem command it runs, netlists the schematic into
+build/xschem/ and checks the instance line against the .subckt line:
+
+```
+x1 chip_inp chip_inn chip_out chip_pd chip_lp chip_ibias chip_vdd chip_vss rrbuf
+```
+
+The command sets PDK=ihp-sg13g2, because the kit's xschemrc sources files under $PDK_ROOT/$PDK and stops
+halfway when PDK names another kit. It also gives xschem a HOME of its own with a .xschem folder and keeps
+undo in memory, since batch runs without a .xschem folder can end with no netlist, and runs that start in the
+same second can cut each other's netlists short. tests/symbol.test netlists with the same procedures from
+xschem/netlist.tcl, on the symbol and on copies of it with two pins swapped, which must fail.
 
 ## Layout of the repository
 
@@ -156,4 +197,5 @@ tcllib and make where they are missing (and iverilog and verilator, should the i
 | model | the real-number model rrbuf.sv, its testbenches, the model bench's block decks, and the Tcl that makes its parameters and compares it |
 | signoff | the sign-off configurations (rrbuf with every locked row, one per drawn block, and rrbuf_macro for the top cell), the locked limits copies, and pending |
 | tests | tcltest suites, stand-in decks in tests/cases, planted faults in tests/faults |
+| xschem | rrbuf.sym, the symbol for chip schematics, and netlist.tcl, which netlists it in a one-instance schematic and checks its pin order against spice/rrbuf.spice |
 | doc | datasheet, design review table, design failures, plots and their generators, and cpu.tcl, which reads CI's CPU table from the run folders |
