@@ -13,8 +13,11 @@ Rpd pdsrc pd 1k
 Vlp lpsrc 0 {lp*vdd}
 Rlp lpsrc lp 1k
 
-* mid-supply until 20 us, then 0.3 V (N pair off), then VDD - 0.3 V (P pair off)
-Vin insrc 0 pwl(0 {vdd/2} 20u {vdd/2} 20.1u 0.3 30u 0.3 30.1u {vdd-0.3})
+* The input follows LEVEL in one DC sweep: mid-supply at 0, 0.3 V (N pair off) at 1
+* and VDD - 0.3 V (P pair off) at 2. Every point starts from the one before, at most
+* 0.3 V away, where a second sweep would start its level from a fresh operating point.
+Vlevel level 0 0
+Bin insrc 0 v = pwl(v(level), 0, {vdd/2}, 1, 0.3, 2, {vdd-0.3})
 Rinp insrc inp 1k
 
 Xdut inp out out pd lp ib vdd 0 rrbuf
@@ -23,7 +26,7 @@ Xdut inp out out pd lp ib vdd 0 rrbuf
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 40u
+dc vlevel 0 2 0.1
 let error = v(out) - v(inp)
 wrdata offset.txt error
 .endc

@@ -760,9 +760,13 @@ Offset across the handover
 --------------------------
 
 The follower's offset is not the same with either pair alone, and its change across the handover between the
-pairs is what distorts a rail-to-rail sine. The offset bench holds the follower at mid-supply, then at 0.3 V
-(the P pair alone), then at VDD - 0.3 V (the N pair alone), and prints the error OUT - IN of each settled state
-and the step, the first minus the second. The step is the model's VOS_N - VOS_P.
+pairs is what distorts a rail-to-rail sine. The offset bench solves the follower's operating point at
+mid-supply, then at 0.3 V (the P pair alone), then at VDD - 0.3 V (the N pair alone), in one DC sweep in which
+every point starts from the one before. It prints the error OUT - IN at each level and the step, the first minus
+the second. The step is the model's VOS_N - VOS_P. The bench used to read each level over its last 2 us in a 40 us
+transient. On the whole extraction at commit de9fb75 (tt, ss_cold and ff_hot, tt and ff_hot in LP, and the 30 samples
+at tt in both modes, outside CI) the DC values agree with it within 0.5 uV at mid-supply and at 0.3 V, and
+within 7 uV at VDD - 0.3 V, where the transient was still settling at its end.
 
 =========  ===========  ================  =================  ==========
 Corner     mid-supply   P pair alone      N pair alone       step
