@@ -486,21 +486,24 @@ arrays, and on the supply nets. MIRP's wiring is small against its own gate capa
 
 The picture is made from the GDS by doc/layout.tcl (`make plots`).
 
-layout/rules.tcl measures two of the PDK's rules on the GDS by itself, because the specification asks for them
+layout/rules.py measures two of the PDK's rules on the GDS by itself, because the specification asks for them
 in a script of our own: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the
-wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). It reads the GDS in plain Tcl, flattens it, and
-prints the largest tie distance as an upper bound (sampled on a 0.25 um grid plus half the grid diagonal) and
-the count of spacing violations. As a command bench of signoff/rrbuf_input.toml it also checks that the GDS top
-cell carries a label for every port of the extracted netlist it is signed off with. Two differences from the
-PDK's own deck showed up while its tests were cross-checked outside CI, on small test layouts only:
+wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). It reads and flattens the GDS with KLayout's geometry
+engine (the klayout module of PYTHON_EXE) and prints the largest tie distance and the count of spacing
+violations. The distance comes from a bisection in which the ties are grown by a many-sided polygon inside a
+circle until no N+ area is left over. The printed figure is rounded up and lies within a few nm above the exact
+distance. As a command bench of signoff/rrbuf_input.toml it also checks that the GDS top cell carries a label
+for every port of the extracted netlist it is signed off with. Differences from the PDK's own deck showed up
+when its tests were cross-checked outside CI, on small test layouts only:
 
 - The PDK deck's wide-line rules, run with KLayout 0.30.8's default shielding, pass two wide lines that face
-  each other too closely (two 0.5 um lines 0.2 um apart, two 12 um lines 0.5 um apart). Our script flags these.
+  each other too closely (two 0.5 um lines 0.2 um apart, two 12 um lines 0.5 um apart) and a 0.2 um notch
+  between two wide arms of one polygon. Our script flags these.
 - The PDK deck's LU.b flags an N+ area only if all of it lies beyond 20 um of a tie. Our script flags any part
   beyond 20 um. A 30 um N+ strip whose far end is 32 um from a tie passes the deck and fails our script.
 
 Neither difference matters for rrbuf_input, which has no wide-metal violation in either reading and no N+
-beyond 14.3 um of a tie.
+beyond 14.2 um of a tie.
 
 Input-stage transconductance
 ----------------------------

@@ -1,13 +1,15 @@
-# Known-answer tests for layout/rules.tcl on small GDS files written here
+# Known-answer tests for layout/rules.py on small GDS files written here
 
 package require tcltest 2.5
 ::tcltest::configure {*}$argv
 namespace import ::tcltest::test ::tcltest::customMatch ::tcltest::cleanupTests
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set script [file join $root layout rules.tcl]
-source $script
+set script [file join $root layout rules.py]
 source [file join $root tests gds_writer.tcl]
+
+# the Python with KLayout's module, as in .ci/run
+set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
 
 # Scratch folder
 
@@ -51,10 +53,10 @@ proc run {path args} {
         dict set streams $name [file join $::scratch $name.txt]
     }
     set status [catch {
-        exec [info nameofexecutable] $::script $path {*}$args > [dict get $streams stdout] 2> [dict get $streams stderr]
+        exec $::python $::script $path {*}$args > [dict get $streams stdout] 2> [dict get $streams stderr]
     } message options]
     if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-        error "rules.tcl did not run: $message"
+        error "rules.py did not run: $message"
     }
     set result [dict create status $status]
     dict for {name file} $streams {
@@ -69,7 +71,7 @@ proc run {path args} {
 proc figures {path args} {
     set result [run $path {*}$args]
     if {[dict get $result status]} {
-        error "rules.tcl failed: [dict get $result stderr]"
+        error "rules.py failed: [dict get $result stderr]"
     }
     set lines [split [dict get $result stdout] \n]
     if {[llength $lines] != 2 ||
@@ -111,29 +113,44 @@ proc failure {path args} {
     return [string trim [dict get $result stderr]]
 }
 
-# Flattened shapes of one layer in um, sorted
+# Flattened shapes of one layer in um as rules.py loads them, sorted: a box as x0 y0 x1 y1,
+# any other polygon as its points
+set flatten {
+import sys
+sys.dont_write_bytecode = True
+sys.path.insert(0, sys.argv[1])
+import rules
+try:
+    layout, top = rules.load(sys.argv[2], sys.argv[4] if len(sys.argv) > 4 else "")
+except rules.RuleError as error:
+    sys.exit(f"rules: {error}")
+unit = layout.dbu / 2
+for polygon in rules.shapes(layout, top, sys.argv[3]).each():
+    if polygon.is_box():
+        box = polygon.bbox()
+        points = [box.left, box.bottom, box.right, box.top]
+    else:
+        points = [value for point in polygon.each_point_hull() for value in (point.x, point.y)]
+    print(" ".join(str(round(value * unit, 4)) for value in points))
+}
+
 proc flat {path layer args} {
-    set layout [rules::load $path {*}$args]
-    set unit [dict get $layout unit]
-    set rectangles {}
-    foreach rectangle [dict get $layout shapes $layer] {
-        lappend rectangles [lmap value $rectangle {expr {round($value * $unit * 1e4) / 1e4}}]
-    }
-    lsort $rectangles
+    set output [exec $::python -c $::flatten [file join $::root layout] $path $layer {*}$args]
+    lsort [split $output \n]
 }
 
 # Tolerance match
 
-# The expected result is {low high}: a figure known to lie between the exact distance and the
-# exact distance plus the half diagonal of a 0.25 um grid cell, rounded up to 1 nm.
+# The expected result is {low high}, the exact distance and that plus what the script may add
+# (bisection step, grid margin and the printed 1 nm step), 4 nm at a 1 nm database unit.
 proc bound {expected actual} {
     lassign $expected low high
     expr {[string is double -strict $actual] && $actual >= $low && $actual <= $high}
 }
 customMatch bound bound
 
-proc exact {distance} {
-    list $distance [expr {$distance + 0.25 * sqrt(0.5) + 0.001}]
+proc exact {distance {room 0.004}} {
+    list $distance [expr {$distance + $room}]
 }
 
 # Byte surgery
@@ -159,26 +176,6 @@ proc find_record {data type} {
 }
 
 
-# 8-byte reals
-
-test real-1.1 {UNITS values as other tools write them} -body {
-    set user [rules::real8 [binary format H* 3e4189374bc6a7ef]]
-    set metres [rules::real8 [binary format H* 3944b82fa09b5a51]]
-    list [expr {abs($user / 1e-3 - 1) < 1e-12}] [expr {abs($metres / 1e-9 - 1) < 1e-12}]
-} -result {1 1}
-
-test real-1.2 {exact values, sign and zero} -body {
-    lmap hex {4110000000000000 425a000000000000 c120000000000000 4080000000000000 4310e00000000000 0000000000000000} {
-        rules::real8 [binary format H* $hex]
-    }
-} -result {1.0 90.0 -2.0 0.5 270.0 0.0}
-
-test real-1.3 {test writer and reader agree} -body {
-    lmap value {1e-3 5e-9 0.22 -45.5 3600.0} {
-        expr {abs([rules::real8 [gds::real8 $value]] / $value - 1) < 1e-14}
-    }
-} -result {1 1 1 1 1}
-
 # LU.b distances
 
 test lu-1.1 {N+ area 15 um from a tie} -body {
@@ -189,17 +186,28 @@ test lu-1.2 {N+ area 25 um from a tie} -body {
     distance [list [nplus 0 0 1 1] [tie 25 0 26 1]]
 } -match bound -result [exact 25]
 
+# The kit's LU.b deck flags an N+ area only if all of it lies beyond 20 um, so it passes this strip.
 test lu-1.3 {far corner of a long N+ strip} -body {
     distance [list [nplus 0 0 30 1] [tie -3 0 -2 1]]
 } -match bound -result [exact 32]
 
-test lu-1.4 {worst point between two ties, off the sample grid} -body {
+test lu-1.4 {worst point between two ties} -body {
     distance [list [nplus 0 0 30 1] [tie -2 0 -1 1] [tie 31.1 0 32 1]]
 } -match bound -result [exact 16.05]
 
 test lu-1.5 {tie diagonal from the N+ area} -body {
     distance [list [nplus 0 0 1 1] [tie 4 5 5 6]]
 } -match bound -result [exact [expr {hypot(4, 5)}]]
+
+test lu-1.6 {N+ area inside a ring of tie, whose hole is measured} -body {
+    distance [list [nplus 0 0 1 1] [tie -10 -10 11 -9] [tie -10 10 11 11] [tie -10 -9 -9 10] [tie 10 -9 11 10]]
+} -match bound -result [exact 9.5]
+
+test lu-1.7 {worst point named on stderr} -body {
+    set result [run [layout worst [list [nplus 0 0 1 1] [tie 4 5 5 6]]]]
+    regexp {LU.b: worst point near \(([-0-9.]+), ([-0-9.]+)\)} [dict get $result stderr] - x y
+    expr {hypot($x, $y) < 0.01}
+} -result 1
 
 test lu-2.1 {N+ area inside NWell ignored} -body {
     distance [list [nplus 0 0 1 1] [tie 15 0 16 1] [nplus 40 0 41 1] [gds::rect $layer(nwell) 39 -1 42 2]]
@@ -234,6 +242,10 @@ test lu-3.3 {two ties, nearer one second} -body {
     distance [list [nplus 0 0 1 1] [tie 30 0 31 1] [tie 12 0 13 1]]
 } -match bound -result [exact 12]
 
+test lu-3.4 {two ties, nearer one first} -body {
+    distance [list [nplus 0 0 1 1] [tie 12 0 13 1] [tie 30 0 31 1]]
+} -match bound -result [exact 12]
+
 test lu-4.1 {no N+ area prints 0 and says so} -body {
     set result [run [layout notfet [list [tie 0 0 1 1] [nplus 5 0 6 1] [gds::rect $layer(nwell) 4 -1 7 2]]]]
     list [dict get $result status] [lindex [split [dict get $result stdout] \n] 0] \
@@ -250,6 +262,8 @@ test lu-4.3 {N+ area whose only tie is inside NWell} -body {
 
 # Wide-metal spacing on Metal1
 
+# The kit's deck, run in KLayout 0.30.8 with its default shielding, passes the gaps of space-1.1,
+# space-1.15, space-1.16 and space-3.1, which must stay flagged here.
 test space-1.1 {0.5 um lines 0.20 um apart over 2 um} -body {
     listed [list [metal metal1 0 0 0.5 2] [metal metal1 0.7 0 1.2 2]]
 } -result {M1.e}
@@ -320,6 +334,16 @@ test space-1.17 {wide line beside a line that widens halfway} -body {
     violations [list [metal metal1 0 0 0.5 3] [metal metal1 0.7 0 0.9 1.5] [metal metal1 0.7 1.5 1.2 3]]
 } -result 1
 
+test space-1.18 {violation listed with its space, run and place} -body {
+    set result [run [layout detail [list [metal metal1 0 0 0.5 2] [metal metal1 0.7 0.5 1.2 3]]]]
+    lsearch -inline -all [split [dict get $result stderr] \n] M1*
+} -result {{M1.e metal1: space 0.200 um, run 1.500 um at (0.600, 1.250)}}
+
+test space-1.19 {horizontal gap listed with x and y in order} -body {
+    set result [run [layout across [list [metal metal1 0 0 2 0.5] [metal metal1 0.5 0.7 3 1.2]]]]
+    lsearch -inline -all [split [dict get $result stderr] \n] M1*
+} -result {{M1.e metal1: space 0.200 um, run 1.500 um at (1.250, 0.600)}}
+
 # Metal2 to Metal5
 
 test space-2.1 {Metal2 0.5 um lines 0.22 um apart over 2 um} -body {
@@ -385,8 +409,10 @@ test space-5.1 {violations on two layers counted together} -body {
 } -result 2
 
 test space-5.2 {spacing and LU.b in one file} -body {
-    figures [layout both [list [nplus 0 0 1 1] [tie 15 0 16 1] [metal metal1 0 0 0.5 2] [metal metal1 0.7 0 1.2 2]]]
-} -result {15.177 1}
+    lassign [figures [layout both [list [nplus 0 0 1 1] [tie 15 0 16 1] [metal metal1 0 0 0.5 2] [metal metal1 0.7 0 1.2 2]]]] \
+        distance count
+    list [bound [exact 15] $distance] $count
+} -result {1 1}
 
 # Hierarchy
 
@@ -445,27 +471,34 @@ test hierarchy-2.5 {cell containing itself} -body {
     failure [gds::write [file join $scratch loop.gds] [gds::library [list \
         [gds::structure TOP [list [gds::sref LOOP 0 0]]] \
         [gds::structure LOOP [list [gds::sref LOOP 5 0]]]]]]
-} -match glob -result {*contains itself*}
+} -match glob -result {rules: *loop.gds: *}
 
 test hierarchy-2.6 {magnification of 2} -body {
-    failure [gds::write [file join $scratch magnified.gds] [gds::library [list $leaf \
-        [gds::structure TOP [list [gds::sref LEAF 0 0 -magnification 2]]]]]]
-} -match glob -result {*magnification 2.0*}
+    flat [gds::write [file join $scratch magnified.gds] [gds::library [list $leaf \
+        [gds::structure TOP [list [gds::sref LEAF 0 0 -magnification 2]]]]]] metal1
+} -result {{2.0 0.0 6.0 2.0}}
 
-test hierarchy-2.7 {angle of 45 degrees} -body {
+test hierarchy-2.7 {Metal1 turned by 45 degrees} -body {
     failure [gds::write [file join $scratch slanted.gds] [gds::library [list $leaf \
         [gds::structure TOP [list [gds::sref LEAF 0 0 -angle 45]]]]]]
-} -match glob -result {*angle 45.0*}
+} -match glob -result {*metal1 is not Manhattan*}
+
+# The far corner of the square lies at (-0.7071, 0.7071), level with the tie.
+test hierarchy-2.8 {LU.b on an N+ area turned by 45 degrees} -body {
+    set child [gds::structure FET [list [nplus 0 0 1 1]]]
+    lindex [figures [gds::write [file join $scratch turned.gds] [gds::library [list $child \
+        [gds::structure TOP [list [gds::sref FET 0 0 -angle 45] [tie 15 0 16 1]]]]]]] 0
+} -match bound -result [exact [expr {15 + sqrt(0.5)}]]
 
 # Shapes
 
 test shapes-1.1 {flush path, type 0} -body {
     flat [layout flush [list [gds::path $layer(metal1) 0.2 0 {0 0 2 0 2 1}]]] metal1
-} -result {{0.0 -0.1 2.1 0.1} {1.9 -0.1 2.1 1.0}}
+} -result {{0.0 -0.1 0.0 0.1 1.9 0.1 1.9 1.0 2.1 1.0 2.1 -0.1}}
 
 test shapes-1.2 {square-ended path, type 2} -body {
     flat [layout square [list [gds::path $layer(metal1) 0.2 2 {0 0 2 0 2 1}]]] metal1
-} -result {{-0.1 -0.1 2.1 0.1} {1.9 -0.1 2.1 1.1}}
+} -result {{-0.1 -0.1 -0.1 0.1 1.9 0.1 1.9 1.1 2.1 1.1 2.1 -0.1}}
 
 test shapes-1.3 {L-shaped polygon in both orientations} -body {
     set points {0 0 3 0 3 1 1 1 1 3 0 3}
@@ -473,7 +506,7 @@ test shapes-1.3 {L-shaped polygon in both orientations} -body {
     lmap points [list $points $reversed] {
         flat [layout ell [list [gds::polygon $layer(metal1) $points]]] metal1
     }
-} -result {{{0.0 0.0 1.0 3.0} {1.0 0.0 3.0 1.0}} {{0.0 0.0 1.0 3.0} {1.0 0.0 3.0 1.0}}}
+} -result {{{0.0 0.0 0.0 3.0 1.0 3.0 1.0 1.0 3.0 1.0 3.0 0.0}} {{0.0 0.0 0.0 3.0 1.0 3.0 1.0 1.0 3.0 1.0 3.0 0.0}}}
 
 test shapes-1.4 {BOX element read, text with a magnification ignored} -body {
     flat [layout box [list [gds::box $layer(metal1) 0 0 2 1] [gds::text $layer(metal1) 1 0.5 out]]] metal1
@@ -482,11 +515,13 @@ test shapes-1.4 {BOX element read, text with a magnification ignored} -body {
 test shapes-1.5 {database unit of 5 nm} -body {
     set gds::dbu 0.005
     try {
-        figures [layout coarse [list [nplus 0 0 1 1] [tie 15 0 16 1] [metal metal1 0 0 0.5 2] [metal metal1 0.7 0 1.2 2]]]
+        lassign [figures [layout coarse [list [nplus 0 0 1 1] [tie 15 0 16 1] [metal metal1 0 0 0.5 2] \
+            [metal metal1 0.7 0 1.2 2]]]] distance count
     } finally {
         set gds::dbu 0.001
     }
-} -result {15.177 1}
+    list [bound [exact 15 0.015] $distance] $count
+} -result {1 1}
 
 test shapes-1.6 {non-Manhattan shape on a layer that is not checked} -body {
     figures [layout slanted [list [gds::polygon {5 0} {0 0 2 0 1 1}] [metal metal1 0 0 1 1]]]
@@ -502,7 +537,7 @@ test shapes-2.2 {non-Manhattan path on Metal2} -body {
 
 test shapes-2.3 {round-ended path} -body {
     failure [layout round [list [gds::path $layer(metal1) 0.2 1 {0 0 2 0}]]]
-} -match glob -result {*path type 1*}
+} -match glob -result {*metal1 is not Manhattan*}
 
 # Damaged files
 
@@ -516,54 +551,60 @@ test damage-1.1 {missing file} -body {
 
 test damage-1.2 {empty file} -body {
     failure [gds::write [file join $scratch empty.gds] ""]
-} -match glob -result {*empty file}
+} -match glob -result {rules: *empty.gds: Stream has unknown format*}
 
 test damage-1.3 {file cut inside a record} -body {
     failure [gds::write [file join $scratch cut.gds] [string range $data 0 $xy+9]]
-} -match glob -result {*truncated record*}
+} -match glob -result {rules: *Unexpected end-of-file*}
 
 test damage-1.4 {file cut before ENDLIB} -body {
     failure [gds::write [file join $scratch short.gds] [string range $data 0 end-4]]
-} -match glob -result {*no ENDLIB*}
+} -match glob -result {rules: *Unexpected end-of-file*}
 
 test damage-1.5 {odd record length} -body {
     failure [gds::write [file join $scratch odd.gds] [string replace $data $xy $xy+1 [binary format S 43]]]
-} -match glob -result {*bad record length 43*}
+} -match glob -result {rules: *Odd record length*}
 
 test damage-1.6 {record length below the header} -body {
     failure [gds::write [file join $scratch tiny.gds] [string replace $data $xy $xy+1 [binary format S 2]]]
-} -match glob -result {*bad record length 2*}
+} -match glob -result {rules: *Invalid record length*}
 
 test damage-1.7 {record length past the end of the file} -body {
     failure [gds::write [file join $scratch long.gds] [string replace $data $xy $xy+1 [binary format S 30000]]]
-} -match glob -result {*truncated record*}
+} -match glob -result {rules: *Unexpected end-of-file*}
 
 test damage-1.8 {record length two bytes too long} -body {
     binary scan $data @${xy}Su length
     failure [gds::write [file join $scratch shifted.gds] [string replace $data $xy $xy+1 [binary format S [incr length 2]]]]
-} -match glob -result {rules: *}
+} -match glob -result {rules: *shifted.gds: *Unexpected end-of-file*}
 
 test damage-1.9 {unknown record type} -body {
     failure [gds::write [file join $scratch unknown.gds] [string replace $data $xy+2 $xy+2 [binary format c 0x60]]]
-} -match glob -result {*unknown record type 0x60*}
+} -match glob -result {rules: *unknown.gds: *XY record expected*}
 
 test damage-1.10 {record that does not belong inside an element} -body {
     set spacing [binary format Sucucu 6 0x18 2][binary format S 1]
     failure [gds::write [file join $scratch spacing.gds] [string range $data 0 $xy-1]$spacing[string range $data $xy end]]
-} -match glob -result {*unknown record SPACING inside the BOUNDARY element*}
+} -match glob -result {rules: *spacing.gds: *XY record expected*}
 
 test damage-1.11 {XY record with the wrong data type} -body {
     failure [gds::write [file join $scratch datatype.gds] [string replace $data $xy+3 $xy+3 [binary format c 2]]]
-} -match glob -result {*XY record at byte * has data type 2*}
+} -match glob -result {rules: *datatype.gds: *XY record expected*}
 
 test damage-1.12 {no UNITS record} -body {
     set units [find_record $data 0x03]
     failure [gds::write [file join $scratch nounits.gds] [string replace $data $units $units+19 ""]]
-} -match glob -result {*before the UNITS record*}
+} -match glob -result {*no UNITS record}
 
 test damage-1.13 {not a GDS stream} -body {
     failure [gds::write [file join $scratch text.gds] "lu_b_max_um = 0\n"]
-} -match glob -result {*not a GDS stream*}
+} -match glob -result {rules: *text.gds: Stream has unknown format*}
+
+# The reader drops the shape with a warning, which must not pass as a clean layout.
+test damage-1.14 {boundary of two points} -body {
+    set element [gds::record BOUNDARY][gds::record LAYER 8][gds::record DATATYPE 0][gds::record XY 0 0 1000 1000 0 0][gds::record ENDEL]
+    failure [layout twopoints [list $element [metal metal1 0 0 0.5 2]]]
+} -match glob -result {rules: *BOUNDARY with less than 3 points*}
 
 # Layout against its netlist
 

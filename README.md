@@ -151,7 +151,7 @@ tcllib and make where they are missing (and iverilog and verilator, should the i
 | Folder | Contents |
 | --- | --- |
 | spice | rrbuf.spice (top) and one file per leaf cell |
-| layout | one script per drawn block (rrbuf_bias.tcl, rrbuf_input.tcl, rrbuf_sum.tcl, rrbuf_out.tcl), the top cell rrbuf.tcl, the drawing procedures they share (draw.tcl), rppd.py (the bent rppd of the summing stage from the PDK's KLayout PCell), extblock.py (EXTBlock on Magic's rppd) and rules.tcl (our own LU.b and wide-metal check) |
+| layout | one script per drawn block (rrbuf_bias.tcl, rrbuf_input.tcl, rrbuf_sum.tcl, rrbuf_out.tcl), the top cell rrbuf.tcl, the drawing procedures they share (draw.tcl), rppd.py (the bent rppd of the summing stage from the PDK's KLayout PCell), extblock.py (EXTBlock on Magic's rppd) and rules.py (our own LU.b and wide-metal check on KLayout's engine) |
 | benches | one ngspice deck per bench, its Tcl post script, the bench copies of the top cell (gm.inc with two extra input stages, blocks.inc with a supply per block, split.inc and sense.inc), the measurement library measure.tcl, the netlist reader netlist.tcl (device groups by connectivity), and the command benches model.tcl and nqs.tcl, which share deck.tcl |
 | model | the real-number model rrbuf.sv, its testbenches, the model bench's block decks, and the Tcl that makes its parameters and compares it |
 | signoff | the sign-off configurations (rrbuf with every locked row, one per drawn block, and rrbuf_macro for the top cell), the locked limits copies, and pending |
