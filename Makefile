@@ -63,12 +63,14 @@ model:
 	vvp -n build/model/rrbuf_tb
 	verilator --lint-only -Wall --timing model/rrbuf.sv
 
-# parameter files for chip simulations, one per corner, from the model bench
+# parameter files for chip simulations, one per corner and mode, from the model bench
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 model-parameters: layout
 	@for corner in $(CORNERS); do \
 	    $(SIM) model --corner $$corner --out build/model/$$corner | head -n 1; \
 	    cp build/model/$$corner/spec/model/$$corner/rrbuf.par build/model/rrbuf_$$corner.par; \
+	    $(SIM) model --corner $$corner --at lp=1 --out build/model/$${corner}_lp | head -n 1; \
+	    cp build/model/$${corner}_lp/spec/model/$$corner/rrbuf_lp.par build/model/rrbuf_$${corner}_lp.par; \
 	done
 
 pending:
@@ -110,7 +112,7 @@ nqs: layout
 # change), at all five corners, outside CI; figures land in build/lp_corners.log
 lp-corners: layout
 	@mkdir -p build
-	@for corner in $(CORNERS); do for bench in openloop loopgain startup; do \
+	@for corner in $(CORNERS); do for bench in openloop loopgain startup model; do \
 	    echo "$$bench $$corner --at lp=1"; done; echo "modes $$corner"; done | \
 	    xargs -P 8 -L 1 sh -c 'signoff sim $(CONFIG) $$0 --corner $$1 $$2 $$3 --out build/lp_corners/$$0_$$1 | head -n 2' \
 	    | sort | tee build/lp_corners.log

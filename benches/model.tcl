@@ -24,11 +24,24 @@ proc icarus {name arguments} {
 
 cd $folder
 
+# Every deck runs in the bench's mode. Decks set lp=0 themselves, so the line is edited.
+set lp [expr {[info exists env(SIGNOFF_LP)] ? $env(SIGNOFF_LP) : 0}]
+if {![string is double -strict $lp] || ($lp != 0 && $lp != 1)} {
+    error "model: SIGNOFF_LP is \"$lp\", not 0 or 1"
+}
+set lp [expr {int($lp)}]
+set mode [dict create ".param lp=0" ".param lp=$lp"]
+proc run {name source {edits {}}} {
+    global mode
+    deck::simulate $name $source [dict merge $mode $edits]
+}
+
 # The Miller run's operating point (mid common mode, OUT held by the
 # openloop bench's servo) also gives gm and cgg of every pair device. The
 # probes follow the names in miller.sp and miller.inc down to the kit's own
 # device inside each transistor cell.
-set pairs [netlist::pairs [netlist::read $env(SIGNOFF_NETLIST)]]
+set design [netlist::read $env(SIGNOFF_NETLIST)]
+set pairs [netlist::pairs $design]
 set probes {}
 foreach pair $pairs {
     lassign $pair name type cell
@@ -36,14 +49,41 @@ foreach pair $pairs {
     set device @n.xdut.xinput.$name.n$cell
     lappend probes "print $device\[gm\] $device\[cgg\] $redirect pair_op.txt"
 }
+set outputs [netlist::output_devices $design]
+foreach device $outputs {
+    lassign $device name type cell
+    set redirect [expr {$name eq [lindex $outputs 0 0] ? ">" : ">>"}]
+    lappend probes "print abs(@n.xdut.xout.$name.n$cell\[ids\]) $redirect output_op.txt"
+}
 
 # block runs
-deck::simulate gm benches/gm.sp [dict create ".param vcm_step=0.01" ".param vcm_step=0.05"]
-deck::simulate miller model/miller.sp \
+run gm benches/gm.sp [dict create ".param vcm_step=0.01" ".param vcm_step=0.05"]
+run miller model/miller.sp \
     [dict create "* pair probes, filled in by benches/model.tcl from the netlist" [join $probes \n]]
-deck::simulate slew model/slew.sp
-deck::simulate swing benches/swing.sp
-deck::simulate offset model/offset.sp
+run slew model/slew.sp
+run swing benches/swing.sp
+run offset model/offset.sp
+run noise benches/noise.sp
+
+# the transistors' openloop sweep and kick
+run openloop benches/openloop.sp
+set transistors [dict create]
+set middle {}
+foreach step [measure::sweep $folder openloop [expr {int(round($vdd / 0.05)) + 1}]] {
+    lassign $step vcm table
+    set freqs [dict get $table frequency]
+    dict set transistors [format %.4f $vcm] \
+        [measure::crossing_unity $freqs [dict get $table h.re] [dict get $table h.im]]
+    set distance [expr {abs($vcm - $vdd / 2.0)}]
+    if {$middle eq "" || $distance < [lindex $middle 0]} {
+        set middle [list $distance [measure::signed_gain_db_at $freqs [dict get $table h.re] [dict get $table h.im] 1.0]]
+    }
+}
+set gain_db [lindex $middle 1]
+if {!($gain_db > 0.0)} {
+    error "model: open-loop gain $gain_db dB at mid-supply"
+}
+run kick benches/kick.sp
 
 # parameters
 set gm [params::gm_table [file join $folder gm.txt] $vdd 0.05]
@@ -56,12 +96,33 @@ set reference_hz [expr {sqrt([measure::worst_min $totals] * [measure::worst_max 
     / (2.0 * $pi * [params::miller_capacitance $miller_table $low_hz])}]
 set miller [params::miller $miller_table $low_hz $reference_hz]
 
+# OUT's own capacitance is taken as the Miller capacitance. The output node's own
+# measure (own_pf, about 1.2 pF, with output_ms) is printed beside it, because with it
+# the model settled a sampling kick near the rails up to 46 % earlier than the
+# transistors, against 22 % to 42 % with the Miller capacitance (doc/failures.rst).
+set node [params::output_node [measure::read_table output_z.txt] 10e-12 10e3 1e6 1e9]
+dict set miller own_f [dict get $miller miller_f]
+
 set slew [params::slew [measure::read_table slew_rise.txt] [measure::read_table slew_fall.txt] $grid]
 set offsets [params::offset [measure::read_table offset.txt] $grid]
 
 lassign [measure::swing_limits [measure::read_table swing.txt]] top bottom
 
 set supply [lindex [dict get [measure::read_table miller_op.txt] idd] 0]
+
+# class-AB quiescent current, the mean of the output devices' drain currents by type
+set currents [dict create]
+set probed [measure::read_values output_op.txt]
+if {[llength $probed] != [llength $outputs]} {
+    error "model: output_op.txt holds [llength $probed] currents for [llength $outputs] output devices"
+}
+foreach device $outputs value $probed {
+    dict lappend currents [lindex $device 1] [lindex $value 1]
+}
+set quiescent [expr {([tcl::mathop::+ {*}[dict get $currents n]] + [tcl::mathop::+ {*}[dict get $currents p]]) / 2.0}]
+
+# input noise: the white floor at 200 kHz and the flicker part at 1 kHz
+lassign [params::noise [measure::read_table noise.txt] 2e5] white flicker
 
 # pair fT, least of each type
 set probed [dict create]
@@ -97,34 +158,54 @@ set mirror_pole [measure::mirror_pole [dict get $mirror_input frequency] \
     [dict get $mirror_input z.re] [dict get $mirror_input z.im] \
     [dict get $mirror_output z.re] [dict get $mirror_output z.im]]
 
-set scalars [dict merge $miller [dict create vdd $vdd top_v $top bottom_v $bottom supply_a $supply]]
+set scalars [dict merge $miller [dict create vdd $vdd top_v $top bottom_v $bottom supply_a $supply \
+    gain_db $gain_db quiescent_a $quiescent white_v $white flicker_v $flicker]]
 set rows {}
 foreach row $gm vos $offsets currents $slew {
     lappend rows [list {*}$row $vos {*}$currents]
 }
-set parameters [file join $folder rrbuf.par]
-params::write $parameters "rrbuf model parameters at $env(SIGNOFF_CORNER) ($vdd V), from the model bench's block runs" \
-    $scalars $rows
+set modes {full lp}
+set parameters [file join $folder [expr {$lp ? "rrbuf_lp.par" : "rrbuf.par"}]]
+params::write $parameters "rrbuf model parameters at $env(SIGNOFF_CORNER) ($vdd V, [lindex $modes $lp] power),\
+ from the model bench's block runs" $scalars $rows
 
-# the model: open-loop tones at every common mode, then the 1 kHz follower
-icarus model_ugf [list -P ugf_tb.PARAMETER_FILE="$parameters" -P ugf_tb.OUTPUT_FILE="model_ugf.txt" \
-    -P ugf_tb.SUPPLY=$vdd [file join $root model rrbuf.sv] [file join $root model ugf_tb.sv]]
+# The model in the bench's mode. In LP its file serves as both, with LP asserted.
+proc model_run {name bench arguments} {
+    global root parameters lp vdd
+    icarus $name [list -P $bench.PARAMETER_FILE="$parameters" -P $bench.PARAMETER_FILE_LP="$parameters" \
+        -P $bench.LP_MODE=$lp -P $bench.SUPPLY=$vdd {*}$arguments \
+        [file join $root model rrbuf.sv] [file join $root model $bench.sv]]
+}
+
+# open-loop tones at every common mode, the 1 kHz follower, and the kick
+model_run model_ugf ugf_tb [list -P ugf_tb.OUTPUT_FILE="model_ugf.txt" \
+    {*}[expr {$lp ? {-P ugf_tb.SETTLE_STEPS=4000 -P ugf_tb.WINDOW_STEPS=8000} : {}}]]
 set model [compare::ugf_by_vcm [compare::read_response model_ugf.txt]]
 
 # 5 ns steps keep the 4.5 ms record short; the 1 kHz loop gain does not see them
-icarus model_thd [list -P thd_tb.PARAMETER_FILE="$parameters" -P thd_tb.OUTPUT_FILE="model_thd.txt" \
-    -P thd_tb.SUPPLY=$vdd -P thd_tb.STEP_NS=5.0 [file join $root model rrbuf.sv] [file join $root model thd_tb.sv]]
+model_run model_thd thd_tb [list -P thd_tb.OUTPUT_FILE="model_thd.txt" -P thd_tb.STEP_NS=5.0]
 set samples [compare::read_samples model_thd.txt]
 set thd [compare::thd_db [dict get $samples out] 4]
 
-# the transistors' openloop sweep
-deck::simulate openloop benches/openloop.sp
-set transistors [dict create]
-foreach step [measure::sweep $folder openloop [expr {int(round($vdd / 0.05)) + 1}]] {
-    lassign $step vcm table
-    dict set transistors [format %.4f $vcm] \
-        [measure::crossing_unity [dict get $table frequency] [dict get $table h.re] [dict get $table h.im]]
+model_run model_kick kick_tb [list -P kick_tb.OUTPUT_FILE="model_kick.txt"]
+
+# Kicks near the rails at 2.5 us and 8 us, then at mid-supply at 13.5 us and 16 us, both runs
+set kicks {rail {{2.5e-6 4.5e-6} {8e-6 10.5e-6}} middle {{13.5e-6 15.5e-6} {16e-6 18.5e-6}}}
+set settled [dict create]
+foreach {source path column} {transistors kick.txt v(out) model model_kick.txt out} {
+    set table [measure::read_table $path]
+    if {![dict exists $table $column]} {
+        error "model: $path has no column $column"
+    }
+    dict for {place windows} $kicks {
+        foreach window $windows {
+            dict lappend settled $source.$place \
+                [compare::kick_settle [dict get $table time] [dict get $table $column] {*}$window]
+        }
+    }
 }
+set kick_error [compare::kick_error [dict get $settled transistors.rail] [dict get $settled model.rail]]
+set kick_middle_error [compare::kick_error [dict get $settled transistors.middle] [dict get $settled model.middle]]
 
 lassign [compare::largest_error $transistors $model] error where
 set lines [list "vcm ugf_transistors ugf_model"]
@@ -144,6 +225,18 @@ measure::figure thd_db $thd
 measure::figure miller_pf [expr {[dict get $miller miller_f] * 1e12}]
 measure::figure pole_mhz [expr {[dict get $miller pole_hz] / 1e6}]
 measure::figure delay_ns [expr {[dict get $miller delay_s] * 1e9}]
+measure::figure own_pf [expr {[dict get $node own_f] * 1e12}]
+measure::figure output_ms [expr {[dict get $node output_s] * 1e3}]
+measure::figure gain_db $gain_db
+measure::figure quiescent_ua [expr {$quiescent * 1e6}]
+measure::figure white_nv [expr {$white * 1e9}]
+measure::figure flicker_nv [expr {$flicker * 1e9}]
+measure::figure kick_settle_us [expr {[measure::worst_max [dict get $settled transistors.rail]] * 1e6}]
+measure::figure model_kick_settle_us [expr {[measure::worst_max [dict get $settled model.rail]] * 1e6}]
+measure::figure kick_err_pct $kick_error
+measure::figure kick_middle_settle_us [expr {[measure::worst_max [dict get $settled transistors.middle]] * 1e6}]
+measure::figure model_kick_middle_settle_us [expr {[measure::worst_max [dict get $settled model.middle]] * 1e6}]
+measure::figure kick_middle_err_pct $kick_middle_error
 measure::figure slew_min_ua [expr {[measure::worst_min [concat {*}$slew]] * 1e6}]
 
 # pair fT and the mirror pole against the transistors' largest UGF

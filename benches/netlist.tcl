@@ -245,6 +245,26 @@ proc netlist::pairs {design} {
     return $found
 }
 
+# Output devices of rrbuf_out as {name type cell}: MOS with the drain or source on OUT
+# and the gate on VGP or VGN
+proc netlist::output_devices {design} {
+    variable transistor_cells
+    require_ports $design rrbuf_out out vgp vgn
+    set found {}
+    foreach device [transistors $design rrbuf_out] {
+        lassign $device name cell drain gate source
+        if {$gate in {vgp vgn} && "out" in [list $drain $source]} {
+            lappend found [list $name [dict get $transistor_cells $cell] $cell]
+        }
+    }
+    foreach type {n p} {
+        if {$type ni [lmap device $found {lindex $device 1}]} {
+            error "netlist: no $type-type output device in rrbuf_out (no MOS from OUT with its gate on VGP or VGN)"
+        }
+    }
+    return $found
+}
+
 # Devices of rrbuf_sum with a diffusion on one of the ports and the gate off
 # the cascode bias: {names other_nodes}, other_nodes being their far diffusions
 proc netlist::branch {design ports cascode} {

@@ -126,3 +126,36 @@ proc compare::thd_db {values cycles {last 10}} {
     }
     return [expr {10.0 * log10(max($harmonics / $fundamental, 1e-30))}]
 }
+
+# Settling of a sampling kick at t_kick: the time after which OUT stays within
+# tolerance of its mean over the 0.5 us before the kick, up to t_end. The mean ends
+# 2 ns early, so that a sample on the kick's own edge stays out of it. A kick that
+# moves OUT by less than 0.1 V is no kick.
+proc compare::kick_settle {times values t_kick t_end {tolerance 1e-3}} {
+    set before [measure::mean_over $times $values [expr {$t_kick - 0.5e-6}] [expr {$t_kick - 2e-9}]]
+    set largest 0.0
+    foreach time $times value $values {
+        if {$time >= $t_kick && $time <= $t_end} {
+            set largest [expr {max($largest, abs($value - $before))}]
+        }
+    }
+    if {$largest < 0.1} {
+        error [format "compare: OUT moves by %.3g V at most after %g s, no kick" $largest $t_kick]
+    }
+    measure::settle_time $times $values $before $tolerance $t_kick $t_end
+}
+
+# Largest |model / transistors - 1| in percent over kicks given in the same order
+proc compare::kick_error {transistors model} {
+    if {![llength $transistors] || [llength $transistors] != [llength $model]} {
+        error "compare: [llength $transistors] transistor kicks against [llength $model] model kicks"
+    }
+    set worst 0.0
+    foreach reference $transistors value $model {
+        if {!($reference > 0.0)} {
+            error "compare: transistor settling time $reference s"
+        }
+        set worst [expr {max($worst, abs($value / $reference - 1.0) * 100.0)}]
+    }
+    return $worst
+}

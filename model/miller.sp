@@ -32,6 +32,10 @@ Rinn innsrc inn 1k
 Xdut inp inn out pd lp ib vdd 0 rrbuf_miller injn={injn} injp={injp} injp1={injp1} injp2={injp2}
 .include benches/load.inc
 
+* 1 A into OUT alone, for the output node's own capacitance
+.param injout=0
+Iout 0 out dc 0 ac {injout}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -81,5 +85,13 @@ reset
 ac dec 40 10k 1g
 let z = v(out)
 wrdata mirror_dp2.txt z
+destroy all
+
+alterparam injp2 = 0
+alterparam injout = 1
+reset
+ac dec 40 10k 1g
+let z = v(out)
+wrdata output_z.txt z
 .endc
 .end

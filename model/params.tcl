@@ -40,12 +40,12 @@ proc params::miller_capacitance {table low_hz} {
     expr {1.0 / (2.0 * acos(-1.0) * $low_hz * [measure::log_interpolate $freqs $magnitudes $low_hz])}
 }
 
-# Cm, then a second pole from the magnitude at reference_hz and a delay for the
-# phase that the pole leaves over. Returns a dict of miller_f, pole_hz and delay_s.
+# Cm, then a second pole from the magnitude at reference_hz (or the pole given)
+# and a delay for the phase that the pole leaves over. Returns a dict of miller_f, pole_hz and delay_s.
 # A magnitude that has not fallen below Cm's line at reference_hz (flat, or a slight
 # peak from a gate-node resonance) resolves no pole: pole_hz is then 1e12, which the
 # model takes as none, and the whole excess phase goes to the delay.
-proc params::miller {table low_hz reference_hz} {
+proc params::miller {table low_hz reference_hz {pole {}}} {
     set miller [miller_capacitance $table $low_hz]
     set freqs [dict get $table frequency]
     set re [dict get $table z.re]
@@ -59,7 +59,11 @@ proc params::miller {table low_hz reference_hz} {
     if {![measure::finite $ratio] || $ratio <= 0.0} {
         error "params: transimpedance at $reference_hz Hz gives the ratio $ratio"
     }
-    if {$ratio < 1.0} {
+    if {$pole ne ""} {
+        if {!($pole > 0.0)} {
+            error "params: output pole $pole Hz"
+        }
+    } elseif {$ratio < 1.0} {
         set pole [expr {min($reference_hz / sqrt(1.0 / ($ratio * $ratio) - 1.0), $none)}]
     } else {
         set pole $none
@@ -76,6 +80,44 @@ proc params::miller {table low_hz reference_hz} {
     return [dict create miller_f $miller pole_hz $pole delay_s [expr {max($delay, 0.0)}]]
 }
 
+# The output node with 1 A into OUT alone: its conductance at low_hz, the load's
+# 1 / r_load taken off, and its own capacitance from the susceptance at high_hz, the
+# load's c_load taken off. Both frequencies must be points of the sweep. Returns a
+# dict of output_s and own_f.
+proc params::output_node {table c_load r_load low_hz high_hz} {
+    set freqs [dict get $table frequency]
+    set re [dict get $table z.re]
+    set im [dict get $table z.im]
+    measure::require_sweep $freqs $re $im
+    set pi [expr {acos(-1.0)}]
+    set admittances {}
+    foreach f0 [list $low_hz $high_hz] {
+        set index -1
+        foreach f $freqs {
+            incr index
+            if {abs($f / $f0 - 1.0) < 1e-3} {
+                break
+            }
+        }
+        if {abs([lindex $freqs $index] / $f0 - 1.0) >= 1e-3} {
+            error "params: the output sweep has no point at $f0 Hz"
+        }
+        set real [lindex $re $index]
+        set imaginary [lindex $im $index]
+        set power [expr {$real * $real + $imaginary * $imaginary}]
+        if {!($power > 0.0)} {
+            error "params: no output impedance at $f0 Hz"
+        }
+        lappend admittances [list [expr {$real / $power}] [expr {-$imaginary / $power}]]
+    }
+    set conductance [expr {[lindex $admittances 0 0] - 1.0 / $r_load}]
+    set own [expr {[lindex $admittances 1 1] / (2.0 * $pi * $high_hz) - $c_load}]
+    if {!($conductance > 0.0 && $own > 0.0)} {
+        error [format "params: output conductance %g S and own capacitance %g F" $conductance $own]
+    }
+    return [dict create output_s $conductance own_f $own]
+}
+
 proc params::interpolate_log {freqs values f0} {
     for {set i 1} {$i < [llength $freqs]} {incr i} {
         set low [lindex $freqs $i-1]
@@ -87,6 +129,25 @@ proc params::interpolate_log {freqs values f0} {
         }
     }
     error "params: $f0 Hz is outside the sweep"
+}
+
+# Input noise from the noise deck's input-referred spectrum: the white floor at
+# white_hz, and the rest of the 1 kHz density as flicker. Returns {white flicker} in V/rtHz.
+proc params::noise {table white_hz} {
+    foreach column {frequency inoise_spectrum} {
+        if {![dict exists $table $column]} {
+            error "params: the noise table has no column $column"
+        }
+    }
+    set freqs [dict get $table frequency]
+    set densities [dict get $table inoise_spectrum]
+    measure::require_numbers $densities "noise density"
+    set white [measure::log_interpolate $freqs $densities $white_hz]
+    set total [measure::log_interpolate $freqs $densities 1e3]
+    if {!($white > 0.0 && $total > 0.0)} {
+        error "params: noise densities $total and $white V/rtHz at 1 kHz and $white_hz Hz"
+    }
+    return [list $white [expr {sqrt(max($total * $total - $white * $white, 0.0))}]]
 }
 
 # Differential drain current with the inputs overdriven each way:
@@ -136,10 +197,10 @@ proc params::offset {table grid} {
     return $values
 }
 
-# The parameter file. scalars is a dict of the seven keys, rows a list of
+# The parameter file. scalars is a dict of the twelve keys, rows a list of
 # {vcm gm_n gm_p vos slew_rise slew_fall}.
 proc params::write {path title scalars rows} {
-    set keys {vdd miller_f pole_hz delay_s top_v bottom_v supply_a}
+    set keys {vdd miller_f pole_hz delay_s own_f top_v bottom_v supply_a gain_db quiescent_a white_v flicker_v}
     if {[lsort [dict keys $scalars]] ne [lsort $keys]} {
         error "params: the parameter file needs exactly [join $keys {, }]"
     }

@@ -7,6 +7,8 @@
 module thd_tb;
 
     parameter PARAMETER_FILE = "rrbuf.par";
+    parameter PARAMETER_FILE_LP = "";
+    parameter bit LP_MODE = 1'b0;
     parameter OUTPUT_FILE = "model_thd.txt";
     parameter real SUPPLY = 3.0;
     parameter real STEP_NS = 1.0;
@@ -20,8 +22,9 @@ module thd_tb;
     real out;
     int channel;
 
-    rrbuf #(.PARAMETERS(PARAMETER_FILE), .STEP_NS(STEP_NS)) dut (
-        .INP(inp), .INN(out), .OUT(out), .PD(1'b0), .IBIAS(5e-6), .VDD(SUPPLY), .VSS(0.0)
+    rrbuf #(.PARAMETERS(PARAMETER_FILE), .PARAMETERS_LP(PARAMETER_FILE_LP), .STEP_NS(STEP_NS)) dut (
+        .INP(inp), .INN(out), .OUT(out), .OUT_EN(), .PD(1'b0), .LP(LP_MODE), .IBIAS(5e-6), .VDD(SUPPLY), .VSS(0.0),
+        .SAMPLE_F(0.0), .SAMPLE_V(0.0)
     );
 
     // input, half a model step after each model step

@@ -9,6 +9,8 @@
 module ugf_tb;
 
     parameter PARAMETER_FILE = "rrbuf.par";
+    parameter PARAMETER_FILE_LP = "";
+    parameter bit LP_MODE = 1'b0;
     parameter OUTPUT_FILE = "model_ugf.txt";
     parameter real SUPPLY = 3.0;
 
@@ -16,13 +18,15 @@ module ugf_tb;
     localparam real VCM_STEP = 0.05;
     localparam int VCM_MAX = 80;
 
-    // 1 ns steps, 1.5 us to settle, then a 2 us window sampled every 5 ns;
-    // tones of 1 MHz to 12 MHz in 0.5 MHz steps, 50 uV each
-    localparam int SETTLE_STEPS = 1500;
-    localparam int WINDOW_STEPS = 2000;
-    localparam real WINDOW_S = 2.0e-6;
-    localparam int DECIMATION = 5;
-    localparam int SAMPLES = WINDOW_STEPS / DECIMATION;
+    // 1 ns steps, 1.5 us to settle, then a 2 us window sampled every 5 ns; tones of
+    // 1 MHz to 12 MHz in 0.5 MHz steps, 50 uV each. In LP, whose UGF lies near 1 MHz,
+    // the model bench gives a window four times as long, which puts the tones at
+    // 0.25 MHz to 3 MHz.
+    parameter int SETTLE_STEPS = 1500;
+    parameter int WINDOW_STEPS = 2000;
+    localparam real WINDOW_S = WINDOW_STEPS * 1.0e-9;
+    localparam int SAMPLES = 400;
+    localparam int DECIMATION = WINDOW_STEPS / SAMPLES;
     localparam int TONES = 23;
     localparam real AMPLITUDE = 50e-6;
     localparam real PI = 3.14159265358979;
@@ -61,8 +65,9 @@ module ugf_tb;
             real error_re [TONES];
             real error_im [TONES];
 
-            rrbuf #(.PARAMETERS(PARAMETER_FILE)) dut (
-                .INP(VCM), .INN(inn), .OUT(out), .PD(1'b0), .IBIAS(5e-6), .VDD(SUPPLY), .VSS(0.0)
+            rrbuf #(.PARAMETERS(PARAMETER_FILE), .PARAMETERS_LP(PARAMETER_FILE_LP)) dut (
+                .INP(VCM), .INN(inn), .OUT(out), .OUT_EN(), .PD(1'b0), .LP(LP_MODE), .IBIAS(5e-6), .VDD(SUPPLY), .VSS(0.0),
+                .SAMPLE_F(0.0), .SAMPLE_V(0.0)
             );
 
             initial begin : drive

@@ -234,9 +234,136 @@ test miller-2.3 {magnitude 2 % above the Miller line at the reference: no pole} 
     dict get [params::miller $table 1e5 5e6] pole_hz
 } -result 1e12
 
+test miller-1.2 {a given pole leaves its own share of the phase to the delay} -body {
+    set table [miller_table 3.6e-12 28e6 3e-9]
+    set given [params::miller $table 1e5 5e6 28e6]
+    set lower [params::miller $table 1e5 5e6 14e6]
+    list [dict get $given pole_hz] [near [dict get $given delay_s] 3e-9 0.05e-9] \
+        [expr {[dict get $lower delay_s] < 2e-9}]
+} -result {28e6 1 1}
+
+test miller-2.4 {a given pole of zero} -body {
+    params::miller [miller_table 3.6e-12 28e6 3e-9] 1e5 5e6 0
+} -returnCodes error -match glob -result {*output pole*}
+
 test miller-2.2 {reference beyond the sweep} -body {
     params::miller [miller_table 3.6e-12 28e6 3e-9] 1e5 1e9
 } -returnCodes error -match glob -result {*outside the sweep*}
+
+# Output node: 1 / (G + j w C), on the Miller sweep's grid
+
+proc output_table {conductance capacitance} {
+    set freqs {}
+    set re {}
+    set im {}
+    for {set point 0} {$point <= 200} {incr point} {
+        set frequency [expr {1e4 * 10 ** ($point / 40.0)}]
+        set susceptance [expr {2.0 * $::pi * $frequency * $capacitance}]
+        set power [expr {$conductance * $conductance + $susceptance * $susceptance}]
+        lappend freqs $frequency
+        lappend re [expr {$conductance / $power}]
+        lappend im [expr {-$susceptance / $power}]
+    }
+    dict create frequency $freqs z.re $re z.im $im
+}
+
+test output-1.1 {conductance and own capacitance, the load taken off} -body {
+    set node [params::output_node [output_table 2.7e-3 11.25e-12] 10e-12 10e3 1e6 1e9]
+    list [near [dict get $node output_s] 2.6e-3 1e-9] [near [dict get $node own_f] 1.25e-12 1e-16]
+} -result {1 1}
+
+test output-1.2 {twice the capacitance reads more than twice the own part} -body {
+    set node [params::output_node [output_table 2.7e-3 22.5e-12] 10e-12 10e3 1e6 1e9]
+    near [dict get $node own_f] 12.5e-12 1e-16
+} -result 1
+
+test output-2.1 {no point at the high frequency} -body {
+    params::output_node [output_table 2.7e-3 11.25e-12] 10e-12 10e3 1e6 1.5e9
+} -returnCodes error -match glob -result {*no point at*}
+
+test output-2.2 {less capacitance than the load} -body {
+    params::output_node [output_table 2.7e-3 9e-12] 10e-12 10e3 1e6 1e9
+} -returnCodes error -match glob -result {*own capacitance*}
+
+# Noise: a 30 nV/rtHz floor and 80 nV/rtHz of flicker at 1 kHz
+
+proc noise_table {white flicker} {
+    set freqs {}
+    set densities {}
+    for {set point 0} {$point <= 100} {incr point} {
+        set frequency [expr {10.0 * 10 ** ($point / 20.0)}]
+        lappend freqs $frequency
+        lappend densities [expr {sqrt($white * $white + $flicker * $flicker * 1e3 / $frequency)}]
+    }
+    dict create frequency $freqs inoise_spectrum $densities
+}
+
+test noise-1.1 {white floor at 200 kHz and the flicker part at 1 kHz} -body {
+    lassign [params::noise [noise_table 30e-9 80e-9] 2e5] white flicker
+    list [near $white 30.53e-9 0.01e-9] [near $flicker 79.8e-9 0.1e-9]
+} -result {1 1}
+
+test noise-1.2 {a white spectrum has no flicker part} -body {
+    lassign [params::noise [noise_table 30e-9 0.0] 2e5] white flicker
+    list [near $white 30e-9 1e-12] $flicker
+} -result {1 0.0}
+
+test noise-2.1 {no density column} -body {
+    params::noise [dict create frequency {1e3 1e4}] 2e5
+} -returnCodes error -match glob -result {*no column inoise_spectrum*}
+
+test noise-2.2 {a garbled density} -body {
+    params::noise [dict create frequency {1e2 1e3 1e6} inoise_spectrum {1e-8 x 1e-8}] 2e5
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# Sampling kick: 1 V, then back at 20 ns, which settles to 1 mV in 20 ns ln(1000)
+
+proc kick_record {jump {tau 20e-9}} {
+    set times {}
+    set values {}
+    for {set point 0} {$point <= 4000} {incr point} {
+        set time [expr {$point * 1e-9}]
+        lappend times $time
+        if {$time < 1e-6} {
+            lappend values 0.3
+        } else {
+            lappend values [expr {0.3 + $jump * exp(-($time - 1e-6) / $tau)}]
+        }
+    }
+    list $times $values
+}
+
+test kick-1.1 {kick up settles in 20 ns ln(1000)} -body {
+    lassign [kick_record 1.0] times values
+    near [compare::kick_settle $times $values 1e-6 3e-6] [expr {20e-9 * log(1000.0)}] 1e-9
+} -result 1
+
+test kick-1.2 {kick down, twice the time constant} -body {
+    lassign [kick_record -1.0 40e-9] times values
+    near [compare::kick_settle $times $values 1e-6 3e-6] [expr {40e-9 * log(1000.0)}] 1e-9
+} -result 1
+
+test kick-2.1 {a 50 mV kick is no kick} -body {
+    lassign [kick_record 0.05] times values
+    compare::kick_settle $times $values 1e-6 3e-6
+} -returnCodes error -match glob -result {*no kick*}
+
+test kick-2.2 {not settled by the end} -body {
+    lassign [kick_record 1.0 1e-6] times values
+    compare::kick_settle $times $values 1e-6 3e-6
+} -returnCodes error -match glob -result {*not settled*}
+
+test kick-3.1 {largest error over two kicks, either order} -body {
+    list [compare::kick_error {100e-9 200e-9} {110e-9 150e-9}] [compare::kick_error {200e-9 100e-9} {150e-9 110e-9}]
+} -result {25.0 25.0}
+
+test kick-3.2 {a model settling slower counts by its size} -body {
+    near [compare::kick_error {100e-9} {130e-9}] 30.0 1e-9
+} -result 1
+
+test kick-3.3 {kicks missing on one side} -body {
+    compare::kick_error {100e-9 200e-9} {110e-9}
+} -returnCodes error -match glob -result {*model kicks*}
 
 # Slew and offset tables
 
@@ -294,11 +421,11 @@ test mim-1.1 {Miller fit follows the capacitor corner} -body {
 # Parameter file and the model's own tone response in Icarus: flat gm, no
 # second pole or delay, so the UGF is gm / (2 pi Cm)
 
-proc icarus_ugf {parameters supply} {
+proc icarus_ugf {parameters supply {extra {}}} {
     set binary [file join $::scratch ugf_tb]
     set output [file join $::scratch model_ugf.txt]
     exec iverilog -g2012 -o $binary -P ugf_tb.PARAMETER_FILE="$parameters" -P ugf_tb.OUTPUT_FILE="$output" \
-        -P ugf_tb.SUPPLY=$supply [file join $::root model rrbuf.sv] [file join $::root model ugf_tb.sv] 2>@1
+        -P ugf_tb.SUPPLY=$supply {*}$extra [file join $::root model rrbuf.sv] [file join $::root model ugf_tb.sv] 2>@1
     exec vvp -n $binary 2>@1
     compare::ugf_by_vcm [compare::read_response $output]
 }
@@ -310,7 +437,8 @@ proc flat_parameters {name miller} {
     }
     set path [file join $::scratch $name]
     params::write $path "flat test model" [dict create vdd 3.0 miller_f $miller pole_hz 1e12 delay_s 0.0 \
-        top_v 0.01 bottom_v 0.01 supply_a 1e-4] $rows
+        own_f 1e-12 top_v 0.01 bottom_v 0.01 supply_a 1e-4 gain_db 200 quiescent_a 1.0 white_v 0.0 \
+        flicker_v 0.0] $rows
     return $path
 }
 
@@ -325,18 +453,32 @@ test icarus-1.2 {twice the Miller capacitance halves it} -body {
     near [dict get $ugfs 1.5000] [expr {200e-6 / (2.0 * $pi * 8e-12)}] 2e4
 } -result 1
 
+test icarus-1.3 {LP selects its own file: twice the Miller capacitance there halves the UGF} -body {
+    set full [flat_parameters full.par 4e-12]
+    set low [flat_parameters low.par 8e-12]
+    set ugfs [icarus_ugf $full 3.0 [list -P ugf_tb.PARAMETER_FILE_LP="$low" -P ugf_tb.LP_MODE=1]]
+    near [dict get $ugfs 1.5000] [expr {200e-6 / (2.0 * $pi * 8e-12)}] 2e4
+} -result 1
+
+test icarus-1.4 {the long window reads a UGF near 1 MHz} -body {
+    set ugfs [icarus_ugf [flat_parameters slow.par 30e-12] 3.0 \
+        [list -P ugf_tb.SETTLE_STEPS=4000 -P ugf_tb.WINDOW_STEPS=8000]]
+    set expected [expr {200e-6 / (2.0 * $pi * 30e-12)}]
+    near [dict get $ugfs 1.5000] $expected [expr {0.005 * $expected}]
+} -result 1
+
 test write-2.1 {a missing key} -body {
     params::write [file join $scratch short.par] "short" [dict create vdd 3.0] {}
 } -returnCodes error -match glob -result {*needs exactly*}
 
 test write-2.2 {a row of five} -body {
     params::write [file join $scratch row.par] "row" [dict create vdd 3 miller_f 1 pole_hz 1 delay_s 0 \
-        top_v 0 bottom_v 0 supply_a 0] {{0 1 2 3 4}}
+        own_f 1 top_v 0 bottom_v 0 supply_a 0 gain_db 1 quiescent_a 1 white_v 0 flicker_v 0] {{0 1 2 3 4}}
 } -returnCodes error -match glob -result {*six numbers*}
 
 test write-2.3 {a NaN scalar} -body {
     params::write [file join $scratch nan.par] "nan" [dict create vdd NaN miller_f 1 pole_hz 1 delay_s 0 \
-        top_v 0 bottom_v 0 supply_a 0] {}
+        own_f 1 top_v 0 bottom_v 0 supply_a 0 gain_db 1 quiescent_a 1 white_v 0 flicker_v 0] {}
 } -returnCodes error -match glob -result {*not a finite number*}
 
 test read-2.2 {the model stops on a point with no gm} -body {

@@ -1,0 +1,79 @@
+// rrbuf model as a follower kicked by the ADC's sampling capacitor, in the
+// sequence of benches/kick.sp: a capacitor precharged to VDD closes onto OUT at
+// 0.3 V, one precharged to VSS onto OUT at VDD - 0.3 V, then one from each rail
+// onto OUT at VDD/2.
+
+`timescale 1ns / 1ps
+
+module kick_tb;
+
+    parameter PARAMETER_FILE = "rrbuf.par";
+    parameter PARAMETER_FILE_LP = "";
+    parameter bit LP_MODE = 1'b0;
+    parameter OUTPUT_FILE = "model_kick.txt";
+    parameter real SUPPLY = 3.0;
+
+    localparam real SAMPLE_F = 10.0e-12;
+
+    real inp;
+    real out;
+    real sample_f;
+    real sample_v;
+    logic out_en;
+    int channel;
+
+    rrbuf #(.PARAMETERS(PARAMETER_FILE), .PARAMETERS_LP(PARAMETER_FILE_LP)) dut (
+        .INP(inp), .INN(out), .OUT(out), .OUT_EN(out_en), .PD(1'b0), .LP(LP_MODE), .IBIAS(5e-6),
+        .VDD(SUPPLY), .VSS(0.0), .SAMPLE_F(sample_f), .SAMPLE_V(sample_v)
+    );
+
+    // inputs change half a model step after a model step
+    initial begin
+        inp = 0.3;
+        sample_f = 0.0;
+        sample_v = 0.0;
+        #0.5;
+
+        // the first kick, from VDD
+        #2500;
+        sample_v = SUPPLY;
+        sample_f = SAMPLE_F;
+        #2000;
+        sample_f = 0.0;
+
+        // input to VDD - 0.3 V, then the second kick, from VSS
+        #500;
+        inp = SUPPLY - 0.3;
+        #3000;
+        sample_v = 0.0;
+        sample_f = SAMPLE_F;
+        #2500;
+        sample_f = 0.0;
+
+        // input to VDD/2, kicked from VDD, then from VSS
+        #500;
+        inp = SUPPLY / 2.0;
+        #2500;
+        sample_v = SUPPLY;
+        sample_f = SAMPLE_F;
+        #2000;
+        sample_f = 0.0;
+        #500;
+        sample_v = 0.0;
+        sample_f = SAMPLE_F;
+    end
+
+    initial begin
+        channel = $fopen(OUTPUT_FILE, "w");
+        if (channel == 0) $fatal(1, "kick_tb: cannot write %s", OUTPUT_FILE);
+        $fdisplay(channel, "time inp out");
+        #0.75;
+        for (int sample = 0; sample < 18500; sample++) begin
+            $fdisplay(channel, "%.9e %.12e %.12e", $realtime * 1.0e-9, inp, out);
+            #1;
+        end
+        $fclose(channel);
+        $finish;
+    end
+
+endmodule
