@@ -83,7 +83,10 @@ set gain_db [lindex $middle 1]
 if {!($gain_db > 0.0)} {
     error "model: open-loop gain $gain_db dB at mid-supply"
 }
-run kick benches/kick.sp
+# The kick at full power alone: in LP no row reads it, and it costs as much as the block runs
+if {!$lp} {
+    run kick benches/kick.sp
+}
 
 # parameters
 set gm [params::gm_table [file join $folder gm.txt] $vdd 0.05]
@@ -187,25 +190,29 @@ model_run model_thd thd_tb [list -P thd_tb.OUTPUT_FILE="model_thd.txt" -P thd_tb
 set samples [compare::read_samples model_thd.txt]
 set thd [compare::thd_db [dict get $samples out] 4]
 
-model_run model_kick kick_tb [list -P kick_tb.OUTPUT_FILE="model_kick.txt"]
+if {!$lp} {
+    model_run model_kick kick_tb [list -P kick_tb.OUTPUT_FILE="model_kick.txt"]
 
-# Kicks near the rails at 2.5 us and 8 us, then at mid-supply at 13.5 us and 16 us, both runs
-set kicks {rail {{2.5e-6 4.5e-6} {8e-6 10.5e-6}} middle {{13.5e-6 15.5e-6} {16e-6 18.5e-6}}}
-set settled [dict create]
-foreach {source path column} {transistors kick.txt v(out) model model_kick.txt out} {
-    set table [measure::read_table $path]
-    if {![dict exists $table $column]} {
-        error "model: $path has no column $column"
-    }
-    dict for {place windows} $kicks {
-        foreach window $windows {
-            dict lappend settled $source.$place \
-                [compare::kick_settle [dict get $table time] [dict get $table $column] {*}$window]
+    # Kicks near the rails at 2.5 us and 8 us, then at mid-supply at 13.5 us and 16 us, both runs
+    set kicks {rail {{2.5e-6 4.5e-6} {8e-6 10.5e-6}} middle {{13.5e-6 15.5e-6} {16e-6 18.5e-6}}}
+    set settled [dict create]
+    # The transistors' record must show each kick. The model's may not, where it resolved
+    # no output pole (pole_hz 1e12): it then takes the kick back within its step.
+    foreach {source path column require} {transistors kick.txt v(out) 1 model model_kick.txt out 0} {
+        set table [measure::read_table $path]
+        if {![dict exists $table $column]} {
+            error "model: $path has no column $column"
+        }
+        dict for {place windows} $kicks {
+            foreach window $windows {
+                dict lappend settled $source.$place \
+                    [compare::kick_settle [dict get $table time] [dict get $table $column] {*}$window $require]
+            }
         }
     }
+    set kick_error [compare::kick_error [dict get $settled transistors.rail] [dict get $settled model.rail]]
+    set kick_middle_error [compare::kick_error [dict get $settled transistors.middle] [dict get $settled model.middle]]
 }
-set kick_error [compare::kick_error [dict get $settled transistors.rail] [dict get $settled model.rail]]
-set kick_middle_error [compare::kick_error [dict get $settled transistors.middle] [dict get $settled model.middle]]
 
 lassign [compare::largest_error $transistors $model] error where
 set lines [list "vcm ugf_transistors ugf_model"]
@@ -231,12 +238,14 @@ measure::figure gain_db $gain_db
 measure::figure quiescent_ua [expr {$quiescent * 1e6}]
 measure::figure white_nv [expr {$white * 1e9}]
 measure::figure flicker_nv [expr {$flicker * 1e9}]
-measure::figure kick_settle_us [expr {[measure::worst_max [dict get $settled transistors.rail]] * 1e6}]
-measure::figure model_kick_settle_us [expr {[measure::worst_max [dict get $settled model.rail]] * 1e6}]
-measure::figure kick_err_pct $kick_error
-measure::figure kick_middle_settle_us [expr {[measure::worst_max [dict get $settled transistors.middle]] * 1e6}]
-measure::figure model_kick_middle_settle_us [expr {[measure::worst_max [dict get $settled model.middle]] * 1e6}]
-measure::figure kick_middle_err_pct $kick_middle_error
+if {!$lp} {
+    measure::figure kick_settle_us [expr {[measure::worst_max [dict get $settled transistors.rail]] * 1e6}]
+    measure::figure model_kick_settle_us [expr {[measure::worst_max [dict get $settled model.rail]] * 1e6}]
+    measure::figure kick_err_pct $kick_error
+    measure::figure kick_middle_settle_us [expr {[measure::worst_max [dict get $settled transistors.middle]] * 1e6}]
+    measure::figure model_kick_middle_settle_us [expr {[measure::worst_max [dict get $settled model.middle]] * 1e6}]
+    measure::figure kick_middle_err_pct $kick_middle_error
+}
 measure::figure slew_min_ua [expr {[measure::worst_min [concat {*}$slew]] * 1e6}]
 
 # pair fT and the mirror pole against the transistors' largest UGF

@@ -538,123 +538,203 @@ Real-number model
 -----------------
 
 model/rrbuf.sv models the buffer in real-number SystemVerilog for chip simulations. It has the top cell's pins,
-with INP, INN, OUT, IBIAS, VDD and VSS as reals and PD as a logic input, and it advances at a fixed step
-(STEP_NS, 1 ns by default). In each step the input pairs give a current gm(VCM) (INP - INN - Vos), where each
-pair's gm and the offset Vos are read from a table over the input common mode. The current is limited to the
-summing stage's slew currents and charges the Miller capacitance. A second pole and a short delay stand for
-the summing and output stages, and OUT is clamped to the swing limits. With PD high or unknown, IBIAS below
-1 uA, or less than 2.0 V of supply, the model stops driving, OUT relaxes into the load (10 kOhm to mid-supply
-with 10 pF) and the supply current it reports is zero.
+with INP, INN, OUT, IBIAS, VDD and VSS as reals and PD and LP as logic inputs, plus OUT_EN, which is high while
+the model drives OUT, and SAMPLE_F and SAMPLE_V, through which an ADC model connects its sampling capacitor. It
+advances at a fixed step (STEP_NS, 1 ns by default).
+
+In each step the input pairs give a current gm(VCM) (INP - INN - Vos), where each pair's gm and the offset Vos
+come from a table over the input common mode. The current is limited to the summing stage's slew currents and
+charges the Miller capacitance, which leaks towards mid-supply so that the open-loop gain at DC is the
+transistors'. The Miller voltage, delayed, is the command for the output stage. OUT is a node of its own with
+the load, OUT's own capacitance and any sampling capacitor on it. The output stage pulls OUT towards the command
+at the conductance that puts the output pole at the measured frequency with the bench's load, and beyond four
+quiescent currents the class-AB pair runs one device alone on its square law, so a large kick is pulled back
+through the output pole by the class-AB devices. OUT is clamped to the swing limits. With PD high or unknown,
+IBIAS below 1 uA, or less than 2.0 V of supply, the model stops driving, OUT_EN falls, OUT relaxes into the load
+(10 kOhm to mid-supply) and the supply current it reports is zero.
 
 The model bench (benches/model.tcl, a command bench of signoff/rrbuf.toml) makes the parameters at each corner
-from block runs on the same netlists, never from the openloop run it is compared with:
+and mode from block runs on the same netlists. Only the DC gain comes from the openloop run that the model is
+compared with:
 
 =========================  ==================================================================================
 Parameter                  Block run
 =========================  ==================================================================================
 gm_n, gm_p over VCM        gm bench deck on the extracted input stage, loaded by the summing stage, its DC
                            sweep in 50 mV steps from VSS to VDD
-Cm, second pole, delay     model/miller.sp: OUT against a differential AC current across the input-stage
+Cm, output pole, delay     model/miller.sp: OUT against a differential AC current across the input-stage
                            drains, inputs at mid-supply. Cm from the magnitude at 100 kHz, the pole from the
                            magnitude at the middle of the UGF range, the delay from the phase left over there
+OUT's own capacitance      taken as Cm; model/miller.sp also measures it with 1 A into OUT alone (own_pf)
 slew currents over VCM     model/slew.sp: the input stage's differential current into the summing stage with
                            INP and INN 0.8 V apart each way, OUT held at mid-supply
+class-AB quiescent         drain currents of the output devices in the Miller deck's operating point
 swing limits               the swing bench's deck
 offset over VCM            model/offset.sp: IN - OUT of the follower from 0.15 V to VDD - 0.15 V, held beyond
+DC gain                    the openloop sweep's gain at 1 Hz at mid-supply
+input noise                the noise deck: the density at 200 kHz as the white floor, the rest of the 1 kHz
+                           density as flicker
 supply current             the operating point of the Miller deck
 =========================  ==================================================================================
 
 A single second pole cannot match both the magnitude and the phase of the measured transimpedance. Near the
 middle of the UGF range the magnitude lies only about 1 % below 1/(2 pi f Cm), while the phase lags well beyond
--90 degrees. The pole is therefore fitted to the magnitude, which sets the UGF, and a delay of 4.6 ns to 6.9 ns
-supplies the rest of the phase (1.3 ns to 2.4 ns before the gate capacitors came in, CI run at 822c0dc). Where
-the magnitude has not fallen below Cm's line at all, as with the doubled Miller capacitors of the fault
-miller_size, the model takes no second pole (pole_hz 1e12) and puts the whole phase into the delay.
+-90 degrees. The pole is therefore fitted to the magnitude, which sets the UGF, and a delay of 3.9 ns to 5.8 ns
+supplies the rest of the phase. Where the magnitude has not fallen below Cm's line at all, as with the doubled
+Miller capacitors of the fault miller_size, the model takes no second pole (pole_hz 1e12) and puts the whole
+phase into the delay.
 
 The bench then runs the model in Icarus. model/ugf_tb.sv holds OUT at mid-supply at every common mode of the
-openloop sweep, with INN = VCM + OUT - VDD/2 as on the transistors, puts 23 tones of 50 uV from 1 MHz to
-12 MHz on INN, and reads the UGF from the model's own tone response. model/thd_tb.sv drives the model as a
-follower with a 1 kHz sine from 0.2 V to VDD - 0.2 V at a 5 ns step, and the bench takes harmonics 2 to 10 of
-four whole cycles after 0.5 ms. Last, the bench runs the openloop sweep on the transistors and prints the
-largest UGF error over the sweep.
+openloop sweep, with INN = VCM + OUT - VDD/2 as on the transistors, puts 23 tones of 50 uV on INN (1 MHz to
+12 MHz, or 0.25 MHz to 3 MHz in LP) and reads the UGF from the model's own tone response. model/thd_tb.sv drives
+the model as a follower with a 1 kHz sine from 0.2 V to VDD - 0.2 V at a 5 ns step, and the bench takes
+harmonics 2 to 10 of four whole cycles after 0.5 ms. model/kick_tb.sv repeats the kick bench's sequence (see
+Sampling kick). Last, the bench runs the openloop sweep and the kick bench on the transistors and prints the
+largest UGF error over the sweep and the kicks' settling times.
 
-=========  ======  =======  ========  ========  =========  =========  ======  ======  =======
-Corner     Cm      pole     delay     slew      model UGF  openloop   error   at VCM  THD
-           (pF)    (MHz)    (ns)      least     least      least      (%)     (V)     (dB)
-                                      (uA)      (MHz)      (MHz)
-=========  ======  =======  ========  ========  =========  =========  ======  ======  =======
-tt         3.642   40.7     5.68      20.5      4.180      4.148      2.23    2.10    -90.0
-ss_cold    3.985   41.7     5.30      20.2      4.603      4.384      5.02    0.20    -79.5
-ss_hot     4.017   42.2     6.93      20.7      3.549      3.489      1.94    1.50    -87.3
-ff_cold    3.268   40.7     4.63      20.7      5.440      5.395      3.10    0.20    -89.3
-ff_hot     3.315   30.4     5.82      20.8      4.202      4.171      2.25    2.80    -92.9
-=========  ======  =======  ========  ========  =========  =========  ======  ======  =======
+The model bench on the whole extraction at commit 1cf0760 (outside CI, all five corners in both modes) gave:
 
-Cm follows the PDK's MIM factor (1.1 at wcs, 0.9 at bcs), and it now counts part of the gate capacitors. The
-model's least UGF lies within 1.8 % of the transistors' at four corners and 5.0 % above it at ss_cold. Its
-largest error falls near VSS at ss_cold and ff_cold, where the P pair takes over, near VDD at ff_hot, and in
-mid-range at tt and ss_hot. Since the gm bench became a DC sweep, its table reads up to 0.4 % higher near VSS
-than the 1 kHz reading it replaced, which moved the largest errors by up to 0.5 % (the CI run at 85221b5 gave
-4.40 % at ss_cold and 1.98 % at ff_hot). The model has no LP mode yet, so it stands for the buffer at full power
-alone. The model's THD comes from its tables over the common mode (offset, gm and slew current). The model has no
-other nonlinearity inside the follower's range, so its THD follows the offset's change across the handover, and
-the figure at ss_cold stands 8 dB to 14 dB above the other corners because that change is largest there (see
-Offset across the handover). No bench measures the transistors' own distortion.
+=========  ======  =====  =====  =========  =========  ======  ======  =======  ======  =====
+Corner     Cm      pole   delay  model UGF  openloop   error   at VCM  THD      gain    Iq
+           (pF)    (MHz)  (ns)   least      least      (%)     (V)     (dB)     (dB)    (uA)
+                                 (MHz)      (MHz)
+=========  ======  =====  =====  =========  =========  ======  ======  =======  ======  =====
+tt         3.660   28.1   4.76   4.131      4.093      2.42    2.10    -90.2    96.9    73.7
+ss_cold    4.002   28.4   4.32   4.549      4.305      5.68    0.00    -79.0    101.8   71.8
+ss_hot     4.038   26.8   5.80   3.507      3.443      2.11    1.50    -87.5    97.3    74.2
+ff_cold    3.282   30.2   3.88   5.374      5.321      3.18    0.20    -89.6    97.9    78.7
+ff_hot     3.338   23.1   5.18   4.139      4.101      2.34    2.75    -92.8    82.9    77.8
+=========  ======  =====  =====  =========  =========  ======  ======  =======  ======  =====
+
+In LP the same bench gave a least model UGF of 1.215 MHz at ss_hot and UGF errors of 3.40 % to 4.54 %, but
+9.60 % at ss_cold near VSS. The LP rows model_ugf_lp and model_ugf_min_lp run at those two corners. Cm follows
+the PDK's MIM factor (1.1 at wcs, 0.9 at bcs). The model's THD comes from its tables over the common mode
+(offset, gm and slew current). The model has no other nonlinearity inside the follower's range, so its THD
+follows the offset's change across the handover, and the figure at ss_cold stands 8 dB to 14 dB above the other
+corners because that change is largest there (see Offset across the handover). No bench measures the
+transistors' own distortion.
 
 .. image:: model.png
 
 The planted fault miller_size draws both Miller capacitors at twice their area. In the run's faults check it
 takes the transistors' least UGF to 1.816 MHz at ss_hot (2.809 MHz at most over the corners). Its second
-entry, miller_size_model, takes the model's own least UGF to 1.831 MHz at ss_hot (2.814 MHz at most). Both
-fall below their 3 MHz rows, and the model follows the slip because it takes Cm from its own AC bench.
+entry, miller_size_model, takes the model's own least UGF below its 3 MHz row, because the model takes Cm from
+its own AC bench.
 
-The model is held to the UGF alone. A step of 0.2 V to 2.8 V on the model with the first cut's tt parameter
-file, run once outside CI, settled to 1 mV in 0.45 us (rising) and 0.48 us (falling), against 0.62 us on the
-first cut's transistors. It was not repeated after the redesign, whose transistors settle in 0.62 us at tt.
-The model takes the slew current at its DC value and has no recovery of the Miller nodes, so it settles
-somewhat early.
+Sampling kick
+~~~~~~~~~~~~~
 
-Using the model in a chip simulation
-------------------------------------
+benches/kick.sp closes a 10 pF capacitor, held at one rail by a precharge switch, onto OUT through a 50 Ohm
+switch while the follower sits at the other end of its range (from VDD onto OUT at 0.3 V, from VSS onto OUT at
+VDD - 0.3 V), and then once from each rail onto OUT at mid-supply. The capacitor stays on, so OUT then settles
+into 20 pF || 10 kOhm. The settling time runs from the switch's edge until OUT stays within 1 mV of its level
+before the kick. From the model bench at 1cf0760:
 
-`make model-parameters` runs the model bench at each corner and copies its parameter files to
-build/model/rrbuf_CORNER.par. The model compiles with `iverilog -g2012` (timescale 1 ns / 1 ps) and lints
-clean with Verilator 5.
+=========  ===========  ===========  ======  ===========  ===========  ======
+Corner     near rails   near rails   error   mid-supply   mid-supply   error
+           transistors  model        (%)     transistors  model        (%)
+           (ns)         (ns)                 (ns)         (ns)
+           slower kick  slower kick  larger  slower kick  slower kick  larger
+=========  ===========  ===========  ======  ===========  ===========  ======
+tt         200          155          22.3    107          130          29.1
+ss_cold    185          118          36.7    129          141          18.7
+ss_hot     189          157          24.0    128          157          32.6
+ff_cold    179          141          31.4    125          138          13.2
+ff_hot     220          189          42.4    149          187          44.3
+=========  ===========  ===========  ======  ===========  ===========  ======
+
+The transistors take a kick back within about 10 ns and then ring out in the follower's loop, and the model
+does the same, but near the rails it settles 22 % to 42 % early, so model_kick (20 %) is not met and stands in
+signoff/pending. There the kick pulls the folding nodes through the Miller capacitors out of their operating
+point (DP2 to -0.07 V at VDD - 0.3 V), which no block bench of the model sees. Five output stages were tried
+(doc/failures.rst). Near the rails the transistors took 1.2 to 1.7 times the model's settling time, and at
+mid-supply 0.7 to 0.9 times, so a chip simulation should allow for that spread. The bench runs the kick at full power alone. In LP, where the sweep at
+1cf0760 still ran it, the model's kick is not held to the transistors at all: at tt it settled in 0.52 us near
+the rails against 0.53 us, but in 0.53 us at mid-supply against 0.32 us.
+
+Using rrbuf in a chip
+---------------------
+
+A chip team places rrbuf as a hard macro, draws it into its xschem schematics and simulates its ADC around
+the model. Every view comes from this repository:
+
+=====================  ==========================================  =====================================
+View                   File                                        Made by
+=====================  ==========================================  =====================================
+layout                 build/gds/rrbuf.gds and the block GDS       `make layout`
+abstract               build/lef/rrbuf.lef                         `make layout`
+netlist                spice/rrbuf.spice and the four block files  hand-written
+extracted netlist      build/signoff/rrbuf_macro/ (pex)            `signoff run signoff/rrbuf_macro.toml`
+symbol                 xschem/rrbuf.sym                            hand-drawn; `make symbol` checks it
+model                  model/rrbuf.sv                              hand-written; `make model` checks it
+model parameters       build/model/rrbuf_CORNER.par and            `make model-parameters`
+                       rrbuf_CORNER_lp.par
+=====================  ==========================================  =====================================
+
+The macro's size, its pins on TopMetal1 at the left edge and its obstructions are given under Layout. The
+symbol's pins are in the order of the .subckt line, so its netlist line names the subcircuit rrbuf of
+spice/rrbuf.spice, which the chip's deck must include with the four block files. README.md shows how to put
+the symbol on xschem's search path.
+
+`make model-parameters` runs the model bench at each corner in both modes and copies the files to build/model,
+one per corner and mode (rrbuf_tt.par, rrbuf_tt_lp.par, and so on). It takes about 50 minutes on one core.
+The model compiles with `iverilog -g2012` (timescale 1 ns / 1 ps) and lints clean with Verilator 5.
 
 .. code-block:: systemverilog
 
-   rrbuf #(.PARAMETERS("build/model/rrbuf_tt.par")) buffer (
-       .INP(adc_in), .INN(adc_drive), .OUT(adc_drive), .PD(buffer_off),
-       .IBIAS(5e-6), .VDD(vdd), .VSS(0.0)
+   rrbuf #(.PARAMETERS("build/model/rrbuf_tt.par"), .PARAMETERS_LP("build/model/rrbuf_tt_lp.par")) buffer (
+       .INP(adc_in), .INN(adc_drive), .OUT(adc_drive), .OUT_EN(buffer_drives), .PD(buffer_off), .LP(low_power),
+       .IBIAS(5e-6), .VDD(vdd), .VSS(0.0), .SAMPLE_F(adc_sample_f), .SAMPLE_V(adc_sample_v)
    );
 
 =============  =========  ==================================================================================
 Parameter      Default    Meaning
 =============  =========  ==================================================================================
-PARAMETERS     rrbuf.par  the parameter file of one corner
-STEP_NS        1.0        time step in ns; keep it below about 5 ns so that the loop's phase holds
-LOAD_OHM       10e3       load resistance to mid-supply, used only while the model is off
-LOAD_F         10e-12     load capacitance, used only while the model is off
+PARAMETERS     rrbuf.par  the full-power parameter file of one corner
+PARAMETERS_LP  (none)     the LP file of the same corner; without it, asserting LP stops the simulation
+STEP_NS        1.0        time step in ns; the output stage runs in substeps of at most 1 ns
+LOAD_OHM       10e3       load resistance to mid-supply, used while the model is off
+LOAD_F         10e-12     load capacitance on OUT, beside OUT's own and the sampling capacitor
 VOS_N, VOS_P   0          each pair's own offset in V; the buffer's offset adds their gm-weighted mean
+NOISE          0          1 adds the input noise of the parameter file
+SEED           1          seed of the noise; two runs with one seed give the same output
 =============  =========  ==================================================================================
 
-OUT is a driven voltage. The parameters were measured into the specification's load, so another load is not
-modelled. The tables were taken at the corner's supply, and a common mode is looked up by its distance from
-the nearer rail, because the current switches are placed from the rails. gm scales with the square root of
-IBIAS/5 uA and the slew currents with IBIAS/5 uA. The model reports its supply current in the variable
-supply_current, which a testbench can read through the hierarchy.
+The ADC model connects its sampling capacitor through SAMPLE_F and SAMPLE_V. When SAMPLE_F rises, the model
+shares the charge of the added capacitance, precharged to SAMPLE_V, with the load and OUT's own capacitance in
+that step, and OUT then settles with the capacitor on it. Setting SAMPLE_F back to 0 opens the switch, and OUT
+keeps its voltage. For example, an ADC that resets its 10 pF to VSS and samples for 200 ns sets SAMPLE_V = 0.0
+and SAMPLE_F = 10e-12 at the start of each sample and SAMPLE_F = 0.0 at its end. The model's kick settling
+against the transistors is given under Sampling kick.
+
+OUT is a real, which has one driver, so two buffers cannot share a node in the model as they do on the chip
+(see Shared node). OUT_EN is high while a buffer drives, and low in power-down, with PD unknown, with no bias
+and below 2.0 V of supply, where OUT only relaxes into the load. On a shared node the chip's model picks the
+enabled buffer's OUT, for example `assign adc_drive = buffer_a_drives ? out_a : out_b;`. The model does not
+check that at most one buffer is enabled.
+
+LP switches the model's tables at once, while the transistors take 2.5 us to 3.2 us to change mode (mode_change
+row). The tables were taken at the corner's supply, and a common mode is looked up by its distance from the
+nearer rail, because the current switches are placed from the rails. gm and the output stage's conductance
+scale with the square root of IBIAS/5 uA, and the slew currents and quiescent currents with IBIAS/5 uA. The
+model reports its supply current in supply_current, which a testbench can read through the hierarchy.
+
+With NOISE set, the model adds an input noise voltage in each step: the white floor of the noise deck over the
+step's Nyquist band, and a flicker part made from six one-pole sources a decade apart from 1 Hz, scaled to the
+noise deck's density at 1 kHz. The flicker part follows 1/f within 1 dB from 1 Hz to 100 kHz. At tt the
+full-power file holds 37.5 nV/rtHz white and 96.7 nV/rtHz of flicker at 1 kHz.
 
 The same value in VOS_N and VOS_P gives the buffer that offset at every common mode. For a mismatch run, a draw
 from the 1.05 mV sigma of the 300-sample run (see Offset with 300 samples) is a fair start. The model cannot
-tell how that spread divides between the pairs and the summing stage.
-
-The model leaves out noise, the finite DC gain (its gain below the UGF has no limit), the input capacitance,
-the output impedance and the bias start-up time (the transistors wake in 2.6 us to 3.2 us, while the model
-starts slewing at once). It also ignores the device ratings at 3.6 V.
+tell how that spread divides between the pairs and the summing stage. The model leaves out the input
+capacitance, the bias start-up time (the transistors wake in 2.6 us to 3.3 us, while the model starts slewing
+at once) and the device ratings at 3.6 V.
 
 The model's own testbench (model/rrbuf_tb.sv, `make model`) checks supply-up, slew on both edges, settling,
-clamping at both rails, the offset's sign and its pair share, power-down and wake-up, a missing bias and a
-supply dip, and fails on any unknown or non-finite output.
+clamping at both rails, the offset's sign and its pair share, a sampling kick (the shared charge, the class-AB
+drive in the kick's step and the settling), LP (its supply current, offset and 60 dB of gain), the white
+noise's RMS value and that one seed repeats and another does not, power-down and wake-up with OUT_EN, a missing
+bias and a supply dip, and fails on any unknown or non-finite output.
 
 Noise
 -----

@@ -9,7 +9,7 @@ the review of the plan for the quiet redesign, findings 19 to 21 from the redesi
 C5 from the review of the plan for the modes and views, findings 22 to 25 from the repairs after the quiet redesign
 (its traces and the offset step's attempts), findings D1 to D5 from the review of the changed plan for the modes (a
 cascode on the class-AB NMOS and the replicas' LP triode legs), findings 26 to 29 from the modes' own runs, and
-findings 30 to 39 from drawing the whole buffer. The
+findings 30 to 39 from drawing the whole buffer, and findings 40 to 45 from the views for a chip team. The
 table keeps each finding's failing case, its severity, what was done, and the bench, test or run that covers it.
 "Run" means the bench ran at all five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) in `signoff run
 signoff/rrbuf.toml`, with the drawn input stage extracted and the other three blocks as schematic, unless the row
@@ -469,6 +469,57 @@ or another run.
      - serious (records of the wrong netlist)
      - both list the four drawn blocks; the first crossings run on this step's netlists was made again
      - tests/make.test compares their drawn cells with signoff/rrbuf.toml's, run in CI
+   * - 40
+     - the fault builds that run `make layout` start side by side in CI, and the PDK's KLayout PCell library
+       writes each module it preprocesses to a fixed name in /tmp and deletes it after the import, so one
+       rppd.py deleted another's modules (CI at c7de5ab: miller_size_model's build wrote no rrbuf_sum GDS,
+       signoff/rrbuf.toml SIGNOFF FAIL)
+     - serious (CI fails at random)
+     - layout/rrbuf_sum.tcl runs rppd.py with TMPDIR in the cell's own build folder, and a failed drawing
+       prints its cell and the script's own error first (signoff quoted a harmless Magic message instead)
+     - six rppd.py runs at once: three failed with a shared /tmp, none with a folder each; four `make layout`
+       in copies at once, all built; the four fault builds in CI
+   * - 41
+     - review C's note: a model that recovers a sampling kick with its UGF and slew current alone settles a
+       large kick about twice as slowly as the transistors. With an output stage of its own the model settles
+       a kick near the rails 22 % to 42 % early instead, because the kick drives the folding nodes out of their
+       operating point (DP2 to -0.07 V at VDD - 0.3 V, tt)
+     - serious (row model_kick missed)
+     - five output stages tried (doc/failures.rst); the pole and delay on the command with the class-AB square
+       law on OUT is kept, and model_kick stands in signoff/pending with its attempts
+     - model bench (kick bench on the transistors, model/kick_tb.sv on the model), run; kicks at mid-supply
+       printed beside it
+   * - 42
+     - the offset bench's transient had not settled 10 us after its step to VDD - 0.3 V: the error still moved
+       by 0.25 uV to 1 uV per us, and read up to 6.8 uV short at that level (LP sample 5 at tt)
+     - minor (under 1 % of any row's margin)
+     - the bench takes its three levels from a DC sweep that starts at the mid-supply operating point, at a
+       quarter of the CPU time; figures agree within 0.01 mV on 61 runs at tt and five corner runs
+     - offset bench, run; tests/benches.test with the DC table
+   * - 43
+     - the own rule script sampled LU.b on a 0.25 um grid with a bound of half a diagonal, and its own GDS
+       reader refused magnified references and read a file without its units record
+     - minor (every figure was within its bound)
+     - layout/rules.py measures both rules on KLayout's geometry engine: LU.b by a bisection on the grown ties
+       (within a few nm), spacing by KLayout's separation check with shielding off; rrbuf_out reads 5.297 um
+       against a sampled 5.240 um and a bound of 5.417 um
+     - rules bench of each drawn block and the top cell, run; tests/rules.test (95 cases, among them the two
+       places where the PDK's deck is looser than its rule)
+   * - 44
+     - xschem in batch mode with the PDK's xschemrc: PDK names another kit on this machine, the rc stops halfway
+       and xschem still exits 0; without default_schematic=ignore the netlist gets an empty .subckt rrbuf that
+       would stand in for the real one
+     - serious (a wrong netlist with a passing exit code)
+     - xschem/netlist.tcl sets PDK=ihp-sg13g2 and counts a Tcl_AppInit error as a failure; the symbol carries
+       default_schematic=ignore
+     - tests/symbol.test (34 cases, with swapped-pin copies of the symbol that must fail), run in CI
+   * - 45
+     - LP: the model's UGF tones start at 1 MHz, above the LP UGF near VSS and VDD at ss_hot (1.2 MHz least),
+       so the LP model bench found no unity crossing
+     - serious (LP rows not measured)
+     - in LP the tone window is four times as long, with tones from 0.25 MHz to 3 MHz; model_ugf_lp holds at
+       ss_cold (9.60 %) and model_ugf_min_lp at ss_hot (1.215 MHz)
+     - model bench in LP at ss_cold and ss_hot, run; tests/model.test icarus-1.4
 
 CPU time of CI
 --------------

@@ -638,3 +638,37 @@ rppd.py deleted another's modules and stopped with FileNotFoundError. Six rppd.p
 failed three times with a shared /tmp and never with a folder each. layout/rrbuf_sum.tcl now runs rppd.py with
 TMPDIR in the cell's own build folder, and a failed drawing prints its cell and the script's own error before
 the log's end.
+
+Model's kick recovery against the transistors
+---------------------------------------------
+
+The kick bench closes 10 pF precharged to the far rail onto OUT, with the follower at 0.3 V and at VDD - 0.3 V,
+and the row model_kick holds the model's settling time to 1 mV within 20 % of the transistors'. Five output
+stages were tried in the model, each against the transistors' kick in the model bench on the whole extraction
+(commit 1cf0760 and the working copies before it; figures at tt unless a corner is named):
+
+1. A delayed first-order loop around OUT, its corner and delay fitted to the magnitude and phase of the
+   drains-to-OUT transimpedance at the UGF. Its corner came out at 15 MHz, too slow for the kick, and the
+   kicks settled up to 47 % away from the transistors.
+2. The pole and delay of the earlier model on the command, with OUT following at the pole's conductance, the
+   class-AB square law past four quiescent currents, and the Miller capacitance taken as OUT's own
+   capacitance. The kicks settle 22 % (tt), 24 % (ss_hot), 31 % (ff_cold), 37 % (ss_cold) and 42 % (ff_hot)
+   early. This one is kept.
+3. The same with OUT's own capacitance (1.2 pF) and conductance (2.6 mS) from the output impedance (1 A into
+   OUT alone, a new run in model/miller.sp). Up to 46 % early.
+4. A delayed loop around OUT at the measured 36 MHz pole, with its delay fitted to the transimpedance's phase.
+   Such a loop lags at most asin(f / pole), 7 degrees at tt, against about 25 degrees measured, so the fit has
+   no solution.
+5. The output stage from the output impedance alone: conductance at 1 MHz, own capacitance at 1 GHz and a gate
+   pole from the peak of |Z| near 30 MHz, with the rest of the transimpedance's phase as a delay on the
+   command. Kicks at mid-supply settle within 4 % of the transistors at tt (10 % at ff_hot, 20 % at ss_hot,
+   38 % to 39 % at ss_cold and ff_cold), but near the rails 41 % to 56 % early, and the UGF error grew to
+   7.9 % at ss_cold (5.7 % with attempt 2).
+
+Probing the transistors near the rails shows why they settle later there. The kick moves the folding nodes
+through the Miller capacitors: at VDD - 0.3 V, DP2 falls from 0.49 V to -0.07 V within 1 ns and overshoots to
+1.02 V at 15 ns, and at 0.3 V DP2 rises from 0.46 V to 1.42 V. The bottom cascodes and mirror leave their
+operating point, the charge that the folding node holds reaches the gate node late, and the loop's second lobe
+grows (52 mV at 50 ns after the kick at 0.3 V, against 13 mV in attempt 5). None of the model's block benches sees the folding nodes
+leave their operating point, so model_kick stands in signoff/pending with its figures. The model bench prints
+the kicks at mid-supply beside it (kick_middle_err_pct), where attempt 2 settles 13 % to 44 % late.

@@ -129,9 +129,10 @@ proc compare::thd_db {values cycles {last 10}} {
 
 # Settling of a sampling kick at t_kick: the time after which OUT stays within
 # tolerance of its mean over the 0.5 us before the kick, up to t_end. The mean ends
-# 2 ns early, so that a sample on the kick's own edge stays out of it. A kick that
-# moves OUT by less than 0.1 V is no kick.
-proc compare::kick_settle {times values t_kick t_end {tolerance 1e-3}} {
+# 2 ns early, so that a sample on the kick's own edge stays out of it. On a record
+# that must show the kick (require 1), one that moves OUT by less than 0.1 V is no
+# kick; the model's own record may stay inside the band, which settles in 0 s.
+proc compare::kick_settle {times values t_kick t_end {require 1} {tolerance 1e-3}} {
     set before [measure::mean_over $times $values [expr {$t_kick - 0.5e-6}] [expr {$t_kick - 2e-9}]]
     set largest 0.0
     foreach time $times value $values {
@@ -139,7 +140,7 @@ proc compare::kick_settle {times values t_kick t_end {tolerance 1e-3}} {
             set largest [expr {max($largest, abs($value - $before))}]
         }
     }
-    if {$largest < 0.1} {
+    if {$require && $largest < 0.1} {
         error [format "compare: OUT moves by %.3g V at most after %g s, no kick" $largest $t_kick]
     }
     measure::settle_time $times $values $before $tolerance $t_kick $t_end

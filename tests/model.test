@@ -348,6 +348,11 @@ test kick-2.1 {a 50 mV kick is no kick} -body {
     compare::kick_settle $times $values 1e-6 3e-6
 } -returnCodes error -match glob -result {*no kick*}
 
+test kick-2.3 {a model record that stays in the band settles in 0 s} -body {
+    lassign [kick_record 0.0005] times values
+    compare::kick_settle $times $values 1e-6 3e-6 0
+} -result 0.0
+
 test kick-2.2 {not settled by the end} -body {
     lassign [kick_record 1.0 1e-6] times values
     compare::kick_settle $times $values 1e-6 3e-6

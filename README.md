@@ -130,7 +130,8 @@ make compare-tt  # every bench at tt on the schematics and on the drawn blocks' 
 make nqs         # loopgain bench at ff_cold with the NQS card on the input pairs, outside CI (build/nqs.log)
 make mismatch    # 300-sample offset run, outside CI
 make model       # the model's self-checking testbench (Icarus) and its lint (Verilator)
-make model-parameters  # build/model/rrbuf_CORNER.par for chip simulations, one per corner
+make model-parameters  # build/model/rrbuf_CORNER.par and rrbuf_CORNER_lp.par for chip simulations, one per corner
+                       # and mode (about 50 minutes on one core)
 make plots       # the datasheet's PNG curves from the last signoff run, and the two layout PNGs (needs gnuplot,
                  # Debian package gnuplot-nox, which CI does not use)
 make cpu         # minutes per configuration and bench of the last make test, from its run folders
@@ -146,6 +147,27 @@ with the machine image: ngspice 45, Magic 8.3 with the IHP SG13G2 kit under PDK_
 (tcltest), Icarus Verilog 13, Verilator 5, xschem 3.4.7 and signoff. `.ci/run` checks them, installs the Debian packages tcl,
 tcllib and make where they are missing (and iverilog and verilator, should the image lack them), and runs
 `make test`.
+
+## Views
+
+A chip team places rrbuf as a hard macro. These are its views and what makes each one:
+
+| View | File | Made by |
+| --- | --- | --- |
+| layout | build/gds/rrbuf.gds, with the four blocks' GDS | `make layout` (Magic, layout/*.tcl) |
+| abstract | build/lef/rrbuf.lef | `make layout` (Magic's `lef write -hide`), checked by signoff/rrbuf_macro.toml |
+| netlist | spice/rrbuf.spice and the four block files | hand-written |
+| extracted netlist | build/signoff/rrbuf_macro/ | `signoff run signoff/rrbuf_macro.toml` |
+| symbol | xschem/rrbuf.sym | hand-drawn; `make symbol` netlists and checks it |
+| model | model/rrbuf.sv | hand-written; `make model` runs its testbench and lint |
+| model parameters | build/model/rrbuf_CORNER.par, rrbuf_CORNER_lp.par | `make model-parameters` |
+| datasheet | doc/datasheet.rst | hand-written from the runs it names |
+
+The model (real-number SystemVerilog) covers the UGF over the common mode, slew, swing, offset, a finite DC
+gain, seeded input noise, LP through a second parameter file, power-down through a drive-enable output
+(OUT_EN), and the ADC's sampling capacitor through SAMPLE_F and SAMPLE_V, which it shares charge with and
+recovers from. The datasheet's section "Using rrbuf in a chip" gives its parameters, an instance, and how far
+its kick recovery agrees with the transistors.
 
 ## Placing rrbuf in an xschem schematic
 
