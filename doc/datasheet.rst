@@ -1105,11 +1105,13 @@ The stretch row noise_1k is missed at every corner (see Noise): the quiet redesi
 attempts brought it from 161 to 103.5 nV/rtHz at tt, above this stage's floor of 64.7 nV/rtHz, and the pairs
 alone exceed 60 nV/rtHz at ss_hot. The stretch row offset_step is missed at ss_cold and ff_cold, and its three
 recorded attempts are in doc/failures.rst. No bench measures the transistors' own distortion, and the model's
-THD does not stand in for it (see Real-number model). The model's settling was compared with the transistors
-once, outside CI, on the first cut.
+THD does not stand in for it (see Real-number model).
 
 Open faults and unfinished checks (doc/design_review.rst):
 
+- the row model_kick is missed: the model settles a sampling kick near the rails 22 % to 42 % earlier than the
+  transistors, against 20 % allowed, after five recorded attempts (see Sampling kick), and it stands in
+  signoff/pending;
 - the planted fault pd_pulloff is not caught, because the design holds VGP at VDD in power-down by another path
   (see Power-down), and it stands in signoff/pending;
 - the follower loop's own UGF at the ends of its range reads 2.60 MHz and a ratio of 1.665 at ss_hot on the
@@ -1126,8 +1128,8 @@ Open faults and unfinished checks (doc/design_review.rst):
   input stage's 48 dummy fingers, drawn as its two-finger units, could be single fingers, which would take
   about 20 devices and some CPU time off every bench; that was not done.
 
-The sections Supply current by block, Low-power mode, Two UGF readings, Input-stage transconductance, Noise,
-Offset across the handover and Real-number model keep the figures of the CI run at 1793a0a, on the extracted
+The sections Supply current by block, Low-power mode, Two UGF readings, Input-stage transconductance, Noise and
+Offset across the handover keep the figures of the CI run at 1793a0a, on the extracted
 input stage with the schematic bias, summing and output stages; the whole extraction's value of every row at tt
 and its worst corner are in Schematic and whole extraction. The crossings and the 300-sample offset run were
 run outside CI on the whole extraction at commit ecb3263, and `make lp-corners` at the same commit ran every LP
