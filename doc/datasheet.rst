@@ -8,8 +8,10 @@ buffers can share one sampling capacitor, one awake and one in power-down. Every
 cell is a hard macro of 0.113 mm2 with a LEF abstract (see Layout). The Characteristics table, the sections
 Layout and Schematic and whole extraction, and the README's results come from the run `signoff run
 signoff/rrbuf.toml` (and the other configurations in signoff/) in CI's `.ci/run` at commit ecb3263 (a fresh
-clone), which simulates the whole extraction (Magic, wiring capacitance only). The last CI run, at a73142d, gave
-the same figures, but for the LP wake-up, which it runs at ff_hot (6.68 us) instead of ss_hot (5.84 us). The other sections keep the
+clone), which simulates the whole extraction (Magic, wiring capacitance only). The CI runs at a73142d and
+1e97caf gave the same figures on the same netlists, but for the LP wake-up, which they run at ff_hot (6.68 us)
+instead of ss_hot (5.84 us), and LU.b, which layout/rules.py measures exactly since 1e97caf. The model's rows
+after its output stage was added (Real-number model, Sampling kick) come from the run at 1e97caf. The other sections keep the
 figures of the CI run at commit 1793a0a, which simulated the extracted input stage with the schematic bias
 block, summing stage and output stage, unless a paragraph names another run. The LP figures at corners where CI no
 longer runs them come from the CI run at commit 2f69b61, on the 1793a0a netlists, which ran every LP row at all
@@ -327,15 +329,15 @@ The picture is made from build/gds/rrbuf.gds by doc/layout.tcl (`make plots`).
 ===========  ================  ==========  =========  ===========  ========  ==================
 Block        Size (um)         Area (um2)  Devices    Wiring (fF)  LU.b     Own row, worst
 ===========  ================  ==========  =========  ===========  ========  ==================
-rrbuf_bias   86.3 x 221.3      19,094      58         1,260        13.5 um  unit error 7.81 %
+rrbuf_bias   86.3 x 221.3      19,094      58         1,260        13.3 um  unit error 7.81 %
                                                                              (ff_cold, <= 10)
-rrbuf_input  70.3 x 179.8      12,638      136        825          14.3 um  gm ratio 1.271
+rrbuf_input  70.3 x 179.8      12,638      136        825          14.1 um  gm ratio 1.271
                                                                              (ss_hot, <= 1.5)
-rrbuf_sum    221.0 x 216.3     47,796      99         3,548        17.0 um  13.1 MOhm (ff_hot,
+rrbuf_sum    221.0 x 216.3     47,796      99         3,548        16.9 um  13.1 MOhm (ff_hot,
                                                                              >= 10)
-rrbuf_out    91.9 x 82.2       7,547       24         116          5.4 um   idle 71.9 to 78.7 uA
+rrbuf_out    91.9 x 82.2       7,547       24         116          5.3 um   idle 71.9 to 78.7 uA
                                                                              (40 to 175)
-rrbuf        421.4 x 267.9     112,931     319        6,283        17.0 um  phase margin 61.8 deg
+rrbuf        421.4 x 267.9     112,931     319        6,283        16.9 um  phase margin 61.8 deg
                                                                              (ff_cold, >= 55)
 ===========  ================  ==========  =========  ===========  ========  ==================
 
@@ -472,7 +474,7 @@ wiring capacitance, whole cell           825 fF (Magic, `parasitics = "c"`)
 wiring capacitance on the signal nets    DN1 9.9 fF, DN2 13.3 fF, DP1 15.6 fF, DP2 17.3 fF, INP 56.4 fF,
                                          INN 52.0 fF, TN 70 fF, TP 204 fF, MIRN 103 fF, MIRP 255 fF
 DRC (PDK KLayout deck), LVS, extraction  clean, match, done (`signoff run signoff/rrbuf_input.toml`)
-LU.b, own script                         every N+ area within 14.3 um of a substrate tie (limit 20 um)
+LU.b, own script                         every N+ area within 14.2 um of a substrate tie (limit 20 um)
 wide-metal spacing, own script           0 violations
 gm ratio, gm bench, extracted            1.217 (tt) to 1.271 (ss_hot)
 =======================================  =============================================================

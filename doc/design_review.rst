@@ -524,80 +524,81 @@ or another run.
 CPU time of CI
 --------------
 
-`.ci/run` in a fresh clone at commit a73142d, with an empty HOME and CI=true, took 28 min 30 s on 8 cores and
-134.1 CPU-minutes (user 7973 s, sys 72 s, from `time`), with every block drawn and every bench simulating the
-whole extraction. The run at ecb3263 took 27 min 42 s and 137.1 CPU-minutes (user 8149 s, sys 74 s) and gave
-the same figures in every configuration, but for startup_lp, which now runs at ff_hot instead of ss_hot. Both
-are under the 150 CPU-minutes of finding C5 on this machine, with 13 to 16 minutes to spare; by the ratio of
-the two machines on the same netlists (110 and 179 CPU-minutes) they would be about 220 CPU-minutes on the
-slower one. Before the blocks were drawn, at 6ad402c, CI took 17 min 9 s and 80.2 CPU-minutes (user 4778 s,
-sys 36 s), and at 1793a0a 75.4 CPU-minutes on the same netlists, so this machine varies by about 6 % between
-runs. Before the modes, at 822c0dc, CI took 43.4 CPU-minutes. The table below was written by doc/cpu.tcl (`make
-cpu`) from the run folders of the run at a73142d. Each run's minutes are its wall time, from its first file
-written to its last. The configurations and the tests ran side by side on 8 cores, so runs shared cores at
-times and the table adds up to 183.9 minutes against the 134.1 that `time` measured. The tests, the model's
-testbench and the layout took the rest of the CPU time.
+`.ci/run` in a fresh clone at commit 1e97caf, with an empty HOME and CI=true, took 29 min 38 s on 8 cores and
+133.7 CPU-minutes (user 7946 s, sys 76 s, from `time`), with every block drawn and every bench simulating the
+whole extraction. Against the run at a73142d (28 min 30 s, 134.1 CPU-minutes), the offset bench fell from 21.2 to
+2.9 minutes once it took its levels from a DC sweep (finding 42), and the model bench grew from 12.4 to 25.2
+minutes with the kick bench at full power, the output impedance and noise runs and two LP runs, and the fault
+miller_size_model with it from 19.4 to 25.4. The run at ecb3263 took 27 min 42 s and 137.1 CPU-minutes. All are
+under the 150 CPU-minutes of finding C5 on this machine, with 13 to 16 minutes to spare; by the ratio of the two
+machines on the same netlists (110 and 179 CPU-minutes) they would be about 220 CPU-minutes on the slower one.
+Before the blocks were drawn, at 6ad402c, CI took 17 min 9 s and 80.2 CPU-minutes (user 4778 s, sys 36 s), and
+at 1793a0a 75.4 CPU-minutes on the same netlists, so this machine varies by about 6 % between runs. Before the
+modes, at 822c0dc, CI took 43.4 CPU-minutes. The table below was written by doc/cpu.tcl (`make cpu`) from the run
+folders of the run at 1e97caf. Each run's minutes are its wall time, from its first file written to its last.
+The configurations and the tests ran side by side on 8 cores, so runs shared cores at times and the table adds
+up to 166.7 minutes against the 133.7 that `time` measured. The tests, the model's testbench and the layout took
+the rest of the CPU time.
 
 ==================  ==========================================  ======  ========
 Configuration       Group                                         Runs   Minutes
 ==================  ==========================================  ======  ========
-rrbuf               fault lp_summing (supply)                        1       0.9
-rrbuf               fault miller_size (openloop)                     5       9.4
-rrbuf               fault miller_size_model (model)                  5      19.4
-rrbuf               fault pd_ignored (leakage)                       5       1.9
-rrbuf               fault pd_pulloff (leakage)                       5       1.5
-rrbuf               handover                                         5       8.7
-rrbuf               istage                                           5       1.2
-rrbuf               leakage                                          5       1.1
-rrbuf               loopgain                                         6      14.5
-rrbuf               loopgain_shared                                  1       5.3
-rrbuf               model                                            5      12.4
+rrbuf               fault lp_summing (supply)                        1       1.1
+rrbuf               fault miller_size (openloop)                     5       9.0
+rrbuf               fault miller_size_model (model)                  5      25.4
+rrbuf               fault pd_ignored (leakage)                       5       2.0
+rrbuf               fault pd_pulloff (leakage)                       5       1.8
+rrbuf               handover                                         5       7.3
+rrbuf               istage                                           5       1.4
+rrbuf               leakage                                          5       0.9
+rrbuf               loopgain                                         6      11.2
+rrbuf               loopgain_shared                                  1       4.4
+rrbuf               model                                            7      25.2
 rrbuf               modes                                            1       0.9
 rrbuf               noise                                            5       0.3
-rrbuf               offset                                          65      21.2
-rrbuf               openloop                                        10      19.1
-rrbuf               startup                                          6      16.8
-rrbuf               step                                            10       9.9
-rrbuf               supply                                           6       6.9
-rrbuf               swing                                           10       5.7
-rrbuf               all                                                    157.1
-rrbuf_input         check drc                                        1       0.3
-rrbuf_input         check lvs                                        1       0.1
+rrbuf               offset                                          65       2.9
+rrbuf               openloop                                        10      17.1
+rrbuf               startup                                          6      18.0
+rrbuf               step                                            10       8.6
+rrbuf               supply                                           6       6.3
+rrbuf               swing                                           10       4.4
+rrbuf               all                                                    148.2
+rrbuf_input         check drc                                        1       0.2
+rrbuf_input         check lvs                                        1       0.0
 rrbuf_input         check pex                                        1       0.0
 rrbuf_input         fault mirror_output (gm)                         5       1.3
-rrbuf_input         gm                                               5       1.5
+rrbuf_input         gm                                               5       1.2
 rrbuf_input         rules                                            5       0.3
-rrbuf_input         all                                                      3.4
-rrbuf_bias          bias                                             5       0.3
-rrbuf_bias          check drc                                        1       0.2
-rrbuf_bias          check lock                                       1       0.0
+rrbuf_input         all                                                      3.1
+rrbuf_bias          bias                                             5       0.1
+rrbuf_bias          check drc                                        1       0.1
 rrbuf_bias          check lvs                                        1       0.1
 rrbuf_bias          check pex                                        1       0.0
-rrbuf_bias          rules                                            5       0.3
-rrbuf_bias          all                                                      0.8
-rrbuf_sum           check drc                                        1       0.5
+rrbuf_bias          rules                                            5       0.1
+rrbuf_bias          all                                                      0.4
+rrbuf_sum           check drc                                        1       0.3
 rrbuf_sum           check lvs                                        1       0.2
 rrbuf_sum           check pex                                        1       0.2
-rrbuf_sum           rules                                            5       0.5
-rrbuf_sum           sum                                              7       0.8
-rrbuf_sum           all                                                      2.3
-rrbuf_out           check drc                                        1       0.4
+rrbuf_sum           rules                                            5       0.1
+rrbuf_sum           sum                                              7       0.5
+rrbuf_sum           all                                                      1.3
+rrbuf_out           check drc                                        1       0.2
 rrbuf_out           check lvs                                        1       0.0
 rrbuf_out           check pex                                        1       0.0
-rrbuf_out           outstage                                         5       1.8
+rrbuf_out           outstage                                         5       1.2
 rrbuf_out           rules                                            5       0.1
-rrbuf_out           all                                                      2.4
-rrbuf_macro         check drc                                        1       1.0
+rrbuf_out           all                                                      1.5
+rrbuf_macro         check drc                                        1       0.8
 rrbuf_macro         check lef                                        1       0.0
-rrbuf_macro         check lvs                                        1       0.6
+rrbuf_macro         check lvs                                        1       0.5
 rrbuf_macro         check pex                                        1       0.3
-rrbuf_macro         loopgain_macro                                   5      14.1
-rrbuf_macro         rules                                            5       1.8
-rrbuf_macro         all                                                     17.9
-every one           all                                                    183.9
+rrbuf_macro         loopgain_macro                                   5      10.0
+rrbuf_macro         rules                                            5       0.4
+rrbuf_macro         all                                                     12.0
+every one           all                                                    166.7
 ==================  ==========================================  ======  ========
 
-What moved since 6ad402c, when only the input stage was extracted:
+What moved between 6ad402c, when only the input stage was extracted, and the run at a73142d:
 
 - Every bench of signoff/rrbuf.toml simulates 319 extracted devices and 1,069 wiring capacitors, where the
   schematic bias, summing and output stages had about 100 devices, so each run takes 70 % to 100 % longer

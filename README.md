@@ -39,12 +39,14 @@ Every block is drawn in Magic from the PDK's generators (layout/rrbuf_bias.tcl, 
 rrbuf_out.tcl), and the top cell rrbuf (layout/rrbuf.tcl) places them and joins them with Metal5 and TopMetal1
 straps: a hard macro of 421.4 um x 267.9 um (0.113 mm2), with its pins on TopMetal1 at the left edge and a LEF
 abstract in build/lef/rrbuf.lef (plotted in doc/rrbuf_layout.png). The figures below come from `.ci/run` in a
-fresh clone at commit a73142d (the run at ecb3263 gave the same, but for the LP wake-up, then run at ss_hot),
+fresh clone at commit 1e97caf (the runs at ecb3263 and a73142d gave the same figures on the same netlists, but
+for the LP wake-up, run at ss_hot at ecb3263, and the model rows that came after them),
 where `signoff run signoff/rrbuf.toml` simulates the whole extraction (319
 devices and 6.3 pF of wiring capacitance) at the five corners tt (3.0 V, 27 C), ss_cold (2.5 V, -40 C), ss_hot
 (2.5 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), and runs the real-number model (model/rrbuf.sv)
-with parameters from block runs of the same corner. That run ended SIGNOFF OPEN: every row is met, and the one
-open item is the planted fault pd_pulloff, which is not caught and stands in signoff/pending (see below). The
+with parameters from block runs of the same corner. That run ended SIGNOFF OPEN: every row is met but
+model_kick, the model's settling after a sampling kick, and the planted fault pd_pulloff is not caught. Both
+stand in signoff/pending (see below). The
 five configurations of the drawn cells (signoff/rrbuf_bias.toml, rrbuf_input.toml, rrbuf_sum.toml,
 rrbuf_out.toml and rrbuf_macro.toml for the top cell) ended SIGNOFF PASS in the same run: DRC in the PDK's deck,
 LVS, extraction, our own rule script, each block's own row, the top cell's LEF and its phase margin on the whole
@@ -62,7 +64,8 @@ extraction, and a planted layout fault in each that fails LVS.
 | supply_current (tt) | at most 350 uA (LP: 70 uA) | 248.4 uA | 67.4 uA | met |
 | buffer (step settling to 1 mV; buffer_typical at tt) | at most 2 us (LP: 8 us) | 0.685 us (ff_hot) | 2.23 us (ff_hot) | met |
 | startup (wake-up) | at most 10 us | 3.30 us (ss_cold) | 6.68 us (ff_hot) | met |
-| model_ugf (model against transistors) | at most 10 % | 5.69 % (ss_cold) | | met |
+| model_ugf (model against transistors; LP at ss_cold) | at most 10 % | 5.68 % (ss_cold) | 9.60 % (ss_cold) | met |
+| model_kick (model's settling after a sampling kick near the rails, against transistors) | at most 20 % | 42.4 % (ff_hot) | | missed, pending |
 | noise_1k (stretch) | at most 60 nV/rtHz | 121.1 nV/rtHz (ff_hot) | | missed, gates nothing |
 | thd (stretch, on the model) | at most -60 dB | -79.0 dB (ss_cold) | | met |
 | offset_step (stretch, the offset's change across the handover) | within 0.15 mV | -0.401 mV (ss_cold) | | missed, gates nothing |
@@ -70,7 +73,7 @@ extraction, and a planted layout fault in each that fails LVS.
 | istage_current | at most 55 uA | 53.1 uA (ff_cold) | | met |
 | pd_current | at most 1 uA | 0.013 uA (ss_hot) | | met |
 | dc_gain_low_supply (every corner at 2.5 V) | at least 80 dB | 85.0 dB (ff_hot) | | met |
-| model_ugf_min (the model's own least UGF) | at least 3 MHz | 3.51 MHz (ss_hot) | | met |
+| model_ugf_min (the model's own least UGF; LP at ss_hot) | at least 3 MHz (LP: 0.75 MHz) | 3.51 MHz (ss_hot) | 1.215 MHz (ss_hot) | met |
 | pair_ft_ratio (least pair fT over the largest UGF) | at least 3 | 3.20 (ff_cold) | | met |
 | mirror_pole_ratio (bottom mirror's pole over the largest UGF) | at least 2.7 | 2.83 (ff_cold) | | met |
 | mode_change (LP raised and lowered, three inputs) | at most 10 us | | 3.23 us (ss_hot) | met |
@@ -85,14 +88,15 @@ extraction, and a planted layout fault in each that fails LVS.
 | bias_unit_error (bias block alone) | at most 10 % | 7.81 % (ff_cold) | | met |
 | sum_gain (summing stage alone, into the output gates) | at least 10 MOhm (LP: 65 MOhm) | 13.1 MOhm (ff_hot) | 156 MOhm (ff_hot) | met |
 | out_quiescent (output stage alone) | 40 uA to 175 uA (LP: 10 uA to 21.9 uA) | 71.9 uA to 78.7 uA | 17.9 uA to 21.5 uA | met |
-| latchup_tie_distance (LU.b by our own script, every drawn cell) | at most 20 um | 17.0 um (rrbuf_sum, rrbuf) | | met |
+| latchup_tie_distance (LU.b by our own script, every drawn cell) | at most 20 um | 16.9 um (rrbuf_sum, rrbuf) | | met |
 | wide_metal_spacing (by our own script, every drawn cell) | 0 | 0 | | met |
 
-offset_step, offset_step_sigma, istage_current and the rows below it are the project's own. The LP column's
+model_kick, offset_step, offset_step_sigma, istage_current and the rows below it are the project's own. The LP column's
 limits are those of the project's LP rows (ugf_ratio_lp, ugf_min_lp, phase_margin_lp, dc_gain_lp, swing_high_lp,
-swing_low_lp, offset_sigma_lp, supply_current_lp, buffer_lp, startup_lp). CI runs the LP openloop rows at ss_hot
-and ff_hot, the LP phase margin at ff_cold, the LP wake-up at ff_hot and the mode change at ss_hot, where each
-binds: `make lp-corners`, run outside CI on the whole extraction at ecb3263, ran them at all five corners. It
+swing_low_lp, offset_sigma_lp, supply_current_lp, buffer_lp, startup_lp, model_ugf_lp, model_ugf_min_lp). CI
+runs the LP openloop rows at ss_hot and ff_hot, the LP phase margin at ff_cold, the LP wake-up at ff_hot, the
+mode change at ss_hot and the LP model at ss_cold and ss_hot, where each binds (the LP model's five corners were
+run outside CI at 1cf0760). For the others `make lp-corners`, run outside CI on the whole extraction at ecb3263, ran them at all five corners. It
 moved the LP wake-up's binding corner from ss_hot to ff_hot (6.68 us against 5.84 us), and the row followed.
 
 LP switches three more reference units in beside the reference diode, so every unit current falls to a quarter,
@@ -112,8 +116,11 @@ rebuilds the layout. pd_pulloff, which takes the pull-off off the output PMOS's 
 edge the top cascode carries VGP to VDD from the held folding node, so OUT leaks about as in the design (0.71 nA
 against 0.49 nA at ff_hot). It stands in signoff/pending, and the design was not weakened to catch it. The
 follower loop's own UGF at the ends of its range reads 2.60 MHz at ss_hot since the gate capacitors came in; no
-row holds that reading (doc/design_review.rst, finding 29). CI takes 28 min 30 s on 8 cores and 134.1
-CPU-minutes (doc/design_review.rst has the split by bench). The datasheet (doc/datasheet.rst) has every corner in both modes, the layout with its blocks, pins and LEF, every
+row holds that reading (doc/design_review.rst, finding 29). The model settles a sampling kick near the rails
+22 % to 42 % earlier than the transistors, where model_kick allows 20 %: the kick drives the folding nodes out of
+their operating point through the Miller capacitors, which none of the model's block benches sees. Five output
+stages were tried (doc/failures.rst), and the row stands in signoff/pending. CI takes 29 min 38 s on 8 cores and
+133.7 CPU-minutes (doc/design_review.rst has the split by bench). The datasheet (doc/datasheet.rst) has every corner in both modes, the layout with its blocks, pins and LEF, every
 row on the schematics against the whole extraction, the supply by block, the shared node, the offset across the
 handover, the noise breakdown and floor, both UGF readings, and the model and its use in a chip simulation.
 
