@@ -126,14 +126,18 @@ proc netlist {schematic folder library} {
     return $path
 }
 
-# Name and pins of the .subckt line of a subcircuit in a SPICE file
-proc subckt_line {spice name} {
-    set channel [open $spice r]
+# Fields of every line of a SPICE file, continuation lines joined
+proc spice_lines {path} {
+    set channel [open $path r]
     set text [read $channel]
     close $channel
     regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
+    lmap line [split $text \n] {regexp -all -inline {\S+} $line}
+}
+
+# Name and pins of the .subckt line of a subcircuit in a SPICE file
+proc subckt_line {spice name} {
+    foreach fields [spice_lines $spice] {
         if {[string tolower [lindex $fields 0]] ne ".subckt" || [lindex $fields 1] ne $name} {
             continue
         }
@@ -154,14 +158,9 @@ proc subckt_line {spice name} {
     error "$spice: no .subckt $name line"
 }
 
-# Fields of the netlist line of an instance, continuation lines joined
+# Fields of the netlist line of an instance
 proc instance_line {netlist instance} {
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
+    foreach fields [spice_lines $netlist] {
         if {[lindex $fields 0] eq $instance} {
             return $fields
         }
