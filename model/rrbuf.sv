@@ -310,8 +310,8 @@ module rrbuf #(
             // Output stage: OUT follows the delayed Miller voltage at the conductance that
             // puts its pole at pole_hz with its own capacitance and the block benches' load
             // on OUT. Past four quiescent currents the class-AB pair runs one device alone,
-            // on its square law. The forward step lags by half a step, which the delay line
-            // leaves out, and a fractional delay is interpolated between two entries.
+            // on its square law. Holding the command over a step delays it by half a step,
+            // which the delay line leaves out, and a fractional delay is interpolated.
             steps = delay_s[mode] / dt - 0.5;
             if (steps < 0.0) steps = 0.0;
             delay_steps = int'($floor(steps));
