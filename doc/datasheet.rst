@@ -552,7 +552,7 @@ the load, OUT's own capacitance and any sampling capacitor on it. The output sta
 at the conductance that puts the output pole at the measured frequency with the bench's load, and beyond four
 quiescent currents the class-AB pair runs one device alone on its square law, so a large kick is pulled back
 through the output pole by the class-AB devices. OUT is clamped to the swing limits. With PD high or unknown,
-IBIAS below 1 uA, or less than 2.0 V of supply, the model stops driving, OUT_EN falls, OUT relaxes into the load
+PD or LP unknown, IBIAS below 1 uA, or less than 2.0 V of supply, the model stops driving, OUT_EN falls, OUT relaxes into the load
 (10 kOhm to mid-supply) and the supply current it reports is zero.
 
 The model bench (benches/model.tcl, a command bench of signoff/rrbuf.toml) makes the parameters at each corner
@@ -666,7 +666,7 @@ View                   File                                        Made by
 layout                 build/gds/rrbuf.gds and the block GDS       `make layout`
 abstract               build/lef/rrbuf.lef                         `make layout`
 netlist                spice/rrbuf.spice and the four block files  hand-written
-extracted netlist      build/signoff/rrbuf_macro/ (pex)            `signoff run signoff/rrbuf_macro.toml`
+extracted netlist      build/extracted/rrbuf.spice                 `signoff extract signoff/rrbuf_macro.toml rrbuf`
 symbol                 xschem/rrbuf.sym                            hand-drawn; `make symbol` checks it
 model                  model/rrbuf.sv                              hand-written; `make model` checks it
 model parameters       build/model/rrbuf_CORNER.par and            `make model-parameters`

@@ -164,7 +164,7 @@ A chip team places rrbuf as a hard macro. These are its views and what makes eac
 | layout | build/gds/rrbuf.gds, with the four blocks' GDS | `make layout` (Magic, layout/*.tcl) |
 | abstract | build/lef/rrbuf.lef | `make layout` (Magic's `lef write -hide`), checked by signoff/rrbuf_macro.toml |
 | netlist | spice/rrbuf.spice and the four block files | hand-written |
-| extracted netlist | build/signoff/rrbuf_macro/ | `signoff run signoff/rrbuf_macro.toml` |
+| extracted netlist | build/extracted/rrbuf.spice | `signoff extract signoff/rrbuf_macro.toml rrbuf` (capacitance only) |
 | symbol | xschem/rrbuf.sym | hand-drawn; `make symbol` netlists and checks it |
 | model | model/rrbuf.sv | hand-written; `make model` runs its testbench and lint |
 | model parameters | build/model/rrbuf_CORNER.par, rrbuf_CORNER_lp.par | `make model-parameters` |
