@@ -80,8 +80,9 @@ settling of a 0.3 V step near a rail (us)                     0.18       0.22   
 wake-up (us)                                    <= 10         1.60       3.04       3.30       ss_cold
 input-stage current (uA)                        <= 55         52.3       51.1       53.1       ff_cold
 input noise at 1 kHz (nV/rtHz)                  (<= 60)       161        103.7      121.1      ff_hot
-model UGF error against the transistors (%)     <= 10         3.55       2.41       5.69       ss_cold
+model UGF error against the transistors (%)     <= 10         3.55       2.42       5.68       ss_cold
 model least UGF (MHz)                           >= 3          4.24       4.13       3.51       ss_hot
+model kick settling error, near the rails (%)   <= 20                    22.3       42.4       ff_hot
 THD on the model, 1 kHz follower (dB)           (<= -60)      -97.1      -90.2      -79.0      ss_cold
 least pair fT over the largest UGF              >= 3                     3.91       3.20       ff_cold
 bottom mirror's pole over the largest UGF       >= 2.7                   3.26       2.83       ff_cold
@@ -89,9 +90,10 @@ bottom mirror's pole over the largest UGF       >= 2.7                   3.26   
 
 The supply-current row holds at tt alone; its worst value is that of the supply bench at the other corners. The
 noise and THD rows are stretch goals. Noise is missed (see Noise below) and THD is met on the model. The model's
-least UGF, the pair fT ratio, the mirror-pole ratio and the two offset-step rows are project rows (model_ugf_min,
-pair_ft_ratio, mirror_pole_ratio, offset_step and offset_step_sigma), and the first cut had no bench for the last
-four. offset_step is a stretch row (its limit in brackets), missed at ss_cold and ff_cold (see Offset across the
+least UGF, its kick settling, the pair fT ratio, the mirror-pole ratio and the two offset-step rows are project
+rows (model_ugf_min, model_kick, pair_ft_ratio, mirror_pole_ratio, offset_step and offset_step_sigma), and the
+first cut had no bench for the last five. model_kick is missed and stands in signoff/pending (see Sampling
+kick), and the model rows come from the CI run at 1e97caf. offset_step is a stretch row (its limit in brackets), missed at ss_cold and ff_cold (see Offset across the
 handover). The output pair's current and the pairs' drain-source voltage have no row.
 
 Drawing the bias, summing and output stages took the least phase margin from 63.6 to 62.3 degrees (ff_cold) and
@@ -389,7 +391,9 @@ the corners where CI runs the row and the corner where it lies, from the CI run 
 run at a73142d). LP rows are read at
 tt with LP high. Rows that CI runs at one or two corners (phase_margin_shared at ff_cold, the LP openloop rows at
 ss_hot and ff_hot, phase_margin_lp at ff_cold, startup_lp at ff_hot, mode_change at ss_hot) are read at tt by
-compare-tt alone.
+compare-tt alone. The model rows here are those of the model before its output stage, kick, LP and noise came
+in. compare-tt was not run again after that, so model_kick, model_ugf_lp and model_ugf_min_lp have no schematic
+figure, and their extracted figures are under Real-number model and Sampling kick.
 
 ===================  ====================  =============  =============  ======  =======
 Row                  Limit                 Schematic, tt  Extracted, tt  Worst   at     
