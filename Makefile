@@ -63,14 +63,17 @@ model:
 	vvp -n build/model/rrbuf_tb
 	verilator --lint-only -Wall --timing model/rrbuf.sv
 
-# parameter files for chip simulations, one per corner and mode, from the model bench
+# Parameter files for chip simulations, one per corner and mode, from the model bench. A missed
+# row (model_kick) does not stop the loop, but a run that wrote no parameter file does.
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 model-parameters: layout
-	@for corner in $(CORNERS); do \
-	    $(SIM) model --corner $$corner --out build/model/$$corner | head -n 1; \
+	@mkdir -p build/model; set -e; for corner in $(CORNERS); do \
+	    $(SIM) model --corner $$corner --out build/model/$$corner > build/model/$$corner.log || true; \
+	    head -n 1 build/model/$$corner.log; \
 	    cp build/model/$$corner/spec/model/$$corner/rrbuf.par build/model/rrbuf_$$corner.par; \
-	    $(SIM) model --corner $$corner --at lp=1 --out build/model/$${corner}_lp | head -n 1; \
-	    cp build/model/$${corner}_lp/spec/model/$$corner/rrbuf_lp.par build/model/rrbuf_$${corner}_lp.par; \
+	    $(SIM) model --corner $$corner --at lp=1 --out build/model/$${corner}_lp > build/model/$${corner}_lp.log || true; \
+	    head -n 1 build/model/$${corner}_lp.log; \
+	    cp build/model/$${corner}_lp/spec/model/$${corner}_lp_1*/rrbuf_lp.par build/model/rrbuf_$${corner}_lp.par; \
 	done
 
 pending:
