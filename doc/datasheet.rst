@@ -683,7 +683,8 @@ spice/rrbuf.spice, which the chip's deck must include with the four block files.
 the symbol on xschem's search path.
 
 `make model-parameters` runs the model bench at each corner in both modes and copies the files to build/model,
-one per corner and mode (rrbuf_tt.par, rrbuf_tt_lp.par, and so on). It takes about 50 minutes on one core.
+one per corner and mode (rrbuf_tt.par, rrbuf_tt_lp.par, and so on). A run of it in a fresh clone took
+34 min 30 s, one model bench after another.
 The model compiles with `iverilog -g2012` (timescale 1 ns / 1 ps) and lints clean with Verilator 5.
 
 .. code-block:: systemverilog

@@ -138,7 +138,7 @@ make nqs         # loopgain bench at ff_cold with the NQS card on the input pair
 make mismatch    # 300-sample offset run, outside CI
 make model       # the model's self-checking testbench (Icarus) and its lint (Verilator)
 make model-parameters  # build/model/rrbuf_CORNER.par and rrbuf_CORNER_lp.par for chip simulations, one per corner
-                       # and mode (about 50 minutes on one core)
+                       # and mode (about 35 minutes)
 make plots       # the datasheet's PNG curves from the last signoff run, and the two layout PNGs (needs gnuplot,
                  # Debian package gnuplot-nox, which CI does not use)
 make cpu         # minutes per configuration and bench of the last make test, from its run folders
