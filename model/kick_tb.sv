@@ -27,40 +27,33 @@ module kick_tb;
         .VDD(SUPPLY), .VSS(0.0), .SAMPLE_F(sample_f), .SAMPLE_V(sample_v)
     );
 
+    // a sampling capacitor precharged to precharge closes after wait_ns and stays on for held_ns
+    task automatic kick(input real precharge, input real wait_ns, input real held_ns);
+        #(wait_ns);
+        sample_v = precharge;
+        sample_f = SAMPLE_F;
+        #(held_ns);
+        sample_f = 0.0;
+    endtask
+
     // inputs change half a model step after a model step
     initial begin
         inp = 0.3;
         sample_f = 0.0;
         sample_v = 0.0;
         #0.5;
+        kick(SUPPLY, 2500, 2000);
 
-        // the first kick, from VDD
-        #2500;
-        sample_v = SUPPLY;
-        sample_f = SAMPLE_F;
-        #2000;
-        sample_f = 0.0;
-
-        // input to VDD - 0.3 V, then the second kick, from VSS
+        // input to VDD - 0.3 V, then kicked from VSS
         #500;
         inp = SUPPLY - 0.3;
-        #3000;
-        sample_v = 0.0;
-        sample_f = SAMPLE_F;
-        #2500;
-        sample_f = 0.0;
+        kick(0.0, 3000, 2500);
 
         // input to VDD/2, kicked from VDD, then from VSS
         #500;
         inp = SUPPLY / 2.0;
-        #2500;
-        sample_v = SUPPLY;
-        sample_f = SAMPLE_F;
-        #2000;
-        sample_f = 0.0;
-        #500;
-        sample_v = 0.0;
-        sample_f = SAMPLE_F;
+        kick(SUPPLY, 2500, 2000);
+        kick(0.0, 500, 2500);
     end
 
     initial begin
