@@ -275,12 +275,12 @@ ff_hot     4.17 / 5.31, 1.272                  3.14 / 5.06, 1.609
 
 The follower loop's own least UGF lies below the openloop reading at every corner, by 16 % at tt and 24 % at
 ss_hot, so the openloop reading is not the conservative one for the least UGF. Held to the rows' limits, the
-follower loop's figures would miss both at ss_hot (2.67 MHz and a ratio of 1.655) and the ratio at ff_hot
-(1.609). Before the gate capacitors on VGP and VGN the loop read 3.31 MHz and 1.368 at worst (CI run at 822c0dc),
-and in loopgain runs outside CI on this step's netlists before the gate capacitors came in, 4.18 MHz and 1.199 at
-tt against 3.49 MHz and 1.417 with them. The capacitors slow the output stage where its device runs in triode at
-the ends of the follower's range (below). No row holds this reading; the UGF rows hold the openloop reading, and
-the loss is open in doc/design_review.rst (finding 29).
+follower loop's figures would miss both at ss_hot (2.67 MHz and a ratio of 1.655) and the ratio at ff_hot (1.609).
+They miss both by more at ss, 3.6 V and 85 C. Before the gate capacitors on VGP and VGN the loop read 3.31 MHz and
+1.368 at worst (CI run at 822c0dc), and in loopgain runs outside CI on this step's netlists before the gate
+capacitors came in, 4.18 MHz and 1.199 at tt against 3.49 MHz and 1.417 with them. The capacitors slow the output
+stage where its device runs in triode at the ends of the follower's range (below). No row holds this reading; the
+UGF rows hold the openloop reading, and the loss is open in doc/design_review.rst (finding 29).
 
 The two readings part at the ends of the follower's range, because the follower's output sits at its input level.
 The figures in the rest of this paragraph and in the list come from the netlists of the CI run at 822c0dc, before
@@ -904,10 +904,11 @@ because the systematic step adds to one and subtracts from the other.
 Range crossings
 ---------------
 
-`make crossings` runs the openloop, loopgain, step, istage, startup and swing benches once, outside CI, at the
-corners that the ranges allow beyond the five sign-off corners: ff at 2.5 V and 85 C, ss at 3.6 V and -40 C, ss
-at 2.5 V and 85 C with bcs passives, and ff at 3.6 V and -40 C with wcs passives. It simulates the extracted core
-as the sign-off run does. Run outside CI on the whole extraction at commit ecb3263, every figure met its limit:
+`make crossings` runs the openloop, loopgain, step, istage, startup and swing benches once, outside CI, at four of
+the corners that the ranges allow beyond the five sign-off corners: ff at 2.5 V and 85 C, ss at 3.6 V and -40 C, ss
+at 2.5 V and 85 C with bcs passives, and ff at 3.6 V and -40 C with wcs passives. ss at 3.6 V and 85 C and ff at
+2.5 V and -40 C are not in the run. It simulates the extracted core as the sign-off run does. Run outside CI on the
+whole extraction at commit ecb3263, every figure met its limit:
 
 ==================  ========  =======  ======  ======  =======  =======  ======  ========
 Crossing            UGF min   ratio    a0      PM      settle   wake     istage  swing
@@ -919,11 +920,11 @@ ss, bcs, 85 C       4.19      1.30     98.9    60.9    0.54     3.10     49.9   
 ff, wcs, -40 C      4.39      1.27     95.5    66.3    0.77     3.02     53.1    18.7
 ==================  ========  =======  ======  ======  =======  =======  ======  ========
 
-The UGF columns are the openloop reading. The follower loop's own reading (loopgain bench) is lowest at ss with
-bcs passives and 85 C: 3.07 MHz at least and a ratio of 1.71 (finding 29). The step at ff with wcs passives and
--40 C settles in 0.77 us, the longest of all runs. The first cut's crossing runs gave 81.8 dB of DC gain at ff,
-2.5 V and 85 C; the whole extraction gives 85.0 dB there, and the project row dc_gain_low_supply holds the gain
-at 2.5 V at every sign-off corner.
+The UGF columns are the openloop reading. The follower loop's own reading (loopgain bench) is lowest at ss with bcs
+passives and 85 C: 3.07 MHz at least and a ratio of 1.71 (finding 29). At ss, 3.6 V and 85 C the follower loop
+reads lower than at ss_hot. The step at ff with wcs passives and -40 C settles in 0.77 us, the longest of all runs.
+The first cut's crossing runs gave 81.8 dB of DC gain at ff, 2.5 V and 85 C; the whole extraction gives 85.0 dB
+there, and the project row dc_gain_low_supply holds the gain at 2.5 V at every sign-off corner.
 
 Sizing
 ------
@@ -1078,6 +1079,11 @@ rating (the benches print vgs_max_v and vds_max_v, 3.6 V at the ff corners in th
 - the input pairs in power-down, with DN1 and DN2 held at VDD and DP1 and DP2 at VSS: an N pair device whose
   gate sits at VSS has VDD from gate to drain, and so has a P pair device whose gate sits at VDD.
 
+At every PD release the pull-off XMOFF_SWP, as it turns off, lifts VSWP and the replica node XSWP above VDD
+until VBN is up. This is the largest voltage across a device in a wake-up (XMN_SWP from gate to drain and from
+drain to source), and meanwhile XSWP forward-biases the drain junction of XMSWP_L. No bench reads these nodes
+through a wake-up; the bias bench reads VSWP at its DC operating points alone.
+
 In the CI run at 1793a0a the largest drain-source voltage that a bench prints is 3.62 V (startup bench,
 ff_hot). On the netlists of the CI run at 822c0dc, before the modes, the supply and startup benches read a largest
 drain-source voltage of 3.66 V at ff_cold. It was VGP - VGN on the
@@ -1121,8 +1127,8 @@ Open faults and unfinished checks (doc/design_review.rst):
   signoff/pending;
 - the planted fault pd_pulloff is not caught, because the design holds VGP at VDD in power-down by another path
   (see Power-down), and it stands in signoff/pending;
-- the follower loop's own UGF at the ends of its range reads 2.60 MHz and a ratio of 1.665 at ss_hot on the
-  whole extraction (finding 29, see Two UGF readings); no row holds this reading;
+- the follower loop's own UGF at the ends of its range reads 2.60 MHz and a ratio of 1.665 at ss_hot, and lower
+  at ss, 3.6 V and 85 C, on the whole extraction (finding 29, see Two UGF readings); no row holds this reading;
 - a 79 MHz oscillation after the PD release at ss_cold, seen only with the NMOS cascodes' bias raised before
   the modes, which was most likely a second state of the design itself (finding 24); whether the gate
   capacitors remove it was not run;

@@ -9,13 +9,13 @@ the review of the plan for the quiet redesign, findings 19 to 21 from the redesi
 C5 from the review of the plan for the modes and views, findings 22 to 25 from the repairs after the quiet redesign
 (its traces and the offset step's attempts), findings D1 to D5 from the review of the changed plan for the modes (a
 cascode on the class-AB NMOS and the replicas' LP triode legs), findings 26 to 29 from the modes' own runs, and
-findings 30 to 39 from drawing the whole buffer, and findings 40 to 45 from the views for a chip team. The
-table keeps each finding's failing case, its severity, what was done, and the bench, test or run that covers it.
-"Run" means the bench ran at all five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) in `signoff run
-signoff/rrbuf.toml`, with the drawn input stage extracted and the other three blocks as schematic, unless the row
-says otherwise. Figures quoted in rows C2 to C4, 22, 23, 26 to 29 and D1 to D5 come from that run in CI at commit
-1793a0a, and in the other rows from the one at commit 822c0dc, before the modes, unless the row names the first cut
-or another run.
+findings 30 to 39 from drawing the whole buffer, findings 40 to 45 from the views for a chip team, and finding 46
+from a PD release on the whole extraction outside CI. The table keeps each finding's failing case, its severity,
+what was done, and the bench, test or run that covers it. "Run" means the bench ran at all five corners (tt,
+ss_cold, ss_hot, ff_cold, ff_hot) in `signoff run signoff/rrbuf.toml`, with the drawn input stage extracted and the
+other three blocks as schematic, unless the row says otherwise. Figures quoted in rows C2 to C4, 22, 23, 26 to 29
+and D1 to D5 come from that run in CI at commit 1793a0a, and in the other rows from the one at commit 822c0dc,
+before the modes, unless the row names the first cut or another run.
 
 .. list-table::
    :header-rows: 1
@@ -520,6 +520,11 @@ or another run.
      - in LP the tone window is four times as long, with tones from 0.25 MHz to 3 MHz; model_ugf_lp holds at
        ss_cold (9.60 %) and model_ugf_min_lp at ss_hot (1.215 MHz)
      - model bench in LP at ss_cold and ss_hot, run; tests/model.test icarus-1.4
+   * - 46
+     - every PD release: XMOFF_SWP, turning off, lifts VSWP and XSWP above VDD until VBN is up
+     - serious (beyond the rating; XMSWP_L's drain junction forward-biased)
+     - none yet; datasheet, Voltage ratings
+     - no bench reads these nodes through a wake-up
 
 CPU time of CI
 --------------
