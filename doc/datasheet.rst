@@ -922,9 +922,10 @@ ff, wcs, -40 C      4.39      1.27     95.5    66.3    0.77     3.02     53.1   
 
 The UGF columns are the openloop reading. The follower loop's own reading (loopgain bench) is lowest at ss with bcs
 passives and 85 C: 3.07 MHz at least and a ratio of 1.71 (finding 29). At ss, 3.6 V and 85 C the follower loop
-reads lower than at ss_hot. The step at ff with wcs passives and -40 C settles in 0.77 us, the longest of all runs.
-The first cut's crossing runs gave 81.8 dB of DC gain at ff, 2.5 V and 85 C; the whole extraction gives 85.0 dB
-there, and the project row dc_gain_low_supply holds the gain at 2.5 V at every sign-off corner.
+reads lower than at ss_hot (loopgain bench on the whole extraction, `signoff sim` outside CI at 85493a6). The step
+at ff with wcs passives and -40 C settles in 0.77 us, the longest of all runs. The first cut's crossing runs gave
+81.8 dB of DC gain at ff, 2.5 V and 85 C; the whole extraction gives 85.0 dB there, and the project row
+dc_gain_low_supply holds the gain at 2.5 V at every sign-off corner.
 
 Sizing
 ------

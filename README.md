@@ -114,9 +114,9 @@ ratio 2.29 to 2.47) and the layout faults mirror_unit, bias_gate, sum_source, mi
 fails LVS) are caught. Every circuit fault in a drawn block patches the drawing and the schematic alike and
 rebuilds the layout. pd_pulloff, which takes the pull-off off the output PMOS's gate, is not caught: at the PD edge
 the top cascode carries VGP to VDD from the held folding node, so OUT leaks about as in the design (0.71 nA against
-0.49 nA at ff_hot). It stands in signoff/pending, and the design was not weakened to catch it. The follower loop's
-own UGF at the ends of its range reads 2.60 MHz at ss_hot, and lower at ss, 3.6 V and 85 C, since the gate
-capacitors came in; no row holds that reading (doc/design_review.rst, finding 29). The model settles a sampling
+0.49 nA at ff_hot). It stands in signoff/pending, and the design was not weakened to catch it. Since the gate
+capacitors came in, the follower loop's own UGF at the ends of its range reads 2.60 MHz at ss_hot, and lower at
+ss, 3.6 V and 85 C; no row holds that reading (doc/design_review.rst, finding 29). The model settles a sampling
 kick near the rails 22 % to 42 % earlier than the transistors, where model_kick allows 20 %: the kick drives the
 folding nodes out of their operating point through the Miller capacitors, which none of the model's block benches
 sees. Five output stages were tried (doc/failures.rst), and the row stands in signoff/pending. CI takes 29 min 38 s
